@@ -23,6 +23,7 @@ C_LOOP = 2e-12
 LOOP_GAIN = 0.17
 TRIM_CENTRE = 16
 START_OFFSET_V = 0.030
+START_ERROR = 200e-12
 CYCLES = 72
 
 TOP_PORTS = ("ref_in clk_out en inj_en preset wclr band2 band1 band0 nsel2 nsel1 nsel0 "
@@ -133,23 +134,50 @@ def pump_code(sensitivity):
     return int(min(7, max(0, round(current / 10e-6) - 1)))
 
 
-def closed_loop(folder, header, netlist, vdd, band, v_start, icp, trim):
-    stop = CYCLES * T_REF + 5e-9
+def closed_loop(folder, name, header, netlist, vdd, band, v_start, icp, trim, ref_delay, cycles):
+    stop = ref_delay + cycles * T_REF + 3e-9
     lines = deck_head("annularclock closed loop", header, netlist)
     lines += code_sources(vdd, band, N - 4, icp, trim)
     lines += ["ven en 0 dc {vdd}", "vinj inj_en 0 dc {vdd}", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
               "vddref vddref 0 dc {vdd}",
-              f"vrefsrc refsrc 0 pulse(0 {{vdd}} 2n 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})",
+              f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})",
               "xrefdrv refsrc vss vss vddref vddref ref_in sky130_fd_sc_hd__buf_2",
               f".ic v(vctrl)={v_start:.4f} v(xtop.mux)=0",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"tran 5p {stop:.4g} 0 20p",
-              "wrdata loop.txt v(xtop.fb) v(xtop.fbref) v(xtop.mux) v(vctrl) v(clk_out) v(xtop.sel) v(refb) i(vdd)",
+              f"wrdata {name}.txt v(xtop.fb) v(xtop.fbref) v(xtop.mux) v(vctrl) v(clk_out) v(xtop.sel) v(refb) v(xtop.line) v(xtop.pfdrst) v(xtop.up) v(xtop.dn) i(vdd)",
               ".endc", ".end"]
-    deck = folder / "loop.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, folder / "loop.log")
-    return read_wrdata(folder / "loop.txt")
+    run_ngspice(deck, folder / f"{name}.log")
+    return read_wrdata(folder / f"{name}.txt")
+
+
+def armed_errors(waves, vdd):
+    """FBREF edges that had an armed injection, and FB minus FBREF at each."""
+    time = waves["time"]
+    fb = crossings(time, waves["v(xtop.fb)"], vdd / 2, "rise")
+    fbref = crossings(time, waves["v(xtop.fbref)"], vdd / 2, "rise")
+    armed = numpy.array([ref for ref in fbref if len(fb) and numpy.min(numpy.abs(fb - ref)) < T_REF / 2])
+    errors = numpy.array([fb[numpy.argmin(numpy.abs(fb - ref))] - ref for ref in armed])
+    return fb, fbref, armed, errors
+
+
+def start_delay(folder, header, netlist, vdd, band, v_start, icp, trim):
+    """Reference delay that puts the first armed injection START_ERROR early.
+
+    The ring runs free until its first arming, whatever the reference does, so
+    one short run finds the first error and the reference train is moved by it.
+    Pumping before the first arming moves VCTRL a little, so this is done twice.
+    """
+    delay = 2e-9
+    for attempt in range(2):
+        waves = closed_loop(folder, f"start{attempt}", header, netlist, vdd, band, v_start, icp, trim, delay, 4)
+        _, _, armed, errors = armed_errors(waves, vdd)
+        if not len(errors):
+            raise SimulationError("no armed injection in the first four reference cycles")
+        delay = (delay + errors[0] + START_ERROR) % T_REF
+    return delay
 
 
 def main():
@@ -167,15 +195,14 @@ def main():
     numpy.savetxt(folder / "tuning.csv", numpy.column_stack([volts, tuning]), delimiter=",",
                   header="vctrl_v,frequency_hz", comments="")
 
-    waves = closed_loop(folder, header, netlist, vdd, band, v_lock + START_OFFSET_V, icp, TRIM_CENTRE)
+    v_start = v_lock + START_OFFSET_V
+    delay = start_delay(folder, header, netlist, vdd, band, v_start, icp, TRIM_CENTRE)
+    print(f"ref_delay_ns = {delay * 1e9:.4f}")
+    waves = closed_loop(folder, "loop", header, netlist, vdd, band, v_start, icp, TRIM_CENTRE, delay, CYCLES)
     time = waves["time"]
-    fb = crossings(time, waves["v(xtop.fb)"], vdd / 2, "rise")
-    fbref = crossings(time, waves["v(xtop.fbref)"], vdd / 2, "rise")
+    fb, fbref, armed, errors = armed_errors(waves, vdd)
     mux = crossings(time, waves["v(xtop.mux)"], vdd / 2, "rise")
     t_end = time[-1]
-
-    armed = numpy.array([ref for ref in fbref if len(fb) and numpy.min(numpy.abs(fb - ref)) < T_REF / 2])
-    errors = numpy.array([fb[numpy.argmin(numpy.abs(fb - ref))] - ref for ref in armed])
     numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([armed, errors]), delimiter=",",
                   header="fbref_s,error_s", comments="")
     numpy.savetxt(folder / "vctrl.csv", numpy.column_stack([time[::20], waves["v(vctrl)"][::20]]), delimiter=",",

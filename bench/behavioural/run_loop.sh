@@ -3,6 +3,7 @@
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 run=${1:-$here/../../build/behavioural}
+netlist=${2:-$here/blocks.spice}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$run/.spiceinit"
@@ -12,5 +13,5 @@ cat > "$run/header.spice" <<HEADER
 .option method=trap
 .param vdd=1.8
 HEADER
-SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$here/blocks.spice SIGNOFF_VDD=1.8 \
+SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$netlist SIGNOFF_VDD=1.8 \
   SPICE_USERINIT_DIR=$run python3 "$here/../../scripts/loop_bench.py"
