@@ -23,8 +23,10 @@ C_LOOP = 2e-12
 LOOP_GAIN = 0.17
 TRIM_CENTRE = 16
 START_OFFSET_V = 0.030
-START_ERROR = 200e-12
+REF_DELAY = 2e-9
 CYCLES = 72
+CHAR_STOP = "25n"
+INJ_EN_LAG = 0.3e-9
 
 TOP_PORTS = ("ref_in clk_out en inj_en preset wclr band2 band1 band0 nsel2 nsel1 nsel0 "
              "icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 refb div reflost wide vctrl vdd vss")
@@ -70,10 +72,10 @@ def run_ngspice(deck_path, log_path):
 def frequency(path, vdd):
     waves = read_wrdata(path)
     mux = crossings(waves["time"], waves["v(xtop.mux)"], vdd / 2, "rise")
-    if len(mux) < 12:
+    if len(mux) < 8:
         raise SimulationError(f"{path.name}: the ring gave {len(mux)} edges, too few to read its frequency")
-    last = mux[-11:]
-    return 10 / (last[-1] - last[0])
+    last = mux[len(mux) // 2:]
+    return (len(last) - 1) / (last[-1] - last[0])
 
 
 def characterise(folder, header, netlist, vdd):
@@ -83,7 +85,7 @@ def characterise(folder, header, netlist, vdd):
     runs = []
     for band in range(8):
         runs.append(("preset", band, vpreset_guess))
-    sweep = [round(0.55 + 0.05 * k, 3) for k in range(15)]
+    sweep = [round(0.55 + 0.1 * k, 3) for k in range(8)]
     lines = deck_head("annularclock ring characterisation", header, netlist)
     lines += code_sources(vdd, 0, N - 4, 3, TRIM_CENTRE)
     lines += ["ven en 0 dc {vdd}", "vinj inj_en 0 dc 0", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
@@ -94,7 +96,7 @@ def characterise(folder, header, netlist, vdd):
         for bit, level in zip((2, 1, 0), bits(band, 3)):
             lines.append(f"alter vband{bit} dc={level * vdd}")
         lines.append(f"alter vforce dc={volts}")
-        lines += ["tran 20p 40n", f"wrdata char{index}.txt v(xtop.mux)"]
+        lines += [f"tran 20p {CHAR_STOP}", f"wrdata char{index}.txt v(xtop.mux)"]
     lines += [".endc", ".end"]
     deck = folder / "characterise.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -112,7 +114,7 @@ def characterise(folder, header, netlist, vdd):
               "vrefin ref_in 0 dc 0", f"vforce vctrl 0 dc {sweep[0]}", ".ic v(xtop.mux)=0", ".control"]
     lines += controls
     for index, volts in enumerate(sweep):
-        lines += [f"alter vforce dc={volts}", "tran 20p 40n", f"wrdata tune{index}.txt v(xtop.mux)"]
+        lines += [f"alter vforce dc={volts}", f"tran 20p {CHAR_STOP}", f"wrdata tune{index}.txt v(xtop.mux)"]
     lines += [".endc", ".end"]
     deck = folder / "tune.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -138,8 +140,12 @@ def closed_loop(folder, name, header, netlist, vdd, band, v_start, icp, trim, re
     stop = ref_delay + cycles * T_REF + 3e-9
     lines = deck_head("annularclock closed loop", header, netlist)
     lines += code_sources(vdd, band, N - 4, icp, trim)
-    lines += ["ven en 0 dc {vdd}", "vinj inj_en 0 dc {vdd}", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
+    # INJ_EN as the controller gives it, just after a REFB edge
+    enable = ref_delay + T_REF + INJ_EN_LAG
+    lines += ["ven en 0 dc {vdd}", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
               "vddref vddref 0 dc {vdd}",
+              f"vinjsrc injsrc 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {{vdd}})",
+              "xinjdrv injsrc vss vss vddref vddref inj_en sky130_fd_sc_hd__buf_2",
               f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})",
               "xrefdrv refsrc vss vss vddref vddref ref_in sky130_fd_sc_hd__buf_2",
               f".ic v(vctrl)={v_start:.4f} v(xtop.mux)=0",
@@ -163,23 +169,6 @@ def armed_errors(waves, vdd):
     return fb, fbref, armed, errors
 
 
-def start_delay(folder, header, netlist, vdd, band, v_start, icp, trim):
-    """Reference delay that puts the first armed injection START_ERROR early.
-
-    The ring runs free until its first arming, whatever the reference does, so
-    one short run finds the first error and the reference train is moved by it.
-    Pumping before the first arming moves VCTRL a little, so this is done twice.
-    """
-    delay = 2e-9
-    for attempt in range(2):
-        waves = closed_loop(folder, f"start{attempt}", header, netlist, vdd, band, v_start, icp, trim, delay, 4)
-        _, _, armed, errors = armed_errors(waves, vdd)
-        if not len(errors):
-            raise SimulationError("no armed injection in the first four reference cycles")
-        delay = (delay + errors[0] + START_ERROR) % T_REF
-    return delay
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ["SIGNOFF_HEADER"]
@@ -196,9 +185,7 @@ def main():
                   header="vctrl_v,frequency_hz", comments="")
 
     v_start = v_lock + START_OFFSET_V
-    delay = start_delay(folder, header, netlist, vdd, band, v_start, icp, TRIM_CENTRE)
-    print(f"ref_delay_ns = {delay * 1e9:.4f}")
-    waves = closed_loop(folder, "loop", header, netlist, vdd, band, v_start, icp, TRIM_CENTRE, delay, CYCLES)
+    waves = closed_loop(folder, "loop", header, netlist, vdd, band, v_start, icp, TRIM_CENTRE, REF_DELAY, CYCLES)
     time = waves["time"]
     fb, fbref, armed, errors = armed_errors(waves, vdd)
     mux = crossings(time, waves["v(xtop.mux)"], vdd / 2, "rise")
