@@ -2,6 +2,7 @@
 """Closed loop of annularclock on transistors at one corner, run by signoff as bench loop."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,12 +20,13 @@ ROOT = Path(__file__).resolve().parent.parent
 T_REF = 10e-9
 N = 8
 F_TARGET = N / T_REF
-C_LOOP = 2e-12
+C_LOOP = 1.6e-12
 LOOP_GAIN = 0.17
 TRIM_CENTRE = 16
 START_OFFSET_V = 0.030
 REF_DELAY = 2e-9
-CYCLES = 72
+CYCLES = 80
+TRIM_CYCLE = 48
 CHAR_STOP = "25n"
 INJ_EN_LAG = 0.3e-9
 
@@ -45,6 +47,30 @@ def code_sources(vdd, band, nsel, icp, trim):
     names += [f"icp{b}" for b in (2, 1, 0)] + [f"trim{b}" for b in (4, 3, 2, 1, 0)]
     levels = bits(band, 3) + bits(nsel, 3) + bits(icp, 3) + bits(trim, 5)
     return [f"v{name} {name} 0 dc {level * vdd}" for name, level in zip(names, levels)]
+
+
+def trim_write(trim_before, trim_after, when):
+    """TRIM bits as register outputs, rewritten once, each through a kit buffer."""
+    lines = []
+    for bit, before, after in zip((4, 3, 2, 1, 0), bits(trim_before, 5), bits(trim_after, 5)):
+        lines.append(f"vtrimsrc{bit} trimsrc{bit} 0 pwl(0 {{vdd*{before}}} {when:.6g} {{vdd*{before}}} "
+                     f"{when + 100e-12:.6g} {{vdd*{after}}})")
+        lines.append(f"xtrimdrv{bit} trimsrc{bit} vss vss vddref vddref trim{bit} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def pump_trim(folder, header, netlist):
+    """The pump bench's own trim search, rerun here on this corner's netlist."""
+    body = (ROOT / "bench" / "pump.sp").read_text().splitlines()[1:]
+    body = [line for line in body if line.strip().lower() != ".end"]
+    lines = ["* annularclock pump trim search", f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]
+    deck = folder / "pump.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, folder / "pump.log")
+    found = re.findall(r"(?m)^trim_code\s*=\s*(\d+)", (folder / "pump.log").read_text())
+    if len(found) != 1:
+        raise SimulationError("the pump trim search printed no single trim_code")
+    return int(found[0])
 
 
 def deck_head(title, header, netlist):
@@ -136,10 +162,11 @@ def pump_code(sensitivity):
     return int(min(7, max(0, round(current / 10e-6) - 1)))
 
 
-def closed_loop(folder, name, header, netlist, vdd, band, v_start, icp, trim, ref_delay, cycles):
+def closed_loop(folder, name, header, netlist, vdd, band, v_start, icp, trims, ref_delay, cycles):
     stop = ref_delay + cycles * T_REF + 3e-9
     lines = deck_head("annularclock closed loop", header, netlist)
-    lines += code_sources(vdd, band, N - 4, icp, trim)
+    lines += [line for line in code_sources(vdd, band, N - 4, icp, 0) if not line.startswith("vtrim")]
+    lines += trim_write(*trims, ref_delay + TRIM_CYCLE * T_REF + INJ_EN_LAG)
     # INJ_EN as the controller gives it, just after a REFB edge
     enable = ref_delay + T_REF + INJ_EN_LAG
     lines += ["ven en 0 dc {vdd}", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
@@ -184,8 +211,11 @@ def main():
     numpy.savetxt(folder / "tuning.csv", numpy.column_stack([volts, tuning]), delimiter=",",
                   header="vctrl_v,frequency_hz", comments="")
 
+    trim = pump_trim(folder, header, netlist)
+    print(f"trim_code = {trim}")
+
     v_start = v_lock + START_OFFSET_V
-    waves = closed_loop(folder, "loop", header, netlist, vdd, band, v_start, icp, TRIM_CENTRE, REF_DELAY, CYCLES)
+    waves = closed_loop(folder, "loop", header, netlist, vdd, band, v_start, icp, (TRIM_CENTRE, trim), REF_DELAY, CYCLES)
     time = waves["time"]
     fb, fbref, armed, errors = armed_errors(waves, vdd)
     mux = crossings(time, waves["v(xtop.mux)"], vdd / 2, "rise")
@@ -200,10 +230,18 @@ def main():
         print(f"start_error_ps = {errors[0] * 1e12:.1f}")
     print(f"lock_error_ps = {lock_error_ps(fb, fbref, t_end, T_REF, 16):.2f}")
 
+    switch = REF_DELAY + TRIM_CYCLE * T_REF
+    before = armed[(armed > switch - 16 * T_REF) & (armed < switch)]
+    if len(before) < 16:
+        raise SimulationError(f"{len(before)} armed injections in the 16 cycles before the trim write")
+    untrimmed = injected_error_ps(mux, before, N)
+    print(f"inj_error_untrimmed_ps = {worst_abs(untrimmed):.2f}")
+    print(f"inj_error_untrimmed_mean_ps = {float(numpy.mean(untrimmed)):.2f}")
+
     window = armed[armed > t_end - 16 * T_REF]
-    inj = injected_error_ps(mux, window, N)
-    print(f"inj_error_untrimmed_ps = {worst_abs(inj):.2f}")
-    print(f"inj_error_mean_ps = {float(numpy.mean(inj)):.2f}")
+    trimmed = injected_error_ps(mux, window, N)
+    print(f"inj_error_ps = {worst_abs(trimmed):.2f}")
+    print(f"inj_error_mean_ps = {float(numpy.mean(trimmed)):.2f}")
 
     start = t_end - 16 * T_REF
     print(f"power_mw = {mean_power_mw(time, waves['i(vdd)'], vdd, start, t_end):.3f}")

@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {RST complement, not timed} -40 -85 0 0 0.2 0.2 {}
+T {RST complement, drives both flops within the divider's arming pulse} -40 -85 0 0 0.2 0.2 {}
 T {clock inverter, same on both inputs} 560 -85 0 0 0.2 0.2 {}
 T {flop U: X discharge stack arms it, not timed} 1160 -85 0 0 0.2 0.2 {}
 T {clear of X from the slow delay node, starts conducting early in its fall} 2060 -85 0 0 0.2 0.2 {}
-T {hold in reset, not timed} -40 175 0 0 0.2 0.2 {}
+T {reset from RST, as strong as the clear, so a 150 ps pulse clears X} -40 175 0 0 0.2 0.2 {}
 T {ends the pulse} 260 175 0 0 0.2 0.2 {}
 T {pull-up stack starts the pulse} 560 175 0 0 0.2 0.2 {}
 T {keeper pair holds Y while the clock is low} 1160 175 0 0 0.2 0.2 {}
 T {clock inverter, same on both inputs} -40 435 0 0 0.2 0.2 {}
 T {flop D: X discharge stack arms it, not timed} 560 435 0 0 0.2 0.2 {}
 T {clear of X from the slow delay node, starts conducting early in its fall} 1460 435 0 0 0.2 0.2 {}
-T {hold in reset, not timed} 1760 435 0 0 0.2 0.2 {}
+T {reset from RST, as strong as the clear, so a 150 ps pulse clears X} 1760 435 0 0 0.2 0.2 {}
 T {ends the pulse} 2060 435 0 0 0.2 0.2 {}
 T {pull-up stack starts the pulse} -40 695 0 0 0.2 0.2 {}
 T {keeper pair holds Y while the clock is low} 560 695 0 0 0.2 0.2 {}
@@ -44,11 +44,11 @@ T {sampled high while the reset runs} 1760 3295 0 0 0.2 0.2 {}
 T {set-reset latch, WCLR wins} 560 3555 0 0 0.2 0.2 {}
 T {WIDE output} 560 3815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIRP
-W=0.84
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -58,11 +58,11 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=RSTB}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=RST}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MIRN
-W=0.42
+W=1.5
 L=0.15
 nf=1
 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.435 as=0.435 pd=3.58 ps=3.58
 nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
@@ -156,11 +156,11 @@ C {lab_pin.sym} 2120 30 0 1 {name=l30 lab=XU}
 C {lab_pin.sym} 2080 0 0 0 {name=l31 lab=CLRB}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MU5
-W=0.42
+W=2.52
 L=0.15
 nf=1
 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -352,11 +352,11 @@ C {lab_pin.sym} 1520 550 0 1 {name=l86 lab=XD}
 C {lab_pin.sym} 1480 520 0 0 {name=l87 lab=CLRB}
 C {lab_pin.sym} 1520 520 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MD5
-W=0.42
+W=2.52
 L=0.15
 nf=1
 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X

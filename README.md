@@ -33,9 +33,9 @@ What has not been run or built is listed in signoff/pending, which CI prints on 
 | ac_refbuf | two inverters | xschem/ac_refbuf.sch |
 | ac_ring | five starved stages, band mirrors, injection mux, LINE regenerator | spice/ac_ring.spice over xschem/ac_ring_*.sch |
 | ac_divider | TSPC counter modulo N, select logic, SEL timeout, REFB watchdog | spice/ac_divider.spice over xschem/ac_divider_*.sch |
-| ac_pfd | tri-state PFD with held WIDE flag | xschem/ac_pfd*.sch |
-| ac_cpump | current-steering pump, ICP and TRIM decode, PRESET switch | xschem/ac_cpump*.sch |
-| ac_loopcap | one cap_mim_m3_1 | xschem/ac_loopcap.sch |
+| ac_pfd | tri-state PFD with a resistive reset delay and a held WIDE flag | xschem/ac_pfd.sch |
+| ac_cpump | current-steering pump with its dummy branch, ICP and TRIM decode, PRESET switch | xschem/ac_cpump.sch |
+| ac_loopcap | one cap_mim_m3_1, 28 by 28 um (1.6 pF) | xschem/ac_loopcap.sch |
 | ac_bias | res_high_po beta multiplier with start-up, IREF and VPRESET | xschem/ac_bias.sch |
 | ac_outbuf | tapered inverter chain into 200 fF | xschem/ac_outbuf.sch |
 
