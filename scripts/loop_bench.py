@@ -2,6 +2,7 @@
 """Closed loop of annularclock on transistors at one corner, run by signoff as bench loop."""
 
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -247,6 +248,8 @@ def main():
     print(f"power_mw = {mean_power_mw(time, waves['i(vdd)'], vdd, start, t_end):.3f}")
     print(f"spur_dbc = {spur_dbc(time, waves['v(clk_out)'], F_TARGET, 1 / T_REF, start, t_end):.2f}")
     print(f"vctrl_final_v = {float(numpy.mean(waves['v(vctrl)'][time > start])):.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
 
 
 if __name__ == "__main__":
