@@ -2,6 +2,9 @@
 
 .param vdd=1.8
 
+* 1 Tohm from every node to ground. Without it the run at 125 C stopped on a timestep failure once REFB stopped.
+.option rshunt=1e12
+
 * ring bias, band 5 at the preset voltage for about 800 MHz
 .param vctrl=1.05
 

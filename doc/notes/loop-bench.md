@@ -11,7 +11,7 @@ The bench works in four steps, all at the corner's own models and supply:
 
 The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. lock_error_ps is the largest |FB − FBREF| over the last 16 reference cycles, and the bench fails if fewer than 16 armed injections fall there. inj_error_untrimmed_ps is the worst injected-cycle period error over the 16 cycles before the trim write, and inj_error_ps the same over the last 16 cycles. spur_dbc comes from CLK_OUT over the last 16 reference periods, and power_mw from the supply current over the same window.
 
-The reference runs at a fixed phase, so the first armed comparison lands wherever the free-running ring happens to be. At the typical corner that was 1.1 to 3 ns early, far more than the 200 ps the plan asked for. An attempt to set the first error to 200 ps by moving the reference train did not hold, because moving it changes which ring cycle arms first and how long UP pumps before that. The bench prints the first error as start_error_ps.
+The reference runs at a fixed phase, so the first armed comparison lands wherever the free-running ring happens to be. At the typical corner that was 1.1 to 3 ns early, far more than the 200 ps start error the bench is meant to apply. An attempt to set the first error to 200 ps by moving the reference train did not hold, because moving it changes which ring cycle arms first and how long UP pumps before that. The bench prints the first error as start_error_ps.
 
 ## CPU time
 
