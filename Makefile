@@ -30,6 +30,7 @@ test: pytest signoff
 
 # Locked loop at one corner, with its plots
 lock-tt: netlists
+	python3 -m pip install -q matplotlib numpy
 	signoff sim signoff/annularclock.toml loop --corner $(CORNER)
 	signoff sim signoff/annularclock.toml line --corner $(CORNER)
 	python3 scripts/plots.py build/signoff/annularclock.sim.loop/spec/loop/$(CORNER) build/signoff/annularclock.sim.line/spec/line/$(CORNER) doc/plots

@@ -20,11 +20,45 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-Figures from `signoff run signoff/annularclock.toml`. Every figure here is from schematic-level transistor netlists (kit devices with junction areas and estimated wire loads); nothing is extracted yet, and the model is not written yet.
+The figures below come from whole runs of `signoff run signoff/annularclock.toml` on 2026-12-22 (through .ci/run on a clean clone), at its three corners. Every one is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet, and the real-number model is not written, so no figure comes from either.
 
-RESULTS_TABLE
+| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Run |
+|---|---|---|---|---|---|
+| Lowest frequency of band 0 (MHz) | at most 400 | 238.9 | 210.9 | 284.5 | line bench, schematic |
+| Highest frequency of band 7 (MHz) | at least 800 | 1162.9 | 871.9 | 1524.3 | line bench, schematic |
+| Least overlap of adjacent bands (%) | at least 10 | 22.6 | 17.7 | 24.4 | line bench, schematic |
+| Phase error in lock, last 16 cycles (ps) | at most 50 | 18.3 | 14.1 | 21.2 | loop bench, schematic |
+| Injected-cycle error after trim (ps) | at most 20 | 17.2 | 16.4 | 21.8 (missed) | loop bench, schematic |
+| Injected-cycle error before trim (ps) | reported | 9.5 | 11.9 | 34.4 | loop bench, schematic |
+| Reference spur (dBc) | at most −35 | −39.2 | −41.8 | −38.8 | loop bench, schematic |
+| Power in lock (mW) | at most 8 at typical | 3.14 | | | loop bench, schematic |
+| Static offset after trim search, 8 mismatch samples (ps) | at most 20 | 0.93 worst | | | pump bench, schematic |
+| Output duty cycle, 10 mismatch samples (%) | 45 to 55 (stretch) | 50.4 to 51.8 | | | buffer bench, schematic |
+| Lock time, bandwidth, random jitter, model agreement | | not run | not run | not run | the model is not written yet |
+| Period jitter with supply ripple (ps) | at most 15 (stretch) | not run | not run | not run | no ripple bench yet |
 
-What has not been run or built is listed in signoff/pending, which CI prints on every run.
+Rows of our own, from the architecture's budgets and the design review:
+
+| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Run |
+|---|---|---|---|---|---|
+| VPRESET settling, 64 cycles after EN (mV) | at most 3 | 0.0 | 0.0 | 0.0 | bias bench |
+| REFB rise and fall into its loads (ps) | at most 100 | 51 / 50 | 64 / 67 | 42 / 40 | buffer bench |
+| Largest trim step (ps) | at most 3 | 3.2 (missed) | 3.9 (missed) | 2.8 | pump bench |
+| Trim range (ps) | ±30 | −43 to +39 | −53 to +52 | −36 to +31 | pump bench |
+| UP left after the arming pulse (V) | at most 0.2 | 0.0 | 0.0 | 0.0 | pfd bench |
+| DN minus UP for a ring 200 ps fast after a stale UP (ps) | at least 150 | 208 | 210 | 208 | pfd bench |
+| Select delay, LINE falling to SEL (ps) | at most 250 | 165 | 220 | 128 | divider bench |
+| SEL timeout (ns) | 3 to 6 | 4.70 | 6.81 (missed) | 3.31 | divider bench |
+| FB against FBREF skew (ps) | at most 5 | 6.3 (missed) | 8.1 (missed) | 2.3 | divider bench |
+| Narrowest MUX pulse (ps) | at least 300 | 602 | 750 | 482 | divider bench |
+
+The loop bench picked band 5 at the typical corner, band 7 at the slow one and band 4 at the fast one, and locked at VCTRL of 1.05, 1.00 and 0.97 V. Two whole runs were made, with the same circuits, and they gave the same figures wherever both finished. Two runs did not finish in either. The slow-corner divider run failed to converge in the first (fixed with `.option rshunt`) and reached its 25-minute time-out in the second. Its figures above come from the divider bench run on its own. The fast-corner loop reached its 50-minute time-out in the second run, so its figures come from the first. Both time-outs have since been raised (divider 60 minutes, loop 110 minutes), and no whole run has been made since.
+
+The lock transient at the typical corner (doc/plots/lock.png) starts with VCTRL 30 mV above its lock value and the first armed injection 3 ns early. VCTRL first jumps by 0.15 V, because UP pumps from the PFD's release until the first arming, and the error then shrinks by about 13 % a reference cycle (a = 0.16 from the measured slope). The tuning curves of the eight bands are in doc/plots/tuning.png.
+
+![Lock at the typical corner](doc/plots/lock.png)
+
+What has not been run or built is listed in signoff/pending, which CI prints on every run. The design review and the cases it covers are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
 
 ## Blocks
 

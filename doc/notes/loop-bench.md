@@ -15,4 +15,12 @@ The reference runs at a fixed phase, so the first armed comparison lands whereve
 
 ## CPU time
 
-CPU_TIME_TABLE
+The bench prints its own CPU time, the sum over its ngspice runs, as cpu_minutes. Two whole signoff runs were made on 2026-12-22 with the eight cores shared by every bench, and the CPU time grew with the load:
+
+| Corner | CPU minutes, first run | CPU minutes, second run | Band | Lock VCTRL (V) | ICP | Trim code |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 34.7 | 45.5 | 5 | 1.047 | 3 | 20 |
+| ss_125c_1v71 | 30.0 | 41.4 | 7 | 0.996 | 7 | 13 |
+| ff_m40c_1v89 | 41.5 | over 50 minutes of wall time, stopped | 4 | 0.975 | 2 | 30 |
+
+That is over the 30 minutes a corner that the bench was given, and it stands in signoff/pending. By simulated time, the closed loop (80 reference cycles at a 20 ps step) is about 60 % of it, the characterisation about 30 % and the trim search the rest. Fewer tuning points and 72 cycles would bring it near 30 minutes, but that run has not been made. The bench's time-out in signoff/annularclock.toml is 110 minutes of wall time, so a loaded machine does not stop it.
