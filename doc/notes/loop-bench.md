@@ -23,4 +23,4 @@ The bench prints its own CPU time, the sum over its ngspice runs, as cpu_minutes
 | ss_125c_1v71 | 30.0 | 41.4 | 7 | 0.996 | 7 | 13 |
 | ff_m40c_1v89 | 41.5 | over 50 minutes of wall time, stopped | 4 | 0.975 | 2 | 30 |
 
-That is over the 30 minutes a corner that the bench was given, and it stands in signoff/pending. By simulated time, the closed loop (80 reference cycles at a 20 ps step) is about 60 % of it, the characterisation about 30 % and the trim search the rest. Fewer tuning points and 72 cycles would bring it near 30 minutes, but that run has not been made. The bench's time-out in signoff/annularclock.toml is 110 minutes of wall time, so a loaded machine does not stop it.
+A third run of the fast corner on its own, with only one other bench running, took 29.5 CPU minutes and 31 minutes of wall time, and its figures were the same as the first run's. The loaded runs are over the 30 minutes a corner that the bench was given, and it stands in signoff/pending. By simulated time, the closed loop (80 reference cycles at a 20 ps step) is about 60 % of it, the characterisation about 30 % and the trim search the rest. Fewer tuning points and 72 cycles would bring it near 30 minutes, but that run has not been made. The bench's time-out in signoff/annularclock.toml is 110 minutes of wall time, so a loaded machine does not stop it.
