@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Closed loop of annularclock on transistors at one corner, run by signoff as bench loop."""
+"""Closed loop of annularclock on transistors at one corner, against the model, run by signoff as bench loop."""
 
 import os
-import resource
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,18 +21,26 @@ ROOT = Path(__file__).resolve().parent.parent
 T_REF = 10e-9
 N = 8
 F_TARGET = N / T_REF
-C_LOOP = 1.6e-12
-LOOP_GAIN = 0.17
 TRIM_CENTRE = 16
 START_OFFSET_V = 0.030
-REF_DELAY = 2e-9
-CYCLES = 80
-TRIM_CYCLE = 48
-CHAR_STOP = "25n"
-INJ_EN_LAG = 0.3e-9
+START_ERROR = 200e-12
+STEP = 100e-12
+INJ_EN_AT = 4e-9
+PRE_PULSE = (1e-9, 3e-9)
+PRE_STOP = 34e-9
+REGISTER_LAG = 0.3e-9
 
-TOP_PORTS = ("ref_in clk_out en inj_en preset wclr band2 band1 band0 nsel2 nsel1 nsel0 "
-             "icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 refb div reflost wide vctrl vdd vss")
+# reference cycles from the first injection
+TRIM_CYCLE = 36
+UNTRIMMED_CYCLES = 12
+STEP_CYCLE = 66
+LOCK_CYCLES = 16
+AFTER_STEP = 12
+
+TOP_PORTS = ("ref_in clk_out en inj_en preset band2 band1 band0 nsel2 nsel1 nsel0 "
+             "icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 refb div reflost armedq wideq earlyq vctrl vdd vss")
+PROBES = ("v(xtop.fb) v(xtop.fbref) v(xtop.mux) v(vctrl) v(clk_out) v(xtop.sel) v(refb) v(xtop.refbd) "
+          "v(xtop.line) v(xtop.pfdrst) v(reflost) i(vdd)")
 
 
 class SimulationError(RuntimeError):
@@ -43,10 +51,18 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def code_sources(vdd, band, nsel, icp, trim):
-    names = [f"band{b}" for b in (2, 1, 0)] + [f"nsel{b}" for b in (2, 1, 0)]
-    names += [f"icp{b}" for b in (2, 1, 0)] + [f"trim{b}" for b in (4, 3, 2, 1, 0)]
-    levels = bits(band, 3) + bits(nsel, 3) + bits(icp, 3) + bits(trim, 5)
+def icp_reset(band, path=ROOT / "rtl" / "ac_icp_reset.svh"):
+    """Pump code of a band as the controller loads it after the search, from its reset table."""
+    codes = dict((int(b), int(c)) for b, c in
+                 re.findall(r"(?m)^\s*localparam\s+logic\s*\[2:0\]\s*ICP_RESET_BAND(\d)\s*=\s*3'd(\d)\s*;", path.read_text()))
+    if sorted(codes) != list(range(8)):
+        raise SimulationError(f"{path.name} does not hold one pump code for each of the eight bands")
+    return codes[band]
+
+
+def code_sources(vdd, band, nsel, icp):
+    names = [f"band{b}" for b in (2, 1, 0)] + [f"nsel{b}" for b in (2, 1, 0)] + [f"icp{b}" for b in (2, 1, 0)]
+    levels = bits(band, 3) + bits(nsel, 3) + bits(icp, 3)
     return [f"v{name} {name} 0 dc {level * vdd}" for name, level in zip(names, levels)]
 
 
@@ -60,11 +76,21 @@ def trim_write(trim_before, trim_after, when):
     return lines
 
 
-def pump_trim(folder, header, netlist):
-    """The pump bench's own trim search, rerun here on this corner's netlist."""
+def reference(edges, vdd):
+    """PWL source of REF_IN rising at each of edges (s), 5 ns high, with the pre-pulse first."""
+    points = [(0.0, 0.0)]
+    for rise, fall in [PRE_PULSE] + [(edge, edge + T_REF / 2) for edge in edges]:
+        points += [(rise, 0.0), (rise + 100e-12, vdd), (fall, vdd), (fall + 100e-12, 0.0)]
+    text = " ".join(f"{time:.12g} {level:g}" for time, level in points)
+    return f"vrefsrc refsrc 0 pwl({text})"
+
+
+def pump_trim(folder, header, netlist, v_lock):
+    """The pump bench's own trim search, rerun here on this corner's netlist at the lock voltage."""
     body = (ROOT / "bench" / "pump.sp").read_text().splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
-    lines = ["* annularclock pump trim search", f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]
+    lines = ["* annularclock pump trim search", f'.include "{header}"', f'.include "{netlist}"',
+             *body, f".param vlock={v_lock:.4f}", ".end"]
     deck = folder / "pump.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, folder / "pump.log")
@@ -81,8 +107,14 @@ def deck_head(title, header, netlist):
             f'.include "{ROOT / "spice" / "annularclock.spice"}"',
             "vdd vdd 0 dc {vdd}",
             "vss vss 0 dc 0",
+            "vddref vddref 0 dc {vdd}",
             f"xtop {TOP_PORTS} annularclock",
-            "cphy clk_out 0 200f"]
+            "cphy clk_out 0 200f",
+            "* the controller's flops on the held flags",
+            "xarmedload armedq refb vddref vss vss vddref vddref nc_armed sky130_fd_sc_hd__dfrtp_1",
+            "xwideload wideq refb vddref vss vss vddref vddref nc_wide sky130_fd_sc_hd__dfrtp_1",
+            "xearlyload earlyq refb vddref vss vss vddref vddref nc_early sky130_fd_sc_hd__dfrtp_1",
+            "xdivload div div vddref vss vss vddref vddref nc_div sky130_fd_sc_hd__dfrtp_1"]
 
 
 def run_ngspice(deck_path, log_path):
@@ -96,95 +128,45 @@ def run_ngspice(deck_path, log_path):
         raise SimulationError(f"ngspice failed on {deck_path.name} (exit {done.returncode}): {bad[:2]}; see {log_path}")
 
 
-def frequency(path, vdd):
-    waves = read_wrdata(path)
-    mux = crossings(waves["time"], waves["v(xtop.mux)"], vdd / 2, "rise")
-    if len(mux) < 8:
-        raise SimulationError(f"{path.name}: the ring gave {len(mux)} edges, too few to read its frequency")
-    last = mux[len(mux) // 2:]
-    return (len(last) - 1) / (last[-1] - last[0])
-
-
-def characterise(folder, header, netlist, vdd):
-    """Free-running ring in the whole top level, VCTRL forced, injection off."""
-    vpreset_guess = 1.05
-    controls = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    runs = []
-    for band in range(8):
-        runs.append(("preset", band, vpreset_guess))
-    sweep = [round(0.55 + 0.1 * k, 3) for k in range(8)]
-    lines = deck_head("annularclock ring characterisation", header, netlist)
-    lines += code_sources(vdd, 0, N - 4, 3, TRIM_CENTRE)
-    lines += ["ven en 0 dc {vdd}", "vinj inj_en 0 dc 0", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
-              "vrefin ref_in 0 dc 0", f"vforce vctrl 0 dc {vpreset_guess}", ".ic v(xtop.mux)=0"]
-    lines.append(".control")
-    lines += controls
-    for index, (_, band, volts) in enumerate(runs):
-        for bit, level in zip((2, 1, 0), bits(band, 3)):
-            lines.append(f"alter vband{bit} dc={level * vdd}")
-        lines.append(f"alter vforce dc={volts}")
-        lines += [f"tran 20p {CHAR_STOP}", f"wrdata char{index}.txt v(xtop.mux)"]
-    lines += [".endc", ".end"]
-    deck = folder / "characterise.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, folder / "characterise.log")
-    preset = [frequency(folder / f"char{index}.txt", vdd) for index in range(8)]
-
-    fast = [band for band in range(8) if preset[band] >= F_TARGET]
-    if not fast:
-        raise SimulationError(f"no band reaches {F_TARGET / 1e6:.0f} MHz at VCTRL = {vpreset_guess} V: {preset}")
-    band = fast[0]
-
-    lines = deck_head("annularclock ring tuning", header, netlist)
-    lines += code_sources(vdd, band, N - 4, 3, TRIM_CENTRE)
-    lines += ["ven en 0 dc {vdd}", "vinj inj_en 0 dc 0", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
-              "vrefin ref_in 0 dc 0", f"vforce vctrl 0 dc {sweep[0]}", ".ic v(xtop.mux)=0", ".control"]
-    lines += controls
-    for index, volts in enumerate(sweep):
-        lines += [f"alter vforce dc={volts}", f"tran 20p {CHAR_STOP}", f"wrdata tune{index}.txt v(xtop.mux)"]
-    lines += [".endc", ".end"]
-    deck = folder / "tune.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, folder / "tune.log")
-    tuning = numpy.array([frequency(folder / f"tune{index}.txt", vdd) for index in range(len(sweep))])
-    volts = numpy.array(sweep)
-    if numpy.any(numpy.diff(tuning) <= 0):
-        raise SimulationError(f"band {band} does not tune monotonically: {tuning}")
-    if not tuning[0] < F_TARGET < tuning[-1]:
-        raise SimulationError(f"band {band} spans {tuning[0] / 1e6:.0f} to {tuning[-1] / 1e6:.0f} MHz, not {F_TARGET / 1e6:.0f}")
-    v_lock = float(numpy.interp(F_TARGET, tuning, volts))
-    slope = float(numpy.interp(v_lock, volts[1:] / 2 + volts[:-1] / 2, numpy.diff(tuning) / numpy.diff(volts)))
-    return band, v_lock, slope / F_TARGET, preset, volts, tuning
-
-
-def pump_code(sensitivity):
-    """ICP for the centre loop gain, a = T_ref S I_cp / C."""
-    current = LOOP_GAIN * C_LOOP / (T_REF * sensitivity)
-    return int(min(7, max(0, round(current / 10e-6) - 1)))
-
-
-def closed_loop(folder, name, header, netlist, vdd, band, v_start, icp, trims, ref_delay, cycles):
-    stop = ref_delay + cycles * T_REF + 3e-9
+def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, stop, probes, step):
     lines = deck_head("annularclock closed loop", header, netlist)
-    lines += [line for line in code_sources(vdd, band, N - 4, icp, 0) if not line.startswith("vtrim")]
-    lines += trim_write(*trims, ref_delay + TRIM_CYCLE * T_REF + INJ_EN_LAG)
-    # INJ_EN as the controller gives it, just after a REFB edge
-    enable = ref_delay + T_REF + INJ_EN_LAG
-    lines += ["ven en 0 dc {vdd}", "vpreset preset 0 dc 0", "vwclr wclr 0 dc 0",
-              "vddref vddref 0 dc {vdd}",
-              f"vinjsrc injsrc 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {{vdd}})",
+    lines += code_sources(vdd, band, N - 4, icp)
+    lines += trim_write(*trims)
+    lines += ["ven en 0 dc {vdd}", "vpreset preset 0 dc 0",
+              f"vinjsrc injsrc 0 pwl(0 0 {INJ_EN_AT:.6g} 0 {INJ_EN_AT + 100e-12:.6g} {{vdd}})",
               "xinjdrv injsrc vss vss vddref vddref inj_en sky130_fd_sc_hd__buf_2",
-              f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.4g} {T_REF:.4g})",
+              reference(ref_edges, vdd),
               "xrefdrv refsrc vss vss vddref vddref ref_in sky130_fd_sc_hd__buf_2",
               f".ic v(vctrl)={v_start:.4f} v(xtop.mux)=0",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran 5p {stop:.4g} 0 20p",
-              f"wrdata {name}.txt v(xtop.fb) v(xtop.fbref) v(xtop.mux) v(vctrl) v(clk_out) v(xtop.sel) v(refb) v(xtop.line) v(xtop.pfdrst) v(xtop.up) v(xtop.dn) i(vdd)",
+              f"tran {step} {stop:.6g} 0 20p",
+              f"wrdata {name}.txt {probes}",
               ".endc", ".end"]
-    deck = folder / f"{name}.sp"
+    return lines
+
+
+def first_arming(folder, header, netlist, vdd, band, v_start, icp, trim):
+    """The same start with the reference held low after its pre-pulse: REF_IN to REFBD, and the first armed LINE rise."""
+    lines = loop_deck("start", header, netlist, vdd, band, v_start, icp, (trim, trim, 1.0), [], PRE_STOP,
+                      "v(ref_in) v(xtop.refbd) v(xtop.sel) v(xtop.line)", "2p")
+    deck = folder / "start.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, folder / f"{name}.log")
-    return read_wrdata(folder / f"{name}.txt")
+    run_ngspice(deck, folder / "start.log")
+    waves = read_wrdata(folder / "start.txt")
+    time = waves["time"]
+    ref_in = crossings(time, waves["v(ref_in)"], vdd / 2, "rise")
+    refbd = crossings(time, waves["v(xtop.refbd)"], vdd / 2, "rise")
+    if len(ref_in) != 1 or len(refbd) != 1:
+        raise SimulationError(f"the pre-pulse gave {len(ref_in)} REF_IN and {len(refbd)} REFBD edges, not one each")
+    sel = crossings(time, waves["v(xtop.sel)"], vdd / 2, "rise")
+    sel = sel[sel > INJ_EN_AT]
+    if len(sel) == 0:
+        raise SimulationError(f"SEL never armed within {PRE_STOP * 1e9:.0f} ns of the start")
+    line = crossings(time, waves["v(xtop.line)"], vdd / 2, "rise")
+    line = line[line > sel[0]]
+    if len(line) == 0:
+        raise SimulationError("LINE did not rise after the first arming")
+    return float(refbd[0] - ref_in[0]), float(line[0])
 
 
 def armed_errors(waves, vdd):
@@ -197,57 +179,108 @@ def armed_errors(waves, vdd):
     return fb, fbref, armed, errors
 
 
+def in_cycles(times, first, start, stop):
+    """Those of times (FBREF edges) that fall in reference cycles start to stop - 1 counted from first."""
+    cycle = numpy.round((numpy.asarray(times) - first) / T_REF)
+    return (cycle >= start) & (cycle < stop)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
-    band, v_lock, sensitivity, preset, volts, tuning = characterise(folder, header, netlist, vdd)
-    icp = pump_code(sensitivity)
+    # model parameters at this corner, and the lock point that the band search leads to
+    from model_bench import lock_point, measure_parameters, model_phase_step  # noqa: E402
+    from step_compare import step_error_pct  # noqa: E402
+    params = measure_parameters(folder, header, netlist, vdd)
+    point = lock_point(params, N)
+    band, v_lock, sensitivity = point["band"], point["vctrl_v"], point["sensitivity_per_v"]
+    icp = icp_reset(band)
     print(f"band = {band}")
     print(f"v_lock_v = {v_lock:.4f}")
     print(f"sensitivity_per_v = {sensitivity:.4f}")
     print(f"icp = {icp}")
-    numpy.savetxt(folder / "tuning.csv", numpy.column_stack([volts, tuning]), delimiter=",",
-                  header="vctrl_v,frequency_hz", comments="")
 
-    trim = pump_trim(folder, header, netlist)
+    trim = pump_trim(folder, header, netlist, v_lock)
     print(f"trim_code = {trim}")
 
+    # the first armed comparison sees the ring START_ERROR early
     v_start = v_lock + START_OFFSET_V
-    waves = closed_loop(folder, "loop", header, netlist, vdd, band, v_start, icp, (TRIM_CENTRE, trim), REF_DELAY, CYCLES)
+    ref_to_refbd, line_rise = first_arming(folder, header, netlist, vdd, band, v_start, icp, TRIM_CENTRE)
+    first = line_rise + START_ERROR - ref_to_refbd
+    cycles = STEP_CYCLE + AFTER_STEP
+    ref_edges = [first + k * T_REF + (STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles + 1)]
+    trim_at = first + TRIM_CYCLE * T_REF + REGISTER_LAG
+    stop = first + cycles * T_REF + 2e-9
+
+    lines = loop_deck("loop", header, netlist, vdd, band, v_start, icp, (TRIM_CENTRE, trim, trim_at), ref_edges,
+                      stop, PROBES, "5p")
+    deck = folder / "loop.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, folder / "loop.log")
+    waves = read_wrdata(folder / "loop.txt")
+
     time = waves["time"]
     fb, fbref, armed, errors = armed_errors(waves, vdd)
     mux = crossings(time, waves["v(xtop.mux)"], vdd / 2, "rise")
-    t_end = time[-1]
+    first_fbref = first + ref_to_refbd  # close enough to sort FBREF edges into cycles
     numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([armed, errors]), delimiter=",",
                   header="fbref_s,error_s", comments="")
     numpy.savetxt(folder / "vctrl.csv", numpy.column_stack([time[::20], waves["v(vctrl)"][::20]]), delimiter=",",
                   header="time_s,vctrl_v", comments="")
 
     print(f"armed_injections = {len(armed)}")
-    if len(errors):
-        print(f"start_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"lock_error_ps = {lock_error_ps(fb, fbref, t_end, T_REF, 16):.2f}")
+    if len(errors) == 0:
+        raise SimulationError("no armed injection in the whole run")
+    print(f"start_error_ps = {errors[0] * 1e12:.1f}")
+    reflost = numpy.max(waves["v(reflost)"]) > vdd / 2
+    print(f"reflost_in_loop = {int(reflost)}")
+    print(f"vctrl_max_v = {float(numpy.max(waves['v(vctrl)'])):.4f}")
+    print(f"vctrl_min_v = {float(numpy.min(waves['v(vctrl)'])):.4f}")
 
-    switch = REF_DELAY + TRIM_CYCLE * T_REF
-    before = armed[(armed > switch - 16 * T_REF) & (armed < switch)]
-    if len(before) < 16:
-        raise SimulationError(f"{len(before)} armed injections in the 16 cycles before the trim write")
+    # untrimmed and trimmed windows
+    before = armed[in_cycles(armed, first_fbref, TRIM_CYCLE - UNTRIMMED_CYCLES, TRIM_CYCLE)]
+    if len(before) < UNTRIMMED_CYCLES:
+        raise SimulationError(f"{len(before)} armed injections in the {UNTRIMMED_CYCLES} cycles before the trim write")
     untrimmed = injected_error_ps(mux, before, N)
     print(f"inj_error_untrimmed_ps = {worst_abs(untrimmed):.2f}")
     print(f"inj_error_untrimmed_mean_ps = {float(numpy.mean(untrimmed)):.2f}")
 
-    window = armed[armed > t_end - 16 * T_REF]
+    lock_start, lock_end = STEP_CYCLE - LOCK_CYCLES, STEP_CYCLE
+    window = armed[in_cycles(armed, first_fbref, lock_start, lock_end)]
+    if len(window) < LOCK_CYCLES:
+        raise SimulationError(f"{len(window)} armed injections in the {LOCK_CYCLES} cycles before the phase step")
     trimmed = injected_error_ps(mux, window, N)
     print(f"inj_error_ps = {worst_abs(trimmed):.2f}")
     print(f"inj_error_mean_ps = {float(numpy.mean(trimmed)):.2f}")
+    t_lock_end = first_fbref + (lock_end - 0.5) * T_REF
+    print(f"lock_error_ps = {lock_error_ps(fb, fbref, t_lock_end, T_REF, LOCK_CYCLES):.2f}")
 
-    start = t_end - 16 * T_REF
-    print(f"power_mw = {mean_power_mw(time, waves['i(vdd)'], vdd, start, t_end):.3f}")
-    print(f"spur_dbc = {spur_dbc(time, waves['v(clk_out)'], F_TARGET, 1 / T_REF, start, t_end):.2f}")
-    print(f"vctrl_final_v = {float(numpy.mean(waves['v(vctrl)'][time > start])):.4f}")
+    start = t_lock_end - LOCK_CYCLES * T_REF
+    print(f"power_mw = {mean_power_mw(time, waves['i(vdd)'], vdd, start, t_lock_end):.3f}")
+    print(f"spur_dbc = {spur_dbc(time, waves['v(clk_out)'], F_TARGET, 1 / T_REF, start, t_lock_end):.2f}")
+    settled = waves["v(vctrl)"][(time > start) & (time < t_lock_end)]
+    print(f"vctrl_lock_v = {float(numpy.mean(settled)):.4f}")
+
+    # phase step, against the model on the same step
+    offset = float(numpy.mean(errors[in_cycles(armed, first_fbref, lock_start, lock_end)]))
+    stepped = in_cycles(armed, first_fbref, STEP_CYCLE, cycles)
+    transistor = errors[stepped] - offset
+    if len(transistor) != AFTER_STEP:
+        raise SimulationError(f"{len(transistor)} armed injections in the {AFTER_STEP} cycles from the phase step")
+    model = numpy.asarray(model_phase_step(folder / "model_step", folder / "params.txt", N, band, icp, trim,
+                                           STEP * 1e12, LOCK_CYCLES, AFTER_STEP))
+    if not numpy.all(numpy.isfinite(model)):
+        raise SimulationError("the model skipped an injection around the phase step")
+    model = model[LOCK_CYCLES:] - numpy.mean(model[:LOCK_CYCLES])
+    count = min(len(model), len(transistor))
+    numpy.savetxt(folder / "step.csv", numpy.column_stack([transistor[:count], model[:count]]),
+                  delimiter=",", header="transistor_s,model_s", comments="")
+    print(f"step_error_pct = {step_error_pct(transistor, model):.2f}")
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
 
