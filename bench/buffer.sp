@@ -1,4 +1,4 @@
-buffer: ac_outbuf duty cycle and edges at 800 MHz, ac_refbuf edges at 100 MHz
+buffer: ac_outbuf duty cycle and edges at 800 MHz, ac_refbuf edges and REFBD delay at 100 MHz
 
 * supplies, one for each buffer for its power
 vdd vdd 0 {vdd}
@@ -21,11 +21,22 @@ cw_clk_out clk_out vss 15f
 vref ref 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 xref_drive ref vss vss vdd vdd ref_in sky130_fd_sc_hd__inv_2
 
-xrefbuf ref_in refb vdd_refbuf vss ac_refbuf
+xrefbuf ref_in refb refbd vdd_refbuf vss ac_refbuf
 
-* REFB gates (mux, divider, controller clock) and the top-level wire
+* REFB gates (divider and controller clock) and the top-level wire
 cgates_refb refb vss 42f
 cw_refb refb vss 18f
+
+* REFBD into the mux's reference input, the FBREF gate and the sign detector, with its wire.
+* The kit inverter stands in for ac_early's input until that block is drawn.
+xmux line refbd sel mux_out vdd vss ac_ring_mux
+vline line 0 0
+vsel sel 0 {vdd}
+cmux_out mux_out vss 20f
+xfbref refbd vdd fbref vdd vss ac_divider_and2
+cfbref fbref vss 8f
+xearly refbd vss vss vdd vdd nc_early sky130_fd_sc_hd__inv_1
+cw_refbd refbd vss 18f
 
 .tran 5p 22n
 
@@ -70,6 +81,17 @@ meas tran refb_fall_s trig v(refb) val=$&high fall=2 targ v(refb) val=$&low fall
 let refb_rise_ps = refb_rise_s*1e12
 let refb_fall_ps = refb_fall_s*1e12
 print refb_rise_ps refb_fall_ps
+
+* REFBD edges and its delay after REFB
+meas tran refbd_rise_s trig v(refbd) val=$&low rise=2 targ v(refbd) val=$&high rise=2
+meas tran refbd_fall_s trig v(refbd) val=$&high fall=2 targ v(refbd) val=$&low fall=2
+meas tran refbd_delay_s trig v(refb) val=$&half rise=2 targ v(refbd) val=$&half rise=2
+meas tran refbd_delay_fall_s trig v(refb) val=$&half fall=2 targ v(refbd) val=$&half fall=2
+let refbd_rise_ps = refbd_rise_s*1e12
+let refbd_fall_ps = refbd_fall_s*1e12
+let refbd_delay_ns = refbd_delay_s*1e9
+let refbd_delay_fall_ns = refbd_delay_fall_s*1e9
+print refbd_rise_ps refbd_fall_ps refbd_delay_ns refbd_delay_fall_ns
 meas tran irefbuf avg i(vrefbuf) from=10n to=20n
 let refbuf_power_mw = -irefbuf*supply*1e3
 print refbuf_power_mw

@@ -1,6 +1,7 @@
-* ac_divider: TSPC modulo-N counter of MUX, injection select, timeout and REFB watchdog
+* ac_divider: TSPC modulo-N counter of MUX, injection select, PFD reset, loss of reference and held flags
 
-.subckt ac_divider MUX LINE REFB NSEL2 NSEL1 NSEL0 INJ_EN SEL FB FBREF PFDRST DIV REFLOST VDD VSS
+.subckt ac_divider MUX LINE REFB REFBD NSEL2 NSEL1 NSEL0 INJ_EN WIDE EARLY SEL FB FBREF PFDRST WCLR
++ DIV REFLOST ARMEDQ WIDEQ EARLYQ VDD VSS
 
 * input buffers
 xmuxn MUX MUXN VDD VSS ac_divider_inv
@@ -38,54 +39,97 @@ xdivd TCN WRAPN DIVD VDD VSS ac_divider_nand2
 xdiv CLK DIVD DIVQ DIVQN VDD VSS ac_divider_tspc
 xdivo DIVQN DIV VDD VSS ac_divider_invx4
 
-* INJ_EN retimed on the LINE fall of the first state after the wrap
+* INJ_EN retimed on the LINE fall of the first state after the wrap, cleared at once when it falls
 xcken LINEI WRAPN CKEN VDD VSS ac_divider_nor2
-xenr INJ_EN CKEN VDD ENR ENRN VDD VSS ac_divider_dffr
+xenr INJ_EN CKEN INJ_EN ENR ENRN VDD VSS ac_divider_dffr
 
-* REFB watchdog, clocked on the DIV fall two ring cycles after the wrap
-* It counts only after the first arming, because until then the ring runs free and DIV slips against REFB.
-xrefd1 REFB REFD1 VDD VSS ac_divider_delay
-xrefd2 REFD1 REFD VDD VSS ac_divider_delay
-xrefn REFB REFN VDD VSS ac_divider_invx2
-xrefp REFN REFD REFP VDD VSS ac_divider_nor2
-xactive VDD SEL INJ_EN ACTIVE ACTIVEN VDD VSS ac_divider_dffr
-xw1rn REFP ACTIVEN W1RN VDD VSS ac_divider_nor2
-xw1 VDD DIVQN W1RN W1 W1N VDD VSS ac_divider_dffr
-xlostd W1N LOSTN LOSTD VDD VSS ac_divider_nand2
-xlost LOSTD DIVQN INJ_EN LOST LOSTN VDD VSS ac_divider_dffr
-xlosto LOSTN REFLOST VDD VSS ac_divider_invx4
+* reference low on both taps, the condition for arming
+* REFBD must be low as well, or a REFB that fell just before LINE would leave the mux switching to a high REFBD.
+xreflow REFB REFBD REFLOW VDD VSS ac_divider_nor2
 
 * arming flag, registered so that it is ready long before LINE falls in the last state
 xarmen Q0 ENR LOSTN ARMEN VDD VSS ac_divider_nand3
 xarmd Q2 Q1 ARMEN ARMD VDD VSS ac_divider_nor3
 xarm CLK ARMD ARM ARMN VDD VSS ac_divider_tspc
 
-* SEL set on the LINE fall if REFB is low, cleared by LINE and REFB high or by the timeout
-xsetn LINEN REFN ARM SETN VDD VSS ac_divider_nand3
-xclrn LINE REFB TIMEOUT CLRN VDD VSS ac_divider_aoi21
+* SEL set on the LINE fall if the reference is low, cleared by LINE and REFBD high or by the timeout
+xsetn LINEN REFLOW ARM SETN VDD VSS ac_divider_nand3
+xclrn LINE REFBD TIMEOUT CLRN VDD VSS ac_divider_aoi21
 xsel SETN CLRN SEL SELN VDD VSS ac_divider_latch
+xseli SEL SELI VDD VSS ac_divider_inv
 
 * SEL timeout, started by LINE rising while SEL is high
 xtimen SEL LINEI TIMEN VDD VSS ac_divider_nand2
 xtimea TIMEN TIMEA VDD VSS ac_divider_inv
 xtimeout TIMEA TIMEOUT VDD VSS ac_divider_timeout
+xtimeoutn TIMEOUT TIMEOUTN VDD VSS ac_divider_inv
 
-* PFD reset, held while disabled, pulsed at each arming
+* arming pulse on PFDRST, from the LINE fall to the fall of the delayed LINE
+* Once SEL is set the pulse ignores REFB, so a reference edge just after the arming cannot cut it short.
+xlined LINE LINED VDD VSS ac_divider_delay
+xreflown REFLOW REFLOWN VDD VSS ac_divider_inv
+xpulsex REFLOWN SELI PULSEX VDD VSS ac_divider_nand2
+xpulsen ARM PULSEX LINED PULSEN VDD VSS ac_divider_nand3
+xpulse LINE PULSEN PULSE VDD VSS ac_divider_nor2
+
+* PFD released by an arming pulse, held in reset while disabled or lost and from a timeout on
 xhold ENR LOSTN HOLD VDD VSS ac_divider_nand2
 xholdn HOLD HOLDN VDD VSS ac_divider_inv
-xlined LINE LINED VDD VSS ac_divider_delay
-xpulsen ARM REFN LINED PULSEN VDD VSS ac_divider_nand3
-xpfdrst LINE PULSEN HOLDN PFDRST VDD VSS ac_divider_oai21
+xfreerst HOLDN TIMEOUTN FREERST VDD VSS ac_divider_nand2
+xfree FREERST FREEN FREE VDD VSS ac_divider_nor2
+xfreen PULSE FREE FREEN VDD VSS ac_divider_nor2
+xpfdrst LINE PULSEN FREE PFDRST VDD VSS ac_divider_oai21
+
+* timeout count, cleared while REFB is high, two timeouts raise REFLOST
+xt1rn REFB HOLD T1RN VDD VSS ac_divider_nor2
+xt1 VDD TIMEOUT T1RN T1 T1N VDD VSS ac_divider_dffr
+xt2 T1 TIMEOUT ENR T2 T2N VDD VSS ac_divider_dffr
+
+* REFB watchdog, clocked on the DIV fall and cleared while the reference is low
+* Two DIV edges inside one high phase of REFB mean that it is stuck high.
+xw1rn REFLOW HOLD W1RN VDD VSS ac_divider_nor2
+xw1 VDD DIVQN W1RN W1 W1N VDD VSS ac_divider_dffr
+xlostd W1N LOSTQN LOSTD VDD VSS ac_divider_nand2
+xlost LOSTD DIVQN ENR LOST LOSTQN VDD VSS ac_divider_dffr
+
+* REFLOST, latched until the retimed INJ_EN falls
+xlostn LOST T2 LOSTN VDD VSS ac_divider_nor2
+xlosto LOSTN REFLOST VDD VSS ac_divider_invx4
+
+* armed flag, set by SEL and cleared by WCLR
+xarmed SELI ARMEDB ARMED VDD VSS ac_divider_nand2
+xarmedb ARMED WCLRN ARMEDB VDD VSS ac_divider_nand2
+
+* half count: HALF is high floor(N / 2) states after the wrap, taken from a shift register on WRAP
+* so that nothing more loads the counter's own nets
+xh1 CLK WRAP H1 H1N VDD VSS ac_divider_tspc
+xh2 CLK H1 H2 H2N VDD VSS ac_divider_tspc
+xh3 CLK H2 H3 H3N VDD VSS ac_divider_tspc
+xh4 CLK H3 H4 H4N VDD VSS ac_divider_tspc
+xn45 NSEL2 NSEL1 N45 VDD VSS ac_divider_nor2
+xn67 NSEL1N NSEL2 N67 VDD VSS ac_divider_nor2
+xhalf2 H2 N45 HALF2N VDD VSS ac_divider_nand2
+xhalf3 H3 N67 HALF3N VDD VSS ac_divider_nand2
+xhalf4 H4 NSEL2 HALF4N VDD VSS ac_divider_nand2
+xhalf HALF2N HALF3N HALF4N HALF VDD VSS ac_divider_nand3
+
+* held flags, copied at the start of state M, then WCLR clears their sources
+xarmedq ARMED HALF VDD ARMEDQ ARMEDQN VDD VSS ac_divider_dffr
+xwideq WIDE HALF VDD WIDEQ WIDEQN VDD VSS ac_divider_dffr
+xearlyq EARLY HALF VDD EARLYQ EARLYQN VDD VSS ac_divider_dffr
+xhalfdly HALF HALFDLY VDD VSS ac_divider_delay
+xwclrn HALF HALFDLY WCLRN VDD VSS ac_divider_nand2
+xwclr WCLRN WCLR VDD VSS ac_divider_invx2
 
 * matched gates into the PFD
 xfb LINE SEL FB VDD VSS ac_divider_and2
-xfbref REFB VDD FBREF VDD VSS ac_divider_and2
+xfbref REFBD VDD FBREF VDD VSS ac_divider_and2
 
 * wire loads, 0.15 fF/um
 * 20 um
 cw_muxn MUXN VSS 3f
-* 60 um, clock to six flops
-cw_clk CLK VSS 9f
+* 90 um, clock to ten flops
+cw_clk CLK VSS 13.5f
 * 20 um
 cw_linen LINEN VSS 3f
 * 30 um
@@ -150,30 +194,10 @@ cw_cken CKEN VSS 3f
 cw_enr ENR VSS 4.5f
 * 10 um
 cw_enrn ENRN VSS 1.5f
-* 10 um
-cw_refd1 REFD1 VSS 1.5f
-* 20 um
-cw_refd REFD VSS 3f
-* 20 um
-cw_refn REFN VSS 3f
-* 10 um
-cw_refp REFP VSS 1.5f
-* 20 um
-cw_w1rn W1RN VSS 3f
-* 10 um
-cw_active ACTIVE VSS 1.5f
-* 10 um
-cw_activen ACTIVEN VSS 1.5f
-* 10 um
-cw_w1 W1 VSS 1.5f
-* 10 um
-cw_w1n W1N VSS 1.5f
-* 10 um
-cw_lostd LOSTD VSS 1.5f
-* 10 um
-cw_lost LOST VSS 1.5f
 * 30 um
-cw_lostn LOSTN VSS 4.5f
+cw_reflow REFLOW VSS 4.5f
+* 10 um
+cw_reflown REFLOWN VSS 1.5f
 * 10 um
 cw_armen ARMEN VSS 1.5f
 * 10 um
@@ -188,18 +212,90 @@ cw_setn SETN VSS 1.5f
 cw_clrn CLRN VSS 3f
 * 10 um
 cw_seln SELN VSS 1.5f
+* 20 um
+cw_seli SELI VSS 3f
 * 10 um
 cw_timen TIMEN VSS 1.5f
 * 10 um
 cw_timea TIMEA VSS 1.5f
-* 30 um
-cw_timeout TIMEOUT VSS 4.5f
+* 40 um
+cw_timeout TIMEOUT VSS 6f
+* 20 um
+cw_timeoutn TIMEOUTN VSS 3f
 * 20 um
 cw_lined LINED VSS 3f
 * 10 um
-cw_pulsen PULSEN VSS 1.5f
+cw_pulsex PULSEX VSS 1.5f
+* 20 um
+cw_pulsen PULSEN VSS 3f
+* 10 um
+cw_pulse PULSE VSS 1.5f
 * 10 um
 cw_hold HOLD VSS 1.5f
 * 20 um
 cw_holdn HOLDN VSS 3f
+* 10 um
+cw_freerst FREERST VSS 1.5f
+* 20 um
+cw_free FREE VSS 3f
+* 10 um
+cw_freen FREEN VSS 1.5f
+* 20 um
+cw_t1rn T1RN VSS 3f
+* 10 um
+cw_t1 T1 VSS 1.5f
+* 10 um
+cw_t1n T1N VSS 1.5f
+* 10 um
+cw_t2 T2 VSS 1.5f
+* 10 um
+cw_t2n T2N VSS 1.5f
+* 20 um
+cw_w1rn W1RN VSS 3f
+* 10 um
+cw_w1 W1 VSS 1.5f
+* 10 um
+cw_w1n W1N VSS 1.5f
+* 10 um
+cw_lostd LOSTD VSS 1.5f
+* 10 um
+cw_lost LOST VSS 1.5f
+* 10 um
+cw_lostqn LOSTQN VSS 1.5f
+* 30 um
+cw_lostn LOSTN VSS 4.5f
+* 20 um
+cw_armed ARMED VSS 3f
+* 10 um
+cw_armedb ARMEDB VSS 1.5f
+* 10 um
+cw_h1 H1 VSS 1.5f
+* 10 um
+cw_h2 H2 VSS 1.5f
+* 10 um
+cw_h3 H3 VSS 1.5f
+* 10 um
+cw_h4 H4 VSS 1.5f
+* 10 um
+cw_n45 N45 VSS 1.5f
+* 10 um
+cw_n67 N67 VSS 1.5f
+* 10 um
+cw_half2n HALF2N VSS 1.5f
+* 10 um
+cw_half3n HALF3N VSS 1.5f
+* 10 um
+cw_half4n HALF4N VSS 1.5f
+* 40 um, clock of the held flags
+cw_half HALF VSS 6f
+* 10 um
+cw_halfdly HALFDLY VSS 1.5f
+* 20 um
+cw_wclrn WCLRN VSS 3f
+* 10 um
+cw_armedqn ARMEDQN VSS 1.5f
+* 10 um
+cw_wideqn WIDEQN VSS 1.5f
+* 10 um
+cw_earlyqn EARLYQN VSS 1.5f
 .ends

@@ -32,9 +32,9 @@ L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {about 60 kOhm, RC ln2 near 4 ns} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {about 100 fF} 640 40 0 0 0.2 0.2 {}
+T {about 60 kOhm} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
+T {about 125 fF, sets 4.3 ns at tt} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
 W=1
 L=0.15
@@ -47,27 +47,27 @@ spiceprefix=X
 }
 T {empties C1 as soon as SEL or LINE falls} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP2
-W=1
-L=0.15
+W=0.42
+L=4
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {threshold near VDD/2} 1040 40 0 0 0.2 0.2 {}
+T {weak load, so TN falls once T reaches about the NMOS threshold} 1040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN3
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {threshold near VDD/2} 40 300 0 0 0.2 0.2 {}
+T {threshold falls when hot, against R1 rising, so the timeout spreads less than the RC} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MP3
 W=1
 L=0.15
@@ -107,7 +107,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l14 lab=AN}
 C {lab_pin.sym} 820 0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 820 -30 0 1 {name=l16 lab=T}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 980 0 0 0 {name=l18 lab=T}
+C {lab_pin.sym} 980 0 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1020 -30 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 lab=TN}

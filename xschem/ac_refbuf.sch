@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -160 0 0 {name=p1 lab=IN}
-C {opin.sym} -300 -140 0 0 {name=p2 lab=OUT}
-C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -300 -100 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -60 0 0 {name=M1
+C {ipin.sym} -200 0 0 0 {name=p1 lab=IN}
+C {opin.sym} 520 -200 0 0 {name=p2 lab=OUT}
+C {opin.sym} 1520 0 0 0 {name=p5 lab=OUTD}
+C {iopin.sym} -200 -240 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -200 -220 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
 W=2
 L=0.15
 nf=1
@@ -18,12 +19,7 @@ nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -80 -90 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -80 -60 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} -80 -30 0 1 {name=l3 lab=MID}
-C {lab_pin.sym} -120 -60 0 0 {name=l4 lab=IN}
-T {stage 1 small: REF_IN sees about 4.5 fF} -60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 60 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2
 W=1
 L=0.15
 nf=1
@@ -33,12 +29,7 @@ nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -80 30 0 1 {name=l5 lab=MID}
-C {lab_pin.sym} -80 60 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} -80 90 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} -120 60 0 0 {name=l8 lab=IN}
-T {half of M1, threshold near VDD/2} -60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=M3
 W=10
 L=0.15
 nf=2
@@ -48,12 +39,7 @@ nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -90 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 320 -60 0 1 {name=l10 lab=VDD}
-C {lab_pin.sym} 320 -30 0 1 {name=l11 lab=OUT}
-C {lab_pin.sym} 280 -60 0 0 {name=l12 lab=MID}
-T {REFB rise under 70 ps into 60 fF at ss, 125 C} 340 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=M4
 W=4
 L=0.15
 nf=2
@@ -63,8 +49,170 @@ nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 30 0 1 {name=l13 lab=OUT}
-C {lab_pin.sym} 320 60 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 320 90 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 280 60 0 0 {name=l16 lab=MID}
-T {fall matched to the rise} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M5
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M6
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1
+W=0.35
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 90 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=M7
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=M8
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=M9
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 60 0 0 {name=M10
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=M11
+W=5
+L=0.15
+nf=2
+mult=1
+ad=0.725 as=1.45 pd=5.58 ps=11.16
+nrd=0 nrs=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 60 0 0 {name=M12
+W=2.5
+L=0.15
+nf=1
+mult=1
+ad=0.725 as=0.725 pd=5.58 ps=5.58
+nrd=0 nrs=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -60 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 60 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 90 0 1 {name=l4 lab=VSS}
+C {lab_wire.sym} 100 0 0 0 {name=l5 lab=MID}
+C {lab_pin.sym} 220 -90 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 220 -60 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 220 60 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 220 90 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 420 -90 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 420 -60 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 420 60 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 420 90 0 1 {name=l13 lab=VSS}
+C {lab_wire.sym} 460 0 0 0 {name=l14 lab=TAP}
+C {lab_pin.sym} 580 0 0 0 {name=l15 lab=VSS}
+C {lab_wire.sym} 740 60 0 0 {name=l16 lab=SLOW}
+C {lab_pin.sym} 700 120 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 820 -90 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 820 -60 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 820 60 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 820 90 0 1 {name=l21 lab=VSS}
+C {lab_wire.sym} 900 0 0 0 {name=l22 lab=SLOWN}
+C {lab_pin.sym} 1020 -90 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 1020 -60 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 1020 60 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 1020 90 0 1 {name=l26 lab=VSS}
+C {lab_wire.sym} 1100 0 0 0 {name=l27 lab=PRE}
+C {lab_pin.sym} 1220 -90 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 1220 -60 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 1220 60 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 1220 90 0 1 {name=l31 lab=VSS}
+N -200 0 -20 0 {lab=IN}
+N 20 -30 20 0 {lab=MID}
+N 20 0 20 30 {lab=MID}
+N -20 -60 -20 0 {lab=IN}
+N -20 0 -20 60 {lab=IN}
+N 20 0 180 0 {lab=MID}
+N 220 -30 220 0 {lab=OUT}
+N 220 0 220 30 {lab=OUT}
+N 180 -60 180 0 {lab=MID}
+N 180 0 180 60 {lab=MID}
+N 220 0 300 0 {lab=OUT}
+N 300 0 380 0 {lab=OUT}
+N 300 0 300 -200 {lab=OUT}
+N 300 -200 520 -200 {lab=OUT}
+N 420 -30 420 0 {lab=TAP}
+N 420 0 420 30 {lab=TAP}
+N 380 -60 380 0 {lab=OUT}
+N 380 0 380 60 {lab=OUT}
+N 420 0 500 0 {lab=TAP}
+N 500 0 500 -60 {lab=TAP}
+N 500 -60 600 -60 {lab=TAP}
+N 600 -60 600 -30 {lab=TAP}
+N 600 30 600 60 {lab=SLOW}
+N 600 60 700 60 {lab=SLOW}
+N 700 60 780 60 {lab=SLOW}
+N 820 -30 820 0 {lab=SLOWN}
+N 820 0 820 30 {lab=SLOWN}
+N 780 -60 780 0 {lab=SLOW}
+N 780 0 780 60 {lab=SLOW}
+N 820 0 980 0 {lab=SLOWN}
+N 1020 -30 1020 0 {lab=PRE}
+N 1020 0 1020 30 {lab=PRE}
+N 980 -60 980 0 {lab=SLOWN}
+N 980 0 980 60 {lab=SLOWN}
+N 1020 0 1180 0 {lab=PRE}
+N 1220 -30 1220 0 {lab=OUTD}
+N 1220 0 1220 30 {lab=OUTD}
+N 1180 -60 1180 0 {lab=PRE}
+N 1180 0 1180 60 {lab=PRE}
+N 1220 0 1520 0 {lab=OUTD}
+T {stage 1 small: REF_IN sees about 4.5 fF} 40 -80 0 0 0.2 0.2 {}
+T {half of M1, threshold near VDD/2} 40 40 0 0 0.2 0.2 {}
+T {REFB rise under 70 ps into 60 fF at ss, 125 C} 240 -80 0 0 0.2 0.2 {}
+T {fall matched to the rise} 240 40 0 0 0.2 0.2 {}
+T {drives the RC, so R1 sets most of the delay} 440 -80 0 0 0.2 0.2 {}
+T {RC of R1 and C1 is about two thirds of REFB to REFBD} 640 -20 0 0 0.2 0.2 {}
+T {small, to load the RC little} 840 -80 0 0 0.2 0.2 {}
+T {the LINE regenerator's output stage, so REFBD's edge tracks LINE's} 1240 -80 0 0 0.2 0.2 {}
+T {lvt as in the regenerator} 1240 40 0 0 0.2 0.2 {}

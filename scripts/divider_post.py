@@ -1,0 +1,369 @@
+"""Figures of the divider bench, from its wrdata files."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from edges import crossings  # noqa: E402
+from waveforms import read_wrdata  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+
+# the runs of bench/divider.sp
+STUCK = "divider_stuck.txt"
+RUN = "divider_run.txt"
+
+# Edges closer than this to the start of a run belong to the ring's start-up.
+START = 3 * NS
+
+
+class Waves:
+    """Rising and falling edges of every vector of one run, at half the supply."""
+
+    def __init__(self, data, vdd):
+        if not vdd > 0:
+            raise ValueError("vdd must be positive")
+        self.time = data["time"]
+        self.data = data
+        self.vdd = vdd
+
+    def wave(self, name):
+        key = f"v({name})"
+        if key not in self.data:
+            raise ValueError(f"no vector {key}")
+        return self.data[key]
+
+    def rises(self, name):
+        return crossings(self.time, self.wave(name), self.vdd / 2, "rise")
+
+    def falls(self, name):
+        return crossings(self.time, self.wave(name), self.vdd / 2, "fall")
+
+    def high(self, name, t):
+        """Whether name is above half the supply at time t."""
+        return bool(np.interp(t, self.time, self.wave(name)) > self.vdd / 2)
+
+    def high_between(self, name, start, end):
+        """Whether name is above half the supply anywhere in (start, end]."""
+        inside = (self.time > start) & (self.time <= end)
+        values = self.wave(name)[inside]
+        return bool(values.size and np.max(values) > self.vdd / 2) or self.high(name, end)
+
+
+def first_after(edges, t, within=np.inf):
+    """First of edges after t and no later than t + within, or None."""
+    later = edges[(edges > t) & (edges <= t + within)]
+    return float(later[0]) if later.size else None
+
+
+def last_before(edges, t, within=np.inf):
+    """Last of edges before t and no earlier than t - within, or None."""
+    earlier = edges[(edges < t) & (edges >= t - within)]
+    return float(earlier[-1]) if earlier.size else None
+
+
+def need(value, what):
+    if value is None:
+        raise ValueError(f"no {what}")
+    return value
+
+
+def narrowest_pulse(waves, name, start=START):
+    """Narrowest high or low pulse (s) of name after start."""
+    edges = np.sort(np.concatenate((waves.rises(name), waves.falls(name))))
+    edges = edges[edges > start]
+    if edges.size < 3:
+        raise ValueError(f"{name} has fewer than three edges after {start:g} s")
+    return float(np.min(np.diff(edges)))
+
+
+def sel_pulses(waves, shortest=100 * PS):
+    """Rises of SEL that stay high for at least shortest, and those that do not (runts).
+
+    A runt comes from REFB rising in the arming decision itself. It is harmless
+    while REFBD and LINE are both low, and it arms nothing.
+    """
+    rises, falls = waves.rises("sel"), waves.falls("sel")
+    rises = rises[rises > START / 10]
+    kept, runts = [], []
+    for rise in rises:
+        fall = first_after(falls, rise)
+        (runts if fall is not None and fall - rise < shortest else kept).append(float(rise))
+    return np.array(kept), np.array(runts)
+
+
+def armings(waves):
+    """(LINE fall, SEL rise) of every arming: SEL rising within 0.6 ns of a LINE fall."""
+    falls = waves.falls("line")
+    pairs = []
+    for sel in sel_pulses(waves)[0]:
+        fall = last_before(falls, sel, 0.6 * NS)
+        if fall is None:
+            raise ValueError(f"SEL rose at {sel:g} s with no LINE fall in the 0.6 ns before")
+        pairs.append((fall, float(sel)))
+    return pairs
+
+
+def arming_before(waves, t, within=3 * NS):
+    """The arming whose LINE fall is the last one before t, or None."""
+    found = [pair for pair in armings(waves) if t - within <= pair[0] < t]
+    return found[-1] if found else None
+
+
+def normal_arming(waves, ref):
+    """Timing of the arming that REFB's rise at ref injects, in ps (and the delay in ns)."""
+    fall, sel = need(arming_before(waves, ref), f"arming before the REFB rise at {ref:g} s")
+    line_rise = need(first_after(waves.rises("line"), fall), "LINE rise after the arming")
+    refbd = need(first_after(waves.rises("refbd"), ref, 1 * NS), "REFBD rise after REFB")
+    fb = need(first_after(waves.rises("fb"), line_rise, 0.5 * NS), "FB rise after LINE")
+    fbref = need(first_after(waves.rises("fbref"), refbd, 0.5 * NS), "FBREF rise after REFBD")
+    rst_rise = need(first_after(waves.rises("pfdrst"), fall - 0.1 * NS, 0.5 * NS), "PFDRST rise at the arming")
+    rst_fall = need(first_after(waves.falls("pfdrst"), rst_rise, 1 * NS), "PFDRST fall after the arming")
+    sel_fall = need(first_after(waves.falls("sel"), sel), "SEL fall after the arming")
+    figures = {
+        "sel_delay_ps": (sel - fall) / PS,
+        "fb_skew_ps": ((fb - line_rise) - (fbref - refbd)) / PS,
+        "fb_delay_ps": (fb - line_rise) / PS,
+        "pfdrst_start_ps": (rst_rise - fall) / PS,
+        "pfdrst_pulse_ps": (rst_fall - rst_rise) / PS,
+        "pfdrst_end_ps": (rst_fall - fall) / PS,
+        "sel_clear_ps": (sel_fall - max(refbd, line_rise)) / PS,
+        "mux_wait_ps": (refbd - line_rise) / PS,
+        "refbd_delay_ns": (refbd - ref) / NS,
+    }
+    figures["refbd_margin_ps"] = (figures["refbd_delay_ns"] * NS / PS
+                                  - max(figures["sel_delay_ps"], figures["pfdrst_end_ps"]))
+    return figures
+
+
+def late_reference(waves, refs, latest=0.35 * NS):
+    """REFB rising up to latest after the arming LINE fall, for each rise in refs.
+
+    Returns the offsets (s) of REFB after the LINE fall, the least time (s)
+    from the end of PFDRST to REFBD's rise over the armed cycles, and the
+    number of cycles in which UP was not set by REFBD after PFDRST. An armed
+    cycle must also have UP low when PFDRST ends. REFB inside the arming
+    decision may leave the injection skipped, which is allowed, but UP must
+    then be set all the same.
+    """
+    offsets, margins, missed = [], [], 0
+    falls = waves.falls("line")
+    arms = [fall for fall, _ in armings(waves)]
+    for ref in refs:
+        fall = last_before(falls, ref + 1 * PS, latest)
+        if fall is None:
+            continue
+        offsets.append(ref - fall)
+        refbd = need(first_after(waves.rises("refbd"), ref, 1 * NS), "REFBD rise after REFB")
+        armed = any(abs(fall - arm) < 1 * PS for arm in arms)
+        up_set = first_after(waves.rises("up"), refbd - 50 * PS, 0.55 * NS) is not None
+        if not armed:
+            up_set = up_set or waves.high("up", refbd + 0.3 * NS)
+        if armed:
+            rst_fall = need(first_after(waves.falls("pfdrst"), fall, 1 * NS), "PFDRST fall after the arming")
+            margins.append(refbd - rst_fall)
+            up_set = up_set and not waves.high("up", rst_fall + 10 * PS)
+        missed += int(not up_set)
+    if not margins:
+        raise ValueError("no armed cycle among the late reference edges")
+    return offsets, min(margins), missed
+
+
+def early_releases(waves, hold=1 * NS):
+    """Releases of the PFD from a hold that do not come at the end of an armed injection's pulse.
+
+    A release is a fall of PFDRST after it was high for longer than hold.
+    Short pulses on a PFD that is already free are not releases.
+    """
+    ends = [first_after(waves.falls("pfdrst"), fall, 1 * NS) for fall, _ in armings(waves)]
+    ends = [end for end in ends if end is not None]
+    rises, falls = waves.rises("pfdrst"), waves.falls("pfdrst")
+    count = 0
+    for fall in falls[falls > START]:
+        rise = last_before(rises, fall)
+        if rise is not None and fall - rise <= hold:
+            continue
+        if not any(abs(fall - end) < 1 * PS for end in ends):
+            count += 1
+    return count
+
+
+def held_flag_errors(waves):
+    """Held flags that miss an event, keep a stale one, change away from a capture, or leave their source set.
+
+    A capture is a rising edge of the divider's HALF. The flags of capture k
+    must hold what their sources did between the end of WCLR after capture
+    k - 1 and capture k, sampled when WCLR of capture k ends. Returns the
+    number of errors and the number of comparisons.
+    """
+    captures = waves.rises("xdut.half")
+    wclr_falls = waves.falls("wclr")
+    sources = {"armedq": "xdut.armed", "wideq": "wide", "earlyq": "early"}
+    arms, runts = sel_pulses(waves)
+    errors, checks = 0, 0
+    ends = []
+    for capture in captures:
+        end = first_after(wclr_falls, capture, 3 * NS)
+        if end is None:
+            if capture < waves.time[-1] - 3 * NS:
+                errors += 1
+            ends.append(None)
+            continue
+        ends.append(end)
+        for source in sources.values():
+            if waves.high(source, end + 50 * PS):
+                errors += 1
+    for k in range(1, len(captures)):
+        start, end = ends[k - 1], ends[k]
+        if start is None or end is None:
+            continue
+        for held, source in sources.items():
+            if held == "armedq":
+                if np.any((runts > start) & (runts <= captures[k])):
+                    continue
+                expected = bool(np.any((arms > start) & (arms <= captures[k])))
+            else:
+                expected = waves.high_between(source, start, captures[k])
+            checks += 1
+            if waves.high(held, end) != expected:
+                errors += 1
+    for held in sources:
+        changes = np.concatenate((waves.rises(held), waves.falls(held)))
+        for change in changes[changes > START]:
+            if not np.any((change >= captures) & (change <= captures + 1 * NS)):
+                errors += 1
+    return errors, checks
+
+
+def counter_errors(waves, clock="muxc", divided="divc", bits=("nc2", "nc1", "nc0")):
+    """DIV periods of the stand-alone counter that do not hold N clock cycles.
+
+    A period counts when NSEL is the same over it and over the 1 ns before it,
+    so that the terminal count loaded at its first edge is settled. Returns the number of wrong periods, the periods checked for each N, and
+    the clock frequency (Hz).
+    """
+    clock_rises = waves.rises(clock)
+    clock_rises = clock_rises[clock_rises > START]
+    div_rises = waves.rises(divided)
+    div_rises = div_rises[div_rises > START]
+    changes = np.sort(np.concatenate([np.concatenate((waves.rises(b), waves.falls(b))) for b in bits]))
+    if clock_rises.size < 3:
+        raise ValueError("the counter clock does not run")
+    errors = 0
+    checked = {n: 0 for n in range(4, 9)}
+    for start, end in zip(div_rises[:-1], div_rises[1:]):
+        if np.any((changes > start - 1 * NS) & (changes <= end)):
+            continue
+        n = 4 + sum(int(waves.high(b, start)) << (len(bits) - 1 - i) for i, b in enumerate(bits))
+        count = int(np.count_nonzero((clock_rises > start) & (clock_rises <= end)))
+        if n not in checked:
+            raise ValueError(f"NSEL gives N = {n}, outside 4 to 8")
+        checked[n] += 1
+        if count != n:
+            errors += 1
+    frequency = (clock_rises.size - 1) / (clock_rises[-1] - clock_rises[0])
+    return errors, checked, frequency
+
+
+def stuck_figures(waves):
+    """REFB stuck low: timeout, PFDRST at the timeout, REFLOST, DIV still running; then stuck high.
+
+    INJ_EN rises, falls after the second timeout, and rises again with REFB
+    stuck high, which the watchdog must catch by the end of the run.
+    """
+    arms = armings(waves)
+    if len(arms) < 2:
+        raise ValueError("fewer than two armings with REFB stuck low")
+    sel_falls = waves.falls("sel")
+    timeouts = [need(first_after(sel_falls, sel), "SEL fall after an arming") for _, sel in arms[:2]]
+    line_rise = need(last_before(waves.rises("line"), timeouts[0]), "LINE rise before the timeout")
+    rst = need(first_after(waves.rises("pfdrst"), timeouts[0] - 0.5 * NS, 1 * NS), "PFDRST rise at the timeout")
+    inj_fall = need(first_after(waves.falls("inj_en"), timeouts[1]), "INJ_EN fall after the second timeout")
+    inj_rise = need(first_after(waves.rises("inj_en"), inj_fall), "INJ_EN rise with REFB stuck high")
+    lost_rises = waves.rises("reflost")
+    # REFLOST and SEL's fall both follow the second timeout, in either order
+    early_lost = int(np.count_nonzero(lost_rises < timeouts[1] - 0.5 * NS))
+    div_rises = waves.rises("div")
+    div_rises = div_rises[(div_rises > arms[0][0]) & (div_rises < inj_fall)]
+    if div_rises.size < 2:
+        raise ValueError("DIV stopped with REFB stuck low")
+    return {
+        "sel_timeout_ns": (timeouts[0] - line_rise) / NS,
+        "pfdrst_timeout_ps": (rst - timeouts[0]) / PS,
+        "reflost": int(waves.high("reflost", inj_fall - 50 * PS)),
+        "reflost_cleared": int(not waves.high("reflost", inj_rise - 50 * PS)),
+        "reflost_stuck_high": int(waves.high("reflost", waves.time[-1])),
+        "div_gap_ns": float(np.max(np.diff(div_rises))) / NS,
+    }, early_lost
+
+
+def figures(directory, vdd):
+    directory = pathlib.Path(directory)
+    stuck = Waves(read_wrdata(directory / STUCK), vdd)
+    run = Waves(read_wrdata(directory / RUN), vdd)
+    result = {}
+
+    # counter at 1.2 GHz
+    errors, checked, frequency = counter_errors(stuck)
+    for n, count in checked.items():
+        if count == 0:
+            raise ValueError(f"no clean DIV period of the counter at N = {n}")
+    result["count_mhz"] = frequency / 1e6
+    result["count_errors"] = errors
+
+    # REFB stuck low
+    stuck_result, early_lost = stuck_figures(stuck)
+    result.update(stuck_result)
+
+    # REFB pulses of the main run: one alone, three of the train, then five placed
+    refs = run.rises("refb")
+    refs = refs[refs > 0.3 * NS]
+    if refs.size != 9:
+        raise ValueError(f"{refs.size} REFB rises in the main run, 9 expected")
+    first = need(arming_before(run, refs[1], 6 * NS), "first arming before the train")
+    result["first_wait_ns"] = (refs[1] - first[0]) / NS
+    result.update(normal_arming(run, refs[3]))
+
+    # late reference, and the one 0.5 ns early that must be skipped
+    offsets, margin, missed = late_reference(run, refs[[4, 5, 7, 8]])
+    result["late_ref_cases"] = len(offsets)
+    result["late_ref_offset_min_ps"] = min(offsets) / PS
+    result["late_ref_offset_max_ps"] = max(offsets) / PS
+    result["late_ref_margin_ps"] = margin / PS
+    result["late_ref_up_missed"] = missed
+    skipped = not any(refs[6] - 0.1 * NS < sel < refs[6] + 1.5 * NS for _, sel in armings(run))
+    result["early_ref_skipped"] = int(skipped)
+
+    # EARLY and WIDE events against the REFB rise before them
+    events = np.concatenate((run.rises("early"), run.rises("wide")))
+    offsets = [event - last_before(refs, event) for event in events if last_before(refs, event) is not None]
+    if not offsets:
+        raise ValueError("no EARLY or WIDE event after a REFB rise")
+    result["flag_event_min_ns"] = min(offsets) / NS
+    result["flag_event_max_ns"] = max(offsets) / NS
+
+    # faults counted over both runs
+    result["false_reflost"] = early_lost + run.rises("reflost").size
+    result["pfd_early_release"] = early_releases(stuck) + early_releases(run)
+    held = [held_flag_errors(stuck), held_flag_errors(run)]
+    result["sel_runts"] = sel_pulses(stuck)[1].size + sel_pulses(run)[1].size
+    result["held_flag_errors"] = sum(errors for errors, _ in held)
+    result["held_flag_checks"] = sum(checks for _, checks in held)
+    result["mux_min_pulse_ps"] = min(narrowest_pulse(stuck, "mux"), narrowest_pulse(run, "mux")) / PS
+    return result
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    if "SIGNOFF_VDD" not in os.environ:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    for name, value in figures(directory, float(os.environ["SIGNOFF_VDD"])).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

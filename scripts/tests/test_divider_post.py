@@ -1,0 +1,293 @@
+import numpy as np
+import pytest
+
+import divider_post as post
+
+NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+EDGE = 20 * PS
+
+
+def waves(t_end, **signals):
+    """Waves from {name: (initial level, toggle times in ns)}, with 20 ps ramps."""
+    shapes = {}
+    for name, (level, toggles) in signals.items():
+        times, values = [0.0], [level * VDD]
+        for toggle in toggles:
+            times += [toggle * NS - EDGE / 2, toggle * NS + EDGE / 2]
+            values += [level * VDD, (1 - level) * VDD]
+            level = 1 - level
+        times.append(t_end * NS)
+        values.append(level * VDD)
+        shapes[name] = (np.array(times), np.array(values))
+    time = np.unique(np.concatenate([t for t, _ in shapes.values()]))
+    data = {"time": time}
+    for name, (t, v) in shapes.items():
+        data[f"v({name})"] = np.interp(time, t, v)
+    return post.Waves(data, VDD)
+
+
+# narrowest pulse
+
+@pytest.mark.parametrize("toggles, width", [
+    pytest.param([4, 5, 6, 6.3, 7, 8], 0.3, id="narrow high last"),
+    pytest.param([4, 4.25, 5, 6, 7, 8], 0.25, id="narrow high first"),
+    pytest.param([4, 5, 5.2, 6, 7], 0.2, id="narrow low"),
+])
+def test_narrowest_pulse(toggles, width):
+    run = waves(10, mux=(0, toggles))
+
+    assert post.narrowest_pulse(run, "mux") == pytest.approx(width * NS, abs=1 * PS)
+
+
+def test_narrowest_pulse_skips_start_up():
+    run = waves(10, mux=(0, [1, 1.1, 4, 5, 6, 7]))
+
+    assert post.narrowest_pulse(run, "mux") == pytest.approx(1 * NS, abs=1 * PS)
+
+
+def test_narrowest_pulse_needs_edges():
+    with pytest.raises(ValueError):
+        post.narrowest_pulse(waves(10, mux=(0, [4])), "mux")
+
+
+# normal arming
+
+def arming_run(line_to_fb=50, refbd_to_fbref=45):
+    # LINE falls at 10 ns and SEL arms 150 ps later; REFB rises at 10.45 ns
+    # and REFBD 420 ps after it, while LINE has risen at 10.6 ns and waits.
+    return waves(
+        14,
+        line=(1, [10.0, 10.6, 12.0]),
+        sel=(0, [10.15, 11.1]),
+        refb=(0, [10.45, 12.5]),
+        refbd=(0, [10.87, 12.9]),
+        fb=(0, [10.6 + line_to_fb / 1000, 11.15]),
+        fbref=(0, [10.87 + refbd_to_fbref / 1000, 13.0]),
+        pfdrst=(0, [10.08, 10.3]),
+    )
+
+
+def test_normal_arming_figures():
+    result = post.normal_arming(arming_run(), 10.45 * NS)
+
+    assert result["sel_delay_ps"] == pytest.approx(150, abs=0.5)
+    assert result["fb_skew_ps"] == pytest.approx(5, abs=0.5)
+    assert result["fb_delay_ps"] == pytest.approx(50, abs=0.5)
+    assert result["pfdrst_start_ps"] == pytest.approx(80, abs=0.5)
+    assert result["pfdrst_pulse_ps"] == pytest.approx(220, abs=0.5)
+    assert result["pfdrst_end_ps"] == pytest.approx(300, abs=0.5)
+    assert result["mux_wait_ps"] == pytest.approx(270, abs=0.5)
+    assert result["sel_clear_ps"] == pytest.approx(230, abs=0.5)
+    assert result["refbd_delay_ns"] == pytest.approx(0.42, abs=1e-3)
+    assert result["refbd_margin_ps"] == pytest.approx(120, abs=0.5)
+
+
+def test_fb_skew_sign():
+    result = post.normal_arming(arming_run(line_to_fb=40, refbd_to_fbref=52), 10.45 * NS)
+
+    assert result["fb_skew_ps"] == pytest.approx(-12, abs=0.5)
+
+
+def test_normal_arming_needs_an_arming():
+    run = waves(14, line=(1, [10.0, 10.6]), sel=(0, []), refb=(0, [10.45]), refbd=(0, [10.87]),
+                fb=(0, []), fbref=(0, [10.92]), pfdrst=(0, []))
+
+    with pytest.raises(ValueError):
+        post.normal_arming(run, 10.45 * NS)
+
+
+def test_arming_without_line_fall_is_rejected():
+    run = waves(14, line=(1, [10.0, 10.6]), sel=(0, [11.5]))
+
+    with pytest.raises(ValueError, match="no LINE fall"):
+        post.armings(run)
+
+
+# late reference
+
+def late_run(margins_ps, up_set):
+    # armed cycles every 10 ns; REFBD rises 0.5 ns after each LINE fall and
+    # PFDRST ends margin before it
+    line, sel, refb, refbd, pfdrst, up = [], [], [], [], [], []
+    for k, (margin, set_up) in enumerate(zip(margins_ps, up_set)):
+        fall = 10 + 10 * k
+        line += [fall, fall + 0.6]
+        sel += [fall + 0.15, fall + 1.0]
+        refb += [fall + 0.08, fall + 3]
+        refbd += [fall + 0.5, fall + 3.4]
+        pfdrst += [fall + 0.05, fall + 0.5 - margin / 1000]
+        if set_up:
+            up += [fall + 0.6, fall + 0.8]
+    return waves(10 + 10 * len(margins_ps), line=(1, line), sel=(0, sel), refb=(0, refb),
+                 refbd=(0, refbd), pfdrst=(0, pfdrst), up=(0, up))
+
+
+@pytest.mark.parametrize("margins", [[120, 60, 90], [60, 90, 120]], ids=["least second", "least first"])
+def test_late_reference_least_margin(margins):
+    run = late_run(margins, [True] * 3)
+
+    offsets, margin, missed = post.late_reference(run, run.rises("refb"))
+
+    assert margin == pytest.approx(60 * PS, abs=0.5 * PS)
+    assert missed == 0
+    np.testing.assert_allclose(offsets, 80 * PS, atol=0.5 * PS)
+
+
+def test_late_reference_counts_missing_up():
+    run = late_run([100, 100, 100], [True, False, True])
+
+    assert post.late_reference(run, run.rises("refb"))[2] == 1
+
+
+# early release of the PFD
+
+def test_early_release_counted():
+    # armed pulse at 10 ns, then a release at 15 ns with no arming
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 11.0]), pfdrst=(1, [10.3, 14.0, 15.0]))
+
+    assert post.early_releases(run) == 1
+
+
+def test_short_pulse_on_a_free_pfd_is_not_a_release():
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 11.0]), pfdrst=(1, [10.3, 14.0, 14.2]))
+
+    assert post.early_releases(run) == 0
+
+
+def test_release_at_armed_pulse_is_not_early():
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 11.0]), pfdrst=(1, [10.3]))
+
+    assert post.early_releases(run) == 0
+
+
+# held flags
+
+def flag_run(early_events, earlyq_toggles):
+    # captures (HALF rising) at 15, 25 and 35 ns, WCLR from 0.3 to 1 ns after
+    # each; armed every cycle at 8 + 10k ns; WIDE never set
+    half, wclr = [], []
+    for capture in (15, 25, 35):
+        half += [capture, capture + 1.25]
+        wclr += [capture + 0.3, capture + 1.0]
+    sel = [t for k in range(3) for t in (8 + 10 * k, 9 + 10 * k)]
+    armed = [t for k in range(3) for t in (8.1 + 10 * k, 15.4 + 10 * k)]
+    early = [t for event in early_events for t in (event, 15.4 + 10 * ((event - 5) // 10))]
+    armedq = [15.2]
+    return waves(40, **{"xdut.half": (0, half), "wclr": (0, wclr), "sel": (0, sel),
+                        "xdut.armed": (0, armed), "wide": (0, []), "early": (0, early),
+                        "armedq": (0, armedq), "wideq": (0, []), "earlyq": (0, earlyq_toggles)})
+
+
+def test_held_flags_caught():
+    run = flag_run([20.1], [25.2, 35.2])
+
+    errors, checks = post.held_flag_errors(run)
+
+    assert (errors, checks) == (0, 6)
+
+
+def test_held_flag_missed():
+    run = flag_run([20.1], [])
+
+    assert post.held_flag_errors(run)[0] == 1
+
+
+def test_held_flag_changing_away_from_capture():
+    run = flag_run([20.1], [25.2, 30.0])
+
+    assert post.held_flag_errors(run)[0] == 1
+
+
+# counter
+
+def counter_run(periods_n, wrong_at=None):
+    # 1.2 GHz clock, DIV rising every N clock rises, N = 4 + NSEL
+    clock = 0.8333
+    rises = np.arange(1, 400) * clock
+    div, nc0, k = [], [], 0
+    for index, n in enumerate(periods_n):
+        step = n + (1 if index == wrong_at else 0)
+        div += [rises[k] + 0.05, rises[k] + 0.05 + 2 * clock]
+        k += step
+    toggles = [t for r in rises[:k + 2] for t in (r, r + clock / 2)]
+    changes = [rises[sum(periods_n[:i])] - 0.2 for i in range(1, len(periods_n))
+               if periods_n[i] != periods_n[i - 1]]
+    return waves(rises[k + 2], muxc=(0, toggles), divc=(0, div), nc2=(0, []), nc1=(0, []),
+                 nc0=(0, changes))
+
+
+def test_counter_counts():
+    errors, checked, frequency = post.counter_errors(counter_run([4, 4, 4, 5, 5, 5, 5]))
+
+    assert errors == 0
+    assert checked[4] >= 1 and checked[5] >= 1
+    assert frequency == pytest.approx(1.2e9, rel=1e-3)
+
+
+def test_counter_wrong_period():
+    assert post.counter_errors(counter_run([4, 4, 4, 5, 5, 5, 5], wrong_at=5))[0] == 1
+
+
+# inputs
+
+def test_missing_vector():
+    run = waves(10, mux=(0, [4, 5, 6]))
+
+    with pytest.raises(ValueError, match="no vector"):
+        run.rises("sel")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        post.figures(tmp_path, VDD)
+
+
+def test_garbled_file(tmp_path):
+    (tmp_path / post.STUCK).write_text("time v(mux)\n0 0\n1e-9 x\n")
+    (tmp_path / post.RUN).write_text("time v(mux)\n0 0\n1e-9 1.8\n")
+
+    with pytest.raises(ValueError):
+        post.figures(tmp_path, VDD)
+
+
+# REFB stuck low, then stuck high
+
+def stuck_run(lost_early=False):
+    # armings at 20 and 35 ns, LINE rising 0.6 ns after each fall and SEL
+    # timing out 4.5 ns later; REFLOST after the second, cleared once INJ_EN
+    # falls at 56 ns, and raised again with REFB stuck high
+    lost = [30.0, 57.0, 80.0] if lost_early else [40.0, 57.0, 80.0]
+    return waves(
+        100,
+        line=(1, [20.0, 20.6, 35.0, 35.6]),
+        sel=(0, [20.15, 25.1, 35.15, 40.1]),
+        pfdrst=(1, [20.3, 25.2, 35.3, 40.2]),
+        reflost=(0, lost),
+        inj_en=(0, [2.0, 56.0, 60.0]),
+        div=(0, [t for k in range(9) for t in (12 + 10 * k, 14 + 10 * k)]),
+    )
+
+
+def test_stuck_figures():
+    result, early = post.stuck_figures(stuck_run())
+
+    assert result["sel_timeout_ns"] == pytest.approx(4.5, abs=1e-3)
+    assert result["pfdrst_timeout_ps"] == pytest.approx(100, abs=0.5)
+    assert result["reflost"] == 1
+    assert result["reflost_cleared"] == 1
+    assert result["reflost_stuck_high"] == 1
+    assert result["div_gap_ns"] == pytest.approx(10, abs=1e-3)
+    assert early == 0
+
+
+def test_reflost_after_one_timeout_is_false():
+    assert post.stuck_figures(stuck_run(lost_early=True))[1] == 1
+
+
+def test_stuck_needs_two_armings():
+    run = waves(100, line=(1, [20.0, 20.6]), sel=(0, [20.15, 25.1]))
+
+    with pytest.raises(ValueError, match="two armings"):
+        post.stuck_figures(run)
