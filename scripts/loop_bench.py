@@ -31,9 +31,9 @@ PRE_STOP = 34e-9
 REGISTER_LAG = 0.3e-9
 
 # reference cycles from the first injection
-TRIM_CYCLE = 36
-UNTRIMMED_CYCLES = 12
-STEP_CYCLE = 66
+TRIM_CYCLE = 32
+UNTRIMMED_CYCLES = 10
+STEP_CYCLE = 60
 LOCK_CYCLES = 16
 AFTER_STEP = 12
 
@@ -138,6 +138,9 @@ def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, 
               reference(ref_edges, vdd),
               "xrefdrv refsrc vss vss vddref vddref ref_in sky130_fd_sc_hd__buf_2",
               f".ic v(vctrl)={v_start:.4f} v(xtop.mux)=0",
+              "* KLU and device bypass take a third off the run. In a four-cycle comparison at tt_27c_1v80 they",
+              "* moved the 200 ps start error by 3 ps and the errors after it by 0.5 ps or less.",
+              ".option klu bypass=1",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"tran {step} {stop:.6g} 0 20p",
               f"wrdata {name}.txt {probes}",
@@ -146,18 +149,18 @@ def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, 
 
 
 def first_arming(folder, header, netlist, vdd, band, v_start, icp, trim):
-    """The same start with the reference held low after its pre-pulse: REF_IN to REFBD, and the first armed LINE rise."""
+    """The same start with the reference held low after its pre-pulse: the source's edge to REFBD, and the
+    first armed LINE rise."""
     lines = loop_deck("start", header, netlist, vdd, band, v_start, icp, (trim, trim, 1.0), [], PRE_STOP,
-                      "v(ref_in) v(xtop.refbd) v(xtop.sel) v(xtop.line)", "2p")
+                      "v(xtop.refbd) v(xtop.sel) v(xtop.line)", "2p")
     deck = folder / "start.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, folder / "start.log")
     waves = read_wrdata(folder / "start.txt")
     time = waves["time"]
-    ref_in = crossings(time, waves["v(ref_in)"], vdd / 2, "rise")
     refbd = crossings(time, waves["v(xtop.refbd)"], vdd / 2, "rise")
-    if len(ref_in) != 1 or len(refbd) != 1:
-        raise SimulationError(f"the pre-pulse gave {len(ref_in)} REF_IN and {len(refbd)} REFBD edges, not one each")
+    if len(refbd) != 1:
+        raise SimulationError(f"the pre-pulse gave {len(refbd)} REFBD edges, not one")
     sel = crossings(time, waves["v(xtop.sel)"], vdd / 2, "rise")
     sel = sel[sel > INJ_EN_AT]
     if len(sel) == 0:
@@ -166,7 +169,7 @@ def first_arming(folder, header, netlist, vdd, band, v_start, icp, trim):
     line = line[line > sel[0]]
     if len(line) == 0:
         raise SimulationError("LINE did not rise after the first arming")
-    return float(refbd[0] - ref_in[0]), float(line[0])
+    return float(refbd[0] - PRE_PULSE[0]), float(line[0])
 
 
 def armed_errors(waves, vdd):
@@ -209,8 +212,8 @@ def main():
 
     # the first armed comparison sees the ring START_ERROR early
     v_start = v_lock + START_OFFSET_V
-    ref_to_refbd, line_rise = first_arming(folder, header, netlist, vdd, band, v_start, icp, TRIM_CENTRE)
-    first = line_rise + START_ERROR - ref_to_refbd
+    source_to_refbd, line_rise = first_arming(folder, header, netlist, vdd, band, v_start, icp, TRIM_CENTRE)
+    first = line_rise + START_ERROR - source_to_refbd
     cycles = STEP_CYCLE + AFTER_STEP
     ref_edges = [first + k * T_REF + (STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles + 1)]
     trim_at = first + TRIM_CYCLE * T_REF + REGISTER_LAG
@@ -226,7 +229,7 @@ def main():
     time = waves["time"]
     fb, fbref, armed, errors = armed_errors(waves, vdd)
     mux = crossings(time, waves["v(xtop.mux)"], vdd / 2, "rise")
-    first_fbref = first + ref_to_refbd  # close enough to sort FBREF edges into cycles
+    first_fbref = first + source_to_refbd  # close enough to sort FBREF edges into cycles
     numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([armed, errors]), delimiter=",",
                   header="fbref_s,error_s", comments="")
     numpy.savetxt(folder / "vctrl.csv", numpy.column_stack([time[::20], waves["v(vctrl)"][::20]]), delimiter=",",
