@@ -27,14 +27,12 @@ xrefbuf ref_in refb refbd vdd_refbuf vss ac_refbuf
 cgates_refb refb vss 42f
 cw_refb refb vss 18f
 
-* REFBD into the mux's reference input, the FBREF gate and the sign detector, with its wire.
-* The kit inverter stands in for ac_early's input until that block is drawn.
-xmux line refbd sel mux_out vdd vss ac_ring_mux
-vline line 0 0
-vsel sel 0 {vdd}
-cmux_out mux_out vss 20f
-xfbref refbd vdd fbref vdd vss ac_divider_and2
-cfbref fbref vss 8f
+* REFBD into the mux's reference input, the divider and the sign detector, with its wire. The ring
+* is stopped (VCTRL at 0 V) with SEL high, so its mux follows REFBD. The capacitor stands for the
+* divider's three REFBD gates (FBREF, the SEL clear and the arming check, 7.5 um of gate), and the
+* kit inverter for ac_early's input until that block is drawn.
+xring mux_ring line_ring 0 0 0 0 refbd vdd vdd vss ac_ring
+cgates_refbd refbd vss 12f
 xearly refbd vss vss vdd vdd nc_early sky130_fd_sc_hd__inv_1
 cw_refbd refbd vss 18f
 

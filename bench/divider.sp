@@ -16,10 +16,10 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, counter at 1.2 GH
 .param s1=1 s2=1.1 s3=1.2 s4=1.3 s5=1.4
 
 * reference stuck high from th on
-.param th=58n
+.param th=47n
 
 * INJ_EN rises at tg1, falls at tg2, and so on
-.param tg1=2n tg2=56n tg3=60n tg4=4
+.param tg1=2n tg2=45n tg3=49n tg4=4
 
 * EARLY events
 .param e1=1 e2=1.1 e3=1.2
@@ -122,14 +122,13 @@ set numdgt=12
 
 * Only variables outlive a tran, so every figure that a later run needs is kept as one.
 
-* REFB stuck low after one pulse, injection on at 2 ns and off at 56 ns, then REFB stuck high
-* from 58 ns and injection on again at 60 ns; counter at 1.2 GHz
-tran 2p 100n 0 20p
+* REFB stuck low after one pulse, injection on at 2 ns and off at 45 ns, then REFB stuck high
+* from 47 ns and injection on again at 49 ns; counter at 1.2 GHz
+tran 2p 80n 0 20p
 wrdata divider_stuck.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(pfdrst) v(wclr) v(div) v(reflost) v(armedq) v(wideq) v(earlyq) v(up) v(dn) v(wide) v(early) v(inj_en) v(xdut.half) v(xdut.armed) v(muxc) v(divc) v(nc2) v(nc1) v(nc0)
 let vh = v(vdd)[0] / 2
 set vhv = "$&vh"
 meas tran tref when v(refb)=$vhv rise=1 td=0.3n
-meas tran refbd_delay trig v(refb) val=$vhv rise=1 td=0.3n targ v(refbd) val=$vhv rise=1 td=0.3n
 meas tran tsel when v(sel)=$vhv rise=1 td=0.3n
 let tfind = tsel - 0.6e-9
 set tfinds = "$&tfind"
@@ -142,13 +141,16 @@ set tfinds = "$&tfind"
 meas tran tfall2 when v(line)=$vhv fall=1 td=$tfinds
 let tfind = tresume + 0.1e-9
 set tfinds = "$&tfind"
-meas tran tring4 trig v(mux) val=$vhv rise=1 td=$tfinds targ v(mux) val=$vhv rise=5 td=$tfinds
 meas tran tlinemux trig v(line) val=$vhv rise=1 td=$tfinds targ v(mux) val=$vhv rise=1 td=$tfinds
 
+* REFBD's delay and the free ring's period, both settled, from the reference stuck high
+meas tran refbd_settled trig v(refb) val=$vhv rise=1 td=46n targ v(refbd) val=$vhv rise=1 td=46n
+meas tran tring12 trig v(mux) val=$vhv rise=1 td=57n targ v(mux) val=$vhv rise=13 td=57n
+
 * REFB to the arming LINE fall in lock: REFBD, the mux, then the ring from its injected edge.
-* The ring restarts 30 to 100 ps later from REFBD than from the timeout, so 30 ps is added here.
-let period = tring4 / 4
-let lead = refbd_delay + tlinemux + tfall2 - tresume + 30e-12
+* The ring restarts 40 to 100 ps later from REFBD than from the timeout, so 70 ps is added here.
+let period = tring12 / 12
+let lead = refbd_settled + tlinemux + tfall2 - tresume + 70e-12
 let delta = tref - 0.5e-9
 let pfast = floor(8 * 1.19 * period / 1e-12) * 1e-12
 let t0v = tfall + 4.5e-9 - delta
@@ -159,14 +161,14 @@ set pfasts = "$&pfast"
 set t0s = "$&t0v"
 
 * first arming 4.5 ns ahead of REFB with the ring one band step (1.19 times) fast, three cycles,
-* then REFB just after the arming LINE fall twice, 0.5 ns before it (skipped), and at about the
-* LINE fall itself after one free count cycle, and once more. The lead is known to a few tens of ps
-* only, so the offsets are aimed at 0.35, 0.2, 0.05 and 0.1 ns and the post script prints what they
-* came to.
+* then REFB just after the arming LINE fall twice, 0.5 ns before it (skipped), just after it once
+* more after one free count cycle, and a last time. The lead moves by some tens of ps from cycle to
+* cycle, so the offsets are aimed at 0.3, 0.15, 0.05 and 0.1 ns and the post script prints what
+* they came to.
 let tref3 = t0v + 2 * pfast
-let ts = tref3 + lead + 0.35e-9
+let ts = tref3 + lead + 0.3e-9
 set s1s = "$&ts"
-let ts = ts + lead + 0.2e-9
+let ts = ts + lead + 0.15e-9
 set s2s = "$&ts"
 let ts = ts + lead - 0.5e-9
 set s3s = "$&ts"
@@ -187,9 +189,9 @@ set tends = "$&tend"
 * so that the stand-in flop's own delay puts the events about 0.1 to 1 ns after REFB
 let te = t0v + pfast + delta - 0.15e-9
 set e1s = "$&te"
-let te = tref3 + lead + 0.35e-9 + delta + 0.35e-9
+let te = tref3 + lead + 0.3e-9 + delta + 0.35e-9
 set e2s = "$&te"
-let te = tref3 + 2 * lead + 0.55e-9 + delta + 0.75e-9
+let te = tref3 + 2 * lead + 0.45e-9 + delta + 0.75e-9
 set e3s = "$&te"
 alterparam t0 = $t0s
 alterparam pref = $pfasts

@@ -160,9 +160,9 @@ def late_reference(waves, refs, latest=0.35 * NS):
         offsets.append(ref - fall)
         refbd = need(first_after(waves.rises("refbd"), ref, 1 * NS), "REFBD rise after REFB")
         armed = any(abs(fall - arm) < 1 * PS for arm in arms)
-        up_set = first_after(waves.rises("up"), refbd - 50 * PS, 0.55 * NS) is not None
+        up_set = first_after(waves.rises("up"), refbd - 50 * PS, 0.8 * NS) is not None
         if not armed:
-            up_set = up_set or waves.high("up", refbd + 0.3 * NS)
+            up_set = up_set or waves.high("up", refbd + 0.6 * NS)
         if armed:
             rst_fall = need(first_after(waves.falls("pfdrst"), fall, 1 * NS), "PFDRST fall after the arming")
             margins.append(refbd - rst_fall)

@@ -141,6 +141,31 @@ def test_late_reference_counts_missing_up():
     assert post.late_reference(run, run.rises("refb"))[2] == 1
 
 
+def skip_run(stale_up):
+    # one armed cycle at 10 ns, then REFB 50 ps after the LINE fall at 20 ns
+    # leaves SEL as a runt, so the injection is skipped
+    up = [10.6, 10.8] + ([18.0] if stale_up else [])
+    return waves(30, line=(1, [10.0, 10.6, 20.0, 20.6]), sel=(0, [10.15, 11.0, 20.12, 20.14]),
+                 refb=(0, [10.08, 13, 20.05, 23]), refbd=(0, [10.5, 13.4, 20.47, 23.4]),
+                 pfdrst=(0, [10.05, 10.4, 20.05, 20.1]), up=(0, up))
+
+
+def test_skipped_late_cycle_with_up_held():
+    run = skip_run(stale_up=True)
+
+    offsets, margin, missed = post.late_reference(run, run.rises("refb"))
+
+    assert missed == 0
+    np.testing.assert_allclose(offsets, [80 * PS, 50 * PS], atol=0.5 * PS)
+    assert margin == pytest.approx(100 * PS, abs=0.5 * PS)
+
+
+def test_skipped_late_cycle_without_up():
+    run = skip_run(stale_up=False)
+
+    assert post.late_reference(run, run.rises("refb"))[2] == 1
+
+
 # early release of the PFD
 
 def test_early_release_counted():

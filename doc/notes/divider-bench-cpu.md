@@ -1,0 +1,14 @@
+# Divider bench CPU time
+
+The divider bench measured its cases with nutmeg loops over every time point and ran out of its time-out at the slow corner. It now writes each run with wrdata, and scripts/divider_post.py takes every figure from those files.
+
+That alone was not enough. The deck holds two copies of ac_divider (the one on the ring and the stand-alone counter clocked at 1.2 GHz), the ring, ac_refbuf and ac_pfd, about 1700 transistors, and the solver needs about 60 time points a nanosecond with four or five iterations each. A first cut of two runs (82 and 46 ns) took 4.5 CPU minutes at tt_27c_1v80. KLU and device bypass (`.option klu bypass=1`) took a 30 ns test of the first run from 86 to 46 CPU seconds, and the cases were packed into two runs:
+
+| Run | Length | Cases |
+|---|---|---|
+| stuck | 80 ns | counter at 1.2 GHz for N = 4 to 8; REFB stuck low from enable (timeouts, PFDRST at the timeout, REFLOST, DIV still running); INJ_EN off and on again with REFB stuck high |
+| run | about 80 to 110 ns | first arming 4.5 ns ahead of REFB with the ring one band step fast; normal arming; REFB just after the arming LINE fall; REFB 0.5 ns early; EARLY events for the held flags |
+
+The second run's reference edges are placed from figures of the first: the free ring's period, REFBD's delay and the time from a restart of the ring to its next arming LINE fall. The delay controller pins are kit inverters, not flops, to keep the kit cells light.
+
+The CPU times of the whole bench, from `signoff sim` with the cores shared with other work, are in the results of the divider bench. They stay under 5 minutes at every corner.
