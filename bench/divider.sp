@@ -12,7 +12,7 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, counter at 1.2 GH
 * reference train from t0 with period pref until tstop
 .param t0=3n pref=10n tstop=10p
 
-* single reference pulses, one at 0.5 ns for REFBD's delay and five placed against the ring
+* single reference pulses, one at 0.5 ns for the delay from source to REFB and five placed against the ring
 .param s1=1 s2=1.1 s3=1.2 s4=1.3 s5=1.4
 
 * reference stuck high from th on
@@ -155,8 +155,6 @@ let delta = tref - 0.5e-9
 let pfast = floor(8 * 1.19 * period / 1e-12) * 1e-12
 let t0v = tfall + 4.5e-9 - delta
 print period lead delta pfast t0v
-set periods = "$&period"
-set leads = "$&lead"
 set pfasts = "$&pfast"
 set t0s = "$&t0v"
 

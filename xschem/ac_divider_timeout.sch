@@ -33,8 +33,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {about 60 kOhm} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
-T {about 125 fF, sets 4.3 ns at tt} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+T {about 120 fF, centres the timeout in its window} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
 W=1
 L=0.15

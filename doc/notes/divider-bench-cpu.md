@@ -9,6 +9,6 @@ That alone was not enough. The deck holds two copies of ac_divider (the one on t
 | stuck | 80 ns | counter at 1.2 GHz for N = 4 to 8; REFB stuck low from enable (timeouts, PFDRST at the timeout, REFLOST, DIV still running); INJ_EN off and on again with REFB stuck high |
 | run | about 80 to 110 ns | first arming 4.5 ns ahead of REFB with the ring one band step fast; normal arming; REFB just after the arming LINE fall; REFB 0.5 ns early; EARLY events for the held flags |
 
-The second run's reference edges are placed from figures of the first: the free ring's period, REFBD's delay and the time from a restart of the ring to its next arming LINE fall. The delay controller pins are kit inverters, not flops, to keep the kit cells light.
+The second run's reference edges are placed from figures of the first: the free ring's period, REFBD's delay and the time from a restart of the ring to its next arming LINE fall. The controller's pins are loaded with kit inverters rather than flops, which keeps the kit cells light.
 
 The CPU times of the whole bench, from `signoff sim` with the cores shared with other work, are in the results of the divider bench. They stay under 5 minutes at every corner.
