@@ -90,6 +90,17 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {output} 440 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {resets TN at once when SEL or LINE falls, so no late timeout follows an injection just in time} 1240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 20 0 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
@@ -123,6 +134,10 @@ C {lab_pin.sym} 380 260 0 0 {name=l30 lab=TN}
 C {lab_pin.sym} 420 260 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=l32 lab=Y}
 C {lab_pin.sym} 420 290 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=A}
+C {lab_pin.sym} 1220 0 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1220 -30 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 1220 30 0 1 {name=l37 lab=TN}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -180 0 0 {name=p2 lab=Y}
 C {iopin.sym} -300 -160 0 0 {name=p3 lab=VDD}
