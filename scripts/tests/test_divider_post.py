@@ -279,7 +279,7 @@ def test_garbled_file(tmp_path):
 
 # REFB stuck low, then stuck high
 
-def stuck_run(lost_early=False):
+def stuck_run(lost_early=False, div=tuple(12 + 10 * k for k in range(9))):
     # armings at 20 and 35 ns, LINE rising 0.6 ns after each fall and SEL
     # timing out 4.5 ns later; REFLOST after the second, cleared once INJ_EN
     # falls at 56 ns, and raised again with REFB stuck high
@@ -291,7 +291,7 @@ def stuck_run(lost_early=False):
         pfdrst=(1, [20.3, 25.2, 35.3, 40.2]),
         reflost=(0, lost),
         inj_en=(0, [2.0, 56.0, 60.0]),
-        div=(0, [t for k in range(9) for t in (12 + 10 * k, 14 + 10 * k)]),
+        div=(0, [t for rise in div for t in (rise, rise + 2)]),
     )
 
 
@@ -316,3 +316,13 @@ def test_stuck_needs_two_armings():
 
     with pytest.raises(ValueError, match="two armings"):
         post.stuck_figures(run)
+
+
+@pytest.mark.parametrize("rises, gap", [
+    pytest.param([12, 22, 38, 44, 50], 16, id="longest first"),
+    pytest.param([12, 22, 28, 38, 54], 16, id="longest last"),
+])
+def test_longest_div_gap(rises, gap):
+    run = stuck_run(div=rises)
+
+    assert post.stuck_figures(run)[0]["div_gap_ns"] == pytest.approx(gap, abs=1e-3)
