@@ -11,4 +11,4 @@ That alone was not enough. The deck holds two copies of ac_divider (the one on t
 
 The second run's reference edges are placed from figures of the first: the free ring's period, REFBD's delay and the time from a restart of the ring to its next arming LINE fall. The controller's pins are loaded with kit inverters rather than flops, which keeps the kit cells light.
 
-The CPU times of the whole bench, from `signoff sim` with the cores shared with other work, are in the results of the divider bench. They stay under 5 minutes at every corner.
+With the cores shared with other work, `signoff sim` of the whole bench (ngspice and the post script) took 3.3 CPU minutes at tt_27c_1v80, 2.2 at ss_125c_1v71 and 3.5 at ff_m40c_1v89. Earlier runs of the same deck ranged from 2.7 to 3.2 minutes a corner, so the load of the machine moves these figures by a few tens of seconds. No run on an idle machine has been made.
