@@ -141,6 +141,31 @@ def test_late_reference_counts_missing_up():
     assert post.late_reference(run, run.rises("refb"))[2] == 1
 
 
+def skip_run(stale_up):
+    # one armed cycle at 10 ns, then REFB 50 ps after the LINE fall at 20 ns
+    # leaves SEL as a runt, so the injection is skipped
+    up = [10.6, 10.8] + ([18.0] if stale_up else [])
+    return waves(30, line=(1, [10.0, 10.6, 20.0, 20.6]), sel=(0, [10.15, 11.0, 20.12, 20.14]),
+                 refb=(0, [10.08, 13, 20.05, 23]), refbd=(0, [10.5, 13.4, 20.47, 23.4]),
+                 pfdrst=(0, [10.05, 10.4, 20.05, 20.1]), up=(0, up))
+
+
+def test_skipped_late_cycle_with_up_held():
+    run = skip_run(stale_up=True)
+
+    offsets, margin, missed = post.late_reference(run, run.rises("refb"))
+
+    assert missed == 0
+    np.testing.assert_allclose(offsets, [80 * PS, 50 * PS], atol=0.5 * PS)
+    assert margin == pytest.approx(100 * PS, abs=0.5 * PS)
+
+
+def test_skipped_late_cycle_without_up():
+    run = skip_run(stale_up=False)
+
+    assert post.late_reference(run, run.rises("refb"))[2] == 1
+
+
 # early release of the PFD
 
 def test_early_release_counted():
@@ -254,7 +279,7 @@ def test_garbled_file(tmp_path):
 
 # REFB stuck low, then stuck high
 
-def stuck_run(lost_early=False):
+def stuck_run(lost_early=False, div=tuple(12 + 10 * k for k in range(9))):
     # armings at 20 and 35 ns, LINE rising 0.6 ns after each fall and SEL
     # timing out 4.5 ns later; REFLOST after the second, cleared once INJ_EN
     # falls at 56 ns, and raised again with REFB stuck high
@@ -266,7 +291,7 @@ def stuck_run(lost_early=False):
         pfdrst=(1, [20.3, 25.2, 35.3, 40.2]),
         reflost=(0, lost),
         inj_en=(0, [2.0, 56.0, 60.0]),
-        div=(0, [t for k in range(9) for t in (12 + 10 * k, 14 + 10 * k)]),
+        div=(0, [t for rise in div for t in (rise, rise + 2)]),
     )
 
 
@@ -291,3 +316,13 @@ def test_stuck_needs_two_armings():
 
     with pytest.raises(ValueError, match="two armings"):
         post.stuck_figures(run)
+
+
+@pytest.mark.parametrize("rises, gap", [
+    pytest.param([12, 22, 38, 44, 50], 16, id="longest first"),
+    pytest.param([12, 22, 28, 38, 54], 16, id="longest last"),
+])
+def test_longest_div_gap(rises, gap):
+    run = stuck_run(div=rises)
+
+    assert post.stuck_figures(run)[0]["div_gap_ns"] == pytest.approx(gap, abs=1e-3)
