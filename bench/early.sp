@@ -10,10 +10,11 @@ vband1 band1 0 {vdd < 1.75 ? vdd : 0}
 vband0 band0 0 {vdd < 1.85 ? vdd : 0}
 xring mux line vctrl band2 band1 band0 refbd sel vdd vss ac_ring
 
-* REFBD through the reference buffer and its 120 um of wire
+* REFB and REFBD from the reference buffer, each with its 120 um of wire
 vref rsrc 0 pulse(0 {vdd} 20n 60p 60p 4.94n 10n)
 xrefdrv rsrc vss vss vdd vdd ref_in sky130_fd_sc_hd__buf_2
-xrefbuf ref_in refbd vdd vss ac_refbuf
+xrefbuf ref_in refb refbd vdd vss ac_refbuf
+cw_refb refb vss 18f
 cw_refbd refbd vss 18f
 
 * SEL: held high until 1 ns to start the ring from a known state, then one armed pulse
@@ -28,12 +29,13 @@ vwclrhalf whalf 0 pulse(0 {vdd} 40n 60p 60p 0.4n 100n)
 xwclrdrv wstart whalf vss vss vdd vdd wclr sky130_fd_sc_hd__or2_2
 cw_wclr wclr vss 4.5f
 
-* divider gates: FB and FBREF, the select logic on LINE, and REFB's other loads
+* divider gates: FB and FBREF, the select logic on LINE, the arming check and the
+* controller's clock on REFB
 xfb line sel vss vss vdd vdd fb sky130_fd_sc_hd__and2_1
 xfbref refbd vdd vss vss vdd vdd fbref sky130_fd_sc_hd__and2_1
 xlineload line vss vss vdd vdd line_next sky130_fd_sc_hd__inv_1
-xrefload1 refbd vss vss vdd vdd ref_next1 sky130_fd_sc_hd__inv_1
-xrefload2 refbd vss vss vdd vdd ref_next2 sky130_fd_sc_hd__inv_1
+xrefload1 refb vss vss vdd vdd ref_next1 sky130_fd_sc_hd__inv_1
+xrefload2 refb vss vss vdd vdd ref_next2 sky130_fd_sc_hd__inv_1
 cw_line line vss 6f
 cw_fb fb vss 4.5f
 cw_fbref fbref vss 4.5f
