@@ -26,30 +26,30 @@ T {always on, matches the trim switches} 560 435 0 0 0.2 0.2 {}
 T {up source, 80 units, saturated down to 0.4 V across it} 860 435 0 0 0.2 0.2 {}
 T {TRIM4 complement} 1160 435 0 0 0.2 0.2 {}
 T {diode trim x1: offset step is reset delay / 80} 1760 435 0 0 0.2 0.2 {}
-T {on for TRIM0 with TRIM4} 2060 435 0 0 0.2 0.2 {}
-T {diode trim decode} -40 695 0 0 0.2 0.2 {}
+T {on for TRIM0 and TRIM4 both low} 2060 435 0 0 0.2 0.2 {}
+T {source trim decode} -40 695 0 0 0.2 0.2 {}
 T {source trim x1} 1160 695 0 0 0.2 0.2 {}
-T {on for TRIM0 and TRIM4 both low} 1460 695 0 0 0.2 0.2 {}
-T {source trim decode} 1760 695 0 0 0.2 0.2 {}
+T {on for TRIM0 with TRIM4} 1460 695 0 0 0.2 0.2 {}
+T {diode trim decode} 1760 695 0 0 0.2 0.2 {}
 T {diode trim x2: offset step is reset delay / 80} 1160 955 0 0 0.2 0.2 {}
-T {on for TRIM1 with TRIM4} 1460 955 0 0 0.2 0.2 {}
-T {diode trim decode} 1760 955 0 0 0.2 0.2 {}
+T {on for TRIM1 and TRIM4 both low} 1460 955 0 0 0.2 0.2 {}
+T {source trim decode} 1760 955 0 0 0.2 0.2 {}
 T {source trim x2} 560 1215 0 0 0.2 0.2 {}
-T {on for TRIM1 and TRIM4 both low} 860 1215 0 0 0.2 0.2 {}
-T {source trim decode} 1160 1215 0 0 0.2 0.2 {}
+T {on for TRIM1 with TRIM4} 860 1215 0 0 0.2 0.2 {}
+T {diode trim decode} 1160 1215 0 0 0.2 0.2 {}
 T {diode trim x4: offset step is reset delay / 80} 560 1475 0 0 0.2 0.2 {}
-T {on for TRIM2 with TRIM4} 860 1475 0 0 0.2 0.2 {}
-T {diode trim decode} 1160 1475 0 0 0.2 0.2 {}
+T {on for TRIM2 and TRIM4 both low} 860 1475 0 0 0.2 0.2 {}
+T {source trim decode} 1160 1475 0 0 0.2 0.2 {}
 T {source trim x4} -40 1735 0 0 0.2 0.2 {}
-T {on for TRIM2 and TRIM4 both low} 260 1735 0 0 0.2 0.2 {}
-T {source trim decode} 560 1735 0 0 0.2 0.2 {}
+T {on for TRIM2 with TRIM4} 260 1735 0 0 0.2 0.2 {}
+T {diode trim decode} 560 1735 0 0 0.2 0.2 {}
 T {diode trim x8: offset step is reset delay / 80} -40 1995 0 0 0.2 0.2 {}
-T {on for TRIM3 with TRIM4} 260 1995 0 0 0.2 0.2 {}
-T {diode trim decode} 560 1995 0 0 0.2 0.2 {}
+T {on for TRIM3 and TRIM4 both low} 260 1995 0 0 0.2 0.2 {}
+T {source trim decode} 560 1995 0 0 0.2 0.2 {}
 T {source trim x8} 1760 1995 0 0 0.2 0.2 {}
-T {on for TRIM3 and TRIM4 both low} 2060 1995 0 0 0.2 0.2 {}
-T {source trim decode} -40 2255 0 0 0.2 0.2 {}
-T {source trim x1, on for all codes below 16} 1760 2255 0 0 0.2 0.2 {}
+T {on for TRIM3 with TRIM4} 2060 1995 0 0 0.2 0.2 {}
+T {diode trim decode} -40 2255 0 0 0.2 0.2 {}
+T {diode trim x1, on for all codes below 16} 1760 2255 0 0 0.2 0.2 {}
 T {on while TRIM4 is low} 2060 2255 0 0 0.2 0.2 {}
 T {PRESET complement} -40 2515 0 0 0.2 0.2 {}
 T {up switch gate, off in preset} 560 2515 0 0 0.2 0.2 {}
@@ -396,7 +396,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 490 0 1 {name=l93 lab=PT0}
 C {lab_pin.sym} 2120 550 0 1 {name=l94 lab=PG}
-C {lab_pin.sym} 2080 520 0 0 {name=l95 lab=GT0}
+C {lab_pin.sym} 2080 520 0 0 {name=l95 lab=GU0}
 C {lab_pin.sym} 2120 520 0 1 {name=l96 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MDT0P1
 W=0.42
@@ -480,7 +480,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 750 0 1 {name=l117 lab=PU0}
 C {lab_pin.sym} 1520 810 0 1 {name=l118 lab=PS}
-C {lab_pin.sym} 1480 780 0 0 {name=l119 lab=GU0}
+C {lab_pin.sym} 1480 780 0 0 {name=l119 lab=GT0}
 C {lab_pin.sym} 1520 780 0 1 {name=l120 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=MDU0N1
 W=0.42
@@ -592,7 +592,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 1010 0 1 {name=l149 lab=PT1}
 C {lab_pin.sym} 1520 1070 0 1 {name=l150 lab=PG}
-C {lab_pin.sym} 1480 1040 0 0 {name=l151 lab=GT1}
+C {lab_pin.sym} 1480 1040 0 0 {name=l151 lab=GU1}
 C {lab_pin.sym} 1520 1040 0 1 {name=l152 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1040 0 0 {name=MDT1P1
 W=0.42
@@ -676,7 +676,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 1270 0 1 {name=l173 lab=PU1}
 C {lab_pin.sym} 920 1330 0 1 {name=l174 lab=PS}
-C {lab_pin.sym} 880 1300 0 0 {name=l175 lab=GU1}
+C {lab_pin.sym} 880 1300 0 0 {name=l175 lab=GT1}
 C {lab_pin.sym} 920 1300 0 1 {name=l176 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MDU1N1
 W=0.42
@@ -788,7 +788,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 1530 0 1 {name=l205 lab=PT2}
 C {lab_pin.sym} 920 1590 0 1 {name=l206 lab=PG}
-C {lab_pin.sym} 880 1560 0 0 {name=l207 lab=GT2}
+C {lab_pin.sym} 880 1560 0 0 {name=l207 lab=GU2}
 C {lab_pin.sym} 920 1560 0 1 {name=l208 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1560 0 0 {name=MDT2P1
 W=0.42
@@ -872,7 +872,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 1790 0 1 {name=l229 lab=PU2}
 C {lab_pin.sym} 320 1850 0 1 {name=l230 lab=PS}
-C {lab_pin.sym} 280 1820 0 0 {name=l231 lab=GU2}
+C {lab_pin.sym} 280 1820 0 0 {name=l231 lab=GT2}
 C {lab_pin.sym} 320 1820 0 1 {name=l232 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1820 0 0 {name=MDU2N1
 W=0.42
@@ -984,7 +984,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 2050 0 1 {name=l261 lab=PT3}
 C {lab_pin.sym} 320 2110 0 1 {name=l262 lab=PG}
-C {lab_pin.sym} 280 2080 0 0 {name=l263 lab=GT3}
+C {lab_pin.sym} 280 2080 0 0 {name=l263 lab=GU3}
 C {lab_pin.sym} 320 2080 0 1 {name=l264 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2080 0 0 {name=MDT3P1
 W=0.42
@@ -1068,7 +1068,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 2050 0 1 {name=l285 lab=PU3}
 C {lab_pin.sym} 2120 2110 0 1 {name=l286 lab=PS}
-C {lab_pin.sym} 2080 2080 0 0 {name=l287 lab=GU3}
+C {lab_pin.sym} 2080 2080 0 0 {name=l287 lab=GT3}
 C {lab_pin.sym} 2120 2080 0 1 {name=l288 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=MDU3N1
 W=0.42
@@ -1154,7 +1154,7 @@ C {lab_pin.sym} 1520 2310 0 1 {name=l309 lab=GU3}
 C {lab_pin.sym} 1520 2370 0 1 {name=l310 lab=VSS}
 C {lab_pin.sym} 1480 2340 0 0 {name=l311 lab=GUN3}
 C {lab_pin.sym} 1520 2340 0 1 {name=l312 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2340 0 0 {name=MPU4
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2340 0 0 {name=MPT4
 W=2
 L=2
 nf=1
@@ -1165,10 +1165,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 2310 0 1 {name=l313 lab=VDD}
-C {lab_pin.sym} 1820 2370 0 1 {name=l314 lab=PU4}
+C {lab_pin.sym} 1820 2370 0 1 {name=l314 lab=PT4}
 C {lab_pin.sym} 1780 2340 0 0 {name=l315 lab=PG}
 C {lab_pin.sym} 1820 2340 0 1 {name=l316 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2340 0 0 {name=MPU4S
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2340 0 0 {name=MPT4S
 W=0.42
 L=0.15
 nf=1
@@ -1178,8 +1178,8 @@ nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 2310 0 1 {name=l317 lab=PU4}
-C {lab_pin.sym} 2120 2370 0 1 {name=l318 lab=PS}
+C {lab_pin.sym} 2120 2310 0 1 {name=l317 lab=PT4}
+C {lab_pin.sym} 2120 2370 0 1 {name=l318 lab=PG}
 C {lab_pin.sym} 2080 2340 0 0 {name=l319 lab=TRIM4}
 C {lab_pin.sym} 2120 2340 0 1 {name=l320 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MPIP
