@@ -43,8 +43,8 @@ xstage4 s3 s4 vp vn vdd vss ac_ring_stage
 xstage5 s4 s5 vp vn vdd vss ac_ring_stage
 xregen s5 line vdd vss ac_ring_regen
 
-* SEL armed 0.45 ns before the reference edge and cleared 0.4 ns after it; the arming pulse
-* on PFDRST ends before either edge, as the divider gives them
+* SEL and the arming pulse on PFDRST as the divider gives them. SEL rises about 0.45 ns
+* before the reference edge and falls 0.4 ns after it, and the pulse ends before either edge.
 vsel selsrc 0 pwl(0 0 3.6n 0 3.66n {vdd} 4.3n {vdd} 4.36n 0 13.6n 0 13.66n {vdd} 14.3n {vdd} 14.36n 0)
 xseldrv selsrc vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
 vrst rstsrc 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0 3.5n 0 3.56n {vdd} 3.65n {vdd} 3.71n 0
