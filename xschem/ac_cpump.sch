@@ -21,29 +21,29 @@ T {up reference: ICP1 weight, 2 units} 1460 175 0 0 0.2 0.2 {}
 T {ICP1 switch, small drop} 1760 175 0 0 0.2 0.2 {}
 T {up reference: ICP2 weight, 4 units} 2060 175 0 0 0.2 0.2 {}
 T {ICP2 switch, small drop} -40 435 0 0 0.2 0.2 {}
-T {up diode, 80 units} 260 435 0 0 0.2 0.2 {}
+T {up diode, 110 units} 260 435 0 0 0.2 0.2 {}
 T {always on, matches the trim switches} 560 435 0 0 0.2 0.2 {}
-T {up source, 80 units, saturated down to 0.4 V across it} 860 435 0 0 0.2 0.2 {}
+T {up source, 110 units, saturated down to 0.4 V across it} 860 435 0 0 0.2 0.2 {}
 T {TRIM4 complement} 1160 435 0 0 0.2 0.2 {}
-T {diode trim x1: offset step is reset delay / 80} 1760 435 0 0 0.2 0.2 {}
+T {diode trim x1, 1/110 of the up current each} 1760 435 0 0 0.2 0.2 {}
 T {on for TRIM0 and TRIM4 both low} 2060 435 0 0 0.2 0.2 {}
 T {source trim decode} -40 695 0 0 0.2 0.2 {}
 T {source trim x1} 1160 695 0 0 0.2 0.2 {}
 T {on for TRIM0 with TRIM4} 1460 695 0 0 0.2 0.2 {}
 T {diode trim decode} 1760 695 0 0 0.2 0.2 {}
-T {diode trim x2: offset step is reset delay / 80} 1160 955 0 0 0.2 0.2 {}
+T {diode trim x2, 1/110 of the up current each} 1160 955 0 0 0.2 0.2 {}
 T {on for TRIM1 and TRIM4 both low} 1460 955 0 0 0.2 0.2 {}
 T {source trim decode} 1760 955 0 0 0.2 0.2 {}
 T {source trim x2} 560 1215 0 0 0.2 0.2 {}
 T {on for TRIM1 with TRIM4} 860 1215 0 0 0.2 0.2 {}
 T {diode trim decode} 1160 1215 0 0 0.2 0.2 {}
-T {diode trim x4: offset step is reset delay / 80} 560 1475 0 0 0.2 0.2 {}
+T {diode trim x4, 1/110 of the up current each} 560 1475 0 0 0.2 0.2 {}
 T {on for TRIM2 and TRIM4 both low} 860 1475 0 0 0.2 0.2 {}
 T {source trim decode} 1160 1475 0 0 0.2 0.2 {}
 T {source trim x4} -40 1735 0 0 0.2 0.2 {}
 T {on for TRIM2 with TRIM4} 260 1735 0 0 0.2 0.2 {}
 T {diode trim decode} 560 1735 0 0 0.2 0.2 {}
-T {diode trim x8: offset step is reset delay / 80} -40 1995 0 0 0.2 0.2 {}
+T {diode trim x8, 1/110 of the up current each} -40 1995 0 0 0.2 0.2 {}
 T {on for TRIM3 and TRIM4 both low} 260 1995 0 0 0.2 0.2 {}
 T {source trim decode} 560 1995 0 0 0.2 0.2 {}
 T {source trim x8} 1760 1995 0 0 0.2 0.2 {}
@@ -301,11 +301,11 @@ C {lab_pin.sym} 20 550 0 1 {name=l66 lab=NU3}
 C {lab_pin.sym} -20 520 0 0 {name=l67 lab=ICP2}
 C {lab_pin.sym} 20 520 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=MPD
-W=160
+W=220
 L=2
-nf=80
+nf=110
 mult=1
-ad=23.2 as=23.78 pd=183.2 ps=187.78
+ad=31.9 as=32.48 pd=251.9 ps=256.48
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -329,11 +329,11 @@ C {lab_pin.sym} 620 550 0 1 {name=l74 lab=PG}
 C {lab_pin.sym} 580 520 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 620 520 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=MPO
-W=160
+W=220
 L=2
-nf=80
+nf=110
 mult=1
-ad=23.2 as=23.78 pd=183.2 ps=187.78
+ad=31.9 as=32.48 pd=251.9 ps=256.48
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -1459,7 +1459,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 920 3090 0 1 {name=l397 lab=PS}
-C {lab_pin.sym} 920 3150 0 1 {name=l398 lab=VPRESET}
+C {lab_pin.sym} 920 3150 0 1 {name=l398 lab=VDUM}
 C {lab_pin.sym} 880 3120 0 0 {name=l399 lab=GUD}
 C {lab_pin.sym} 920 3120 0 1 {name=l400 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3120 0 0 {name=MSDO
@@ -1486,7 +1486,7 @@ nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 3090 0 1 {name=l405 lab=VPRESET}
+C {lab_pin.sym} 1520 3090 0 1 {name=l405 lab=VDUM}
 C {lab_pin.sym} 1520 3150 0 1 {name=l406 lab=NS}
 C {lab_pin.sym} 1480 3120 0 0 {name=l407 lab=GDD}
 C {lab_pin.sym} 1520 3120 0 1 {name=l408 lab=VSS}
@@ -1518,6 +1518,84 @@ C {lab_pin.sym} 2120 3090 0 1 {name=l413 lab=VPRESET}
 C {lab_pin.sym} 2120 3150 0 1 {name=l414 lab=VCTRL}
 C {lab_pin.sym} 2080 3120 0 0 {name=l415 lab=PB}
 C {lab_pin.sym} 2120 3120 0 1 {name=l416 lab=VDD}
+T {dummy buffer tail, 120 uA} -40 3295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3380 0 0 {name=MBT
+W=48
+L=2
+nf=12
+mult=1
+ad=6.96 as=8.12 pd=51.48 ps=60.06
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3350 0 1 {name=l436 lab=TAIL}
+C {lab_pin.sym} 20 3410 0 1 {name=l437 lab=VSS}
+C {lab_pin.sym} -20 3380 0 0 {name=l438 lab=IREF}
+C {lab_pin.sym} 20 3380 0 1 {name=l439 lab=VSS}
+T {buffer input, VCTRL} 260 3295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3380 0 0 {name=MB1
+W=16
+L=0.5
+nf=4
+mult=1
+ad=2.32 as=3.48 pd=17.16 ps=25.74
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 3350 0 1 {name=l440 lab=BD}
+C {lab_pin.sym} 320 3410 0 1 {name=l441 lab=TAIL}
+C {lab_pin.sym} 280 3380 0 0 {name=l442 lab=VCTRL}
+C {lab_pin.sym} 320 3380 0 1 {name=l443 lab=VSS}
+T {buffer feedback, output tied back} 560 3295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3380 0 0 {name=MB2
+W=16
+L=0.5
+nf=4
+mult=1
+ad=2.32 as=3.48 pd=17.16 ps=25.74
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 3350 0 1 {name=l444 lab=VDUM}
+C {lab_pin.sym} 620 3410 0 1 {name=l445 lab=TAIL}
+C {lab_pin.sym} 580 3380 0 0 {name=l446 lab=VDUM}
+C {lab_pin.sym} 620 3380 0 1 {name=l447 lab=VSS}
+T {buffer mirror} 860 3295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3380 0 0 {name=MB3
+W=16
+L=0.5
+nf=4
+mult=1
+ad=2.32 as=3.48 pd=17.16 ps=25.74
+nrd=0 nrs=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 3350 0 1 {name=l448 lab=VDD}
+C {lab_pin.sym} 920 3410 0 1 {name=l449 lab=BD}
+C {lab_pin.sym} 880 3380 0 0 {name=l450 lab=BD}
+C {lab_pin.sym} 920 3380 0 1 {name=l451 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3380 0 0 {name=MB4
+W=16
+L=0.5
+nf=4
+mult=1
+ad=2.32 as=3.48 pd=17.16 ps=25.74
+nrd=0 nrs=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 3350 0 1 {name=l452 lab=VDD}
+C {lab_pin.sym} 1220 3410 0 1 {name=l453 lab=VDUM}
+C {lab_pin.sym} 1180 3380 0 0 {name=l454 lab=BD}
+C {lab_pin.sym} 1220 3380 0 1 {name=l455 lab=VDD}
+T {holds VDUM through the pulses} 1460 3295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3380 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 3350 0 1 {name=l456 lab=VDUM}
+C {lab_pin.sym} 1500 3410 0 1 {name=l457 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p417 lab=UP}
 C {ipin.sym} -400 -280 0 0 {name=p418 lab=UPB}
 C {ipin.sym} -400 -260 0 0 {name=p419 lab=DN}

@@ -21,7 +21,7 @@ T {pull-up stack starts the pulse} -40 695 0 0 0.2 0.2 {}
 T {keeper pair holds Y while the clock is low} 560 695 0 0 0.2 0.2 {}
 T {both flops set, drives the delay resistor} 1760 695 0 0 0.2 0.2 {}
 T {same NAND with the stack order swapped, so either late input sees the same delay} 560 955 0 0 0.2 0.2 {}
-T {reset delay resistor; poly varies less over corners than gates} 1760 955 0 0 0.2 0.2 {}
+T {reset delay resistor, long so that the poly RC sets most of the delay and the trim step spreads less} 1760 955 0 0 0.2 0.2 {}
 T {reset delay capacitor, gate oxide} 2060 955 0 0 0.2 0.2 {}
 T {buffer keeps the output load off Y} -40 1215 0 0 0.2 0.2 {}
 T {buffer keeps the output load off Y} 1160 1215 0 0 0.2 0.2 {}
@@ -577,7 +577,7 @@ C {lab_pin.sym} 1480 1040 0 0 {name=l151 lab=YD}
 C {lab_pin.sym} 1520 1040 0 1 {name=l152 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=RD1
 W=0.35
-L=7
+L=16
 model=res_high_po
 spiceprefix=X
 mult=1}
