@@ -23,7 +23,7 @@ Band, ICP and lock voltage are those of the first loop at each signoff corner (5
 
 ## Results
 
-From `signoff sim signoff/annularclock.toml pump` at each corner, schematic with wire loads, no mismatch:
+From `signoff sim signoff/annularclock.toml pump` at each corner, schematic with wire loads, no mismatch, with the pump whose dummy node was still VPRESET (the figures of the present pump are in the note on the trim step and the dummy node):
 
 | Corner | Error at code 16 (ps) | Code | Error at code (ps) | Range (ps) | Largest step (ps) | Reset delay (ps) | CPU (min) |
 |---|---|---|---|---|---|---|---|
@@ -32,3 +32,7 @@ From `signoff sim signoff/annularclock.toml pump` at each corner, schematic with
 | ff_m40c_1v89 | +54.9 | 0 | +20.2 | −34.6 to +47.0 | 3.50 | 176 | 3.6 |
 
 The fast corner's offset is beyond the trim's reach, because its lock voltage is 80 mV below VPRESET and its pump current is the lowest. The steps are not yet linear (see the note on the trim and VPRESET).
+
+## Check in the loop
+
+The loop bench (`signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80`, old divider, N = 8) was run twice with this testbench's code. With the VPRESET dummy node it took code 18, and the injected-cycle error went from 9.51 ps (mean −9.23 ps) before the trim write to 1.69 ps (mean −0.85 ps) after it, in 14.5 CPU minutes. With the buffered dummy node it took code 25, and the error went from 28.02 ps (mean −24.89 ps) to 2.07 ps (mean −2.0 ps), in 12.0 CPU minutes. The other corners were not run in the loop.
