@@ -406,6 +406,8 @@ module ac_controller (
     end
 
   // Injection and lock, cleared at once by REFLOST
+  // REFLOST falls at any phase of REFB, but restart holds D low until the synchroniser
+  // releases, so the asynchronous release cannot leave either flop set.
   always_ff @(posedge refb or posedge lost_or_reset)
     if (lost_or_reset) begin
       inj_en <= 1'b0;

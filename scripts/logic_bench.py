@@ -167,6 +167,15 @@ def synthesise(work):
     return int(cells.group(1)), float(area.group(1))
 
 
+def build(work, top, sources):
+    vvp = work / f"{top}.vvp"
+    result = run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", f"-I{ROOT / 'model'}", "-s", top, "-o", str(vvp),
+                  *map(str, sources)], work / f"{top}_build.log", work)
+    if result.returncode != 0:
+        raise BenchError(f"{top} does not compile:\n" + result.stdout + result.stderr)
+    return vvp
+
+
 def simulate(vvp, work, name, plusargs):
     log = work / f"{name}.log"
     result = run(["vvp", "-n", str(vvp), *plusargs], log, work)
@@ -193,11 +202,7 @@ def main():
     figures["synth_area_um2"] = area
 
     # Reset test
-    reset_vvp = work / "reset.vvp"
-    result = run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-o", str(reset_vvp), str(ROOT / "tb" / "ac_reset_tb.sv"),
-                  *map(str, RTL)], work / "reset_build.log", work)
-    if result.returncode != 0:
-        raise BenchError("the reset test does not compile:\n" + result.stdout + result.stderr)
+    reset_vvp = build(work, "ac_reset_tb", [ROOT / "tb" / "ac_reset_tb.sv", *RTL])
     text, errors = simulate(reset_vvp, work, "reset", [])
     reset_figures = parse_figures(text)
     if "reset_unknown_outputs" not in reset_figures or errors:
@@ -205,11 +210,7 @@ def main():
     figures["reset_unknown_outputs"] = reset_figures["reset_unknown_outputs"]
 
     # Unit testbench
-    unit_vvp = work / "unit.vvp"
-    result = run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-o", str(unit_vvp),
-                  str(ROOT / "tb" / "ac_controller_tb.sv"), *map(str, RTL)], work / "unit_build.log", work)
-    if result.returncode != 0:
-        raise BenchError("the unit testbench does not compile:\n" + result.stdout + result.stderr)
+    unit_vvp = build(work, "ac_controller_tb", [ROOT / "tb" / "ac_controller_tb.sv", *RTL])
     text, errors = simulate(unit_vvp, work, "unit", [])
     unit_figures = parse_figures(text)
     failures += [line for line in text.splitlines() if line.startswith("FAIL")] + errors
@@ -233,12 +234,9 @@ def main():
 
 def closed_loop(work, figures):
     failures = []
-    loop_vvp = work / "loop.vvp"
-    sources = [ROOT / "tb" / "ac_loop_tb.sv", *RTL, *sorted((ROOT / "model").glob("*.sv"))]
-    result = run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", f"-I{ROOT / 'model'}", "-o", str(loop_vvp),
-                  *map(str, sources)], work / "loop_build.log", work)
-    if result.returncode != 0:
-        raise BenchError("the closed-loop testbench does not compile:\n" + result.stdout + result.stderr)
+    models = sorted((ROOT / "model").glob("ac_*_model.sv"))
+    models += [ROOT / "model" / "ac_model_core.sv", MODEL_TOP]
+    loop_vvp = build(work, "ac_loop_tb", [ROOT / "tb" / "ac_loop_tb.sv", *RTL, *models])
 
     sets = {name: read_params(CASES / f"logic_{name}.txt")
             for name in ("typical", "slow", "band0_fast", "band_step")}

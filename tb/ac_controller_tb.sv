@@ -337,6 +337,13 @@ module ac_controller_tb;
     wait_status(5, 1'b1, 2000, waited);
     check(waited > 0 && trim == 5'd17, $sformatf("calibration on setting trim_cal in lock ended at %0d", trim));
 
+    // Band 4 counts 64.6, so it is on time but not 66/64 fast
+    case_name = "search threshold";
+    set_bands(402.7, 1.19);
+    reset();
+    wait_status(0, 1'b1, 600, waited);
+    check(waited > 0 && band == 3'd5, $sformatf("band %0d, expected 5", band));
+
     // Every band slow
     case_name = "all bands slow";
     set_bands(160.0, 1.19);
