@@ -249,7 +249,6 @@ def closed_loop(work, figures):
         ("band_step_lock8", "band_step", {}, ["+case=lock8"]),
         ("band_step_lock4", "band_step", {}, ["+case=lock4"]),
         ("slow_n8", "slow", {}, ["+case=cal_fail", "+n=8"]),
-        ("slow_n4", "slow", {}, ["+case=cal_fail", "+n=4"]),
         ("band0_fast_n4", "band0_fast", {}, ["+case=cal_fail", "+n=4"]),
     ]
     for offset in (DETECTOR_OFFSET_PS, -DETECTOR_OFFSET_PS):

@@ -174,7 +174,7 @@ module ac_loop_tb;
     check(value == 8'(n), $sformatf("n reads 0x%02h", value));
   endtask
 
-  // Cases
+  // Case state
   int         waited;
   int         edges;
   int         start_code;
@@ -185,130 +185,134 @@ module ac_loop_tb;
   logic [7:0] value;
   int unsigned seed = 1;
 
+  // Lock at N = 8, n changes, a refused n and a stopped reference
+  task automatic run_lock8();
+    lock_from_reset(8, "n8");
+    wait_status(5, 1'b1, 1000, waited);
+    check(waited >= 0 && !trim_fail, "calibration did not finish at N = 8");
+    check(!busy, "busy after lock and calibration");
+
+    write(4'h0, 8'h04);
+    cycles(2);
+    check(!inj_en && !locked && busy, "n change did not drop injection");
+    check(!lost, "n change set lost");
+    wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
+    check(waited >= 0 && nsel == 3'd0, "no relock after n changed to 4");
+    clock_count(edges);
+    check(edges >= 399 && edges <= 401, $sformatf("%0d CLK_OUT edges in 100 cycles after n changed to 4", edges));
+
+    write(4'h0, 8'h09);
+    read(4'h0, value);
+    check(value == 8'h84, $sformatf("n = 9 reads 0x%02h", value));
+    cycles(20);
+    check(locked && inj_en && nsel == 3'd0, "n = 9 disturbed the loop");
+    write(4'h0, 8'h03);
+    cycles(20);
+    check(locked && nsel == 3'd0, "n = 3 disturbed the loop");
+    write(4'h0, 8'h08);
+    wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
+    check(waited >= 0 && nsel == 3'd4, "no relock after n changed back to 8");
+    wait_status(5, 1'b1, 1000, waited);
+
+    // Reference stopped for 200 ns while locked
+    vctrl_locked = vctrl;
+    @(negedge ref_in) reference_running = 1'b0;
+    #100000;
+    check(ref_lost && !locked, $sformatf("status 0x%02h with the reference stopped", status));
+    check(!inj_en, "injection still on with the reference stopped");
+    $display("ref_stop_vctrl_drop_mv = %0.1f", 1.0e3 * (vctrl_locked - vctrl));
+    #100000;
+    check(ref_lost && !locked, $sformatf("status 0x%02h after 200 ns stopped", status));
+    reference_running = 1'b1;
+    cycles(5);
+    check(!ref_lost && lost, $sformatf("status 0x%02h after the reference returned", status));
+    wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
+    check(waited >= 0, "no relock after the reference returned");
+    write(4'h3, 8'h02);
+    cycles(2);
+    check(!lost, "lost not cleared by writing 1 to bit 1");
+  endtask
+
+  task automatic run_lock4();
+    lock_from_reset(4, "n4");
+    wait_status(5, 1'b1, 1000, waited);
+    check(waited >= 0 && !trim_fail, "calibration did not finish at N = 4");
+  endtask
+
+  // Start from reset at reference phases drawn with a fixed seed
+  task automatic run_phases();
+    for (int k = 0; k < 4; k++) begin
+      reference_shift_ps = $urandom(seed) % 10000;
+      #20000;
+      lock_from_reset(k % 2 == 0 ? 8 : 5, $sformatf("phase%0d", k));
+    end
+  endtask
+
+  // Offset calibration from a given code
+  task automatic run_trim();
+    if (!$value$plusargs("start=%d", start_code)) $fatal(1, "no +start=CODE");
+    if (!$value$plusargs("offset=%f", offset_ps)) $fatal(1, "no +offset=PS");
+    if (!$value$plusargs("tolerance=%f", tolerance_ps)) $fatal(1, "no +tolerance=PS");
+    reset();
+    write(4'h2, 8'h20 | 8'(start_code));
+    wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
+    check(waited >= 0, "no lock");
+    wait_status(5, 1'b1, 3000, waited);
+    check(waited >= 0 && !trim_fail, $sformatf("no trim_done, status 0x%02h", status));
+    edge_error(32, error_ps);
+    $display("trim_code = %0d", trim);
+    $display("trim_edge_ps = %0.2f", error_ps);
+    check(error_ps - offset_ps <= tolerance_ps && offset_ps - error_ps <= tolerance_ps,
+          $sformatf("ring edge %0.2f ps from REFBD, detector offset %0.2f ps", error_ps, offset_ps));
+    check(locked && !lost, "lock lost during calibration");
+  endtask
+
+  // Offset beyond the trim range
+  task automatic run_trim_beyond();
+    if (!$value$plusargs("end=%d", start_code)) $fatal(1, "no +end=CODE");
+    reset();
+    wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
+    check(waited >= 0, "no lock");
+    wait_status(6, 1'b1, 5000, waited);
+    check(waited >= 0 && !trim_done, $sformatf("no trim_fail, status 0x%02h", status));
+    check(trim == 5'(start_code), $sformatf("code %0d, expected end code %0d", trim, start_code));
+    cycles(300);
+    check(trim_fail && !trim_done && locked && trim == 5'(start_code), "end code or trim_fail not held");
+    $display("trim_code = %0d", trim);
+  endtask
+
+  // Calibration cannot succeed
+  task automatic run_cal_fail();
+    if (!$value$plusargs("n=%d", start_code)) $fatal(1, "no +n=N");
+    reset();
+    if (start_code != 8) write(4'h0, 8'(start_code));
+    wait_status(2, 1'b1, 600, waited);
+    check(waited >= 0, "no cal_fail");
+    check(!busy, "busy with cal_fail");
+    $display("cal_fail_band = %0d", band);
+    for (int c = 0; c < 500; c++) begin
+      @(posedge refb);
+      if (inj_en || !preset || locked) begin
+        check(1'b0, "injection on or lock after cal_fail");
+        break;
+      end
+    end
+  endtask
+
+  // Cases
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
     void'($value$plusargs("seed=%d", seed));
     rst_n = 1'b1;
     #10 rst_n = 1'b0;
 
-    case (case_name)
-
-      // Lock at N = 8, n changes, a refused n and a stopped reference
-      "lock8": begin
-        lock_from_reset(8, "n8");
-        wait_status(5, 1'b1, 1000, waited);
-        check(waited >= 0 && !trim_fail, "calibration did not finish at N = 8");
-        check(!busy, "busy after lock and calibration");
-
-        write(4'h0, 8'h04);
-        cycles(2);
-        check(!inj_en && !locked && busy, "n change did not drop injection");
-        check(!lost, "n change set lost");
-        wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
-        check(waited >= 0 && nsel == 3'd0, "no relock after n changed to 4");
-        clock_count(edges);
-        check(edges >= 399 && edges <= 401, $sformatf("%0d CLK_OUT edges in 100 cycles after n changed to 4", edges));
-
-        write(4'h0, 8'h09);
-        read(4'h0, value);
-        check(value == 8'h84, $sformatf("n = 9 reads 0x%02h", value));
-        cycles(20);
-        check(locked && inj_en && nsel == 3'd0, "n = 9 disturbed the loop");
-        write(4'h0, 8'h03);
-        cycles(20);
-        check(locked && nsel == 3'd0, "n = 3 disturbed the loop");
-        write(4'h0, 8'h08);
-        wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
-        check(waited >= 0 && nsel == 3'd4, "no relock after n changed back to 8");
-        wait_status(5, 1'b1, 1000, waited);
-
-        // Reference stopped for 200 ns while locked
-        vctrl_locked = vctrl;
-        @(negedge ref_in) reference_running = 1'b0;
-        #100000;
-        check(ref_lost && !locked, $sformatf("status 0x%02h with the reference stopped", status));
-        check(!inj_en, "injection still on with the reference stopped");
-        $display("ref_stop_vctrl_drop_mv = %0.1f", 1.0e3 * (vctrl_locked - vctrl));
-        #100000;
-        check(ref_lost && !locked, $sformatf("status 0x%02h after 200 ns stopped", status));
-        reference_running = 1'b1;
-        cycles(5);
-        check(!ref_lost && lost, $sformatf("status 0x%02h after the reference returned", status));
-        wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
-        check(waited >= 0, "no relock after the reference returned");
-        write(4'h3, 8'h02);
-        cycles(2);
-        check(!lost, "lost not cleared by writing 1 to bit 1");
-      end
-
-      "lock4": begin
-        lock_from_reset(4, "n4");
-        wait_status(5, 1'b1, 1000, waited);
-        check(waited >= 0 && !trim_fail, "calibration did not finish at N = 4");
-      end
-
-      // Start from reset at reference phases drawn with a fixed seed
-      "phases": begin
-        for (int k = 0; k < 4; k++) begin
-          reference_shift_ps = $urandom(seed) % 10000;
-          #20000;
-          lock_from_reset(k % 2 == 0 ? 8 : 5, $sformatf("phase%0d", k));
-        end
-      end
-
-      // Offset calibration from a given code
-      "trim": begin
-        if (!$value$plusargs("start=%d", start_code)) $fatal(1, "no +start=CODE");
-        if (!$value$plusargs("offset=%f", offset_ps)) $fatal(1, "no +offset=PS");
-        if (!$value$plusargs("tolerance=%f", tolerance_ps)) $fatal(1, "no +tolerance=PS");
-        reset();
-        write(4'h2, 8'h20 | 8'(start_code));
-        wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
-        check(waited >= 0, "no lock");
-        wait_status(5, 1'b1, 3000, waited);
-        check(waited >= 0 && !trim_fail, $sformatf("no trim_done, status 0x%02h", status));
-        edge_error(32, error_ps);
-        $display("trim_code = %0d", trim);
-        $display("trim_edge_ps = %0.2f", error_ps);
-        check(error_ps - offset_ps <= tolerance_ps && offset_ps - error_ps <= tolerance_ps,
-              $sformatf("ring edge %0.2f ps from REFBD, detector offset %0.2f ps", error_ps, offset_ps));
-        check(locked && !lost, "lock lost during calibration");
-      end
-
-      // Offset beyond the trim range
-      "trim_beyond": begin
-        if (!$value$plusargs("end=%d", start_code)) $fatal(1, "no +end=CODE");
-        reset();
-        wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
-        check(waited >= 0, "no lock");
-        wait_status(6, 1'b1, 5000, waited);
-        check(waited >= 0 && !trim_done, $sformatf("no trim_fail, status 0x%02h", status));
-        check(trim == 5'(start_code), $sformatf("code %0d, expected end code %0d", trim, start_code));
-        cycles(300);
-        check(trim_fail && !trim_done && locked && trim == 5'(start_code), "end code or trim_fail not held");
-        $display("trim_code = %0d", trim);
-      end
-
-      // Calibration cannot succeed
-      "cal_fail": begin
-        if (!$value$plusargs("n=%d", start_code)) $fatal(1, "no +n=N");
-        reset();
-        if (start_code != 8) write(4'h0, 8'(start_code));
-        wait_status(2, 1'b1, 600, waited);
-        check(waited >= 0, "no cal_fail");
-        check(!busy, "busy with cal_fail");
-        $display("cal_fail_band = %0d", band);
-        for (int c = 0; c < 500; c++) begin
-          @(posedge refb);
-          if (inj_en || !preset || locked) begin
-            check(1'b0, "injection on or lock after cal_fail");
-            break;
-          end
-        end
-      end
-
-      default: $fatal(1, "unknown case %0s", case_name);
-    endcase
+    if (case_name == "lock8") run_lock8();
+    else if (case_name == "lock4") run_lock4();
+    else if (case_name == "phases") run_phases();
+    else if (case_name == "trim") run_trim();
+    else if (case_name == "trim_beyond") run_trim_beyond();
+    else if (case_name == "cal_fail") run_cal_fail();
+    else $fatal(1, "unknown case %0s", case_name);
 
     $display("failures = %0d", failures);
     $finish;
