@@ -1,0 +1,71 @@
+// ac_cpump: current-steering pump with ICP and TRIM, and the PRESET switch to VPRESET
+
+`timescale 1ps / 1fs
+
+module ac_cpump_model (
+  input  logic       up,
+  input  logic       upb,
+  input  logic       dn,
+  input  logic       dnb,
+  input  logic [2:0] icp,
+  input  logic [4:0] trim,
+  input  logic       preset,
+  input  real        iref,     // uA from ac_bias
+  input  real        vpreset,
+  output real        current,  // A into VCTRL
+  output real        conductance,
+  output real        source_v
+);
+`include "ac_model_params.svh"
+
+  // trim codes at which the static offset is measured
+  localparam int TRIM_POINTS = 5;
+
+  function automatic int trim_code(input int k);
+    return k == 4 ? 31 : 8 * k;
+  endfunction
+
+  real dn_ua[8];
+  real offset_ps[TRIM_POINTS];
+  real reset_ps, iref_nominal_ua, preset_ohm;
+
+  initial begin
+    for (int c = 0; c < 8; c++)
+      dn_ua[c] = ac_param(ac_indexed("icp", c, "_ua"));
+    for (int k = 0; k < TRIM_POINTS; k++)
+      offset_ps[k] = ac_param(ac_indexed("offset_trim", trim_code(k), "_ps"));
+    reset_ps = ac_param("pfd_reset_ps");
+    iref_nominal_ua = ac_param("iref_ua");
+    preset_ohm = 1.0e3 * ac_param("preset_tau_ns") / ac_param("c_loop_pf");
+    current = 0.0;
+    conductance = 0.0;
+    source_v = 0.0;
+  end
+
+  // static offset of detector and pump at a trim code (FB minus FBREF at zero net charge)
+  function automatic real trim_offset_ps(input int code);
+    int k;
+    k = 0;
+    while (k < TRIM_POINTS - 2 && code > trim_code(k + 1))
+      k++;
+    return offset_ps[k] + (offset_ps[k + 1] - offset_ps[k]) * (code - trim_code(k))
+           / real'(trim_code(k + 1) - trim_code(k));
+  endfunction
+
+  // UP current that gives that offset with equal reset pulses on UP and DN
+  function automatic real up_ratio(input real offset);
+    real late, early;
+    late = offset > 0.0 ? offset : 0.0;
+    early = offset < 0.0 ? -offset : 0.0;
+    return (reset_ps + early) / (reset_ps + late);
+  endfunction
+
+  always @(up or dn or icp or trim or preset or iref or vpreset) begin
+    real scale, i_dn;
+    scale = iref / iref_nominal_ua;
+    i_dn = 1.0e-6 * dn_ua[icp] * scale;
+    current = (up ? i_dn * up_ratio(trim_offset_ps(trim)) : 0.0) - (dn ? i_dn : 0.0);
+    conductance = preset ? 1.0 / preset_ohm : 0.0;
+    source_v = vpreset;
+  end
+endmodule

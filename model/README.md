@@ -1,0 +1,52 @@
+# Real-number model
+
+The model holds one SystemVerilog module for each block of annularclock (ac_refbuf_model to ac_early_model). Edges are events and the analog quantities are reals: the ring's half period comes from its tuning table at the present VCTRL and band, and VCTRL integrates the pump current on the loop capacitor, or relaxes towards V_preset through the PRESET switch. ac_model_core wires the blocks as the top level does, and ac_model_top adds ac_controller around it. The model runs in Icarus Verilog 13 (`iverilog -g2012`).
+
+```
+iverilog -g2012 -I model -s ac_model_bench -o build/model.vvp model/*.sv rtl/ac_controller.sv
+vvp -n build/model.vvp +params=tests/cases/model_first_typical.txt +n=8 +stop_us=10
+```
+
+scripts/model_bench.py measures the blocks at a corner, writes the parameter file and runs the model (bench model). tests/cases/model_first_typical.txt is a first typical set written by hand.
+
+## Parameters
+
+The file named by `+params=FILE` holds one `name value` a line, with `#` comments. Every name below must appear exactly once, and a line of any other form stops the run.
+
+| Name | Unit | Meaning | Measured by |
+|---|---|---|---|
+| tune_v0 to tune_v7 | V | VCTRL points of the tuning table, rising | set by the bench (0.55 to 1.25 V) |
+| tune_bB_vK_mhz | MHz | ring frequency in band B at tune_vK | ring running free, VCTRL forced |
+| line_mux_bB_ps | ps | LINE rising to MUX rising in band B | ring running free |
+| ref_mux_ps | ps | REFBD rising to MUX rising through the selected mux | injection run |
+| refb_delay_ps, refbd_delay_ps | ps | REF_IN rising to REFB and to REFBD rising | injection run |
+| sel_delay_ps | ps | LINE falling to SEL rising at an arming | injection run |
+| sel_clear_ps | ps | the later of LINE and REFBD rising to SEL falling | injection run |
+| pfdrst_start_ps, pfdrst_width_ps | ps | LINE falling to the arming pulse on PFDRST, and its width | injection run |
+| fb_delay_bB_ps | ps | LINE rising to FB rising in band B | injection run in each band |
+| fbref_delay_ps | ps | REFBD rising to FBREF rising | injection run |
+| sel_timeout_ns | ns | LINE rising to SEL falling with the reference stopped | reference-stop run |
+| pfd_reset_ps | ps | reset pulse of the PFD, the overlap of UP and DN | detector and pump run |
+| wide_window_ps | ps | smallest skew of FB against REF that sets WIDE | detector run |
+| icpC_ua | uA | pump DN current at ICP code C, VCTRL at 1.0 V | pump run |
+| offset_trimT_ps | ps | FB minus REF at zero net pump charge, TRIM code T = 0, 8, 16, 24 and 31 | detector and pump run |
+| iref_ua | uA | reference current of the bias | bias run |
+| vpreset_v | V | V_preset | bias run |
+| bias_start_ns | ns | EN rising to IREF within 5 % of its final value | bias run |
+| preset_tau_ns | ns | time constant of VCTRL settling to V_preset through the PRESET switch | bias run |
+| c_loop_pf | pF | loop capacitor | loop capacitor charged by a known current |
+| outbuf_delay_ps | ps | MUX rising to CLK_OUT rising into 200 fF | output buffer run |
+| early_offset_ps | ps | LINE minus REFBD at which the sign detector changes its decision | detector run of ac_early |
+
+The pump model turns the offset at the present trim code (interpolated between the five measured codes) into an UP current against the DN current, so that with equal reset pulses the net charge is zero at that offset. The divider model also takes the band, as a model-only input, because the FB gate's delay follows LINE's edge and that follows the band.
+
+## Assertions
+
+| Check | Where |
+|---|---|
+| VCTRL within 0.55 to 1.25 V once it has first come up to 0.55 V after EN | ac_model_core |
+| no MUX pulse shorter than 300 ps | ac_ring_model |
+| at most one FB rising edge between two REFB rising edges | ac_model_core |
+| NSEL at most 4, so that N is 4 to 8 | ac_model_core |
+
+Assertions print `ERROR:` lines through `$error` and the run goes on, so that the benches can count them. A missing or garbled parameter stops the run with `$fatal`.
