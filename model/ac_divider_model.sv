@@ -32,8 +32,8 @@ module ac_divider_model (
   real sel_delay_ps, sel_clear_ps, timeout_ps, pfdrst_start_ps, pfdrst_width_ps, fbref_ps;
   real fb_ps[8];
 
-  int count, modulus, timeouts, quiet_div_edges, arming;
-  logic enabled, armed, hold, pulse, refb_since_div;
+  int count, modulus, timeouts, arming;
+  logic enabled, armed, hold, pulse, stuck_high;
 
   initial begin
     sel_delay_ps = ac_param("sel_delay_ps");
@@ -48,13 +48,12 @@ module ac_divider_model (
     count = 0;
     modulus = 8;
     timeouts = 0;
-    quiet_div_edges = 0;
     arming = 0;
     enabled = 1'b0;
     armed = 1'b0;
     hold = 1'b1;
     pulse = 1'b0;
-    refb_since_div = 1'b0;
+    stuck_high = 1'b0;
     sel = 1'b0;
     wclr = 1'b0;
     div = 1'b0;
@@ -97,9 +96,10 @@ module ac_divider_model (
     end
   end
 
-  // arming in the last state, only with REFB low at LINE's fall
+  // arming in the last state, only with both reference taps low at LINE's fall, so that the
+  // mux never switches to a REFBD that is still high
   always @(negedge line) begin
-    if (count == modulus - 1 && enabled && !reflost && !refb) begin
+    if (count == modulus - 1 && enabled && !reflost && !refb && !refbd) begin
       arming++;
       armed = 1'b1;
       sel <= #(sel_delay_ps) 1'b1;
@@ -138,21 +138,21 @@ module ac_divider_model (
     end
   end
 
-  // watchdog: two DIV edges in a row with no REFB edge since the one before
-  always @(posedge refb) begin
-    timeouts = 0;
-    refb_since_div = 1'b1;
-  end
+  // a REFB edge clears the timeout count
+  always @(posedge refb) timeouts = 0;
 
-  always @(posedge div) begin
-    if (enabled) begin
-      quiet_div_edges = refb_since_div ? 0 : quiet_div_edges + 1;
-      if (quiet_div_edges >= 2)
+  // watchdog: two DIV falls with no low phase of the reference between them mean REFB is stuck high
+  always @(refb or refbd) if (!refb && !refbd) stuck_high = 1'b0;
+
+  always @(negedge div) begin
+    if (enabled && !reflost) begin
+      if (stuck_high)
         reflost = 1'b1;
+      else if (refb || refbd)
+        stuck_high = 1'b1;
     end else begin
-      quiet_div_edges = 0;
+      stuck_high = 1'b0;
     end
-    refb_since_div = 1'b0;
   end
 
   always @(posedge reflost) hold = 1'b1;
