@@ -1,10 +1,9 @@
 // The controller takes annularclock from reset to lock and keeps it there. After 64 cycles of
-// bias and preset settling it counts DIV against the reference in open loop, picks the lowest band
-// that counts 66 or more in 64 cycles by a three-step binary search, loads that band's pump code and
-// turns injection on. Lock is declared on 64 consecutive armed cycles without WIDE, and a loss of
-// lock, a lost reference or a new n or band restarts the sequence from the preset settling.
-// With trim_cal set, every lock is followed by a search for the TRIM code at which the EARLY
-// majority changes sign.
+// bias and preset settling it picks the lowest band whose DIV count over 64 reference cycles is
+// 66 or more, by a three-step binary search in open loop, then loads that band's pump code and
+// turns injection on. Lock is declared after 64 consecutive armed cycles without WIDE, and a loss
+// of lock, a lost reference or a new n or band restarts the sequence. With trim_cal set, every lock
+// is followed by a search for the TRIM code at which the EARLY majority changes sign.
 module ac_controller (
   input  logic       refb,
   input  logic       rst_n,
@@ -50,6 +49,7 @@ module ac_controller (
 
   logic [6:0]  timer;
   logic [1:0]  step;
+  logic        band_reached;
   logic [2:0]  search_low;
   logic [2:0]  search_high;
   logic [7:0]  window_start;
@@ -63,7 +63,9 @@ module ac_controller (
   logic        trim_cal;
   logic [2:0]  icp_table [8];
 
+  logic [4:0]  trim_preset;
   logic [4:0]  trim_previous;
+  logic        trim_blocked;
   logic        trim_have_sign;
   logic        trim_was_early;
   logic [4:0]  armed_count;
@@ -242,7 +244,10 @@ module ac_controller (
       band_manual    <= 1'b0;
       trim_cal       <= 1'b1;
       trim_state     <= TRIM_IDLE;
+      trim_preset    <= TRIM_RESET;
       trim_previous  <= TRIM_RESET;
+      trim_blocked   <= 1'b0;
+      band_reached   <= 1'b0;
       trim_have_sign <= 1'b0;
       trim_was_early <= 1'b0;
       armed_count    <= '0;
@@ -257,11 +262,19 @@ module ac_controller (
       if (restart) begin
         state      <= SETTLE;
         timer      <= '0;
+        trim       <= trim_preset;
         trim_state <= TRIM_IDLE;
         trim_done  <= 1'b0;
-        trim_fail  <= 1'b0;
+        trim_fail  <= trim_blocked;
         cal_fail   <= 1'b0;
         if (loss || (reference_lost && state == LOCKED)) lost <= 1'b1;
+
+        // A calibration that walked the loop out of lock is not tried again until
+        // the trim register is written, so that the loop relocks on its preset code.
+        if (loss && trim_state != TRIM_IDLE) begin
+          trim_blocked <= 1'b1;
+          trim_fail    <= 1'b1;
+        end
       end else begin
         case (state)
 
@@ -277,7 +290,8 @@ module ac_controller (
                 icp   <= icp_table[band_request];
                 state <= ACQUIRE;
               end else begin
-                step        <= '0;
+                step         <= '0;
+                band_reached <= 1'b0;
                 search_low  <= 3'd0;
                 search_high <= 3'd7;
                 band        <= 3'd3;
@@ -292,12 +306,15 @@ module ac_controller (
             if (timer == WINDOW_OPEN) window_start <= div_total;
             if (timer == WINDOW_SHUT) begin
               timer <= '0;
+              if (band_fast) band_reached <= 1'b1;
               if (step != 2'd3) begin
                 search_low  <= next_low;
                 search_high <= next_high;
                 band        <= next_band;
                 step        <= step + 1'b1;
-              end else if (band_fast && window_count <= COUNT_MAX) begin
+              // The chosen band already counted 66 or more in the search, unless it is
+              // band 7, so a recount of 65 at the threshold is no failure.
+              end else if ((band_reached || band_fast) && window_count <= COUNT_MAX) begin
                 icp        <= icp_table[band];
                 lock_count <= '0;
                 state      <= ACQUIRE;
@@ -316,7 +333,7 @@ module ac_controller (
                 state        <= LOCKED;
                 miss_history <= '0;
                 timer        <= '0;
-                if (trim_cal) begin
+                if (trim_cal && !trim_blocked) begin
                   trim_state     <= TRIM_COUNT;
                   trim_have_sign <= 1'b0;
                   armed_count    <= '0;
@@ -388,8 +405,10 @@ module ac_controller (
       end
 
       if (write_trim) begin
-        trim     <= reg_wdata[4:0];
-        trim_cal <= reg_wdata[5];
+        trim         <= reg_wdata[4:0];
+        trim_preset  <= reg_wdata[4:0];
+        trim_cal     <= reg_wdata[5];
+        trim_blocked <= 1'b0;
         if (!reg_wdata[5]) begin
           trim_state <= TRIM_IDLE;
         end else if (state == LOCKED && !restart && trim_state == TRIM_IDLE) begin

@@ -23,6 +23,7 @@ TRIM_PRESET = 16
 DETECTOR_OFFSET_PS = 6.0
 BEYOND_OFFSET_PS = 80.0
 PHASE_SEED = 11
+TYPICAL = "first_typical"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -239,25 +240,25 @@ def closed_loop(work, figures):
     loop_vvp = build(work, "ac_loop_tb", [ROOT / "tb" / "ac_loop_tb.sv", *RTL, *models])
 
     sets = {name: read_params(CASES / f"logic_{name}.txt")
-            for name in ("typical", "slow", "band0_fast", "band_step")}
-    step = trim_step_ps(sets["typical"])
+            for name in (TYPICAL, "all_bands_slow", "band0_fast", "band_step")}
+    step = trim_step_ps(sets[TYPICAL])
 
     runs = [
-        ("typical_lock8", "typical", {}, ["+case=lock8"]),
-        ("typical_lock4", "typical", {}, ["+case=lock4"]),
-        ("typical_phases", "typical", {}, ["+case=phases", f"+seed={PHASE_SEED}"]),
+        ("typical_lock8", TYPICAL, {}, ["+case=lock8"]),
+        ("typical_lock4", TYPICAL, {}, ["+case=lock4"]),
+        ("typical_phases", TYPICAL, {}, ["+case=phases", f"+seed={PHASE_SEED}"]),
         ("band_step_lock8", "band_step", {}, ["+case=lock8"]),
         ("band_step_lock4", "band_step", {}, ["+case=lock4"]),
-        ("slow_n8", "slow", {}, ["+case=cal_fail", "+n=8"]),
+        ("slow_n8", "all_bands_slow", {}, ["+case=cal_fail", "+n=8"]),
         ("band0_fast_n4", "band0_fast", {}, ["+case=cal_fail", "+n=4"]),
     ]
     for offset in (DETECTOR_OFFSET_PS, -DETECTOR_OFFSET_PS):
         for start in (TRIM_PRESET + 10, TRIM_PRESET - 10):
-            runs.append((f"trim_from{start}_offset{offset:+.0f}", "typical", {"early_offset_ps": offset},
+            runs.append((f"trim_from{start}_offset_{'plus' if offset > 0 else 'minus'}{abs(offset):.0f}", TYPICAL, {"early_offset_ps": offset},
                          ["+case=trim", f"+start={start}", f"+offset={offset}", f"+tolerance={step + 0.5:.3f}"]))
-    runs.append(("trim_beyond_high", "typical", {"early_offset_ps": BEYOND_OFFSET_PS},
+    runs.append(("trim_beyond_high", TYPICAL, {"early_offset_ps": BEYOND_OFFSET_PS},
                  ["+case=trim_beyond", "+end=0"]))
-    runs.append(("trim_beyond_low", "typical", {"early_offset_ps": -BEYOND_OFFSET_PS},
+    runs.append(("trim_beyond_low", TYPICAL, {"early_offset_ps": -BEYOND_OFFSET_PS},
                  ["+case=trim_beyond", "+end=31"]))
 
     for name, set_name, overrides, plusargs in runs:
@@ -283,7 +284,7 @@ def closed_loop(work, figures):
                 if not band_agrees(band, counts):
                     failures.append(f"FAIL {name}: band {band} at N = {n} against counts "
                                     + " ".join(f"{c:.1f}" for c in counts))
-                if set_name == "typical":
+                if set_name == TYPICAL:
                     figures[f"lock_time_n{n}_us"] = run_figures[f"n{n}_lock_time_us"]
                     figures[f"band_n{n}"] = band
         if plusargs[0] == "+case=cal_fail":
@@ -294,7 +295,9 @@ def closed_loop(work, figures):
             figures[f"{name}_code"] = run_figures["trim_code"]
         if "trim_edge_ps" in run_figures:
             figures[f"{name}_edge_ps"] = run_figures["trim_edge_ps"]
-        if "ref_stop_vctrl_drop_mv" in run_figures and set_name == "typical":
+        if "trim_beyond_lost_lock" in run_figures:
+            figures[f"{name}_lost_lock"] = run_figures["trim_beyond_lost_lock"]
+        if "ref_stop_vctrl_drop_mv" in run_figures and set_name == TYPICAL:
             figures["ref_stop_vctrl_drop_mv"] = run_figures["ref_stop_vctrl_drop_mv"]
     return failures
 

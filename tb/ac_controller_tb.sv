@@ -325,6 +325,29 @@ module ac_controller_tb;
       check(trim_fail && !busy && locked, "trim_fail not kept");
     end
 
+    // Lock lost during a calibration: back to the preset code, no second attempt
+    case_name = "loss during calibration";
+    trim_balance = 16.4;
+    write(4'h2, 8'h3a);
+    write(4'h0, 8'h08);
+    wait_status(0, 1'b1, 600, waited);
+    cycles(100);
+    check(busy && trim != 5'd26, "calibration not under way");
+    for (int m = 0; m < 4; m++) begin
+      @(posedge refb) force_miss = 1'b1;
+      @(posedge refb) force_miss = 1'b0;
+    end
+    cycles(4);
+    check(!locked && lost && trim_fail && trim == 5'd26, $sformatf("status 0x%02h code %0d after the loss", status, trim));
+    wait_status(0, 1'b1, 600, waited);
+    cycles(300);
+    check(waited > 0 && trim_fail && !trim_done && !busy && trim == 5'd26,
+          $sformatf("status 0x%02h code %0d after relock", status, trim));
+    write(4'h3, 8'h02);
+    write(4'h2, 8'h3a);
+    wait_status(5, 1'b1, 2000, waited);
+    check(waited > 0 && !trim_fail && trim == 5'd17, $sformatf("code %0d after the trim register was written", trim));
+
     // No calibration with trim_cal clear
     case_name = "trim_cal clear";
     trim_balance = 16.4;

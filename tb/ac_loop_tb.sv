@@ -6,6 +6,7 @@ module ac_loop_tb;
   localparam real REF_HALF_PS = 5000.0;
   localparam int  LOCK_LIMIT_CYCLES = 800;
   localparam real LOCK_LIMIT_US = 8.0;
+  localparam logic [4:0] TRIM_PRESET = 5'd16;
 
   logic       ref_in = 1'b0;
   logic       rst_n;
@@ -275,9 +276,18 @@ module ac_loop_tb;
     check(waited >= 0, "no lock");
     wait_status(6, 1'b1, 5000, waited);
     check(waited >= 0 && !trim_done, $sformatf("no trim_fail, status 0x%02h", status));
-    check(trim == 5'(start_code), $sformatf("code %0d, expected end code %0d", trim, start_code));
-    cycles(300);
-    check(trim_fail && !trim_done && locked && trim == 5'(start_code), "end code or trim_fail not held");
+    if (lost) begin
+      // the walk left the lock window, so the loop must relock on the preset code and stay there
+      $display("trim_beyond_lost_lock = 1");
+      wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
+      cycles(300);
+      check(waited >= 0 && locked && trim_fail && !busy && trim == TRIM_PRESET,
+            $sformatf("status 0x%02h code %0d after the loss", status, trim));
+    end else begin
+      check(trim == 5'(start_code), $sformatf("code %0d, expected end code %0d", trim, start_code));
+      cycles(300);
+      check(trim_fail && !trim_done && locked && trim == 5'(start_code), "end code or trim_fail not held");
+    end
     $display("trim_code = %0d", trim);
   endtask
 
