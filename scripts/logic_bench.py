@@ -168,13 +168,21 @@ def synthesise(work):
     return int(cells.group(1)), float(area.group(1))
 
 
-def build(work, top, sources):
-    vvp = work / f"{top}.vvp"
-    result = run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", f"-I{ROOT / 'model'}", "-s", top, "-o", str(vvp),
-                  *map(str, sources)], work / f"{top}_build.log", work)
+def build(work, top, sources, name=None, defines=()):
+    name = name or top
+    vvp = work / f"{name}.vvp"
+    result = run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", f"-I{ROOT / 'model'}", *defines, "-s", top,
+                  "-o", str(vvp), *map(str, sources)], work / f"{name}_build.log", work)
     if result.returncode != 0:
-        raise BenchError(f"{top} does not compile:\n" + result.stdout + result.stderr)
+        raise BenchError(f"{name} does not compile:\n" + result.stdout + result.stderr)
     return vvp
+
+
+def gate_sources(work):
+    """The synthesised netlist with the kit's functional cell models, 50 ps a cell."""
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    return ([work / "ac_controller_synth.v", cells / "primitives.v", cells / "sky130_fd_sc_hd.v"],
+            ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.05"])
 
 
 def simulate(vvp, work, name, plusargs):
@@ -202,21 +210,25 @@ def main():
     figures["synth_cells"] = cells
     figures["synth_area_um2"] = area
 
-    # Reset test
-    reset_vvp = build(work, "ac_reset_tb", [ROOT / "tb" / "ac_reset_tb.sv", *RTL])
-    text, errors = simulate(reset_vvp, work, "reset", [])
-    reset_figures = parse_figures(text)
-    if "reset_unknown_outputs" not in reset_figures or errors:
-        raise BenchError("the reset test did not finish: " + "; ".join(errors))
-    figures["reset_unknown_outputs"] = reset_figures["reset_unknown_outputs"]
+    # Reset test and unit testbench, on the RTL and on the synthesised netlist
+    gates, gate_defines = gate_sources(work)
+    unknown = []
+    for view, sources, defines in (("rtl", RTL, ()), ("gates", gates, gate_defines)):
+        vvp = build(work, "ac_reset_tb", [ROOT / "tb" / "ac_reset_tb.sv", *sources], f"reset_{view}", defines)
+        text, errors = simulate(vvp, work, f"reset_{view}", [])
+        reset_figures = parse_figures(text)
+        if "reset_unknown_outputs" not in reset_figures or errors:
+            raise BenchError(f"the reset test on the {view} did not finish: " + "; ".join(errors))
+        unknown.append(reset_figures["reset_unknown_outputs"])
 
-    # Unit testbench
-    unit_vvp = build(work, "ac_controller_tb", [ROOT / "tb" / "ac_controller_tb.sv", *RTL])
-    text, errors = simulate(unit_vvp, work, "unit", [])
-    unit_figures = parse_figures(text)
-    failures += [line for line in text.splitlines() if line.startswith("FAIL")] + errors
-    if "unit_failures" not in unit_figures:
-        failures.append("FAIL unit testbench printed no unit_failures")
+        vvp = build(work, "ac_controller_tb", [ROOT / "tb" / "ac_controller_tb.sv", *sources], f"unit_{view}", defines)
+        text, errors = simulate(vvp, work, f"unit_{view}", [])
+        unit_figures = parse_figures(text)
+        failures += [f"{line} [{view}]" for line in text.splitlines() if line.startswith("FAIL")]
+        failures += [f"FAIL unit testbench on the {view}: {line}" for line in errors]
+        if "unit_failures" not in unit_figures:
+            failures.append(f"FAIL unit testbench on the {view} printed no unit_failures")
+    figures["reset_unknown_outputs"] = max(unknown)
 
     # Closed loop around the model
     if not MODEL_TOP.is_file():
@@ -277,16 +289,16 @@ def closed_loop(work, figures):
         if "failures" not in run_figures:
             failures.append(f"FAIL {name}: no failures line, the run did not finish")
 
-        for n in (8, 4):
-            if f"n{n}_band" in run_figures:
-                band = int(run_figures[f"n{n}_band"])
-                counts = search_counts(params, n)
-                if not band_agrees(band, counts):
-                    failures.append(f"FAIL {name}: band {band} at N = {n} against counts "
-                                    + " ".join(f"{c:.1f}" for c in counts))
-                if set_name == TYPICAL:
-                    figures[f"lock_time_n{n}_us"] = run_figures[f"n{n}_lock_time_us"]
-                    figures[f"band_n{n}"] = band
+        for label in [key[:-2] for key in run_figures if key.endswith("_n")]:
+            n = int(run_figures[f"{label}_n"])
+            band = int(run_figures[f"{label}_band"])
+            counts = search_counts(params, n)
+            if not band_agrees(band, counts):
+                failures.append(f"FAIL {name}: band {band} at N = {n} against counts "
+                                + " ".join(f"{c:.1f}" for c in counts))
+            if set_name == TYPICAL and label in ("n8", "n4"):
+                figures[f"lock_time_{label}_us"] = run_figures[f"{label}_lock_time_us"]
+                figures[f"band_{label}"] = band
         if plusargs[0] == "+case=cal_fail":
             n = int(plusargs[1].split("=")[1])
             if search_outcome(search_counts(params, n))[1]:
@@ -299,6 +311,21 @@ def closed_loop(work, figures):
             figures[f"{name}_lost_lock"] = run_figures["trim_beyond_lost_lock"]
         if "ref_stop_vctrl_drop_mv" in run_figures and set_name == TYPICAL:
             figures["ref_stop_vctrl_drop_mv"] = run_figures["ref_stop_vctrl_drop_mv"]
+
+    # Calibration from both sides ends on neighbouring codes, and a later detector gives a lower code
+    codes = {}
+    for offset in ("plus", "minus"):
+        found = [figures.get(f"trim_from{start}_offset_{offset}{DETECTOR_OFFSET_PS:.0f}_code")
+                 for start in (TRIM_PRESET + 10, TRIM_PRESET - 10)]
+        if None in found:
+            failures.append(f"FAIL calibration with the {offset} offset printed no code")
+            continue
+        if abs(found[0] - found[1]) > 1:
+            failures.append(f"FAIL calibration with the {offset} offset ended on codes {found[0]:g} and {found[1]:g}")
+        codes[offset] = sum(found) / 2
+    if len(codes) == 2 and codes["plus"] >= codes["minus"]:
+        failures.append(f"FAIL calibration codes {codes['plus']:g} (offset +{DETECTOR_OFFSET_PS:g} ps) and "
+                        f"{codes['minus']:g} (offset -{DETECTOR_OFFSET_PS:g} ps) in the wrong order")
     return failures
 
 

@@ -167,6 +167,7 @@ module ac_loop_tb;
     check(lock_us <= LOCK_LIMIT_US, $sformatf("lock at N = %0d took %0.2f us", n, lock_us));
     $display("%0s_lock_time_us = %0.3f", label, lock_us);
     $display("%0s_band = %0d", label, band);
+    $display("%0s_n = %0d", label, n);
     check(nsel == 3'(n - 4), $sformatf("nsel %0d at N = %0d", nsel, n));
     clock_count(edges);
     check(edges >= 100 * n - 1 && edges <= 100 * n + 1,
