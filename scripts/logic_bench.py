@@ -2,6 +2,7 @@
 """Logic bench of the controller, run by signoff as bench logic."""
 
 import os
+import random
 import re
 import resource
 import shutil
@@ -258,12 +259,15 @@ def closed_loop(work, figures):
     runs = [
         ("typical_lock8", TYPICAL, {}, ["+case=lock8"]),
         ("typical_lock4", TYPICAL, {}, ["+case=lock4"]),
-        ("typical_phases", TYPICAL, {}, ["+case=phases", f"+seed={PHASE_SEED}"]),
         ("band_step_lock8", "band_step", {}, ["+case=lock8"]),
         ("band_step_lock4", "band_step", {}, ["+case=lock4"]),
         ("slow_n8", "all_bands_slow", {}, ["+case=cal_fail", "+n=8"]),
         ("band0_fast_n4", "band0_fast", {}, ["+case=cal_fail", "+n=4"]),
     ]
+    phases = random.Random(PHASE_SEED)
+    for k, n in enumerate((8, 5, 8, 6)):
+        shift = phases.uniform(0.0, 10000.0)
+        runs.append((f"phase{k}_n{n}", TYPICAL, {}, ["+case=phase", f"+n={n}", f"+shift={shift:.1f}"]))
     for offset in (DETECTOR_OFFSET_PS, -DETECTOR_OFFSET_PS):
         for start in (TRIM_PRESET + 10, TRIM_PRESET - 10):
             runs.append((f"trim_from{start}_offset_{'plus' if offset > 0 else 'minus'}{abs(offset):.0f}", TYPICAL, {"early_offset_ps": offset},

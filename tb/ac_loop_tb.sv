@@ -49,12 +49,14 @@ module ac_loop_tb;
   bit  reference_running = 1'b1;
   real reference_shift_ps = 1234.0;
 
-  initial
+  initial begin
+    void'($value$plusargs("shift=%f", reference_shift_ps));
     forever begin
       #(REF_HALF_PS + reference_shift_ps);
       reference_shift_ps = 0.0;
       ref_in = reference_running ? ~ref_in : 1'b0;
     end
+  end
 
   // Register port, driven after the falling edge of REFB
   task automatic write(input logic [3:0] address, input logic [7:0] data);
@@ -185,7 +187,6 @@ module ac_loop_tb;
   real        error_ps;
   real        vctrl_locked;
   logic [7:0] value;
-  int unsigned seed = 1;
 
   // Lock at N = 8, n changes, a refused n and a stopped reference
   task automatic run_lock8();
@@ -241,13 +242,11 @@ module ac_loop_tb;
     check(waited >= 0 && !trim_fail, "calibration did not finish at N = 4");
   endtask
 
-  // Start from reset at reference phases drawn with a fixed seed
-  task automatic run_phases();
-    for (int k = 0; k < 4; k++) begin
-      reference_shift_ps = $urandom(seed) % 10000;
-      #20000;
-      lock_from_reset(k % 2 == 0 ? 8 : 5, $sformatf("phase%0d", k));
-    end
+  // Start from reset at a given reference phase
+  task automatic run_phase();
+    if (!$value$plusargs("n=%d", start_code)) $fatal(1, "no +n=N");
+    if (!$test$plusargs("shift=")) $fatal(1, "no +shift=PS");
+    lock_from_reset(start_code, "phase");
   endtask
 
   // Offset calibration from a given code
@@ -313,13 +312,12 @@ module ac_loop_tb;
   // Cases
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
-    void'($value$plusargs("seed=%d", seed));
     rst_n = 1'b1;
     #10 rst_n = 1'b0;
 
     if (case_name == "lock8") run_lock8();
     else if (case_name == "lock4") run_lock4();
-    else if (case_name == "phases") run_phases();
+    else if (case_name == "phase") run_phase();
     else if (case_name == "trim") run_trim();
     else if (case_name == "trim_beyond") run_trim_beyond();
     else if (case_name == "cal_fail") run_cal_fail();
