@@ -125,6 +125,12 @@ def trim_step_ps(params):
     return max(steps)
 
 
+def count_latches(stat):
+    """Latch cells in a Yosys cell table; the delay cells (dlygate, dlymetal) are not latches."""
+    pattern = r"^\s*(\d+)\s+\S+\s+sky130_fd_sc_hd__(?:dl[xr]\w*|\w*latch\w*)_\d+\s*$"
+    return sum(int(count) for count in re.findall(pattern, stat, re.M))
+
+
 def run(command, log, cwd, env=None):
     result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
     Path(log).write_text(result.stdout + result.stderr)
@@ -150,7 +156,7 @@ def synthesise(work):
         f"read_liberty -lib {liberty}",
         f"read_slang -I {ROOT / 'rtl'} --top ac_controller " + " ".join(map(str, RTL)),
         "synth -top ac_controller -flatten",
-        f"dfflibmap -liberty {liberty}",
+        f"dfflibmap -liberty {liberty} -dont_use *lpflow*",
         f"abc -liberty {liberty} -dont_use *lpflow*",
         "opt_clean",
         "check -assert",
@@ -166,7 +172,8 @@ def synthesise(work):
     cells = re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", stat, re.M)
     if not area or not cells:
         raise BenchError("no cell count or area in the Yosys statistics")
-    return int(cells.group(1)), float(area.group(1))
+    latches = count_latches(stat)
+    return int(cells.group(1)), float(area.group(1)), latches
 
 
 def build(work, top, sources, name=None, defines=()):
@@ -207,9 +214,11 @@ def main():
             raise BenchError(f"{tool} is not installed")
 
     lint(work)
-    cells, area = synthesise(work)
+    cells, area, latches = synthesise(work)
     figures["synth_cells"] = cells
     figures["synth_area_um2"] = area
+    if latches:
+        failures.append(f"FAIL synthesis inferred {latches} latches")
 
     # Reset test and unit testbench, on the RTL and on the synthesised netlist
     gates, gate_defines = gate_sources(work)

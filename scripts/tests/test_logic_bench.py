@@ -1,6 +1,6 @@
 import pytest
 
-from logic_bench import (BenchError, band_agrees, frequency_mhz, parse_figures, read_params,
+from logic_bench import (BenchError, band_agrees, count_latches, frequency_mhz, parse_figures, read_params,
                          search_counts, search_outcome, trim_step_ps)
 
 
@@ -81,3 +81,14 @@ def test_trim_step_is_largest_in_both_orders():
                          "offset_trim24_ps": 40.0}) == pytest.approx(4.0)
     with pytest.raises(BenchError):
         trim_step_ps({"offset_trim16_ps": 0.0})
+
+
+def test_latches_counted_and_delay_cells_not():
+    stat = """
+      150  3.6E+03   sky130_fd_sc_hd__dfrtp_1
+        3   45.043   sky130_fd_sc_hd__dlxtn_1
+        2   30.029   sky130_fd_sc_hd__dlrtp_1
+        4   40.038   sky130_fd_sc_hd__dlygate4sd3_1
+"""
+    assert count_latches(stat) == 5
+    assert count_latches("      150  3.6E+03   sky130_fd_sc_hd__dfrtp_1\n") == 0
