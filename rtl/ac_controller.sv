@@ -292,10 +292,10 @@ module ac_controller (
               end else begin
                 step         <= '0;
                 band_reached <= 1'b0;
-                search_low  <= 3'd0;
-                search_high <= 3'd7;
-                band        <= 3'd3;
-                state       <= SEARCH;
+                search_low   <= 3'd0;
+                search_high  <= 3'd7;
+                band         <= 3'd3;
+                state        <= SEARCH;
               end
             end
           end
@@ -306,14 +306,14 @@ module ac_controller (
             if (timer == WINDOW_OPEN) window_start <= div_total;
             if (timer == WINDOW_SHUT) begin
               timer <= '0;
+              // A band below 7 is chosen only after it has counted 66 or more, so the recount
+              // fails only above 80, or when no count at all reached 66.
               if (band_fast) band_reached <= 1'b1;
               if (step != 2'd3) begin
                 search_low  <= next_low;
                 search_high <= next_high;
                 band        <= next_band;
                 step        <= step + 1'b1;
-              // The chosen band already counted 66 or more in the search, unless it is
-              // band 7, so a recount of 65 at the threshold is no failure.
               end else if ((band_reached || band_fast) && window_count <= COUNT_MAX) begin
                 icp        <= icp_table[band];
                 lock_count <= '0;
