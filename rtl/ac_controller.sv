@@ -128,6 +128,7 @@ module ac_controller (
   logic [7:0] div_total;
   logic [7:0] window_count;
 
+  // 8 bits hold a window of the fastest ring the line bench has shown (1524 MHz at N = 4, 244 edges).
   ac_div_count #(.WIDTH(8)) counter (
     .div   (div),
     .rst_n (rst_n),
