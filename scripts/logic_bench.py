@@ -312,6 +312,9 @@ def closed_loop(work, figures):
             if set_name == TYPICAL and label in ("n8", "n4"):
                 figures[f"lock_time_{label}_us"] = run_figures[f"{label}_lock_time_us"]
                 figures[f"band_{label}"] = band
+                for key in ("trim_code", "trim_edge_ps"):
+                    if f"{label}_{key}" in run_figures:
+                        figures[f"{key}_{label}"] = run_figures[f"{label}_{key}"]
         if plusargs[0] == "+case=cal_fail":
             n = int(plusargs[1].split("=")[1])
             if search_outcome(search_counts(params, n))[1]:

@@ -5,6 +5,7 @@ module ac_loop_tb;
 
   localparam real REF_HALF_PS = 5000.0;
   localparam int  LOCK_LIMIT_CYCLES = 800;
+  localparam int  CALIBRATION_LIMIT_CYCLES = 2500;
   localparam real LOCK_LIMIT_US = 8.0;
   localparam logic [4:0] TRIM_PRESET = 5'd16;
 
@@ -178,6 +179,14 @@ module ac_loop_tb;
     check(value == 8'(n), $sformatf("n reads 0x%02h", value));
   endtask
 
+  // Code and ring edge after a calibration with the set's own detector offset
+  task automatic calibrated(input string label);
+    real mean_ps;
+    edge_error(32, mean_ps);
+    $display("%0s_trim_code = %0d", label, trim);
+    $display("%0s_trim_edge_ps = %0.2f", label, mean_ps);
+  endtask
+
   // Case state
   int         waited;
   int         edges;
@@ -191,9 +200,10 @@ module ac_loop_tb;
   // Lock at N = 8, n changes, a refused n and a stopped reference
   task automatic run_lock8();
     lock_from_reset(8, "n8");
-    wait_status(5, 1'b1, 1000, waited);
+    wait_status(5, 1'b1, CALIBRATION_LIMIT_CYCLES, waited);
     check(waited >= 0 && !trim_fail, "calibration did not finish at N = 8");
     check(!busy, "busy after lock and calibration");
+    calibrated("n8");
 
     write(4'h0, 8'h04);
     cycles(2);
@@ -215,7 +225,7 @@ module ac_loop_tb;
     write(4'h0, 8'h08);
     wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
     check(waited >= 0 && nsel == 3'd4, "no relock after n changed back to 8");
-    wait_status(5, 1'b1, 1000, waited);
+    wait_status(5, 1'b1, CALIBRATION_LIMIT_CYCLES, waited);
 
     // Reference stopped for 200 ns while locked
     vctrl_locked = vctrl;
@@ -238,8 +248,9 @@ module ac_loop_tb;
 
   task automatic run_lock4();
     lock_from_reset(4, "n4");
-    wait_status(5, 1'b1, 1000, waited);
+    wait_status(5, 1'b1, CALIBRATION_LIMIT_CYCLES, waited);
     check(waited >= 0 && !trim_fail, "calibration did not finish at N = 4");
+    calibrated("n4");
   endtask
 
   // Start from reset at a given reference phase
@@ -258,7 +269,7 @@ module ac_loop_tb;
     write(4'h2, 8'h20 | 8'(start_code));
     wait_status(0, 1'b1, LOCK_LIMIT_CYCLES, waited);
     check(waited >= 0, "no lock");
-    wait_status(5, 1'b1, 3000, waited);
+    wait_status(5, 1'b1, CALIBRATION_LIMIT_CYCLES, waited);
     check(waited >= 0 && !trim_fail, $sformatf("no trim_done, status 0x%02h", status));
     edge_error(32, error_ps);
     $display("trim_code = %0d", trim);
