@@ -259,7 +259,12 @@ def closed_loop(work, figures):
     failures = []
     models = sorted((ROOT / "model").glob("ac_*_model.sv"))
     models += [ROOT / "model" / "ac_model_core.sv", MODEL_TOP]
-    loop_vvp = build(work, "ac_loop_tb", [ROOT / "tb" / "ac_loop_tb.sv", *RTL, *models])
+    gates, gate_defines = gate_sources(work)
+    loop_vvp = {
+        "rtl": build(work, "ac_loop_tb", [ROOT / "tb" / "ac_loop_tb.sv", *RTL, *models], "loop_rtl"),
+        "gates": build(work, "ac_loop_tb", [ROOT / "tb" / "ac_loop_tb.sv", *gates, *models], "loop_gates",
+                       gate_defines),
+    }
 
     sets = {name: read_params(CASES / f"logic_{name}.txt")
             for name in (TYPICAL, "all_bands_slow", "band0_fast", "band_step")}
@@ -286,12 +291,15 @@ def closed_loop(work, figures):
     runs.append(("trim_beyond_low", TYPICAL, {"early_offset_ps": -BEYOND_OFFSET_PS},
                  ["+case=trim_beyond", "+end=31"]))
 
+    runs.append(("typical_lock8_gates", TYPICAL, {}, ["+case=lock8"]))
+
     for name, set_name, overrides, plusargs in runs:
         params = dict(sets[set_name])
         params.update(overrides)
         params_file = work / f"{name}.params"
         write_params(params, params_file)
-        text, errors = simulate(loop_vvp, work, name, [f"+params={params_file}", *plusargs])
+        view = "gates" if name.endswith("_gates") else "rtl"
+        text, errors = simulate(loop_vvp[view], work, name, [f"+params={params_file}", *plusargs])
         failures += [f"{line} [{name}]" for line in text.splitlines() if line.startswith("FAIL")]
         failures += [f"FAIL {name}: {line}" for line in errors]
         try:
@@ -309,7 +317,7 @@ def closed_loop(work, figures):
             if not band_agrees(band, counts):
                 failures.append(f"FAIL {name}: band {band} at N = {n} against counts "
                                 + " ".join(f"{c:.1f}" for c in counts))
-            if set_name == TYPICAL and label in ("n8", "n4"):
+            if set_name == TYPICAL and label in ("n8", "n4") and view == "rtl":
                 figures[f"lock_time_{label}_us"] = run_figures[f"{label}_lock_time_us"]
                 figures[f"band_{label}"] = band
                 for key in ("trim_code", "trim_edge_ps"):
@@ -325,7 +333,7 @@ def closed_loop(work, figures):
             figures[f"{name}_edge_ps"] = run_figures["trim_edge_ps"]
         if "trim_beyond_lost_lock" in run_figures:
             figures[f"{name}_lost_lock"] = run_figures["trim_beyond_lost_lock"]
-        if "ref_stop_vctrl_drop_mv" in run_figures and set_name == TYPICAL:
+        if "ref_stop_vctrl_drop_mv" in run_figures and set_name == TYPICAL and view == "rtl":
             figures["ref_stop_vctrl_drop_mv"] = run_figures["ref_stop_vctrl_drop_mv"]
 
     # Calibration from both sides ends on neighbouring codes, and a later detector gives a lower code
