@@ -87,16 +87,17 @@ module ac_model_core (
     end
   end
 
-  // at most one FB edge for each REFB edge
+  // At most one FB edge for each REFB edge. An armed FB edge comes between REFB's fall and a
+  // ring half period after its rise, so the count runs from one REFB fall to the next.
   always @(posedge fb) begin
     fb_edges++;
     if (fb_edges > 1) begin
       double_fb++;
-      assert (0) else $error("%0d FB edges since the last REFB edge", fb_edges);
+      assert (0) else $error("%0d FB edges in one reference cycle", fb_edges);
     end
   end
 
-  always @(posedge refb) fb_edges = 0;
+  always @(negedge refb) fb_edges = 0;
 
   always @(nsel) assert (nsel <= 3'd4) else $error("NSEL = %0d, so N is outside 4 to 8", nsel);
 endmodule

@@ -1,0 +1,965 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, the real-number model's parameters, and the model run from reset."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from edges import crossings  # noqa: E402
+from step_compare import fit_loop_gain  # noqa: E402
+from waveforms import read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+T_REF = 10e-9
+F_REF = 1 / T_REF
+LOOP_GAIN = 0.17
+TUNE_VOLTS = [round(0.55 + 0.1 * k, 2) for k in range(8)]
+PRESET_INDEX = 5
+TRIM_CODES = [0, 8, 16, 24, 31]
+# the band search keeps the lowest band counting this many DIV edges in 64 reference cycles
+SEARCH_COUNT = 66
+SEARCH_CYCLES = 64
+RING_LEAD = 0.3e-9
+MODEL_STOP_US = 12.0
+DISTURBANCE_STOP_US = 20.0
+PHASES_PS = [0.0, 2500.0, 5000.0, 7500.0]
+BANDWIDTH_STEP_PS = 20.0
+FIT_CYCLES = 30
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
+             "sky130_fd_sc_hd__and2_1"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# netlist and decks
+
+def subckt_ports(netlist, name):
+    """Ports of subcircuit name in a SPICE file, continuation lines included."""
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port.upper() for port in ports if "=" not in port]
+    raise SimulationError(f"{netlist} has no subcircuit {name}")
+
+
+def instance(label, cell, ports, nets):
+    """An instance line with its nets taken by port name; a port with no net is an error."""
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise SimulationError(f"{cell} has ports {missing} that this deck does not drive or load")
+    return f"x{label} " + " ".join(nets[port.lower()] for port in ports) + f" {cell}"
+
+
+def kit(label, cell, a, y, supply="vdd"):
+    return f"x{label} {a} vss vss {supply} {supply} {y} {cell}"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def run_ngspice(deck, log):
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    bad = [line for line in done.stdout.splitlines()
+           if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower() or "failed" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    return done.stdout
+
+
+def echoed(text, pattern):
+    """Values of echo lines `NAME = VALUE` whose NAME matches pattern, as a dict."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match and re.fullmatch(pattern, match.group(1)):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable value in '{line.strip()}'") from None
+    return found
+
+
+class Deck:
+    """One measurement deck: the corner's header and netlist, supplies, then the circuit."""
+
+    def __init__(self, folder, name, title, header, netlist):
+        self.folder = Path(folder)
+        self.name = name
+        self.netlist = netlist
+        self.lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      "vdd vdd 0 dc {vdd}", "vss vss 0 dc 0"]
+
+    def block(self, label, cell, nets):
+        nets = {"vdd": "vdd", "vss": "vss", **nets}
+        self.lines.append(instance(label, cell, subckt_ports(self.netlist, cell), nets))
+
+    def run(self, control):
+        deck = self.folder / f"{self.name}.sp"
+        deck.write_text("\n".join(self.lines + [".control", "set noaskquit", *control, ".endc", ".end"]) + "\n")
+        return run_ngspice(deck, self.folder / f"{self.name}.log")
+
+
+def has_port(netlist, cell, port):
+    return port in subckt_ports(netlist, cell)
+
+
+def reference_nets(netlist):
+    """REFBD where the reference buffer has its delayed output, else REFB serves both."""
+    return "refbd" if has_port(netlist, "ac_refbuf", "OUTD") else "refb"
+
+
+def loads(deck, netlist):
+    """Top-level wire loads between the blocks."""
+    deck.lines += ["cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
+                   "cw_fb fb vss 4.5f", "cw_fbref fbref vss 4.5f", "cw_pfdrst pfdrst vss 4.5f",
+                   "cw_up up vss 4.5f", "cw_upb upb vss 4.5f", "cw_dn dn vss 4.5f", "cw_dnb dnb vss 4.5f",
+                   "cw_vctrl vctrl vss 9f", "cw_iref iref vss 6f", "cw_vpreset vpreset vss 6f",
+                   "cw_clk_out clk_out vss 15f", "cphy clk_out vss 200f"]
+    if reference_nets(netlist) == "refbd":
+        deck.lines.append("cw_refbd refbd vss 18f")
+
+
+def loop_blocks(deck, netlist, early=True):
+    """Every analog block as at the top level, the nets named as the top level's."""
+    refbd = reference_nets(netlist)
+    nets = {"in": "ref_in", "out": "refb", "outd": "refbd"}
+    deck.block("refbuf", "ac_refbuf", nets)
+    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
+                                   "band1": "band1", "band0": "band0", "refb": refbd, "sel": "sel"})
+    deck.block("divider", "ac_divider", {name: name for name in (
+        "mux", "line", "refb", "refbd", "nsel2", "nsel1", "nsel0", "inj_en", "wide", "early", "sel", "fb",
+        "fbref", "pfdrst", "wclr", "div", "reflost", "armedq", "wideq", "earlyq")})
+    deck.block("pfd", "ac_pfd", {"ref": "fbref", "fb": "fb", "rst": "pfdrst", "up": "up", "upb": "upb",
+                                 "dn": "dn", "dnb": "dnb", "wide": "wide", "wclr": "wclr"})
+    deck.block("cpump", "ac_cpump", {name: name for name in (
+        "up", "upb", "dn", "dnb", "icp2", "icp1", "icp0", "trim4", "trim3", "trim2", "trim1", "trim0",
+        "preset", "iref", "vpreset", "vctrl")})
+    deck.block("loopcap", "ac_loopcap", {"vctrl": "vctrl"})
+    deck.block("bias", "ac_bias", {"en": "en", "iref": "iref", "vpreset": "vpreset"})
+    deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
+    if early and cell_exists(netlist, "ac_early"):
+        deck.block("early", "ac_early", {"line": "line", "refbd": refbd, "sel": "sel", "wclr": "wclr",
+                                         "early": "early"})
+    if not has_port(netlist, "ac_divider", "WCLR"):
+        deck.lines.append("vwclr wclr 0 dc 0")
+    if not has_port(netlist, "ac_divider", "EARLY") and cell_exists(netlist, "ac_early"):
+        deck.lines.append("cw_early early vss 1f")
+    loads(deck, netlist)
+
+
+def cell_exists(netlist, name):
+    try:
+        subckt_ports(netlist, name)
+    except SimulationError:
+        return False
+    return True
+
+
+def code_sources(prefix, value, width):
+    return [f"v{prefix}{bit} {prefix}{bit} 0 dc {{vdd*{level}}}"
+            for bit, level in zip(reversed(range(width)), bits(value, width))]
+
+
+def has_port(netlist, cell, port):
+    return port in subckt_ports(netlist, cell)
+
+
+def cell_exists(netlist, name):
+    try:
+        subckt_ports(netlist, name)
+    except SimulationError:
+        return False
+    return True
+
+
+class Deck:
+    """One measurement deck: the corner's header and netlist, supplies, then the circuit."""
+
+    def __init__(self, folder, name, title, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.name = name
+        self.netlist = netlist
+        self.vdd = vdd
+        self.lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      "vdd vdd 0 dc {vdd}", "vss vss 0 dc 0"]
+
+    def block(self, label, cell, nets):
+        nets = {"vdd": "vdd", "vss": "vss", **nets}
+        self.lines.append(instance(label, cell, subckt_ports(self.netlist, cell), nets))
+
+    def code(self, prefix, value, width):
+        for bit, level in zip(reversed(range(width)), bits(value, width)):
+            self.lines.append(f"v{prefix}{bit} {prefix}{bit} 0 dc {level * self.vdd}")
+
+    def run(self, control):
+        deck = self.folder / f"{self.name}.sp"
+        deck.write_text("\n".join(self.lines + [".control", "set noaskquit", "set wr_singlescale",
+                                                "set wr_vecnames", "option numdgt=10", *control,
+                                                ".endc", ".end"]) + "\n")
+        return run_ngspice(deck, self.folder / f"{self.name}.log")
+
+
+def ring_and_divider(deck):
+    """Reference buffer, ring, divider and output buffer as at the top level, with the PFD as FB's load."""
+    netlist = deck.netlist
+    delayed = has_port(netlist, "ac_refbuf", "OUTD")
+    refbd = "refbd" if delayed else "refb"
+    deck.block("refbuf", "ac_refbuf", {"in": "ref_in", "out": "refb", "outd": "refbd"})
+    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
+                                   "band1": "band1", "band0": "band0", "refb": refbd, "sel": "sel"})
+    deck.block("divider", "ac_divider", {name: name for name in (
+        "mux", "line", "refb", "nsel2", "nsel1", "nsel0", "inj_en", "wide", "early", "sel", "fb",
+        "fbref", "pfdrst", "wclr", "div", "reflost", "armedq", "wideq", "earlyq")} | {"refbd": refbd})
+    deck.block("pfd", "ac_pfd", {"ref": "fbref", "fb": "fb", "rst": "pfdrst", "up": "up", "upb": "upb",
+                                 "dn": "dn", "dnb": "dnb", "wide": "wide", "wclr": "wclr"})
+    deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
+    if cell_exists(netlist, "ac_early"):
+        deck.block("early", "ac_early", {"line": "line", "refbd": refbd, "sel": "sel", "wclr": "wclr",
+                                         "early": "early"})
+    if not has_port(netlist, "ac_divider", "WCLR"):
+        deck.lines.append("vwclr wclr 0 dc 0")
+    if has_port(netlist, "ac_divider", "EARLY") and not cell_exists(netlist, "ac_early"):
+        deck.lines.append("vearly early 0 dc 0")
+    # the pump's switch gates on UP and DN, about 6 fF each
+    deck.lines += ["cl_up up vss 6f", "cl_upb upb vss 6f", "cl_dn dn vss 6f", "cl_dnb dnb vss 6f"]
+    deck.lines += ["cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
+                   "cw_fb fb vss 4.5f", "cw_fbref fbref vss 4.5f", "cw_pfdrst pfdrst vss 4.5f",
+                   "cw_up up vss 4.5f", "cw_upb upb vss 4.5f", "cw_dn dn vss 4.5f", "cw_dnb dnb vss 4.5f",
+                   "cw_vctrl vctrl vss 9f", "cw_clk_out clk_out vss 15f", "cphy clk_out vss 200f",
+                   "cw_div div vss 15f", "cw_reflost reflost vss 15f"]
+    if delayed:
+        deck.lines.append("cw_refbd refbd vss 18f")
+    return refbd
+
+
+# measurements
+
+def measure_ring(folder, header, netlist, vdd):
+    """Free-running ring, every band at every tuning point, VCTRL forced, and LINE to MUX and through
+    the divider's FB gate at V_preset. The rest of the divider's inputs are kit inverters here, as in
+    the line testbench, because the whole divider tripled the run time."""
+    deck = Deck(folder, "ring", "model bench: ring tuning, LINE to MUX and LINE to FB", header, netlist, vdd)
+    delayed = has_port(netlist, "ac_refbuf", "OUTD")
+    deck.block("refbuf", "ac_refbuf", {"in": "ref_in", "out": "refb", "outd": "refbd"})
+    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
+                                   "band1": "band1", "band0": "band0", "refb": "refbd" if delayed else "refb",
+                                   "sel": "sel"})
+    deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
+    deck.code("band", 7, 3)
+    deck.lines += ["vrefsrc refsrc 0 dc {vdd}", kit("refdrv", "sky130_fd_sc_hd__inv_1", "refsrc", "ref_in"),
+                   "vselsrc selsrc 0 dc {vdd}", kit("seldrv", "sky130_fd_sc_hd__inv_1", "selsrc", "sel"),
+                   "vforce vctrl 0 dc 1.25", ".ic v(mux)=0",
+                   kit("muxload", "sky130_fd_sc_hd__inv_1", "mux", "mux_load"),
+                   kit("lineload", "sky130_fd_sc_hd__inv_1", "line", "line_load"),
+                   "vgatesrc gatesrc 0 dc 0", kit("gatedrv", "sky130_fd_sc_hd__inv_1", "gatesrc", "gate"),
+                   "xfbgate line gate fb vdd vss ac_divider_and2",
+                   # the PFD's FB input and its wire
+                   "cl_fb fb vss 5f", "cw_fb fb vss 4.5f",
+                   "cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
+                   "cw_clk_out clk_out vss 15f", "cphy clk_out vss 200f"]
+    if delayed:
+        deck.lines.append("cw_refbd refbd vss 18f")
+
+    # Each band is swept down from its fast end, and each run's step and length follow the last period.
+    control = ["let period = 1n"]
+    for band in reversed(range(8)):
+        for bit, level in zip((2, 1, 0), bits(band, 3)):
+            control.append(f"alter vband{bit} dc = {level * vdd}")
+        for k in reversed(range(len(TUNE_VOLTS))):
+            # edges are timed at V_preset only, with a finer step
+            fine = k == PRESET_INDEX
+            control += [
+                f"alter vforce dc = {TUNE_VOLTS[k]}",
+                f"let tstep = period / {100 if fine else 40}",
+                "let tstop = 0.5n + 8 * period",
+                "tran $&tstep $&tstop 0 $&tstep",
+                f"wrdata ring_b{band}_v{k}.txt v(mux) v(line) v(fb)",
+                "let vhalf = v(vdd)[0] / 2",
+                "let ta = -1",
+                "let tb = -1",
+                "meas tran ta when v(mux)=$&vhalf rise=2",
+                "meas tran tb when v(mux)=$&vhalf rise=4",
+                "if tb > ta",
+                "  let period = (tb - ta) / 2",
+                "end",
+                "destroy all",
+            ]
+        control.append("let period = period * 1.25 / 1.3")
+    deck.run(control)
+
+    table, line_mux, line_fb = {}, {}, {}
+    for band in range(8):
+        for k in range(len(TUNE_VOLTS)):
+            waves = read_wrdata(folder / f"ring_b{band}_v{k}.txt")
+            mux = rises(waves, "v(mux)", vdd)
+            if mux.size < 6:
+                raise SimulationError(f"ring band {band} at {TUNE_VOLTS[k]} V gave {mux.size} MUX edges")
+            # the last three periods, after the branch has settled
+            table[band, k] = 3 / (mux[-1] - mux[-4])
+            if k == PRESET_INDEX:
+                line = rises(waves, "v(line)", vdd)
+                fb = rises(waves, "v(fb)", vdd)
+                starts = line[(line > mux[-4]) & (line < mux[-1])]
+                if starts.size < 2:
+                    raise SimulationError(f"band {band}: {starts.size} LINE edges in the last periods")
+                line_mux[band] = float(numpy.mean([first_after(mux, t, "MUX rise") - t for t in starts[:2]]))
+                line_fb[band] = float(numpy.mean([first_after(fb, t, "FB rise") - t for t in starts[:2]]))
+                for name, delay in (("MUX", line_mux[band]), ("FB", line_fb[band])):
+                    if not 0 < delay < 0.5e-9:
+                        raise SimulationError(f"band {band}: LINE to {name} reads {delay * 1e12:.1f} ps")
+        if numpy.any(numpy.diff([table[band, k] for k in range(len(TUNE_VOLTS))]) <= 0):
+            raise SimulationError(f"band {band} does not tune monotonically: "
+                                  f"{[round(table[band, k] / 1e6) for k in range(len(TUNE_VOLTS))]} MHz")
+    return table, line_mux, line_fb
+
+
+def rises(waves, name, vdd):
+    return crossings(waves["time"], waves[name], vdd / 2, "rise")
+
+
+def falls(waves, name, vdd):
+    return crossings(waves["time"], waves[name], vdd / 2, "fall")
+
+
+def first_after(edges, when, what):
+    later = edges[edges > when]
+    if not later.size:
+        raise SimulationError(f"no {what} after {when * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def last_before(edges, when, what):
+    earlier = edges[edges < when]
+    if not earlier.size:
+        raise SimulationError(f"no {what} before {when * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def injection_n(f_ring):
+    return int(min(8, max(4, round(f_ring * T_REF))))
+
+
+def injection_delays(waves, vdd, refbd):
+    """Delays around the last armed injection of a run in which the ring waits at the mux."""
+    sel_rise = rises(waves, "v(sel)", vdd)
+    sel_fall = falls(waves, "v(sel)", vdd)
+    armed = [t for t in sel_rise if sel_fall[sel_fall > t].size]
+    if len(armed) < 2:
+        raise SimulationError(f"{len(armed)} armed injections, too few to measure")
+    t_sel = armed[-1]
+    t_line_fall = last_before(falls(waves, "v(line)", vdd), t_sel, "LINE fall")
+    t_line = first_after(rises(waves, "v(line)", vdd), t_sel, "LINE rise")
+    t_ref = first_after(rises(waves, f"v({refbd})", vdd), t_sel, "REFBD rise")
+    if t_line >= t_ref:
+        raise SimulationError(f"LINE rose {(t_line - t_ref) * 1e12:.0f} ps after REFBD, so the ring did not wait")
+    t_reset = first_after(rises(waves, "v(pfdrst)", vdd), t_line_fall, "PFDRST rise")
+    t_mux = first_after(rises(waves, "v(mux)", vdd), t_ref, "injected MUX rise")
+    t_ref_in = last_before(rises(waves, "v(ref_in)", vdd), t_ref, "REF_IN rise")
+    t_refb = first_after(rises(waves, "v(refb)", vdd), t_ref_in, "REFB rise")
+    delays = {
+        "sel_delay_ps": t_sel - t_line_fall,
+        "pfdrst_start_ps": t_reset - t_line_fall,
+        "pfdrst_width_ps": first_after(falls(waves, "v(pfdrst)", vdd), t_reset, "PFDRST fall") - t_reset,
+        "fbref_delay_ps": first_after(rises(waves, "v(fbref)", vdd), t_ref, "FBREF rise") - t_ref,
+        "ref_mux_ps": t_mux - t_ref,
+        "sel_clear_ps": first_after(sel_fall, t_sel, "SEL fall") - max(t_line, t_ref),
+        "refb_delay_ps": t_refb - t_ref_in,
+        "refbd_delay_ps": t_ref - t_ref_in,
+        "outbuf_delay_ps": first_after(rises(waves, "v(clk_out)", vdd), t_mux, "CLK_OUT rise") - t_mux,
+    }
+    for name, value in delays.items():
+        if not 0 < value < 5e-9:
+            raise SimulationError(f"{name} reads {value * 1e12:.1f} ps")
+    return {name: value * 1e12 for name, value in delays.items()}
+
+
+def timeout_ns(waves, vdd, refbd):
+    """LINE rising to SEL falling at the first arming after the reference stopped."""
+    last_ref = rises(waves, f"v({refbd})", vdd)[-1]
+    t_sel = first_after(rises(waves, "v(sel)", vdd), last_ref, "SEL rise after the reference stopped")
+    t_line = first_after(rises(waves, "v(line)", vdd), t_sel, "LINE rise")
+    t_fall = first_after(falls(waves, "v(sel)", vdd), t_line, "SEL timeout")
+    return (t_fall - t_line) * 1e9
+
+
+def measure_injection(folder, header, netlist, vdd, table):
+    """Ring and divider at N = 8 with injection on and the ring a little fast, in the band that the
+    search keeps at V_preset, then the same with the reference stopped."""
+    deck = Deck(folder, "inject", "model bench: injection paths and SEL timeout", header, netlist, vdd)
+    refbd = ring_and_divider(deck)
+    n = 8
+    band = next((b for b in range(8) if table[b, PRESET_INDEX] * SEARCH_CYCLES * T_REF / n >= SEARCH_COUNT), 7)
+    f_ring = table[band, PRESET_INDEX]
+    period = n / f_ring + RING_LEAD
+    deck.code("band", band, 3)
+    deck.code("nsel", n - 4, 3)
+    deck.lines += [
+        f".param pref={period:.6g} tstop=1",
+        "vforce vctrl 0 dc 1.05",
+        "vtrain train 0 pulse(0 {vdd} 1n 50p 50p {pref/2} {pref})",
+        "vwindow window 0 pwl(0 {vdd} {tstop} {vdd} {tstop+50p} 0)",
+        "xgate train window vss vss vdd vdd ref_in sky130_fd_sc_hd__and2_1",
+        "vinjsrc injsrc 0 pwl(0 0 {1.3n+pref} 0 {1.35n+pref} {vdd})",
+        "xinj injsrc vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2",
+        ".ic v(mux)=0",
+    ]
+    probes = f"v(ref_in) v(refb) v({refbd}) v(line) v(mux) v(sel) v(fb) v(fbref) v(pfdrst) v(clk_out)"
+    if refbd == "refb":
+        probes = probes.replace("v(refb) v(refb)", "v(refb)")
+    step = 1 / f_ring / 80
+    stop_at = 1e-9 + 4 * period
+    control = [f"tran {step:.4g} {1e-9 + 4.6 * period:.5g} 0 {step:.4g}", f"wrdata inject.txt {probes}", "destroy all",
+               f"alterparam tstop = {stop_at:.6g}", "reset",
+               f"tran {4 * step:.4g} {stop_at + period + 8e-9:.5g} 0 {4 * step:.4g}", f"wrdata stop.txt {probes}"]
+    deck.run(control)
+
+    result = injection_delays(read_wrdata(folder / "inject.txt"), vdd, refbd)
+    result["sel_timeout_ns"] = timeout_ns(read_wrdata(folder / "stop.txt"), vdd, refbd)
+    return result
+
+
+def pump_blocks(deck, pfd):
+    """Pump, loop capacitor and bias, with the detector in front when pfd is set."""
+    if pfd:
+        deck.block("pfd", "ac_pfd", {"ref": "ref", "fb": "fb", "rst": "rst", "up": "up", "upb": "upb",
+                                     "dn": "dn", "dnb": "dnb", "wide": "wide", "wclr": "wclr"})
+    deck.block("cpump", "ac_cpump", {name: name for name in (
+        "up", "upb", "dn", "dnb", "icp2", "icp1", "icp0", "trim4", "trim3", "trim2", "trim1", "trim0",
+        "preset", "iref", "vpreset", "vctrl")})
+    deck.block("loopcap", "ac_loopcap", {"vctrl": "vctrl"})
+    deck.block("bias", "ac_bias", {"en": "en", "iref": "iref", "vpreset": "vpreset"})
+    deck.lines += ["cw_up up vss 4.5f", "cw_upb upb vss 4.5f", "cw_dn dn vss 4.5f", "cw_dnb dnb vss 4.5f",
+                   "cw_iref iref vss 6f", "cw_vpreset vpreset vss 6f", "vpre preset 0 dc 0", "ven en 0 dc {vdd}"]
+
+
+def measure_pump_currents(folder, header, netlist, vdd):
+    """DN and UP current of each ICP code into VCTRL held at 1.0 V, switches driven by kit inverters."""
+    deck = Deck(folder, "pump_dc", "model bench: pump current of each ICP code", header, netlist, vdd)
+    pump_blocks(deck, pfd=False)
+    deck.code("icp", 0, 3)
+    deck.code("trim", 16, 5)
+    deck.lines += ["vupin upin 0 dc {vdd}", "vdnin dnin 0 dc {vdd}",
+                   kit("upinv", "sky130_fd_sc_hd__inv_2", "upin", "up"),
+                   kit("upbinv", "sky130_fd_sc_hd__inv_2", "up", "upb"),
+                   kit("dninv", "sky130_fd_sc_hd__inv_2", "dnin", "dn"),
+                   kit("dnbinv", "sky130_fd_sc_hd__inv_2", "dn", "dnb"),
+                   "vctl vctrl 0 dc 1.0"]
+    control = []
+    for code in range(8):
+        for bit, level in zip((2, 1, 0), bits(code, 3)):
+            control.append(f"alter vicp{bit} dc = {level * vdd}")
+        for switch, other, name in (("vupin", "vdnin", "up"), ("vdnin", "vupin", "dn")):
+            control += [f"alter {switch} dc = 0", f"alter {other} dc = {vdd}", "op",
+                        f"let current = vctl#branch", f"echo pump_{name}{code} = $&current", "destroy all"]
+    values = echoed(deck.run(control), r"pump_(up|dn)\d")
+    result = {}
+    for code in range(8):
+        # current through vctl flows from VCTRL to ground, so UP reads positive
+        up, dn = values.get(f"pump_up{code}"), values.get(f"pump_dn{code}")
+        if up is None or dn is None or not up > 0 > dn:
+            raise SimulationError(f"ICP {code}: UP {up} A, DN {dn} A")
+        result[f"icp{code}_ua"] = -dn * 1e6
+        result[f"icp{code}_up_ua"] = up * 1e6
+    return result
+
+
+def measure_offsets(folder, header, netlist, vdd):
+    """Static offset of detector and pump at five trim codes, and the detector's reset pulse."""
+    deck = Deck(folder, "offset", "model bench: static offset against trim", header, netlist, vdd)
+    pump_blocks(deck, pfd=True)
+    deck.code("icp", 3, 3)
+    deck.lines += [
+        ".param b4=1 b3=0 b2=0 b1=0 b0=0",
+        "vrsrc rsrc 0 pulse({vdd} 0 3n 60p 60p 4.94n 10n)",
+        # FB 40 ps before REF in the first cycle and 40 ps after it in the second
+        "vfsrc fsrc 0 pwl(0 {vdd} 2.96n {vdd} 3.02n 0 7.96n 0 8.02n {vdd} 13.04n {vdd} 13.10n 0 18.04n 0 18.10n {vdd})",
+        kit("refdrv", "sky130_fd_sc_hd__inv_2", "rsrc", "ref"),
+        kit("fbdrv", "sky130_fd_sc_hd__inv_2", "fsrc", "fb"),
+        "vt4 trim4 0 {vdd*b4}", "vt3 trim3 0 {vdd*b3}", "vt2 trim2 0 {vdd*b2}", "vt1 trim1 0 {vdd*b1}",
+        "vt0 trim0 0 {vdd*b0}",
+        "vrst rst 0 pulse({vdd} 0 1n 60p 60p 1 2)", "vwclr wclr 0 dc 0",
+        "vctl vctrl 0 dc 1.0",
+        # the net charge is a small difference of large switching charges, so truncation is held tight
+        ".options trtol=1 reltol=1e-4",
+    ]
+    control = []
+    for code in TRIM_CODES:
+        for bit, level in zip((4, 3, 2, 1, 0), bits(code, 5)):
+            control.append(f"alterparam b{bit} = {level}")
+        control += ["reset", "tran 20p 22n",
+                    "meas tran q1 integ i(vctl) from=2n to=12n", "meas tran q2 integ i(vctl) from=12n to=22n",
+                    "let offset = -40 - q1 * 80 / (q2 - q1)", f"echo offset_trim{code}_ps = $&offset"]
+        if code == 16:
+            control += ["let vhalf = v(vdd)[0] / 2",
+                        "meas tran wup trig v(up) val=$&vhalf rise=1 targ v(up) val=$&vhalf fall=1",
+                        "meas tran wdn trig v(dn) val=$&vhalf rise=2 targ v(dn) val=$&vhalf fall=2",
+                        "let reset_ps = (wup + wdn) * 0.5e12", "echo pfd_reset_ps = $&reset_ps"]
+        control.append("destroy all")
+    values = echoed(deck.run(control), r"offset_trim\d+_ps|pfd_reset_ps")
+    for code in TRIM_CODES:
+        if not -200 < values.get(f"offset_trim{code}_ps", 1e9) < 200:
+            raise SimulationError(f"offset at trim {code}: {values.get(f'offset_trim{code}_ps')}")
+    if not 50 < values.get("pfd_reset_ps", 0) < 500:
+        raise SimulationError(f"PFD reset pulse {values.get('pfd_reset_ps')} ps")
+    return values
+
+
+WIDE_SKEWS_PS = [20, 35, 50, 65, 80, 100]
+WIDE_CYCLE = 6e-9
+
+
+def measure_wide_window(folder, header, netlist, vdd):
+    """Smallest FB lag behind REF that sets WIDE, one skew a cycle with WCLR between."""
+    deck = Deck(folder, "wide", "model bench: WIDE window of the detector", header, netlist, vdd)
+    pump_blocks(deck, pfd=True)
+    deck.code("icp", 3, 3)
+    deck.code("trim", 16, 5)
+    # WCLR (inverted here) pulses once before the first skew as well, to clear WIDE from power-up
+    ref, fb, clear = ["0 {vdd}"], ["0 {vdd}"], ["0 {vdd}", "1.3n {vdd}", "1.36n 0", "1.6n 0", "1.66n {vdd}"]
+    for index, skew in enumerate(WIDE_SKEWS_PS):
+        start = 2e-9 + index * WIDE_CYCLE
+        ref += [f"{start:.5g} {{vdd}}", f"{start + 60e-12:.5g} 0", f"{start + 3e-9:.5g} 0",
+                f"{start + 3.06e-9:.5g} {{vdd}}"]
+        lag = start + skew * 1e-12
+        fb += [f"{lag:.5g} {{vdd}}", f"{lag + 60e-12:.5g} 0", f"{lag + 3e-9:.5g} 0", f"{lag + 3.06e-9:.5g} {{vdd}}"]
+        clear += [f"{start + 4e-9:.5g} {{vdd}}", f"{start + 4.06e-9:.5g} 0", f"{start + 4.5e-9:.5g} 0",
+                  f"{start + 4.56e-9:.5g} {{vdd}}"]
+    deck.lines += [f"vrsrc rsrc 0 pwl({' '.join(ref)})", f"vfsrc fsrc 0 pwl({' '.join(fb)})",
+                   f"vcsrc csrc 0 pwl({' '.join(clear)})",
+                   kit("refdrv", "sky130_fd_sc_hd__inv_2", "rsrc", "ref"),
+                   kit("fbdrv", "sky130_fd_sc_hd__inv_2", "fsrc", "fb"),
+                   kit("clrdrv", "sky130_fd_sc_hd__inv_2", "csrc", "wclr"),
+                   "vrst rst 0 pulse({vdd} 0 1n 60p 60p 1 2)", "vctl vctrl 0 dc 1.0"]
+    control = [f"tran 20p {2e-9 + len(WIDE_SKEWS_PS) * WIDE_CYCLE:.5g}"]
+    for index in range(len(WIDE_SKEWS_PS)):
+        control += [f"meas tran w{index} find v(wide) at={2e-9 + index * WIDE_CYCLE + 3.5e-9:.5g}",
+                    f"echo wide_{index} = $&w{index}"]
+    values = echoed(deck.run(control), r"wide_\d+")
+    levels = [values.get(f"wide_{index}") for index in range(len(WIDE_SKEWS_PS))]
+    if any(level is None for level in levels):
+        raise SimulationError(f"WIDE not read at every skew: {levels}")
+    high = [level > vdd / 2 for level in levels]
+    if not high[-1] or high[0] or any(a and not b for a, b in zip(high, high[1:])):
+        raise SimulationError(f"WIDE against FB lag {WIDE_SKEWS_PS} ps is {levels}, not one step from low to high")
+    first = high.index(True)
+    return {"wide_window_ps": (WIDE_SKEWS_PS[first - 1] + WIDE_SKEWS_PS[first]) / 2}
+
+
+def measure_bias(folder, header, netlist, vdd):
+    """Bias start-up into the pump's IREF, VCTRL settling to V_preset, and the loop capacitor."""
+    deck = Deck(folder, "bias", "model bench: bias start-up, preset settling and loop capacitor", header, netlist, vdd)
+    deck.block("bias", "ac_bias", {"en": "en", "iref": "iref", "vpreset": "vpreset"})
+    deck.block("cpump", "ac_cpump", {name: name for name in (
+        "up", "upb", "dn", "dnb", "icp2", "icp1", "icp0", "trim4", "trim3", "trim2", "trim1", "trim0",
+        "preset", "vpreset", "vctrl")} | {"iref": "iref_pump"})
+    deck.block("loopcap", "ac_loopcap", {"vctrl": "vctrl"})
+    deck.block("cap", "ac_loopcap", {"vctrl": "vcap"})
+    deck.code("icp", 3, 3)
+    deck.code("trim", 16, 5)
+    deck.lines += [
+        "viref iref iref_pump dc 0",
+        "vensrc ensrc 0 pwl(0 {vdd} 9.95n {vdd} 10.05n 0)",
+        kit("endrv", "sky130_fd_sc_hd__inv_2", "ensrc", "en"),
+        "vpresrc presrc 0 dc 0",
+        kit("predrv", "sky130_fd_sc_hd__inv_2", "presrc", "preset"),
+        "vupsrc upsrc 0 dc {vdd}", kit("updrv", "sky130_fd_sc_hd__inv_2", "upsrc", "up"),
+        kit("upbdrv", "sky130_fd_sc_hd__inv_2", "up", "upb"),
+        "vdnsrc dnsrc 0 dc {vdd}", kit("dndrv", "sky130_fd_sc_hd__inv_2", "dnsrc", "dn"),
+        kit("dnbdrv", "sky130_fd_sc_hd__inv_2", "dn", "dnb"),
+        "cw_iref iref vss 6f", "cw_vpreset vpreset vss 6f", "cw_vctrl vctrl vss 9f",
+        # 10 uA for 10 ns into the second capacitor, from 0.5 V
+        "icharge 0 vcap pwl(0 0 450n 0 450.01n 10u 460.01n 10u 460.02n 0)",
+        ".ic v(vcap)=0.5 v(vctrl)=0",
+    ]
+    control = ["tran 0.1n 500n", "let vhalf = v(vdd)[0] / 2",
+               "meas tran t_en when v(en)=$&vhalf rise=1",
+               "meas tran iref_a avg i(viref) from=400n to=440n",
+               "meas tran vpreset_v find v(vpreset) at=440n",
+               "meas tran vfinal find v(vctrl) at=440n",
+               "let v63 = vfinal * 0.6321", "let v86 = vfinal * 0.8647", "let v95 = 0.95 * iref_a",
+               "meas tran t63 when v(vctrl)=$&v63 rise=1", "meas tran t86 when v(vctrl)=$&v86 rise=1",
+               "meas tran t_iref when i(viref)=$&v95 rise=1",
+               "meas tran vc0 find v(vcap) at=449n", "meas tran vc1 find v(vcap) at=470n",
+               "let iref_ua = iref_a * 1e6", "let preset_tau_ns = (t86 - t63) * 1e9",
+               "let bias_start_ns = (t_iref - t_en) * 1e9", "let c_loop_pf = 0.1 / (vc1 - vc0)",
+               "let preset_error_mv = abs(vfinal - vpreset_v) * 1e3",
+               "echo iref_ua = $&iref_ua", "echo vpreset_v = $&vpreset_v", "echo preset_tau_ns = $&preset_tau_ns",
+               "echo bias_start_ns = $&bias_start_ns", "echo c_loop_pf = $&c_loop_pf",
+               "echo preset_error_mv = $&preset_error_mv"]
+    values = echoed(deck.run(control), r"iref_ua|vpreset_v|preset_tau_ns|bias_start_ns|c_loop_pf|preset_error_mv")
+    limits = {"iref_ua": (2, 50), "vpreset_v": (0.6, 1.3), "preset_tau_ns": (0.5, 200), "bias_start_ns": (0, 300),
+              "c_loop_pf": (0.3, 10), "preset_error_mv": (0, 20)}
+    for name, (low, high) in limits.items():
+        if not low <= values.get(name, -1e9) <= high:
+            raise SimulationError(f"bias run: {name} = {values.get(name)}")
+    return values
+
+
+# parameters
+
+def measure_parameters(folder, header, netlist, vdd):
+    """Every block measured at this corner; the model's parameters, also written to folder/params.txt."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table, line_mux, line_fb = measure_ring(folder, header, netlist, vdd)
+    params = {}
+    for k, volts in enumerate(TUNE_VOLTS):
+        params[f"tune_v{k}"] = volts
+    for band in range(8):
+        for k in range(len(TUNE_VOLTS)):
+            params[f"tune_b{band}_v{k}_mhz"] = table[band, k] / 1e6
+        params[f"line_mux_b{band}_ps"] = line_mux[band] * 1e12
+        params[f"fb_delay_b{band}_ps"] = line_fb[band] * 1e12
+    params.update(measure_injection(folder, header, netlist, vdd, table))
+    currents = measure_pump_currents(folder, header, netlist, vdd)
+    params.update({name: value for name, value in currents.items() if "_up_" not in name})
+    params.update(measure_offsets(folder, header, netlist, vdd))
+    params.update(measure_wide_window(folder, header, netlist, vdd))
+    bias = measure_bias(folder, header, netlist, vdd)
+    params.update({name: value for name, value in bias.items() if name != "preset_error_mv"})
+    params["early_offset_ps"] = measure_early(folder, header, netlist, vdd)
+    write_params(folder / "params.txt", params, f"measured at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
+    return params
+
+
+def write_params(path, params, source):
+    lines = [f"# model parameters, {source}"]
+    lines += [f"{name} {value:.6g}" for name, value in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path} line {number} is not 'name value': {line}")
+        if fields[0] in params:
+            raise ValueError(f"{path}: {fields[0]} appears twice")
+        params[fields[0]] = float(fields[1])
+    return params
+
+
+def tuning(params, band):
+    volts = numpy.array([params[f"tune_v{k}"] for k in range(len(TUNE_VOLTS))])
+    hertz = numpy.array([params[f"tune_b{band}_v{k}_mhz"] for k in range(len(TUNE_VOLTS))]) * 1e6
+    return volts, hertz
+
+
+def frequency_at(params, band, volts):
+    grid, hertz = tuning(params, band)
+    return float(numpy.interp(volts, grid, hertz))
+
+
+def searched_band(params, n):
+    """The band the controller's search keeps: the lowest counting 66 or more in 64 cycles at V_preset."""
+    for band in range(8):
+        count = frequency_at(params, band, params["vpreset_v"]) * SEARCH_CYCLES * T_REF / n
+        if count >= SEARCH_COUNT:
+            return band
+    return None
+
+
+def slope_point(params, band, target):
+    """Lock VCTRL for target in band, and S = (1/f) df/dV there."""
+    volts, hertz = tuning(params, band)
+    if not hertz[0] <= target <= hertz[-1]:
+        raise ValueError(f"band {band} spans {hertz[0] / 1e6:.0f} to {hertz[-1] / 1e6:.0f} MHz, not {target / 1e6:.0f}")
+    v_lock = float(numpy.interp(target, hertz, volts))
+    segment = min(max(int(numpy.searchsorted(volts, v_lock)) - 1, 0), len(volts) - 2)
+    slope = (hertz[segment + 1] - hertz[segment]) / (volts[segment + 1] - volts[segment])
+    return v_lock, slope / target
+
+
+def lock_point(params, n):
+    """Band that the search would choose at N = n, the lock VCTRL and S there."""
+    band = searched_band(params, n)
+    if band is None:
+        raise ValueError(f"no band counts {SEARCH_COUNT} at N = {n}")
+    v_lock, sensitivity = slope_point(params, band, n * F_REF)
+    return {"band": band, "vctrl_v": v_lock, "sensitivity_per_v": sensitivity, "frequency_hz": n * F_REF}
+
+
+def loop_gain(params, sensitivity, icp):
+    return T_REF * sensitivity * params[f"icp{icp}_ua"] * 1e-6 / (params["c_loop_pf"] * 1e-12)
+
+
+def icp_for_band(params, band):
+    """Pump code closest to the centre loop gain at the lock point the band would have.
+    A band no N selects is taken at the middle of the targets for which the search keeps it."""
+    preset = params["vpreset_v"]
+    upper = frequency_at(params, band, preset) * SEARCH_CYCLES / SEARCH_COUNT
+    if band > 0:
+        lower = frequency_at(params, band - 1, preset) * SEARCH_CYCLES / SEARCH_COUNT
+    else:
+        lower = upper / (frequency_at(params, 1, preset) / frequency_at(params, 0, preset))
+    target = math.sqrt(lower * upper)
+    for n in range(4, 9):
+        if searched_band(params, n) == band:
+            target = n * F_REF
+            break
+    _, sensitivity = slope_point(params, band, target)
+    return min(range(8), key=lambda code: abs(loop_gain(params, sensitivity, code) - LOOP_GAIN))
+
+
+EARLY_SKEWS_PS = [-30, -20, -12, -8, -5, -3, -1.5, 0, 1.5, 3, 5, 8, 12, 20, 30]
+
+
+def measure_early(folder, header, netlist, vdd):
+    """LINE minus REFBD at which the sign detector changes its decision, one skew a cycle."""
+    if not cell_exists(netlist, "ac_early"):
+        print("model bench: ac_early is not in this netlist, so the model's sign detector has no offset",
+              file=sys.stderr)
+        return 0.0
+    deck = Deck(folder, "early", "model bench: sign detector offset", header, netlist, vdd)
+    deck.block("early", "ac_early", {"line": "line", "refbd": "refbd", "sel": "sel", "wclr": "wclr",
+                                     "early": "early"})
+    line, ref, sel, clear = ["0 0"], ["0 0"], ["0 0"], ["0 0"]
+    for index, skew in enumerate(EARLY_SKEWS_PS):
+        start = 1e-9 + index * 5e-9
+        edge = start + 1e-9
+        line_edge = edge + skew * 1e-12
+        sel += [f"{start:.6g} 0", f"{start + 50e-12:.6g} {{vdd}}", f"{start + 2.5e-9:.6g} {{vdd}}",
+                f"{start + 2.55e-9:.6g} 0"]
+        line += [f"{line_edge:.6g} 0", f"{line_edge + 50e-12:.6g} {{vdd}}", f"{start + 3e-9:.6g} {{vdd}}",
+                 f"{start + 3.05e-9:.6g} 0"]
+        ref += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {{vdd}}", f"{start + 3e-9:.6g} {{vdd}}",
+                f"{start + 3.05e-9:.6g} 0"]
+        clear += [f"{start + 4e-9:.6g} 0", f"{start + 4.05e-9:.6g} {{vdd}}", f"{start + 4.5e-9:.6g} {{vdd}}",
+                  f"{start + 4.55e-9:.6g} 0"]
+    for name, points in (("line", line), ("refbd", ref), ("sel", sel), ("wclr", clear)):
+        deck.lines += [f"v{name}src {name}src 0 pwl({' '.join(points)})",
+                       f"x{name}drv {name}src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+    deck.lines += ["cw_line line vss 6f", "cw_refbd refbd vss 18f", "cw_sel sel vss 6f", "cw_wclr wclr vss 6f"]
+    control = [f"tran 2p {1e-9 + len(EARLY_SKEWS_PS) * 5e-9:.6g}"]
+    for index in range(len(EARLY_SKEWS_PS)):
+        control += [f"meas tran e{index} find v(early) at={1e-9 + index * 5e-9 + 3.8e-9:.6g}",
+                    f"echo early_{index} = $&e{index}"]
+    values = echoed(deck.run(control), r"early_\d+")
+    levels = [values.get(f"early_{index}") for index in range(len(EARLY_SKEWS_PS))]
+    if any(level is None for level in levels):
+        raise SimulationError(f"EARLY not read at every skew: {levels}")
+    early = [level > vdd / 2 for level in levels]
+    if not early[0] or early[-1] or any(b and not a for a, b in zip(early, early[1:])):
+        raise SimulationError(f"EARLY against LINE minus REFBD {EARLY_SKEWS_PS} ps is {levels}, not one step")
+    flip = early.index(False)
+    return (EARLY_SKEWS_PS[flip - 1] + EARLY_SKEWS_PS[flip]) / 2
+
+
+# model runs
+
+def compile_model(folder, top):
+    """The model with the controller, built once in folder."""
+    sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    binary = Path(folder) / f"{top}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-I", str(ROOT / "rtl"),
+                           "-s", top, "-o", str(binary), *sources],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed on {top}: {done.stdout[-2000:]}")
+    return binary
+
+
+def run_model(binary, params_file, arguments, log):
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", *arguments],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    Path(log).write_text(done.stdout)
+    lines = done.stdout.splitlines()
+    if done.returncode != 0 or any(line.startswith(("FATAL", "SORRY")) for line in lines) or "end" not in lines:
+        raise SimulationError(f"model run failed (exit {done.returncode}); see {log}")
+    return parse_model_output(lines)
+
+
+def parse_model_output(lines):
+    """Edges, assertions and figures printed by the model testbenches."""
+    result = {"fb": [], "fbref": [], "errors": [], "values": {}}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields == ["end"] or line.startswith(" ") or "$finish" in line:
+            continue
+        if fields[0] == "ERROR:":
+            result["errors"].append(line)
+        elif fields[0] in ("fb", "fbref") and len(fields) == 2:
+            result[fields[0]].append(float(fields[1]) * 1e-12)
+        elif len(fields) == 2:
+            try:
+                result["values"][fields[0]] = float(fields[1])
+            except ValueError:
+                raise SimulationError(f"unreadable model line: {line}") from None
+        else:
+            raise SimulationError(f"unreadable model line: {line}")
+    return result
+
+
+def cycle_errors(fb, fbref, first, count):
+    """FB minus FBREF at FBREF edges first to first + count - 1, from the FB edge within half a
+    period; a cycle whose injection was skipped gives NaN."""
+    fb = numpy.asarray(fb)
+    errors = []
+    for edge in fbref[first:first + count]:
+        near = fb[numpy.abs(fb - edge) < T_REF / 2]
+        if near.size > 1:
+            raise SimulationError(f"{near.size} FB edges near the FBREF edge at {edge * 1e9:.2f} ns")
+        errors.append(float(near[0] - edge) if near.size else math.nan)
+    if len(errors) != count:
+        raise SimulationError(f"{len(errors)} of {count} reference cycles in the run")
+    return errors
+
+
+def model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after):
+    """Per-reference-cycle FB minus FBREF (s) of the model started at its lock VCTRL, with a reference
+    phase step of step_ps after cycles_before cycles. Entry 0 is the first armed injection, the
+    stepped edge is entry cycles_before, and a skipped injection gives NaN."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = read_params(params_file)
+    v_lock, _ = slope_point(params, band, n * F_REF)
+    binary = compile_model(folder, "ac_model_step")
+    arguments = [f"+n={n}", f"+band={band}", f"+icp={icp}", f"+trim={trim}", f"+start_v={v_lock:.5f}",
+                 f"+step_ps={step_ps}", f"+cycles_before={cycles_before}", f"+cycles_after={cycles_after}"]
+    run = run_model(binary, Path(params_file).resolve(), arguments, folder / "step.log")
+    if run["errors"]:
+        raise SimulationError(f"model assertions in the step run: {run['errors'][:2]}")
+    first = int(run["values"]["step_edge"]) - cycles_before
+    return cycle_errors(run["fb"], run["fbref"], first, cycles_before + cycles_after)
+
+
+def lock_runs(folder, binary, params_file, n):
+    """The model from reset at every reference phase; the slowest lock and the phase-0 run."""
+    runs = []
+    for index, phase in enumerate(PHASES_PS):
+        run = run_model(binary, params_file, [f"+n={n}", f"+phase_ps={phase}", f"+stop_us={MODEL_STOP_US}"],
+                        folder / f"lock_n{n}_p{index}.log")
+        runs.append(run)
+    return runs
+
+
+def start_voltage(params, band, target):
+    """VCTRL that puts the band at target, kept inside the VCTRL window."""
+    volts, hertz = tuning(params, band)
+    if target >= hertz[-1]:
+        return float(volts[-1])
+    if target <= hertz[0]:
+        return float(volts[0])
+    return float(numpy.interp(target, hertz, volts))
+
+
+def write_icp_table(params_file, run_name, path):
+    params = read_params(params_file)
+    lines = [f"// Generated by scripts/model_bench.py --icp-table from {run_name}: the pump code of each band for "
+             f"a = {LOOP_GAIN} at its lock point."]
+    for band in range(8):
+        lines.append(f"localparam logic [2:0] ICP_RESET_BAND{band} = 3'd{icp_for_band(params, band)};")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    params = measure_parameters(folder, header, netlist, vdd)
+    params_file = (folder / "params.txt").resolve()
+    for name in ("vpreset_v", "c_loop_pf", "pfd_reset_ps", "sel_timeout_ns", "offset_trim16_ps", "early_offset_ps"):
+        print(f"{name} = {params[name]:.4g}")
+
+    binary = compile_model(folder, "ac_model_bench")
+    assertions = []
+    locked = {}
+    for n in range(4, 9):
+        runs = lock_runs(folder, binary, params_file, n)
+        times = []
+        for run in runs:
+            assertions += run["errors"]
+            value = run["values"].get("locked_ps")
+            times.append(value * 1e-6 if value is not None else MODEL_STOP_US)
+        # a run that never locked prints its own length, which fails the row
+        print(f"lock_time_us = {max(times):.3f}")
+        first = runs[0]["values"]
+        if "band" in first:
+            locked[n] = (int(first["band"]), int(first["icp"]))
+            print(f"band_n{n} = {locked[n][0]}")
+            print(f"icp_n{n} = {locked[n][1]}")
+
+    # bandwidth from a small step in lock, at the band and pump code that the controller chose
+    for n in range(4, 9):
+        if n not in locked:
+            print(f"model bench: N = {n} never locked, so its bandwidth is not measured", file=sys.stderr)
+            print("bandwidth_mhz = 0")
+            continue
+        band, icp = locked[n]
+        errors = model_phase_step(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
+                                  40, FIT_CYCLES)
+        gain = fit_loop_gain(errors[40:])
+        print(f"loop_gain_n{n} = {gain:.4f}")
+        print(f"bandwidth_mhz = {-math.log(1 - gain) * F_REF / (2 * math.pi) / 1e6:.3f}")
+
+    # disturbances at N = 8
+    n = 8
+    point = lock_point(params, n)
+    fast = start_voltage(params, point["band"], n * F_REF * 1.19)
+    slow = start_voltage(params, point["band"], n * F_REF / 1.19)
+    cases = [("fast", ["+case=lock", f"+start_v={fast:.4f}"]), ("slow", ["+case=lock", f"+start_v={slow:.4f}"]),
+             ("drop", ["+case=drop"]), ("stop", ["+case=stop"]), ("nchange", ["+case=nchange", "+other_n=5"])]
+    failures = 0
+    for name, extra in cases:
+        run = run_model(binary, params_file, [f"+n={n}", f"+stop_us={DISTURBANCE_STOP_US}", *extra],
+                        folder / f"case_{name}.log")
+        assertions += run["errors"]
+        values = run["values"]
+        ok = values.get("locked_at_end") == 1 and values.get("locks", 0) >= 1
+        failures += not ok
+        if name in ("fast", "slow"):
+            start = frequency_at(params, point["band"], values.get("start_v", math.nan)) / (n * F_REF) - 1
+            print(f"start_{name}_pct = {start * 100:.1f}")
+        if name in ("drop", "stop", "nchange"):
+            print(f"{name}_vctrl_min_v = {values.get('vctrl_min', math.nan):.4f}")
+            print(f"{name}_vctrl_max_v = {values.get('vctrl_max', math.nan):.4f}")
+        print(f"{name}_locked_at_end = {int(ok)}")
+    print(f"relock_failures = {failures}")
+    print(f"assertion_failures = {len(assertions)}")
+    for line in assertions[:10]:
+        print(f"model bench: {line}", file=sys.stderr)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--icp-table", nargs=2, metavar=("PARAMS", "RUN"),
+                        help="write rtl/ac_icp_reset.svh from a typical run's params.txt, naming that run")
+    arguments = parser.parse_args()
+    try:
+        if arguments.icp_table:
+            write_icp_table(arguments.icp_table[0], arguments.icp_table[1], ROOT / "rtl" / "ac_icp_reset.svh")
+        else:
+            main()
+    except (SimulationError, ValueError, KeyError, FileNotFoundError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
