@@ -41,13 +41,16 @@ module ac_model_step;
     step_edge = 1 << 30;
   end
 
-  // VCTRL starts at the lock point, held while the pump is off
+  // VCTRL starts where the benches say, held while the pump is off
   initial begin
     #1;
     dut.u_loopcap.set_voltage(start_v);
     #(ENABLE_PS);
     @(posedge refb);
     #300 inj_en = 1'b1;
+    #(5.0e6);
+    if (first_armed < 0)
+      $fatal(1, "no armed injection in the 5 us after INJ_EN");
   end
 
   initial begin

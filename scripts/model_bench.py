@@ -33,6 +33,7 @@ MODEL_STOP_US = 12.0
 DISTURBANCE_STOP_US = 20.0
 PHASES_PS = [0.0, 2500.0, 5000.0, 7500.0]
 BANDWIDTH_STEP_PS = 20.0
+START_OFFSET_V = 0.030
 FIT_CYCLES = 30
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
              "sky130_fd_sc_hd__and2_1"]
@@ -831,21 +832,34 @@ def cycle_errors(fb, fbref, first, count):
 
 
 def model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after):
-    """Per-reference-cycle FB minus FBREF (s) of the model started at its lock VCTRL, with a reference
-    phase step of step_ps after cycles_before cycles. Entry 0 is the first armed injection, the
-    stepped edge is entry cycles_before, and a skipped injection gives NaN."""
+    """Per-reference-cycle FB minus FBREF (s) of the model started 30 mV on the fast side of its lock
+    VCTRL, as the transistor loop is, with a reference phase step of step_ps after cycles_before
+    cycles. Entry 0 is the first armed injection, the stepped edge is entry cycles_before, and a
+    skipped injection gives NaN. A failed assertion stops it."""
+    errors, assertions = phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_before,
+                                        cycles_after)
+    if assertions:
+        raise SimulationError(f"model assertions in the step run: {assertions[:2]}")
+    return errors
+
+
+def phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = read_params(params_file)
     v_lock, _ = slope_point(params, band, n * F_REF)
     binary = compile_model(folder, "ac_model_step")
-    arguments = [f"+n={n}", f"+band={band}", f"+icp={icp}", f"+trim={trim}", f"+start_v={v_lock:.5f}",
-                 f"+step_ps={step_ps}", f"+cycles_before={cycles_before}", f"+cycles_after={cycles_after}"]
+    arguments = [f"+n={n}", f"+band={band}", f"+icp={icp}", f"+trim={trim}",
+                 f"+start_v={v_lock + START_OFFSET_V:.5f}", f"+step_ps={step_ps}",
+                 f"+cycles_before={cycles_before}", f"+cycles_after={cycles_after}"]
     run = run_model(binary, Path(params_file).resolve(), arguments, folder / "step.log")
-    if run["errors"]:
-        raise SimulationError(f"model assertions in the step run: {run['errors'][:2]}")
     first = int(run["values"]["step_edge"]) - cycles_before
-    return cycle_errors(run["fb"], run["fbref"], first, cycles_before + cycles_after)
+    return cycle_errors(run["fb"], run["fbref"], first, cycles_before + cycles_after), run["errors"]
+
+
+def worst_lock_us(times):
+    """Slowest lock over the phases; a run that never locked counts as the whole run."""
+    return max(MODEL_STOP_US if time is None else time for time in times)
 
 
 def lock_runs(folder, binary, params_file, n):
@@ -897,9 +911,9 @@ def main():
         for run in runs:
             assertions += run["errors"]
             value = run["values"].get("locked_ps")
-            times.append(value * 1e-6 if value is not None else MODEL_STOP_US)
+            times.append(value * 1e-6 if value is not None else None)
         # a run that never locked prints its own length, which fails the row
-        print(f"lock_time_us = {max(times):.3f}")
+        print(f"lock_time_us = {worst_lock_us(times):.3f}")
         first = runs[0]["values"]
         if "band" in first:
             locked[n] = (int(first["band"]), int(first["icp"]))
@@ -913,8 +927,9 @@ def main():
             print("bandwidth_mhz = 0")
             continue
         band, icp = locked[n]
-        errors = model_phase_step(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
-                                  40, FIT_CYCLES)
+        errors, failed = phase_step_run(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
+                                        40, FIT_CYCLES)
+        assertions += failed
         gain = fit_loop_gain(errors[40:])
         print(f"loop_gain_n{n} = {gain:.4f}")
         print(f"bandwidth_mhz = {-math.log(1 - gain) * F_REF / (2 * math.pi) / 1e6:.3f}")

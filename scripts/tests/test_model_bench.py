@@ -1,0 +1,223 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_bench as bench
+
+PS = 1e-12
+NS = 1e-9
+ROOT = Path(__file__).resolve().parents[2]
+
+
+# netlist and ngspice output
+
+def test_ports_with_continuation(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\n.ends\n.subckt ac_pfd REF FB RST\n+ UP DN W=1\nm1 a b c d n\n.ends\n")
+
+    assert bench.subckt_ports(netlist, "ac_pfd") == ["REF", "FB", "RST", "UP", "DN"]
+    with pytest.raises(bench.SimulationError):
+        bench.subckt_ports(netlist, "ac_ring")
+
+
+def test_instance_follows_port_order_and_needs_every_net():
+    nets = {"vdd": "vdd", "vss": "vss", "in": "ref_in", "out": "refb"}
+
+    assert bench.instance("buf", "ac_refbuf", ["IN", "OUT", "VDD", "VSS"], nets) == "xbuf ref_in refb vdd vss ac_refbuf"
+    with pytest.raises(bench.SimulationError):
+        bench.instance("buf", "ac_refbuf", ["IN", "OUT", "OUTD", "VDD", "VSS"], nets)
+
+
+def test_echoed_values():
+    text = "noise\nring_b0_period = 1.5E-09\npump_up3 = -4e-05\nother = 2\n"
+
+    assert bench.echoed(text, r"ring_b\d_period|pump_up\d") == {"ring_b0_period": 1.5e-9, "pump_up3": -4e-5}
+    with pytest.raises(bench.SimulationError):
+        bench.echoed("pump_up3 = nan(x)\n", r"pump_up\d")
+
+
+# injection timing from waveforms
+
+def pulses(time, edges, width, vdd=1.8, slew=20 * PS):
+    """A logic waveform, rising at each of edges and falling width later."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge) / slew + 0.5, 0, 1) - np.clip((time - edge - width) / slew + 0.5, 0, 1)
+    return value * vdd
+
+
+def injection_waves(line_rise, ref_rise):
+    """Two armed injections at 10 ns and 20 ns, with known delays around them."""
+    time = np.arange(0, 30 * NS, 2 * PS)
+    line_fall = [t - 600 * PS for t in line_rise]
+    sel_rise = [t + 160 * PS for t in line_fall]
+    waves = {
+        "time": time,
+        "v(ref_in)": pulses(time, [t - 500 * PS for t in ref_rise], 5 * NS),
+        "v(refb)": pulses(time, [t - 400 * PS for t in ref_rise], 5 * NS),
+        "v(refbd)": pulses(time, ref_rise, 5 * NS),
+        "v(line)": pulses(time, [t - 600 * PS for t in line_fall] + list(line_rise), 600 * PS),
+        "v(sel)": pulses(time, sel_rise, max(ref_rise[0], line_rise[0]) + 200 * PS - sel_rise[0]),
+        "v(mux)": pulses(time, [t + 80 * PS for t in ref_rise], 600 * PS),
+        "v(fb)": pulses(time, [t + 82 * PS for t in line_rise], 500 * PS),
+        "v(fbref)": pulses(time, [t + 75 * PS for t in ref_rise], 5 * NS),
+        "v(pfdrst)": pulses(time, [t + 90 * PS for t in line_fall], 180 * PS),
+        "v(clk_out)": pulses(time, [t + 80 * PS + 190 * PS for t in ref_rise], 600 * PS),
+    }
+    return waves
+
+
+def test_injection_delays_known_answer():
+    delays = bench.injection_delays(injection_waves([9.7 * NS, 19.7 * NS], [10 * NS, 20 * NS]), 1.8, "refbd")
+
+    expected = {"sel_delay_ps": 160, "pfdrst_start_ps": 90, "pfdrst_width_ps": 180, "fbref_delay_ps": 75,
+                "ref_mux_ps": 80, "sel_clear_ps": 200, "refb_delay_ps": 100, "refbd_delay_ps": 500,
+                "outbuf_delay_ps": 190}
+    for name, value in expected.items():
+        assert delays[name] == pytest.approx(value, abs=0.5), name
+
+
+def test_ring_that_did_not_wait_fails():
+    with pytest.raises(bench.SimulationError):
+        bench.injection_delays(injection_waves([10.2 * NS, 20.2 * NS], [10 * NS, 20 * NS]), 1.8, "refbd")
+
+
+def test_timeout_known_answer():
+    time = np.arange(0, 40 * NS, 5 * PS)
+    waves = {"time": time, "v(refbd)": pulses(time, [5 * NS], 5 * NS),
+             "v(sel)": pulses(time, [14 * NS], 5.2 * NS), "v(line)": pulses(time, [14.5 * NS], 8 * NS)}
+
+    assert bench.timeout_ns(waves, 1.8, "refbd") == pytest.approx(4.7, abs=0.01)
+
+
+# parameters and lock points
+
+def linear_params(steps=1.19, slope=0.5, icp_ua=10.0):
+    """Bands that step by `steps` at 1.05 V and tune linearly with (1/f) df/dV = slope there."""
+    params = {f"tune_v{k}": volts for k, volts in enumerate(bench.TUNE_VOLTS)}
+    for band in range(8):
+        preset = 400e6 * steps ** band
+        for k, volts in enumerate(bench.TUNE_VOLTS):
+            params[f"tune_b{band}_v{k}_mhz"] = preset * (1 + slope * (volts - 1.05)) / 1e6
+    params.update({f"icp{code}_ua": icp_ua * (code + 1) for code in range(8)})
+    params.update({"vpreset_v": 1.05, "c_loop_pf": 1.6})
+    return params
+
+
+def test_search_keeps_lowest_band_counting_66():
+    params = linear_params()
+    # band 4 gives 802 MHz at V_preset, a count of 64.2 at N = 8; band 5 gives 955 MHz
+    assert bench.searched_band(params, 8) == 5
+    assert bench.searched_band(params, 4) == 1
+
+
+def test_lock_point_known_answer():
+    params = linear_params()
+    point = bench.lock_point(params, 8)
+    preset = 400e6 * 1.19 ** 5
+
+    assert point["band"] == 5
+    assert point["vctrl_v"] == pytest.approx(1.05 + (800e6 / preset - 1) / 0.5, abs=1e-4)
+    assert point["sensitivity_per_v"] == pytest.approx(0.5 * preset / 800e6, rel=1e-3)
+
+
+def test_no_band_fast_enough_fails():
+    params = linear_params(steps=1.05)
+    with pytest.raises(ValueError):
+        bench.lock_point(params, 8)
+
+
+def test_icp_for_the_centre_gain():
+    params = linear_params()
+    # a = T S I / C = 0.17 at S = 0.5 * 955 / 800 needs 45.6 uA, code 4 (50 uA) against code 3 (40 uA)
+    assert bench.icp_for_band(params, 5) == 4
+    # twice the current per code halves the code
+    assert bench.icp_for_band(linear_params(icp_ua=20.0), 5) == 1
+
+
+def test_params_file_round_trip_and_garbled(tmp_path):
+    path = tmp_path / "params.txt"
+    bench.write_params(path, {"a_ps": 1.5, "b_v": -2e-3}, "test")
+    assert bench.read_params(path) == {"a_ps": 1.5, "b_v": -2e-3}
+
+    path.write_text("a_ps 1.5\nb_v 2 3\n")
+    with pytest.raises(ValueError):
+        bench.read_params(path)
+    path.write_text("a_ps 1.5\na_ps 2\n")
+    with pytest.raises(ValueError):
+        bench.read_params(path)
+
+
+# model output
+
+def test_cycle_errors_pairs_edges_and_marks_skips():
+    fbref = [k * 10 * NS + 0.5 * NS for k in range(5)]
+    fb = [fbref[0] - 30 * PS, fbref[1] + 20 * PS, fbref[3] - 5 * PS, fbref[4]]
+
+    errors = bench.cycle_errors(fb, fbref, 0, 5)
+    np.testing.assert_allclose([errors[k] for k in (0, 1, 3, 4)], [-30 * PS, 20 * PS, -5 * PS, 0], atol=1e-15)
+    assert math.isnan(errors[2])
+    with pytest.raises(bench.SimulationError):
+        bench.cycle_errors(fb + [fbref[4] + 1 * NS], fbref, 0, 5)
+    with pytest.raises(bench.SimulationError):
+        bench.cycle_errors(fb, fbref, 2, 5)
+
+
+def test_model_output_parsed():
+    run = bench.parse_model_output(["fb 1000.5", "fbref 1010.0", "locked_ps 4200000.0",
+                                    "ERROR: model/ac_ring_model.sv:77: MUX pulse of 120.0 ps",
+                                    "       Time: 5  Scope: x", "end"])
+
+    assert run["fb"] == [pytest.approx(1000.5 * PS)] and run["values"] == {"locked_ps": 4.2e6}
+    assert len(run["errors"]) == 1
+    with pytest.raises(bench.SimulationError):
+        bench.parse_model_output(["locked_ps four"])
+
+
+def test_worst_lock_time_either_order():
+    assert bench.worst_lock_us([4.1, 5.3]) == 5.3
+    assert bench.worst_lock_us([5.3, 4.1]) == 5.3
+    assert bench.worst_lock_us([4.1, None]) == bench.MODEL_STOP_US
+
+
+# the model's own parameter reader
+
+@pytest.mark.parametrize("text", ["# no value\nrefb_delay_ps\n", "refb_delay_ps 50 60\n", "refb_delay_ps fifty\n",
+                                  "refb_delay_ps 50\nrefb_delay_ps 51\n", "other 1\n"])
+def test_model_refuses_bad_parameters(tmp_path, text):
+    source = tmp_path / "top.sv"
+    source.write_text("module top;\n  logic in, out, outd;\n  ac_refbuf_model u (.in(in), .out(out), .outd(outd));\n"
+                      "  initial #10 $finish;\nendmodule\n")
+    params = tmp_path / "params.txt"
+    params.write_text(text + "refbd_delay_ps 475\n")
+    binary = tmp_path / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "top", "-o", str(binary), str(source),
+                    str(ROOT / "model" / "ac_refbuf_model.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], capture_output=True, text=True)
+
+    assert done.returncode != 0 and "FATAL" in done.stdout
+
+
+def test_model_reads_good_parameters(tmp_path):
+    source = tmp_path / "top.sv"
+    source.write_text("`timescale 1ps / 1fs\nmodule top;\n  logic in, out, outd;\n"
+                      "  ac_refbuf_model u (.in(in), .out(out), .outd(outd));\n"
+                      "  initial begin in = 0; #100 in = 1; #60 $display(\"%b%b\", out, outd); #500 "
+                      "$display(\"%b%b\", out, outd); $finish; end\nendmodule\n")
+    params = tmp_path / "params.txt"
+    params.write_text("# delays\nrefb_delay_ps 50\nrefbd_delay_ps 475\n")
+    binary = tmp_path / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "top", "-o", str(binary), str(source),
+                    str(ROOT / "model" / "ac_refbuf_model.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], capture_output=True, text=True)
+
+    assert done.returncode == 0 and done.stdout.split()[:2] == ["10", "11"]
+
+
+def test_simulators_present():
+    for tool in ("iverilog", "vvp", "ngspice"):
+        assert shutil.which(tool), tool
