@@ -24,7 +24,7 @@ TRIM_PRESET = 16
 DETECTOR_OFFSET_PS = 6.0
 BEYOND_OFFSET_PS = 80.0
 PHASE_SEED = 11
-TYPICAL = "first_typical"
+TYPICAL = "typical_tt_27c_1v80"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 

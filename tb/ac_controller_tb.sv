@@ -26,6 +26,8 @@ module ac_controller_tb;
 
   ac_controller dut (.*);
 
+  `include "ac_icp_reset.svh"
+
   wire locked    = status[0];
   wire lost      = status[1];
   wire cal_fail  = status[2];
@@ -154,8 +156,8 @@ module ac_controller_tb;
     read(4'h0, value); check(value == 8'h08, $sformatf("n reads 0x%02h", value));
     read(4'h1, value); check(value == 8'h00, $sformatf("band reads 0x%02h", value));
     read(4'h2, value); check(value == 8'h30, $sformatf("trim reads 0x%02h", value));
-    read(4'h8, value); check(value == 8'h02, $sformatf("icp_table[0] reads 0x%02h", value));
-    read(4'hf, value); check(value == 8'h07, $sformatf("icp_table[7] reads 0x%02h", value));
+    read(4'h8, value); check(value == {5'd0, ICP_RESET_BAND0}, $sformatf("icp_table[0] reads 0x%02h", value));
+    read(4'hf, value); check(value == {5'd0, ICP_RESET_BAND7}, $sformatf("icp_table[7] reads 0x%02h", value));
     check(en && preset && !inj_en && nsel == 3'd4, "start-up outputs");
     cycles(2);
     check(busy && !locked && !ref_lost, $sformatf("status 0x%02h after reset", status));
@@ -165,7 +167,7 @@ module ac_controller_tb;
     wait_status(0, 1'b1, 600, waited);
     check(waited > 0, "no lock");
     check(band == 3'd5, $sformatf("band %0d, expected 5", band));
-    check(icp == 3'd3, $sformatf("icp %0d, expected 3", icp));
+    check(icp == ICP_RESET_BAND5, $sformatf("icp %0d, expected %0d", icp, ICP_RESET_BAND5));
     check(!preset && inj_en, "preset released and injection on");
     wait_status(5, 1'b1, 100, waited);
     check(!busy && trim_done, "calibration finished");
@@ -276,7 +278,7 @@ module ac_controller_tb;
     case_name = "manual band";
     write(4'h1, 8'h0e);
     cycles(70);
-    check(band == 3'd6 && icp == 3'd5 && inj_en, $sformatf("band %0d icp %0d inj_en %b", band, icp, inj_en));
+    check(band == 3'd6 && icp == ICP_RESET_BAND6 && inj_en, $sformatf("band %0d icp %0d inj_en %b", band, icp, inj_en));
     read(4'h1, value);
     check(value == 8'h0e, $sformatf("band reads 0x%02h", value));
     write(4'h1, 8'h00);
@@ -285,12 +287,12 @@ module ac_controller_tb;
 
     // icp_table entry used after the search
     case_name = "icp table";
-    write(4'hd, 8'h06);
+    write(4'hd, {5'd0, ~ICP_RESET_BAND5});
     read(4'hd, value);
-    check(value == 8'h06, $sformatf("icp_table[5] reads 0x%02h", value));
+    check(value == {5'd0, ~ICP_RESET_BAND5}, $sformatf("icp_table[5] reads 0x%02h", value));
     write(4'h0, 8'h08);
     wait_status(0, 1'b1, 600, waited);
-    check(icp == 3'd6, $sformatf("icp %0d, expected 6", icp));
+    check(icp == ~ICP_RESET_BAND5, $sformatf("icp %0d, expected %0d", icp, ~ICP_RESET_BAND5));
 
     // Calibration from the preset code +10 and -10, detector offset of both signs
     foreach (balances[k]) begin
