@@ -8,7 +8,7 @@ After reset the controller enables the bias and holds VCTRL at V_preset for 64 r
 
 Lock is declared after 64 consecutive reference cycles with ARMED set and WIDE clear. In lock, 4 cycles with WIDE set or ARMED clear in any 16 set the sticky lost bit and restart the sequence. A valid write of n or any write of the band register restarts it too, and so does REFLOST once REFB is back. A restart drops INJ_EN at once, goes back to the 64 cycles of preset settling, and loads NSEL from n 4 cycles later, once the divider's retimed INJ_EN is low.
 
-From reset to lock takes about 4.3 us on the first typical parameter set (logic bench, cases typical_lock8 and typical_lock4). That is 0.64 us of settling, 2.72 us of search, the pull-in and 0.64 us of lock detection.
+From reset to lock takes 4.35 us at N = 8 and 4.34 us at N = 4 on the typical set measured at tt_27c_1v80 (logic bench, cases typical_lock8 and typical_lock4). That is 0.64 us of settling, 2.72 us of search, the pull-in and 0.64 us of lock detection.
 
 | State | EN | PRESET | INJ_EN | Leaves for |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ Every state leaves for SETTLE on a restart. EN is low only in reset.
 
 ## Offset calibration
 
-With trim_cal set, every lock starts a calibration from the preset trim code. The controller counts EARLY over 32 armed cycles. A majority of early cycles steps TRIM down by one code and a majority of late ones steps it up, and the loop is then given 32 reference cycles to settle. When the majority changes sign, the code before the last step is kept and trim_done is set. A 16 to 16 split keeps the current code. A step past code 0 or 31 sets trim_fail with the end code held.
+With trim_cal set, every lock starts a calibration from the preset trim code. The controller counts EARLY over 32 armed cycles. A majority of early cycles steps TRIM down by one code and a majority of late ones steps it up, because a higher code is taken to give more up current and so an earlier ring edge. The loop is then given 32 reference cycles to settle. When the majority changes sign, the code before the last step is kept and trim_done is set. A 16 to 16 split keeps the current code. A step past code 0 or 31 sets trim_fail with the end code held.
 
 A loss of lock during a calibration sets trim_fail and goes back to the preset code, and no calibration runs again until the trim register is written. Without this the loop can cycle between lock and loss when an end code is outside the PFD's lock window (see the note on the calibration's loss of lock).
 
@@ -46,4 +46,16 @@ REFLOST sets a two-flop synchroniser asynchronously and clears INJ_EN and locked
 
 ## Verification
 
-The logic bench (scripts/logic_bench.py) lints the RTL with Verilator, synthesises it with Yosys onto sky130_fd_sc_hd, and runs the reset test and the unit testbench (tb/ac_controller_tb.sv) on both the RTL and the synthesised netlist. It then closes the loop around the real-number model (tb/ac_loop_tb.sv) on the parameter sets tests/cases/logic_*.txt. Every model assertion that fires counts as a failure.
+The logic bench (scripts/logic_bench.py) lints the RTL with Verilator, synthesises it with Yosys onto sky130_fd_sc_hd, and runs the reset test and the unit testbench (tb/ac_controller_tb.sv) on both the RTL and the synthesised netlist. It then closes the loop around the real-number model (tb/ac_loop_tb.sv), one case a run, on the parameter sets tests/cases/logic_*.txt. The typical set is a copy of the model bench's parameter file at tt_27c_1v80, and the other three scale its tuning tables (every band at 0.70, every band at 1.30, and one band step of 1.16 fast). Every model assertion that fires counts as a failure.
+
+| Case | Set | Checks |
+|---|---|---|
+| typical_lock8 | typical | lock at N = 8 within 8 us, band against the predicted counts, 800 CLK_OUT edges in 100 reference cycles, calibration, n changed to 4, n = 9 and 3 refused, reference stopped for 200 ns (ref_lost set and locked clear while stopped), relock and lost |
+| typical_lock8_gates | typical | the same on the synthesised netlist |
+| typical_lock4, band_step_lock8, band_step_lock4 | typical, one band step fast | lock, band and calibration at N = 4 and 8 |
+| phase0 to phase3 | typical | lock from reset at N = 8, 5, 8 and 6 with the reference at phases drawn with a fixed seed |
+| slow_n8, band0_fast_n4 | every band slow, band 0 fast | cal_fail, injection off and PRESET high for 500 cycles |
+| trim_from26, trim_from6 | typical, detector offset +6 and −6 ps | trim_done, ring edge within one trim step (plus 0.5 ps) of the detector offset, the two starts within one code, and the codes in the right order |
+| trim_beyond_high, trim_beyond_low | typical, detector offset +80 and −80 ps | trim_fail with trim_done clear, and the end code held in lock (or, where the end code leaves the lock window, relock on the preset code) |
+
+The unit testbench drives the controller alone, with DIV at a set frequency for each band and the held flags from a stand-in that arms once injection has been on for 4 cycles. It covers the register map, the search and its threshold, cal_fail, the loss-of-lock window (3 misses in 16 kept, 4 lost), lock only with ARMED, the flags at random phases against REFB, REFLOST with REFB stopped, band_manual, the calibration from both sides and beyond the range, a loss of lock during a calibration, and trim_cal clear.
