@@ -279,7 +279,7 @@ def closed_loop(work, figures):
         ("band0_fast_n4", "band0_fast", {}, ["+case=cal_fail", "+n=4"]),
     ]
     phases = random.Random(PHASE_SEED)
-    for k, n in enumerate((8, 5, 8, 6)):
+    for k, n in enumerate((8, 5, 7, 6)):
         shift = phases.uniform(0.0, 10000.0)
         runs.append((f"phase{k}_n{n}", TYPICAL, {}, ["+case=phase", f"+n={n}", f"+shift={shift:.1f}"]))
     for offset in (DETECTOR_OFFSET_PS, -DETECTOR_OFFSET_PS):
@@ -317,6 +317,8 @@ def closed_loop(work, figures):
             if not band_agrees(band, counts):
                 failures.append(f"FAIL {name}: band {band} at N = {n} against counts "
                                 + " ".join(f"{c:.1f}" for c in counts))
+            if label == "phase":
+                figures[f"{name}_lock_time_us"] = run_figures["phase_lock_time_us"]
             if set_name == TYPICAL and label in ("n8", "n4") and view == "rtl":
                 figures[f"lock_time_{label}_us"] = run_figures[f"{label}_lock_time_us"]
                 figures[f"band_{label}"] = band

@@ -53,7 +53,7 @@ The logic bench (scripts/logic_bench.py) lints the RTL with Verilator, synthesis
 | typical_lock8 | typical | lock at N = 8 within 8 us, band against the predicted counts, 800 CLK_OUT edges in 100 reference cycles, calibration, n changed to 4, n = 9 and 3 refused, reference stopped for 200 ns (ref_lost set and locked clear while stopped), relock and lost |
 | typical_lock8_gates | typical | the same on the synthesised netlist |
 | typical_lock4, band_step_lock8, band_step_lock4 | typical, one band step fast | lock, band and calibration at N = 4 and 8 |
-| phase0 to phase3 | typical | lock from reset at N = 8, 5, 8 and 6 with the reference at phases drawn with a fixed seed |
+| phase0 to phase3 | typical | lock from reset at N = 8, 5, 7 and 6 with the reference at phases drawn with a fixed seed |
 | slow_n8, band0_fast_n4 | every band slow, band 0 fast | cal_fail, injection off and PRESET high for 500 cycles |
 | trim_from26, trim_from6 | typical, detector offset +6 and −6 ps | trim_done, ring edge within one trim step (plus 0.5 ps) of the detector offset, the two starts within one code, and the codes in the right order |
 | trim_beyond_high, trim_beyond_low | typical, detector offset +80 and −80 ps | trim_fail with trim_done clear, and the end code held in lock (or, where the end code leaves the lock window, relock on the preset code) |
