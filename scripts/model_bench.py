@@ -934,13 +934,16 @@ def main():
         print(f"loop_gain_n{n} = {gain:.4f}")
         print(f"bandwidth_mhz = {-math.log(1 - gain) * F_REF / (2 * math.pi) / 1e6:.3f}")
 
-    # disturbances at N = 8
-    n = 8
-    point = lock_point(params, n)
-    fast = start_voltage(params, point["band"], n * F_REF * 1.19)
-    slow = start_voltage(params, point["band"], n * F_REF / 1.19)
+    # disturbances at N = 8, or at the highest N that locked when 8 did not
+    if not locked:
+        raise SimulationError("the model locked at no N, so the disturbance cases cannot start")
+    n = max(locked)
+    print(f"disturbance_n = {n}")
+    band = locked[n][0]
+    fast = start_voltage(params, band, n * F_REF * 1.19)
+    slow = start_voltage(params, band, n * F_REF / 1.19)
     cases = [("fast", ["+case=lock", f"+start_v={fast:.4f}"]), ("slow", ["+case=lock", f"+start_v={slow:.4f}"]),
-             ("drop", ["+case=drop"]), ("stop", ["+case=stop"]), ("nchange", ["+case=nchange", "+other_n=5"])]
+             ("drop", ["+case=drop"]), ("stop", ["+case=stop"]), ("nchange", ["+case=nchange", f"+other_n={5 if n != 5 else 6}"])]
     failures = 0
     for name, extra in cases:
         run = run_model(binary, params_file, [f"+n={n}", f"+stop_us={DISTURBANCE_STOP_US}", *extra],
@@ -950,7 +953,7 @@ def main():
         ok = values.get("locked_at_end") == 1 and values.get("locks", 0) >= 1
         failures += not ok
         if name in ("fast", "slow"):
-            start = frequency_at(params, point["band"], values.get("start_v", math.nan)) / (n * F_REF) - 1
+            start = frequency_at(params, band, values.get("start_v", math.nan)) / (n * F_REF) - 1
             print(f"start_{name}_pct = {start * 100:.1f}")
         if name in ("drop", "stop", "nchange"):
             print(f"{name}_vctrl_min_v = {values.get('vctrl_min', math.nan):.4f}")

@@ -17,13 +17,13 @@ The file named by `+params=FILE` holds one `name value` a line, with `#` comment
 |---|---|---|---|
 | tune_v0 to tune_v7 | V | VCTRL points of the tuning table, rising | set by the bench (0.55 to 1.25 V) |
 | tune_bB_vK_mhz | MHz | ring frequency in band B at tune_vK | ring running free, VCTRL forced |
-| line_mux_bB_ps | ps | LINE rising to MUX rising in band B | ring running free |
-| ref_mux_ps | ps | REFBD rising to MUX rising through the selected mux | injection run |
+| line_mux_bB_ps | ps | LINE rising to MUX rising in band B at V_preset | ring running free |
+| ref_mux_ps | ps | REFBD rising to MUX rising through the selected mux | injection run at N = 8 |
 | refb_delay_ps, refbd_delay_ps | ps | REF_IN rising to REFB and to REFBD rising | injection run |
 | sel_delay_ps | ps | LINE falling to SEL rising at an arming | injection run |
 | sel_clear_ps | ps | the later of LINE and REFBD rising to SEL falling | injection run |
 | pfdrst_start_ps, pfdrst_width_ps | ps | LINE falling to the arming pulse on PFDRST, and its width | injection run |
-| fb_delay_bB_ps | ps | LINE rising to FB rising in band B | injection run in each band |
+| fb_delay_bB_ps | ps | LINE rising to FB rising in band B at V_preset, through the divider's own FB gate cell | ring running free |
 | fbref_delay_ps | ps | REFBD rising to FBREF rising | injection run |
 | sel_timeout_ns | ns | LINE rising to SEL falling with the reference stopped | reference-stop run |
 | pfd_reset_ps | ps | reset pulse of the PFD, the overlap of UP and DN | detector and pump run |

@@ -1,0 +1,46 @@
+# The model bench
+
+scripts/model_bench.py is run by signoff as the bench model, once a corner. It measures every analog block through the corner's header and netlist, writes the real-number model's parameters to params.txt in its run folder, and then runs the model with the controller. The parameter names are listed in model/README.md.
+
+## Block measurements
+
+Five short ngspice decks give every parameter. Each block is driven by kit cells or by the block that drives it at the top level, and loaded by its next stage with the top level's wire loads.
+
+| Deck | Circuit | What it gives |
+|---|---|---|
+| ring | ac_refbuf, ac_ring and ac_outbuf, the divider's inputs as kit inverters plus its own FB gate cell, VCTRL forced | frequency of every band at eight VCTRL points from 0.55 to 1.25 V, and LINE to MUX and LINE to FB at V_preset |
+| inject | every block but the pump and bias, N = 8, the band that the search keeps, injection on, the reference 0.3 ns longer than eight ring periods | select, PFDRST, FBREF, mux, buffer delays; a second run with the reference stopped gives the SEL timeout |
+| pump_dc, offset, wide | ac_pfd, ac_cpump, ac_loopcap and ac_bias, VCTRL held at 1.0 V | DN current of each ICP code, the static offset at TRIM 0, 8, 16, 24 and 31 and the reset pulse (as the pump testbench measures them), the WIDE window |
+| bias | ac_bias into the pump's IREF and PRESET switch, and a second ac_loopcap charged by 10 uA for 10 ns | IREF, V_preset, the start-up time, VCTRL's settling time constant, the loop capacitance |
+| early | ac_early, driven by kit buffers with LINE minus REFBD from -30 to +30 ps | the detector's offset (run only once ac_early is in the netlist) |
+
+The ring needs eight periods after each change of VCTRL before its period is steady, because the branch nodes settle slowly at low current. A first version read two periods after three and was 12 % slow at one point of band 4. The bench now runs eight periods and reads the last three from the waveform. The whole divider as the ring's load tripled the ring deck's run time, so only its FB gate is kept.
+
+## Model runs
+
+The model is compiled once with Icarus and run from reset at N = 4 to 8, each from four reference phases (0, 2.5, 5 and 7.5 ns). lock_time_us is the slowest of the four, from reset to the locked flag, and a run that does not lock in 12 us prints 12. The band and pump code that the controller chose at each N are printed with it.
+
+bandwidth_mhz comes from a run of the loop without the controller (model/ac_model_step.sv), in that band with that code and TRIM = 16. It starts 30 mV on the fast side of the lock VCTRL, settles for 40 cycles and then takes a 20 ps reference phase step. The loop gain a is fitted to the next 12 cycles, leaving out the stepped edge, and f_bw = -ln(1 - a) f_ref / (2 pi).
+
+Five disturbances are run at N = 8, or at the highest N that locked if 8 did not (printed as disturbance_n):
+
+| Case | What is done |
+|---|---|
+| fast, slow | VCTRL is set when injection first comes on so that the ring runs 19 % fast or slow (one band step), clamped to the VCTRL window; the start it got is printed |
+| drop | one reference pulse is left out 50 cycles after lock |
+| stop | the reference is stopped for 100 ns, 50 cycles after lock |
+| nchange | n is written to 5 (6 when N is 5) 50 cycles after lock |
+
+A case fails if the locked flag is not set at the end of its 20 us run. relock_failures counts the failed cases, and assertion_failures counts every assertion of the model that failed in any run.
+
+## Interface for the loop bench
+
+| Function | Returns |
+|---|---|
+| `measure_parameters(folder, header, netlist, vdd)` | the parameter dict, also written to folder/params.txt |
+| `lock_point(params, n)` | dict with band (as the search chooses it), vctrl_v, sensitivity_per_v (S) and frequency_hz |
+| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | list of FB minus FBREF in seconds, one a reference cycle from the first armed injection; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises |
+
+scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)` takes two such lists, each starting at the stepped edge, and returns the larger of two figures: the difference of the fitted loop gains as a fraction of the transistor loop's, and the largest difference of the first five cycle-to-cycle corrections after the stepped edge as a fraction of the transistor loop's first one. Because only differences of consecutive cycles and the fitted gain are compared, each loop's own static offset drops out. A model with 1.25 or 0.8 times the gain, or with no loop, fails the 20 % bar.
+
+`python3 scripts/model_bench.py --icp-table PARAMS RUN` writes rtl/ac_icp_reset.svh from a typical run's params.txt: for each band, the code that gives a = 0.17 at the lock point it has at the N that selects it (a band that no N selects is taken at the middle of the targets for which the search keeps it).
