@@ -88,16 +88,24 @@ module ac_model_core (
   end
 
   // At most one FB edge for each REFB edge. An armed FB edge comes between REFB's fall and a
-  // ring half period after its rise, so the count runs from one REFB fall to the next.
-  always @(posedge fb) begin
-    fb_edges++;
-    if (fb_edges > 1) begin
+  // ring half period after its rise, so FB edges are counted from one REFB fall to the next.
+  // A window longer than one and a half reference periods had a missing REFB edge, where FB
+  // edges without a reference are expected until REFLOST, so it is not judged.
+  localparam real REFERENCE_PS = 10000.0;
+  realtime last_refb_fall;
+
+  initial last_refb_fall = 0;
+
+  always @(posedge fb) fb_edges++;
+
+  always @(negedge refb) begin
+    if (fb_edges > 1 && $realtime - last_refb_fall < 1.5 * REFERENCE_PS) begin
       double_fb++;
       assert (0) else $error("%0d FB edges in one reference cycle", fb_edges);
     end
+    fb_edges = 0;
+    last_refb_fall = $realtime;
   end
-
-  always @(negedge refb) fb_edges = 0;
 
   always @(nsel) assert (nsel <= 3'd4) else $error("NSEL = %0d, so N is outside 4 to 8", nsel);
 endmodule

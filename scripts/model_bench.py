@@ -873,13 +873,10 @@ def lock_runs(folder, binary, params_file, n):
 
 
 def start_voltage(params, band, target):
-    """VCTRL that puts the band at target, kept inside the VCTRL window."""
+    """VCTRL that puts the band at target, kept 10 mV inside the VCTRL window so that the start
+    itself never trips the window assertion."""
     volts, hertz = tuning(params, band)
-    if target >= hertz[-1]:
-        return float(volts[-1])
-    if target <= hertz[0]:
-        return float(volts[0])
-    return float(numpy.interp(target, hertz, volts))
+    return float(min(max(numpy.interp(target, hertz, volts), volts[0] + 0.01), volts[-1] - 0.01))
 
 
 def write_icp_table(params_file, run_name, path):
@@ -898,10 +895,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     params = measure_parameters(folder, header, netlist, vdd)
-    params_file = (folder / "params.txt").resolve()
     for name in ("vpreset_v", "c_loop_pf", "pfd_reset_ps", "sel_timeout_ns", "offset_trim16_ps", "early_offset_ps"):
         print(f"{name} = {params[name]:.4g}")
+    run_cases(folder, (folder / "params.txt").resolve(), params)
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+def run_cases(folder, params_file, params):
+    """The model from reset at every N, its bandwidth, and the disturbances; prints the figures."""
     binary = compile_model(folder, "ac_model_bench")
     assertions = []
     locked = {}
@@ -963,9 +966,6 @@ def main():
     print(f"assertion_failures = {len(assertions)}")
     for line in assertions[:10]:
         print(f"model bench: {line}", file=sys.stderr)
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ The pump model turns the offset at the present trim code (interpolated between t
 |---|---|
 | VCTRL within 0.55 to 1.25 V once it has first come up to 0.55 V after EN | ac_model_core |
 | no MUX pulse shorter than 300 ps | ac_ring_model |
-| at most one FB rising edge between two REFB rising edges | ac_model_core |
+| at most one FB rising edge between two REFB falling edges, in reference cycles where REFB missed no edge | ac_model_core |
 | NSEL at most 4, so that N is 4 to 8 | ac_model_core |
 
 Assertions print `ERROR:` lines through `$error` and the run goes on, so that the benches can count them. A missing or garbled parameter stops the run with `$fatal`.
