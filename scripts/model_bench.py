@@ -32,7 +32,10 @@ RING_LEAD = 0.3e-9
 MODEL_STOP_US = 12.0
 DISTURBANCE_STOP_US = 20.0
 PHASES_PS = [0.0, 2500.0, 5000.0, 7500.0]
-BANDWIDTH_STEP_PS = 20.0
+BANDWIDTH_STEP_PS = 50.0
+# the first armed injection comes at a random phase and its wait kicks VCTRL, so the step waits
+# until that has decayed to well under a picosecond
+SETTLE_CYCLES = 100
 START_OFFSET_V = 0.030
 FIT_CYCLES = 30
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
@@ -857,6 +860,13 @@ def phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_befo
     return cycle_errors(run["fb"], run["fbref"], first, cycles_before + cycles_after), run["errors"]
 
 
+def bandwidth_mhz(gain):
+    """Closed-loop bandwidth of a loop that keeps (1 - a) of its error each reference cycle."""
+    if not 0 <= gain < 1:
+        raise ValueError(f"loop gain {gain} is outside 0 to 1")
+    return 0.0 if gain == 0 else -math.log(1 - gain) * F_REF / (2 * math.pi) / 1e6
+
+
 def worst_lock_us(times):
     """Slowest lock over the phases; a run that never locked counts as the whole run."""
     return max(MODEL_STOP_US if time is None else time for time in times)
@@ -931,11 +941,11 @@ def run_cases(folder, params_file, params):
             continue
         band, icp = locked[n]
         errors, failed = phase_step_run(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
-                                        40, FIT_CYCLES)
+                                        SETTLE_CYCLES, FIT_CYCLES)
         assertions += failed
-        gain = fit_loop_gain(errors[40:])
+        gain = fit_loop_gain(errors[SETTLE_CYCLES:])
         print(f"loop_gain_n{n} = {gain:.4f}")
-        print(f"bandwidth_mhz = {-math.log(1 - gain) * F_REF / (2 * math.pi) / 1e6:.3f}")
+        print(f"bandwidth_mhz = {bandwidth_mhz(gain):.3f}")
 
     # disturbances at N = 8, or at the highest N that locked when 8 did not
     if not locked:

@@ -221,3 +221,11 @@ def test_model_reads_good_parameters(tmp_path):
 def test_simulators_present():
     for tool in ("iverilog", "vvp", "ngspice"):
         assert shutil.which(tool), tool
+
+
+def test_bandwidth_known_answer():
+    # a = 0.17 keeps 0.83 a cycle: -ln(0.83) * 100 MHz / (2 pi) = 2.966 MHz
+    assert bench.bandwidth_mhz(0.17) == pytest.approx(2.966, abs=1e-3)
+    assert bench.bandwidth_mhz(0.0) == 0.0
+    with pytest.raises(ValueError):
+        bench.bandwidth_mhz(1.2)

@@ -20,7 +20,7 @@ The ring needs eight periods after each change of VCTRL before its period is ste
 
 The model is compiled once with Icarus and run from reset at N = 4 to 8, each from four reference phases (0, 2.5, 5 and 7.5 ns). lock_time_us is the slowest of the four, from reset to the locked flag, and a run that does not lock in 12 us prints 12. The band and pump code that the controller chose at each N are printed with it.
 
-bandwidth_mhz comes from a run of the loop without the controller (model/ac_model_step.sv), in that band with that code and TRIM = 16. It starts 30 mV on the fast side of the lock VCTRL, settles for 40 cycles and then takes a 20 ps reference phase step. The loop gain a is fitted to the next 12 cycles, leaving out the stepped edge, and f_bw = -ln(1 - a) f_ref / (2 pi).
+bandwidth_mhz comes from a run of the loop without the controller (model/ac_model_step.sv), in that band with that code and TRIM = 16. It starts 30 mV on the fast side of the lock VCTRL, settles for 100 cycles and then takes a 50 ps reference phase step. The loop gain a is fitted to the next 12 cycles, leaving out the stepped edge, and f_bw = -ln(1 - a) f_ref / (2 pi).
 
 Five disturbances are run at N = 8, or at the highest N that locked if 8 did not (printed as disturbance_n):
 
@@ -39,7 +39,7 @@ A case fails if the locked flag is not set at the end of its 20 us run. relock_f
 |---|---|
 | `measure_parameters(folder, header, netlist, vdd)` | the parameter dict, also written to folder/params.txt |
 | `lock_point(params, n)` | dict with band (as the search chooses it), vctrl_v, sensitivity_per_v (S) and frequency_hz |
-| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | list of FB minus FBREF in seconds, one a reference cycle from the first armed injection; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises |
+| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | list of FB minus FBREF in seconds, one a reference cycle from the first armed injection; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises. The model starts 30 mV on the fast side of its lock VCTRL, and its first armed injection comes at a random phase, so cycles_before should be 100 or more for that start to have decayed. |
 
 scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)` takes two such lists, each starting at the stepped edge, and returns the larger of two figures: the difference of the fitted loop gains as a fraction of the transistor loop's, and the largest difference of the first five cycle-to-cycle corrections after the stepped edge as a fraction of the transistor loop's first one. Because only differences of consecutive cycles and the fitted gain are compared, each loop's own static offset drops out. A model with 1.25 or 0.8 times the gain, or with no loop, fails the 20 % bar.
 
