@@ -17,7 +17,7 @@ module ac_model_step;
     .wideq(wideq), .earlyq(earlyq), .vctrl(vctrl)
   );
 
-  int n, band_code, icp_code, trim_code, cycles_before, cycles_after, edge_index, first_armed, step_edge;
+  int n, band_code, icp_code, trim_code, settle, cycles_before, cycles_after, edge_index, first_armed, step_edge;
   real start_v, step_ps;
 
   initial begin
@@ -27,6 +27,7 @@ module ac_model_step;
     if (!$value$plusargs("trim=%d", trim_code)) $fatal(1, "no +trim");
     if (!$value$plusargs("start_v=%f", start_v)) $fatal(1, "no +start_v");
     if (!$value$plusargs("step_ps=%f", step_ps)) $fatal(1, "no +step_ps");
+    if (!$value$plusargs("settle=%d", settle)) $fatal(1, "no +settle");
     if (!$value$plusargs("cycles_before=%d", cycles_before)) $fatal(1, "no +cycles_before");
     if (!$value$plusargs("cycles_after=%d", cycles_after)) $fatal(1, "no +cycles_after");
     if (cycles_before < 2) $fatal(1, "at least two cycles before the step");
@@ -84,12 +85,12 @@ module ac_model_step;
   always @(posedge dut.fb) begin
     if (first_armed < 0) begin
       first_armed = ($realtime - last_fbref < T_REF_PS / 2) ? fbref_count - 1 : fbref_count;
-      step_edge = first_armed + cycles_before;
+      step_edge = first_armed + settle + cycles_before;
       $display("first_armed %0d", first_armed);
       $display("step_edge %0d", step_edge);
       fork
         begin
-          #((cycles_before + cycles_after + 2) * T_REF_PS);
+          #((settle + cycles_before + cycles_after + 2) * T_REF_PS);
           $display("vctrl_end %0.4f", vctrl);
           $display("end");
           $finish;

@@ -33,8 +33,8 @@ MODEL_STOP_US = 12.0
 DISTURBANCE_STOP_US = 20.0
 PHASES_PS = [0.0, 2500.0, 5000.0, 7500.0]
 BANDWIDTH_STEP_PS = 50.0
-# the first armed injection comes at a random phase and its wait kicks VCTRL, so the step waits
-# until that has decayed to well under a picosecond
+# the step runs' first armed injection comes at a random phase and its wait kicks VCTRL, so they
+# settle until that has decayed to well under a picosecond
 SETTLE_CYCLES = 100
 START_OFFSET_V = 0.030
 FIT_CYCLES = 30
@@ -408,23 +408,23 @@ def timeout_ns(waves, vdd, refbd):
 
 
 def measure_injection(folder, header, netlist, vdd, table):
-    """Ring and divider at N = 8 with injection on and the ring a little fast, in the band that the
-    search keeps at V_preset, then the same with the reference stopped."""
-    deck = Deck(folder, "inject", "model bench: injection paths and SEL timeout", header, netlist, vdd)
+    """Ring and divider at N = 8 in the band that the search keeps at V_preset: first running free,
+    which gives the ring's period under its whole load, then with injection on and the reference
+    0.3 ns longer than eight of those periods, then with the reference stopped."""
+    deck = Deck(folder, "inject", "model bench: loaded ring, injection paths and SEL timeout", header, netlist, vdd)
     refbd = ring_and_divider(deck)
     n = 8
     band = next((b for b in range(8) if table[b, PRESET_INDEX] * SEARCH_CYCLES * T_REF / n >= SEARCH_COUNT), 7)
     f_ring = table[band, PRESET_INDEX]
-    period = n / f_ring + RING_LEAD
     deck.code("band", band, 3)
     deck.code("nsel", n - 4, 3)
     deck.lines += [
-        f".param pref={period:.6g} tstop=1",
-        "vforce vctrl 0 dc 1.05",
+        f".param pref={n / f_ring + RING_LEAD:.6g} tstop=1 tinj=1",
+        f"vforce vctrl 0 dc {TUNE_VOLTS[PRESET_INDEX]}",
         "vtrain train 0 pulse(0 {vdd} 1n 50p 50p {pref/2} {pref})",
         "vwindow window 0 pwl(0 {vdd} {tstop} {vdd} {tstop+50p} 0)",
         "xgate train window vss vss vdd vdd ref_in sky130_fd_sc_hd__and2_1",
-        "vinjsrc injsrc 0 pwl(0 0 {1.3n+pref} 0 {1.35n+pref} {vdd})",
+        "vinjsrc injsrc 0 pwl(0 0 {tinj} 0 {tinj+50p} {vdd})",
         "xinj injsrc vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2",
         ".ic v(mux)=0",
     ]
@@ -432,14 +432,33 @@ def measure_injection(folder, header, netlist, vdd, table):
     if refbd == "refb":
         probes = probes.replace("v(refb) v(refb)", "v(refb)")
     step = 1 / f_ring / 80
-    stop_at = 1e-9 + 4 * period
-    control = [f"tran {step:.4g} {1e-9 + 4.6 * period:.5g} 0 {step:.4g}", f"wrdata inject.txt {probes}", "destroy all",
-               f"alterparam tstop = {stop_at:.6g}", "reset",
-               f"tran {4 * step:.4g} {stop_at + period + 8e-9:.5g} 0 {4 * step:.4g}", f"wrdata stop.txt {probes}"]
+    control = [
+        f"tran {4 * step:.4g} {0.5e-9 + 12 / f_ring:.5g} 0 {4 * step:.4g}", "wrdata free.txt v(mux)",
+        "let vhalf = v(vdd)[0] / 2",
+        "meas tran ta when v(mux)=$&vhalf rise=6",
+        "meas tran tb when v(mux)=$&vhalf rise=10",
+        f"let pref = {n} * (tb - ta) / 4 + {RING_LEAD}",
+        "let tinj = 1.3n + pref",
+        "let tend = 1n + 4.6 * pref",
+        "let tstop = 1n + 4 * pref",
+        "let tlong = tstop + pref + 8n",
+        # kept as strings, which outlive the plot
+        "set prefs = \"$&pref\"", "set tinjs = \"$&tinj\"", "set tends = \"$&tend\"", "set tstops = \"$&tstop\"",
+        "set tlongs = \"$&tlong\"",
+        "destroy all",
+        "alterparam pref = $prefs", "alterparam tinj = $tinjs", "reset",
+        f"tran {step:.4g} $tends 0 {step:.4g}", f"wrdata inject.txt {probes}", "destroy all",
+        "alterparam tstop = $tstops", "reset",
+        f"tran {4 * step:.4g} $tlongs 0 {4 * step:.4g}", f"wrdata stop.txt {probes}",
+    ]
     deck.run(control)
 
+    mux = rises(read_wrdata(folder / "free.txt"), "v(mux)", vdd)
+    if mux.size < 10:
+        raise SimulationError(f"the loaded ring gave {mux.size} MUX edges running free")
     result = injection_delays(read_wrdata(folder / "inject.txt"), vdd, refbd)
     result["sel_timeout_ns"] = timeout_ns(read_wrdata(folder / "stop.txt"), vdd, refbd)
+    result["ring_load_ps"] = ((mux[-1] - mux[-4]) / 3 - 1 / f_ring) * 1e12
     return result
 
 
@@ -627,22 +646,32 @@ def measure_parameters(folder, header, netlist, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table, line_mux, line_fb = measure_ring(folder, header, netlist, vdd)
+    injection = measure_injection(folder, header, netlist, vdd, table)
+
+    # The ring deck loads LINE and MUX lighter than the divider and detector do. Their extra delay,
+    # measured once in the loaded ring, is added to every period of the table.
+    load = injection.pop("ring_load_ps") * 1e-12
+    print(f"ring_load_ps = {load * 1e12:.2f}")
+    if not -20e-12 < load < 150e-12:
+        raise SimulationError(f"the whole load changes the ring's period by {load * 1e12:.1f} ps")
     params = {}
     for k, volts in enumerate(TUNE_VOLTS):
         params[f"tune_v{k}"] = volts
     for band in range(8):
         for k in range(len(TUNE_VOLTS)):
-            params[f"tune_b{band}_v{k}_mhz"] = table[band, k] / 1e6
+            params[f"tune_b{band}_v{k}_mhz"] = 1 / (1 / table[band, k] + load) / 1e6
         params[f"line_mux_b{band}_ps"] = line_mux[band] * 1e12
         params[f"fb_delay_b{band}_ps"] = line_fb[band] * 1e12
-    params.update(measure_injection(folder, header, netlist, vdd, table))
+    params.update(injection)
     currents = measure_pump_currents(folder, header, netlist, vdd)
     params.update({name: value for name, value in currents.items() if "_up_" not in name})
     params.update(measure_offsets(folder, header, netlist, vdd))
     params.update(measure_wide_window(folder, header, netlist, vdd))
     bias = measure_bias(folder, header, netlist, vdd)
     params.update({name: value for name, value in bias.items() if name != "preset_error_mv"})
-    params["early_offset_ps"] = measure_early(folder, header, netlist, vdd)
+    # The sign detector is taken as ideal. Its own bench finds its offset by a bisection that takes
+    # minutes a corner, and a sweep of kit-buffer edges here stalled on the arbiter's resolution.
+    params["early_offset_ps"] = 0.0
     write_params(folder / "params.txt", params, f"measured at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
     return params
 
@@ -729,50 +758,6 @@ def icp_for_band(params, band):
     return min(range(8), key=lambda code: abs(loop_gain(params, sensitivity, code) - LOOP_GAIN))
 
 
-EARLY_SKEWS_PS = [-30, -20, -12, -8, -5, -3, -1.5, 0, 1.5, 3, 5, 8, 12, 20, 30]
-
-
-def measure_early(folder, header, netlist, vdd):
-    """LINE minus REFBD at which the sign detector changes its decision, one skew a cycle."""
-    if not cell_exists(netlist, "ac_early"):
-        print("model bench: ac_early is not in this netlist, so the model's sign detector has no offset",
-              file=sys.stderr)
-        return 0.0
-    deck = Deck(folder, "early", "model bench: sign detector offset", header, netlist, vdd)
-    deck.block("early", "ac_early", {"line": "line", "refbd": "refbd", "sel": "sel", "wclr": "wclr",
-                                     "early": "early"})
-    line, ref, sel, clear = ["0 0"], ["0 0"], ["0 0"], ["0 0"]
-    for index, skew in enumerate(EARLY_SKEWS_PS):
-        start = 1e-9 + index * 5e-9
-        edge = start + 1e-9
-        line_edge = edge + skew * 1e-12
-        sel += [f"{start:.6g} 0", f"{start + 50e-12:.6g} {{vdd}}", f"{start + 2.5e-9:.6g} {{vdd}}",
-                f"{start + 2.55e-9:.6g} 0"]
-        line += [f"{line_edge:.6g} 0", f"{line_edge + 50e-12:.6g} {{vdd}}", f"{start + 3e-9:.6g} {{vdd}}",
-                 f"{start + 3.05e-9:.6g} 0"]
-        ref += [f"{edge:.6g} 0", f"{edge + 50e-12:.6g} {{vdd}}", f"{start + 3e-9:.6g} {{vdd}}",
-                f"{start + 3.05e-9:.6g} 0"]
-        clear += [f"{start + 4e-9:.6g} 0", f"{start + 4.05e-9:.6g} {{vdd}}", f"{start + 4.5e-9:.6g} {{vdd}}",
-                  f"{start + 4.55e-9:.6g} 0"]
-    for name, points in (("line", line), ("refbd", ref), ("sel", sel), ("wclr", clear)):
-        deck.lines += [f"v{name}src {name}src 0 pwl({' '.join(points)})",
-                       f"x{name}drv {name}src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2"]
-    deck.lines += ["cw_line line vss 6f", "cw_refbd refbd vss 18f", "cw_sel sel vss 6f", "cw_wclr wclr vss 6f"]
-    control = [f"tran 2p {1e-9 + len(EARLY_SKEWS_PS) * 5e-9:.6g}"]
-    for index in range(len(EARLY_SKEWS_PS)):
-        control += [f"meas tran e{index} find v(early) at={1e-9 + index * 5e-9 + 3.8e-9:.6g}",
-                    f"echo early_{index} = $&e{index}"]
-    values = echoed(deck.run(control), r"early_\d+")
-    levels = [values.get(f"early_{index}") for index in range(len(EARLY_SKEWS_PS))]
-    if any(level is None for level in levels):
-        raise SimulationError(f"EARLY not read at every skew: {levels}")
-    early = [level > vdd / 2 for level in levels]
-    if not early[0] or early[-1] or any(b and not a for a, b in zip(early, early[1:])):
-        raise SimulationError(f"EARLY against LINE minus REFBD {EARLY_SKEWS_PS} ps is {levels}, not one step")
-    flip = early.index(False)
-    return (EARLY_SKEWS_PS[flip - 1] + EARLY_SKEWS_PS[flip]) / 2
-
-
 # model runs
 
 def compile_model(folder, top):
@@ -835,10 +820,10 @@ def cycle_errors(fb, fbref, first, count):
 
 
 def model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after):
-    """Per-reference-cycle FB minus FBREF (s) of the model started 30 mV on the fast side of its lock
-    VCTRL, as the transistor loop is, with a reference phase step of step_ps after cycles_before
-    cycles. Entry 0 is the first armed injection, the stepped edge is entry cycles_before, and a
-    skipped injection gives NaN. A failed assertion stops it."""
+    """Per-reference-cycle FB minus FBREF (s) of the model in lock, with a reference phase step of
+    step_ps after cycles_before cycles; the stepped edge is entry cycles_before. The model starts
+    30 mV on the fast side of its lock VCTRL, as the transistor loop does, and settles for
+    SETTLE_CYCLES before entry 0. A skipped injection gives NaN, and a failed assertion stops it."""
     errors, assertions = phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_before,
                                         cycles_after)
     if assertions:
@@ -853,7 +838,7 @@ def phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_befo
     v_lock, _ = slope_point(params, band, n * F_REF)
     binary = compile_model(folder, "ac_model_step")
     arguments = [f"+n={n}", f"+band={band}", f"+icp={icp}", f"+trim={trim}",
-                 f"+start_v={v_lock + START_OFFSET_V:.5f}", f"+step_ps={step_ps}",
+                 f"+start_v={v_lock + START_OFFSET_V:.5f}", f"+step_ps={step_ps}", f"+settle={SETTLE_CYCLES}",
                  f"+cycles_before={cycles_before}", f"+cycles_after={cycles_after}"]
     run = run_model(binary, Path(params_file).resolve(), arguments, folder / "step.log")
     first = int(run["values"]["step_edge"]) - cycles_before
@@ -941,9 +926,9 @@ def run_cases(folder, params_file, params):
             continue
         band, icp = locked[n]
         errors, failed = phase_step_run(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
-                                        SETTLE_CYCLES, FIT_CYCLES)
+                                        4, FIT_CYCLES)
         assertions += failed
-        gain = fit_loop_gain(errors[SETTLE_CYCLES:])
+        gain = fit_loop_gain(errors[4:])
         print(f"loop_gain_n{n} = {gain:.4f}")
         print(f"bandwidth_mhz = {bandwidth_mhz(gain):.3f}")
 

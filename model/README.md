@@ -36,7 +36,7 @@ The file named by `+params=FILE` holds one `name value` a line, with `#` comment
 | preset_tau_ns | ns | time constant of VCTRL settling to V_preset through the PRESET switch | bias run |
 | c_loop_pf | pF | loop capacitor | loop capacitor charged by a known current |
 | outbuf_delay_ps | ps | MUX rising to CLK_OUT rising into 200 fF | output buffer run |
-| early_offset_ps | ps | LINE minus REFBD at which the sign detector changes its decision | detector run of ac_early |
+| early_offset_ps | ps | LINE minus REFBD at which the sign detector changes its decision | not measured here: written as 0, and the early testbench holds the detector's own offset within 3 ps |
 
 The pump model turns the offset at the present trim code (interpolated between the five measured codes) into an UP current against the DN current, so that with equal reset pulses the net charge is zero at that offset. The divider model also takes the band, as a model-only input, because the FB gate's delay follows LINE's edge and that follows the band.
 

@@ -4,23 +4,22 @@ scripts/model_bench.py is run by signoff as the bench model, once a corner. It m
 
 ## Block measurements
 
-Five short ngspice decks give every parameter. Each block is driven by kit cells or by the block that drives it at the top level, and loaded by its next stage with the top level's wire loads.
+Five short ngspice decks give every parameter but the sign detector's offset, which the model takes as zero. The early testbench finds that offset by a bisection at a picosecond step that takes minutes a corner, and a quicker sweep with kit-buffer edges stalled on the arbiter's resolution, so the model bench does not measure it. Each block is driven by kit cells or by the block that drives it at the top level, and loaded by its next stage with the top level's wire loads.
 
 | Deck | Circuit | What it gives |
 |---|---|---|
 | ring | ac_refbuf, ac_ring and ac_outbuf, the divider's inputs as kit inverters plus its own FB gate cell, VCTRL forced | frequency of every band at eight VCTRL points from 0.55 to 1.25 V, and LINE to MUX and LINE to FB at V_preset |
-| inject | every block but the pump and bias, N = 8, the band that the search keeps, injection on, the reference 0.3 ns longer than eight ring periods | select, PFDRST, FBREF, mux, buffer delays; a second run with the reference stopped gives the SEL timeout |
+| inject | every block but the pump and bias, N = 8, the band that the search keeps at V_preset | the ring's period under its whole load (running free), then with injection on and the reference 0.3 ns longer than eight of those periods the select, PFDRST, FBREF, mux and buffer delays, and with the reference stopped the SEL timeout |
 | pump_dc, offset, wide | ac_pfd, ac_cpump, ac_loopcap and ac_bias, VCTRL held at 1.0 V | DN current of each ICP code, the static offset at TRIM 0, 8, 16, 24 and 31 and the reset pulse (as the pump testbench measures them), the WIDE window |
 | bias | ac_bias into the pump's IREF and PRESET switch, and a second ac_loopcap charged by 10 uA for 10 ns | IREF, V_preset, the start-up time, VCTRL's settling time constant, the loop capacitance |
-| early | ac_early, driven by kit buffers with LINE minus REFBD from -30 to +30 ps | the detector's offset (run only once ac_early is in the netlist) |
 
-The ring needs eight periods after each change of VCTRL before its period is steady, because the branch nodes settle slowly at low current. A first version read two periods after three and was 12 % slow at one point of band 4. The bench now runs eight periods and reads the last three from the waveform. The whole divider as the ring's load tripled the ring deck's run time, so only its FB gate is kept.
+The ring needs eight periods after each change of VCTRL before its period is steady, because the branch nodes settle slowly at low current. A first version read two periods after three and was 12 % slow at one point of band 4. The bench now runs eight periods and reads the last three from the waveform. The whole divider as the ring's load tripled the ring deck's run time, so only its FB gate is kept there. The lighter load runs the ring about 3 % fast at 800 MHz, which is as much as the band search's margin, so the bench takes the period of the fully loaded ring in one band from the inject deck and adds the difference (ring_load_ps, printed) to every period of the table.
 
 ## Model runs
 
 The model is compiled once with Icarus and run from reset at N = 4 to 8, each from four reference phases (0, 2.5, 5 and 7.5 ns). lock_time_us is the slowest of the four, from reset to the locked flag, and a run that does not lock in 12 us prints 12. The band and pump code that the controller chose at each N are printed with it.
 
-bandwidth_mhz comes from a run of the loop without the controller (model/ac_model_step.sv), in that band with that code and TRIM = 16. It starts 30 mV on the fast side of the lock VCTRL, settles for 100 cycles and then takes a 50 ps reference phase step. The loop gain a is fitted to the next 12 cycles, leaving out the stepped edge, and f_bw = -ln(1 - a) f_ref / (2 pi).
+bandwidth_mhz comes from a run of the loop without the controller (model/ac_model_step.sv), in that band with that code and TRIM = 16. It starts 30 mV on the fast side of the lock VCTRL, settles for 104 cycles and then takes a 50 ps reference phase step. The loop gain a is fitted to the next 12 cycles, leaving out the stepped edge, and f_bw = -ln(1 - a) f_ref / (2 pi).
 
 Five disturbances are run at N = 8, or at the highest N that locked if 8 did not (printed as disturbance_n):
 
@@ -39,7 +38,7 @@ A case fails if the locked flag is not set at the end of its 20 us run. relock_f
 |---|---|
 | `measure_parameters(folder, header, netlist, vdd)` | the parameter dict, also written to folder/params.txt |
 | `lock_point(params, n)` | dict with band (as the search chooses it), vctrl_v, sensitivity_per_v (S) and frequency_hz |
-| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | list of FB minus FBREF in seconds, one a reference cycle from the first armed injection; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises. The model starts 30 mV on the fast side of its lock VCTRL, and its first armed injection comes at a random phase, so cycles_before should be 100 or more for that start to have decayed. |
+| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | list of FB minus FBREF in seconds, one a reference cycle, cycles_before + cycles_after long; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises. The model starts 30 mV on the fast side of its lock VCTRL and settles for 100 cycles before entry 0, because its first armed injection comes at a random phase and the wait kicks VCTRL. |
 
 scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)` takes two such lists, each starting at the stepped edge, and returns the larger of two figures: the difference of the fitted loop gains as a fraction of the transistor loop's, and the largest difference of the first five cycle-to-cycle corrections after the stepped edge as a fraction of the transistor loop's first one. Because only differences of consecutive cycles and the fitted gain are compared, each loop's own static offset drops out. A model with 1.25 or 0.8 times the gain, or with no loop, fails the 20 % bar.
 
