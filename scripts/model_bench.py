@@ -368,16 +368,20 @@ def injection_delays(waves, vdd, refbd):
     """Delays around the last armed injection of a run in which the ring waits at the mux."""
     sel_rise = rises(waves, "v(sel)", vdd)
     sel_fall = falls(waves, "v(sel)", vdd)
-    armed = [t for t in sel_rise if sel_fall[sel_fall > t].size]
-    if len(armed) < 2:
-        raise SimulationError(f"{len(armed)} armed injections, too few to measure")
+    line_fall = falls(waves, "v(line)", vdd)
+    reset_rise = rises(waves, "v(pfdrst)", vdd)
+    # the last arming whose PFDRST pulse stands alone, not one that ends a hold after a timeout
+    armed = [t for t in sel_rise if sel_fall[sel_fall > t].size and line_fall[line_fall < t].size
+             and reset_rise[(reset_rise > line_fall[line_fall < t][-1]) & (reset_rise < t + 0.5e-9)].size]
+    if len(armed) < 1:
+        raise SimulationError("no armed injection with its own PFDRST pulse")
     t_sel = armed[-1]
-    t_line_fall = last_before(falls(waves, "v(line)", vdd), t_sel, "LINE fall")
+    t_line_fall = last_before(line_fall, t_sel, "LINE fall")
     t_line = first_after(rises(waves, "v(line)", vdd), t_sel, "LINE rise")
     t_ref = first_after(rises(waves, f"v({refbd})", vdd), t_sel, "REFBD rise")
     if t_line >= t_ref:
         raise SimulationError(f"LINE rose {(t_line - t_ref) * 1e12:.0f} ps after REFBD, so the ring did not wait")
-    t_reset = first_after(rises(waves, "v(pfdrst)", vdd), t_line_fall, "PFDRST rise")
+    t_reset = first_after(reset_rise, t_line_fall, "PFDRST rise")
     t_mux = first_after(rises(waves, "v(mux)", vdd), t_ref, "injected MUX rise")
     t_ref_in = last_before(rises(waves, "v(ref_in)", vdd), t_ref, "REF_IN rise")
     t_refb = first_after(rises(waves, "v(refb)", vdd), t_ref_in, "REFB rise")
@@ -439,7 +443,8 @@ def measure_injection(folder, header, netlist, vdd, table):
         "meas tran tb when v(mux)=$&vhalf rise=10",
         f"let pref = {n} * (tb - ta) / 4 + {RING_LEAD}",
         "let tinj = 1.3n + pref",
-        "let tend = 1n + 4.6 * pref",
+        # the first arming may time out and hold the PFD, so two more follow it
+        "let tend = 1n + 6.6 * pref",
         "let tstop = 1n + 4 * pref",
         "let tlong = tstop + pref + 8n",
         # kept as strings, which outlive the plot

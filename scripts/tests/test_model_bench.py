@@ -229,3 +229,14 @@ def test_bandwidth_known_answer():
     assert bench.bandwidth_mhz(0.0) == 0.0
     with pytest.raises(ValueError):
         bench.bandwidth_mhz(1.2)
+
+
+def test_arming_after_a_hold_is_passed_over():
+    waves = injection_waves([9.7 * NS, 19.7 * NS], [10 * NS, 20 * NS])
+    # PFDRST held high from a timeout before the second arming, released at its pulse's end
+    waves["v(pfdrst)"] = pulses(waves["time"], [9.19 * NS, 15 * NS], 180 * PS) + pulses(
+        waves["time"], [15 * NS], 19.19 * NS + 180 * PS - 15 * NS)
+    waves["v(pfdrst)"] = np.minimum(waves["v(pfdrst)"], 1.8)
+    delays = bench.injection_delays(waves, 1.8, "refbd")
+
+    assert delays["pfdrst_start_ps"] == pytest.approx(90, abs=0.5)
