@@ -43,3 +43,26 @@ A case fails if the locked flag is not set at the end of its 20 us run. relock_f
 scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)` takes two such lists, each starting at the stepped edge, and returns the larger of two figures: the difference of the fitted loop gains as a fraction of the transistor loop's, and the largest difference of the first five cycle-to-cycle corrections after the stepped edge as a fraction of the transistor loop's first one. Because only differences of consecutive cycles and the fitted gain are compared, each loop's own static offset drops out. A model with 1.25 or 0.8 times the gain, or with no loop, fails the 20 % bar.
 
 `python3 scripts/model_bench.py --icp-table PARAMS RUN` writes rtl/ac_icp_reset.svh from a typical run's params.txt: for each band, the code that gives a = 0.17 at the lock point it has at the N that selects it (a band that no N selects is taken at the middle of the targets for which the search keeps it).
+
+## Results
+
+Each corner was run once with `signoff sim signoff/annularclock.toml model --corner CORNER` on 2026-12-22, on the schematic blocks of commit b71026e (divider with REFBD and the held flags, ac_early, the first loop's pump) and the pump codes in rtl/ac_icp_reset.svh. The slow and fast corners ran in clean copies of that commit, and the pump helper's changes were not in any of them. CPU minutes are the bench's own figure with other work on the machine (load average about 6 on 8 cores).
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| Band chosen at N = 4, 5, 6, 7, 8 | 1, 2, 4, 5, 6 | 2, 4, 6, 7, none | 0, 1, 2, 3, 4 |
+| lock_time_us at N = 4 to 8 (worst of four phases) | 4.27, 4.37, 4.30, 4.28, 4.24 | 4.31, 4.27, 4.30, 4.31, not locked (printed 12) | 4.38, 4.27, 4.32, 4.30, 4.34 |
+| Loop gain a at N = 4 to 8 | 0.197, 0.182, 0.172, 0.156, 0.178 | 0.139, 0.119, 0.130, 0.098, none | 0.173, 0.249, 0.232, 0.212, 0.209 |
+| bandwidth_mhz at N = 4 to 8 | 3.49, 3.20, 2.99, 2.70, 3.12 | 2.38, 2.01, 2.22, 1.63, 0 (not locked) | 3.02, 4.55, 4.20, 3.78, 3.73 |
+| Disturbances run at N | 8 | 7 | 8 |
+| Start fast, start slow (%) | +19.0, -16.0 | +15.2, -8.4 | +18.4, -16.0 |
+| VCTRL after one dropped pulse (V) | 0.68 to 1.44 | 0.55 to 1.19 | 0.87 to 1.10 |
+| VCTRL with the reference stopped for 100 ns (V) | 0.67 to 1.05 | 0.49 to 1.00 | 0.87 to 1.11 |
+| VCTRL after n was changed (V) | 0.86 to 1.05 | 0.76 to 1.00 | 0.98 to 1.11 |
+| relock_failures | 0 | 0 | 0 |
+| assertion_failures | 2 (drop, slow start) | 4 (drop, slow start twice, stop) | 1 (slow start) |
+| ring_load_ps | 53.1 | 79.8 | 47.7 |
+| V_preset (V) | 1.047 | 0.997 | 1.099 |
+| CPU minutes | 2.69 | 2.83 | 4.13 |
+
+Every assertion that failed is VCTRL leaving its window, for the reason given in the note on the first comparison after a timeout. N = 8 at the slow corner is explained in the note on the band search at the slow corner.
