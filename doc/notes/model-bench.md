@@ -46,7 +46,7 @@ scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/annularclock.toml model --corner CORNER` on 2026-12-22, on the schematic blocks of commit b71026e (divider with REFBD and the held flags, ac_early, the first loop's pump) and the pump codes in rtl/ac_icp_reset.svh. The slow and fast corners ran in clean copies of that commit, and the pump helper's changes were not in any of them. CPU minutes are the bench's own figure with other work on the machine (load average about 6 on 8 cores).
+Each corner was run once with `signoff sim signoff/annularclock.toml model --corner CORNER` on 2026-12-22, with the code and schematic blocks of commit b71026e (divider with REFBD and the held flags, ac_early, the first loop's pump) and the pump codes in rtl/ac_icp_reset.svh. The slow and fast corners ran in clean copies of eae1874, whose code and blocks are the same. No run had the reworked pump. CPU minutes are the bench's own figure with other work on the machine (load average about 6 on 8 cores).
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
