@@ -20,7 +20,7 @@ module ac_model_bench;
   );
 
   int n, other_n, edge_index, lock_edge, event_edge, locks;
-  real phase_ps, stop_us, step_ps, start_v, vctrl_min, vctrl_max;
+  real phase_ps, stop_us, start_v, vctrl_min, vctrl_max;
   string disturbance;
   logic started, relocked, lost_seen;
   realtime locked_at, event_at;
@@ -29,7 +29,6 @@ module ac_model_bench;
     if (!$value$plusargs("n=%d", n)) $fatal(1, "no +n");
     if (!$value$plusargs("phase_ps=%f", phase_ps)) phase_ps = 0.0;
     if (!$value$plusargs("stop_us=%f", stop_us)) $fatal(1, "no +stop_us");
-    if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 0.0;
     if (!$value$plusargs("case=%s", disturbance)) disturbance = "lock";
     if (!$value$plusargs("start_v=%f", start_v)) start_v = 0.0;
     if (!$value$plusargs("other_n=%d", other_n)) other_n = n;
@@ -43,15 +42,13 @@ module ac_model_bench;
     vctrl_max = -1.0e9;
   end
 
-  // reference: period T_REF_PS from phase_ps, step_ps added from event_edge on for a step,
-  // one pulse left out for a drop, 100 ns left out for a stop
+  // reference: period T_REF_PS from phase_ps, one pulse left out for a drop, 100 ns for a stop
   initial begin
     real when;
     ref_in = 1'b0;
     edge_index = 0;
     forever begin
-      when = phase_ps + edge_index * T_REF_PS
-             + ((disturbance == "lock" && edge_index >= event_edge) ? step_ps : 0.0);
+      when = phase_ps + edge_index * T_REF_PS;
       #(when - $realtime);
       if (!((disturbance == "drop" && edge_index == event_edge)
             || (disturbance == "stop" && edge_index >= event_edge && edge_index < event_edge + 10)))
