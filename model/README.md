@@ -1,6 +1,6 @@
 # Real-number model
 
-The model holds one SystemVerilog module for each block of annularclock (ac_refbuf_model to ac_early_model). Edges are events and the analog quantities are reals: the ring's half period comes from its tuning table at the present VCTRL and band, and VCTRL integrates the pump current on the loop capacitor, or relaxes towards V_preset through the PRESET switch. ac_model_core wires the blocks as the top level does, and ac_model_top adds ac_controller around it. The model runs in Icarus Verilog 13 (`iverilog -g2012`).
+The model holds one SystemVerilog module for each block of annularclock (ac_refbuf_model to ac_early_model). Edges are events and the analog quantities are reals: the ring's half period comes from its tuning table at the present VCTRL and band, and VCTRL integrates the pump current on the loop capacitor, or relaxes towards V_preset through the PRESET switch. ac_model_core wires the blocks as the top level does, and ac_model_top adds ac_controller around it. Two testbenches drive them: ac_model_bench runs ac_model_top from reset, with a dropped reference pulse, a stopped reference or a new n after lock, and ac_model_step runs ac_model_core at a given band and pump code, started near its lock point, with a reference phase step. The model runs in Icarus Verilog 13 (`iverilog -g2012`).
 
 ```
 iverilog -g2012 -I model -s ac_model_bench -o build/model.vvp model/*.sv rtl/ac_controller.sv
