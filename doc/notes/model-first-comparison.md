@@ -6,4 +6,4 @@ The armed SEL of the missing pulse times out, and FB has set DN for the whole ti
 
 The first comparison after the PFD is released measures how long the ring waited at the mux, not its period error. The same holds at enable, where the first arming also comes at a random phase, and in the model's slow start, which also went past 1.25 V. The injection has already restarted the ring's phase at that edge, so the second armed comparison is the first that sees the period error.
 
-The fix we propose is in the divider. The PFD stays in reset until the PFDRST of the second armed injection after enable or a timeout, instead of the first, so a random wait never reaches the pump. It has not been made or run. The model follows the divider as drawn, and its VCTRL window assertion counts these excursions (model_assertions).
+The fix we propose is in the divider. The PFD stays in reset until the PFDRST of the second armed injection after enable or a timeout, instead of the first, so a random wait never reaches the pump. It has not been made in the circuit. We tried it in a copy of the divider model only, with each corner's parameters from the model bench runs in the note on the model bench: VCTRL then stayed between 0.78 and 1.05 V after the dropped pulse at tt_27c_1v80 (0.63 to 1.00 V at ss_125c_1v71, 0.93 to 1.10 V at ff_m40c_1v89), the stop case did the same, and lock times and bandwidths did not change. The slow start still went past 1.25 V at every corner, because a ring that starts 16 % slow skips its armings and REFB's UP runs for whole reference periods. The model follows the divider as drawn, and its VCTRL window assertion counts these excursions (model_assertions).
