@@ -8,7 +8,7 @@ After reset the controller enables the bias and holds VCTRL at V_preset for 64 r
 
 Lock is declared after 64 consecutive reference cycles with ARMED set and WIDE clear. In lock, 4 cycles with WIDE set or ARMED clear in any 16 set the sticky lost bit and restart the sequence. A valid write of n or any write of the band register restarts it too, and so does REFLOST once REFB is back. A restart drops INJ_EN at once, goes back to the 64 cycles of preset settling, and loads NSEL from n 4 cycles later, once the divider's retimed INJ_EN is low.
 
-From reset to lock takes 4.35 us at N = 8 and 4.34 us at N = 4 on the typical set measured at tt_27c_1v80 (logic bench, cases typical_lock8 and typical_lock4). That is 0.64 us of settling, 2.72 us of search, the pull-in and 0.64 us of lock detection.
+From reset to lock takes 4.25 us at N = 8 and 4.28 us at N = 4 on the typical set measured at tt_27c_1v80 (logic bench, cases typical_lock8 and typical_lock4). That is 0.64 us of settling, 2.72 us of search, the pull-in and 0.64 us of lock detection.
 
 | State | EN | PRESET | INJ_EN | Leaves for |
 |---|---|---|---|---|
