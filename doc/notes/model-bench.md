@@ -1,0 +1,68 @@
+# The model bench
+
+scripts/model_bench.py is run by signoff as the bench model, once a corner. It measures every analog block through the corner's header and netlist, writes the real-number model's parameters to params.txt in its run folder, and then runs the model with the controller. The parameter names are listed in model/README.md.
+
+## Block measurements
+
+Five short ngspice decks give every parameter but the sign detector's offset, which the model takes as zero. The early testbench finds that offset by a bisection at a picosecond step that takes minutes a corner, and a quicker sweep with kit-buffer edges stalled on the arbiter's resolution, so the model bench does not measure it. Each block is driven by kit cells or by the block that drives it at the top level, and loaded by its next stage with the top level's wire loads.
+
+| Deck | Circuit | What it gives |
+|---|---|---|
+| ring | ac_refbuf, ac_ring and ac_outbuf, the divider's inputs as kit inverters plus its own FB gate cell, VCTRL forced | frequency of every band at eight VCTRL points from 0.55 to 1.25 V, and LINE to MUX and LINE to FB at V_preset |
+| inject | every block but the pump and bias, N = 8, the band that the search keeps at V_preset | the ring's period under its whole load (running free), then with injection on and the reference 0.3 ns longer than eight of those periods the select, PFDRST, FBREF, mux and buffer delays, and with the reference stopped the SEL timeout |
+| pump_dc, offset, wide | ac_pfd, ac_cpump, ac_loopcap and ac_bias, VCTRL held at 1.0 V | DN current of each ICP code, the static offset at TRIM 0, 8, 16, 24 and 31 and the reset pulse (as the pump testbench measures them), the WIDE window |
+| bias | ac_bias into the pump's IREF and PRESET switch, and a second ac_loopcap charged by 10 uA for 10 ns | IREF, V_preset, the start-up time, VCTRL's settling time constant, the loop capacitance |
+
+The ring needs eight periods after each change of VCTRL before its period is steady, because the branch nodes settle slowly at low current. A first version read two periods after three and was 12 % slow at one point of band 4. The bench now runs eight periods and reads the last three from the waveform. The whole divider as the ring's load tripled the ring deck's run time, so only its FB gate is kept there. The lighter load runs the ring about 3 % fast at 800 MHz, which is as much as the band search's margin, so the bench takes the period of the fully loaded ring in one band from the inject deck and adds the difference (ring_load_ps, printed) to every period of the table.
+
+## Model runs
+
+The model is compiled once with Icarus and run from reset at N = 4 to 8, each from four reference phases (0, 2.5, 5 and 7.5 ns). lock_time_us is the slowest of the four, from reset to the locked flag, and a run that does not lock in 12 us prints 12. The band and pump code that the controller chose at each N are printed with it.
+
+bandwidth_mhz comes from a run of the loop without the controller (model/ac_model_step.sv), in that band with that code and TRIM = 16. It starts 30 mV on the fast side of the lock VCTRL, settles for 104 cycles and then takes a 50 ps reference phase step. The loop gain a is fitted to the next 12 cycles, leaving out the stepped edge, and f_bw = -ln(1 - a) f_ref / (2 pi).
+
+Five disturbances are run at N = 8, or at the highest N that locked if 8 did not (printed as disturbance_n):
+
+| Case | What is done |
+|---|---|
+| fast, slow | VCTRL is set when injection first comes on so that the ring runs 19 % fast or slow (one band step), clamped to the VCTRL window; the start it got is printed |
+| drop | one reference pulse is left out 50 cycles after lock |
+| stop | the reference is stopped for 100 ns, 50 cycles after lock |
+| nchange | n is written to 5 (6 when N is 5) 50 cycles after lock |
+
+A case fails if the locked flag is not set at the end of its 20 us run. relock_failures counts the failed cases, and assertion_failures counts every assertion of the model that failed in any run.
+
+## Interface for the loop bench
+
+| Function | Returns |
+|---|---|
+| `measure_parameters(folder, header, netlist, vdd)` | the parameter dict, also written to folder/params.txt |
+| `lock_point(params, n)` | dict with band (as the search chooses it), vctrl_v, sensitivity_per_v (S) and frequency_hz |
+| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | list of FB minus FBREF in seconds, one a reference cycle, cycles_before + cycles_after long; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises. The model starts 30 mV on the fast side of its lock VCTRL and settles for 100 cycles before entry 0, because its first armed injection comes at a random phase and the wait kicks VCTRL. |
+
+scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)` takes two such lists, each starting at the stepped edge, and returns the larger of two figures: the difference of the fitted loop gains as a fraction of the transistor loop's, and the largest difference of the first five cycle-to-cycle corrections after the stepped edge as a fraction of the transistor loop's first one. Because only differences of consecutive cycles and the fitted gain are compared, each loop's own static offset drops out. A model with 1.25 or 0.8 times the gain, or with no loop, fails the 20 % bar.
+
+`python3 scripts/model_bench.py --icp-table PARAMS RUN` writes rtl/ac_icp_reset.svh from a typical run's params.txt: for each band, the code that gives a = 0.17 at the lock point it has at the N that selects it (a band that no N selects is taken at the middle of the targets for which the search keeps it).
+
+## Results
+
+Each corner was run once with `signoff sim signoff/annularclock.toml model --corner CORNER` on 2026-12-22, with the code and schematic blocks of commit b71026e (divider with REFBD and the held flags, ac_early, the first loop's pump) and the pump codes in rtl/ac_icp_reset.svh. The slow and fast corners ran in clean copies of eae1874, whose code and blocks are the same. No run had the reworked pump. CPU minutes are the bench's own figure with other work on the machine (load average about 6 on 8 cores).
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| Band chosen at N = 4, 5, 6, 7, 8 | 1, 2, 4, 5, 6 | 2, 4, 6, 7, none | 0, 1, 2, 3, 4 |
+| lock_time_us at N = 4 to 8 (worst of four phases) | 4.27, 4.37, 4.30, 4.28, 4.24 | 4.31, 4.27, 4.30, 4.31, not locked (printed 12) | 4.38, 4.27, 4.32, 4.30, 4.34 |
+| Loop gain a at N = 4 to 8 | 0.197, 0.182, 0.172, 0.156, 0.178 | 0.139, 0.119, 0.130, 0.098, none | 0.173, 0.249, 0.232, 0.212, 0.209 |
+| bandwidth_mhz at N = 4 to 8 | 3.49, 3.20, 2.99, 2.70, 3.12 | 2.38, 2.01, 2.22, 1.63, 0 (not locked) | 3.02, 4.55, 4.20, 3.78, 3.73 |
+| Disturbances run at N | 8 | 7 | 8 |
+| Start fast, start slow (%) | +19.0, -16.0 | +15.2, -8.4 | +18.4, -16.0 |
+| VCTRL after one dropped pulse (V) | 0.68 to 1.44 | 0.55 to 1.19 | 0.87 to 1.10 |
+| VCTRL with the reference stopped for 100 ns (V) | 0.67 to 1.05 | 0.49 to 1.00 | 0.87 to 1.11 |
+| VCTRL after n was changed (V) | 0.86 to 1.05 | 0.76 to 1.00 | 0.98 to 1.11 |
+| relock_failures | 0 | 0 | 0 |
+| assertion_failures | 2 (drop, slow start) | 4 (drop, slow start twice, stop) | 1 (slow start) |
+| ring_load_ps | 53.1 | 79.8 | 47.7 |
+| V_preset (V) | 1.047 | 0.997 | 1.099 |
+| CPU minutes | 2.69 | 2.83 | 4.13 |
+
+Every assertion that failed is VCTRL leaving its window, for the reason given in the note on the first comparison after a timeout. N = 8 at the slow corner is explained in the note on the band search at the slow corner.
