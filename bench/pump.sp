@@ -24,7 +24,12 @@ vss vss 0 0
 * reference: REF_IN from a kit buffer, rising at 4 ns and 14 ns
 vref rsrc 0 pulse(0 {vdd} 4n 60p 60p 4.94n 10n)
 xrefdrv rsrc vss vss vdd vdd refin sky130_fd_sc_hd__buf_2
-xrefbuf refin refbd vdd vss ac_refbuf
+xrefbuf refin refb refbd vdd vss ac_refbuf
+* REFB to the divider's arming check and the controller
+xrefbload refb vss vss vdd vdd nc_refb sky130_fd_sc_hd__inv_2
+cw_refb refb vss 18f
+* sign detector on both mux inputs
+xearly line refbd sel vss early vdd vss ac_early
 
 * ring side: three ring cycles at 800 MHz around each reference edge, through the band's
 * starved stages at the lock voltage and the regenerator, so LINE has the ring's own edge.

@@ -85,12 +85,15 @@ def reference(edges, vdd):
     return f"vrefsrc refsrc 0 pwl({text})"
 
 
-def pump_trim(folder, header, netlist, v_lock):
+def pump_trim(folder, header, netlist, band, icp, v_lock):
     """The pump bench's own trim search, rerun here on this corner's netlist at the lock voltage."""
-    body = (ROOT / "bench" / "pump.sp").read_text().splitlines()[1:]
+    body = (ROOT / "bench" / "pump.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
-    lines = ["* annularclock pump trim search", f'.include "{header}"', f'.include "{netlist}"',
-             *body, f".param vlock={v_lock:.4f}", ".end"]
+    chosen = [number for number, line in enumerate(body) if line.startswith(".param band=")]
+    if len(chosen) != 1:
+        raise SimulationError("the pump bench has no single .param line for band, code and lock voltage")
+    body[chosen[0]] = f".param band={band} icp={icp} vlock={v_lock:.4f}"
+    lines = ["* annularclock pump trim search", f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]
     deck = folder / "pump.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, folder / "pump.log")
@@ -207,7 +210,7 @@ def main():
     print(f"sensitivity_per_v = {sensitivity:.4f}")
     print(f"icp = {icp}")
 
-    trim = pump_trim(folder, header, netlist, v_lock)
+    trim = pump_trim(folder, header, netlist, band, icp, v_lock)
     print(f"trim_code = {trim}")
 
     # the first armed comparison sees the ring START_ERROR early
