@@ -21,8 +21,9 @@ pump: injected-cycle error at the pump's balance point against the trim code
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference: REF_IN from a kit buffer, rising at 4 ns and 14 ns
-vref rsrc 0 pulse(0 {vdd} 4n 60p 60p 4.94n 10n)
+* reference: REF_IN from a kit buffer, rising at 3.65 ns and 13.65 ns, so that REFBD rises
+* after about 4 ns and 14 ns, between the SEL edges below
+vref rsrc 0 pulse(0 {vdd} 3.65n 60p 60p 4.94n 10n)
 xrefdrv rsrc vss vss vdd vdd refin sky130_fd_sc_hd__buf_2
 xrefbuf refin refb refbd vdd vss ac_refbuf
 * REFB to the divider's arming check and the controller
@@ -49,8 +50,9 @@ xstage5 s4 s5 vp vn vdd vss ac_ring_stage
 xregen s5 line vdd vss ac_ring_regen
 
 * SEL and the arming pulse on PFDRST as the divider gives them. SEL rises about 0.45 ns
-* before the reference edge and falls 0.4 ns after it, and the pulse ends before either edge.
-vsel selsrc 0 pwl(0 0 3.6n 0 3.66n {vdd} 4.3n {vdd} 4.36n 0 13.6n 0 13.66n {vdd} 14.3n {vdd} 14.36n 0)
+* before REFBD and falls after it, late enough for REFBD at the slow corner (about 4.35 ns),
+* and the pulse ends before either edge.
+vsel selsrc 0 pwl(0 0 3.6n 0 3.66n {vdd} 4.55n {vdd} 4.61n 0 13.6n 0 13.66n {vdd} 14.55n {vdd} 14.61n 0)
 xseldrv selsrc vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
 vrst rstsrc 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0 3.5n 0 3.56n {vdd} 3.65n {vdd} 3.71n 0
 + 13.5n 0 13.56n {vdd} 13.65n {vdd} 13.71n 0)

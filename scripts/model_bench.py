@@ -80,12 +80,15 @@ def bits(value, width):
 
 
 def run_ngspice(deck, log):
+    # A gmin or source stepping that fails on the way to the operating point is only a warning
+    # when a later method completes; a point that is never found ends in an error or an abort.
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
     bad = [line for line in done.stdout.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower() or "failed" in line.lower()]
+           or "simulation(s) aborted" in line.lower()
+           or ("failed" in line.lower() and "stepping failed" not in line.lower())]
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:2]}; see {log}")
     return done.stdout
