@@ -20,7 +20,7 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-The figures below come from whole runs of `signoff run signoff/annularclock.toml` on 2026-12-22 (through .ci/run on a clean clone), at its three corners. Every one is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet, and the real-number model is not written, so no figure comes from either.
+The transistor figures below come from whole runs of `signoff run signoff/annularclock.toml` on 2026-12-22 (through .ci/run on a clean clone), at its three corners, made before the divider, pump, sign detector and controller of the current tree were merged. The loop rows of that table are from the earlier loop bench and are to be replaced by the figures of a whole run of this tree. Every figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Run |
 |---|---|---|---|---|---|
@@ -34,7 +34,9 @@ The figures below come from whole runs of `signoff run signoff/annularclock.toml
 | Power in lock (mW) | at most 8 at typical | 3.14 | | | loop bench, schematic |
 | Static offset after trim search, 8 mismatch samples (ps) | at most 20 | 0.93 worst | | | pump bench, schematic |
 | Output duty cycle, 10 mismatch samples (%) | 45 to 55 (stretch) | 50.4 to 51.8 | | | buffer bench, schematic |
-| Lock time, bandwidth, random jitter, model agreement | | not run | not run | not run | the model is not written yet |
+| Lock time from reset, N = 4 to 8 (us) | at most 8 | 4.21 to 4.29 | cal_fail at N = 8 | | model bench, `signoff sim` at tt_27c_1v80 on 2026-12-22 (ss from the bench's own earlier run) |
+| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.26 to 2.82 | | | model bench, `signoff sim` at tt_27c_1v80 on 2026-12-22 |
+| Random jitter, model agreement | | not run | not run | not run | no jitter budget yet; the loop bench's step comparison has not been read back from a whole run |
 | Period jitter with supply ripple (ps) | at most 15 (stretch) | not run | not run | not run | no ripple bench yet |
 
 Rows of our own, from the architecture's budgets and the design review:
