@@ -17,8 +17,11 @@ xselbuf selin 0 0 vdd vdd sel sky130_fd_sc_hd__inv_1
 * REFB through the reference buffer, held low
 vrefin refin 0 pulse({vdd} 0 1 50p 50p 4.95n 10n)
 xrefdrv refin 0 0 vdd vdd refa sky130_fd_sc_hd__inv_1
-xrefbuf refa refb vdd 0 ac_refbuf
-* PFD and divider inputs on REFB
+* the ring takes the delayed output REFBD, named refb here as the ring's port
+xrefbuf refa refbnear refb vdd 0 ac_refbuf
+xrefloadnear refbnear 0 0 vdd vdd nc_near sky130_fd_sc_hd__inv_2
+cw_refbnear refbnear 0 18f
+* PFD and divider inputs on REFBD
 xrefload1 refb 0 0 vdd vdd nc_ref1 sky130_fd_sc_hd__inv_1
 xrefload2 refb 0 0 vdd vdd nc_ref2 sky130_fd_sc_hd__inv_1
 cw_refb refb 0 18f
