@@ -177,10 +177,11 @@ set s5s = "$&ts"
 let tw = tref3 + 6e-9
 set tws = "$&tw"
 
-* INJ_EN falls 2.5 ns after the last REFB
-let tg = ts + 2.5e-9
+* INJ_EN falls one count cycle and 7.5 ns after the last REFB, so that the next arming finds no REFB
+* and times out with the PFD free (the longest timeout is 6 ns)
+let tg = ts + 8 * period + 7.5e-9
 set tg2s = "$&tg"
-let tend = ts + 6e-9
+let tend = tg + 3.5e-9
 set tends = "$&tend"
 
 * EARLY sources 0.15 ns before, 0.35 and 0.75 ns after the second REFB and the first two late ones,

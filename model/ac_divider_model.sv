@@ -33,7 +33,7 @@ module ac_divider_model (
   real fb_ps[8];
 
   int count, modulus, timeouts, arming;
-  logic enabled, armed, hold, pulse, stuck_high;
+  logic enabled, armed, hold, pulse, stuck_high, timed_out;
 
   initial begin
     sel_delay_ps = ac_param("sel_delay_ps");
@@ -54,6 +54,7 @@ module ac_divider_model (
     hold = 1'b1;
     pulse = 1'b0;
     stuck_high = 1'b0;
+    timed_out = 1'b0;
     sel = 1'b0;
     wclr = 1'b0;
     div = 1'b0;
@@ -102,14 +103,16 @@ module ac_divider_model (
     if (count == modulus - 1 && enabled && !reflost && !refb && !refbd) begin
       arming++;
       armed = 1'b1;
+      timed_out = 1'b0;
       sel <= #(sel_delay_ps) 1'b1;
       pulse <= #(pfdrst_start_ps) 1'b1;
       pulse <= #(pfdrst_start_ps + pfdrst_width_ps) 1'b0;
     end
   end
 
-  // the PFD leaves reset at the end of an arming pulse
-  always @(negedge pulse) hold = !enabled || reflost;
+  // The PFD leaves reset when an armed injection ends without a timeout. The first injection after
+  // a hold comes at a random phase of the ring, so its own comparison would pump the ring's wait.
+  always @(negedge sel) if (!timed_out) hold = !enabled || reflost;
   assign pfdrst = hold | pulse;
 
   // SEL ends once LINE and the mux's reference input are both high
@@ -127,8 +130,9 @@ module ac_divider_model (
           started = arming;
           #(timeout_ps);
           if (sel && arming == started && !(line && refbd)) begin
-            sel = 1'b0;
+            timed_out = 1'b1;
             hold = 1'b1;
+            sel = 1'b0;
             timeouts++;
             if (timeouts >= 2)
               reflost = 1'b1;

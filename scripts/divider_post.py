@@ -173,21 +173,31 @@ def late_reference(waves, refs, latest=0.35 * NS):
     return offsets, min(margins), missed
 
 
-def early_releases(waves, hold=1 * NS):
-    """Releases of the PFD from a hold that do not come at the end of an armed injection's pulse.
+def injection_ends(waves):
+    """Falls of SEL that end an armed injection: LINE and REFBD both high, not a timeout."""
+    ends = []
+    for _, rise in armings(waves):
+        fall = first_after(waves.falls("sel"), rise)
+        if fall is not None and waves.high("refbd", fall - 20 * PS) and waves.high("line", fall - 20 * PS):
+            ends.append(fall)
+    return ends
 
-    A release is a fall of PFDRST after it was high for longer than hold.
+
+def early_releases(waves, hold=1 * NS, within=0.5 * NS):
+    """Releases of the PFD from a hold that do not come right after the end of an armed injection.
+
+    A release is a fall of PFDRST after it was high for longer than hold; it must come within
+    `within` after a SEL fall that ended an injection (a SEL timeout keeps the PFD held).
     Short pulses on a PFD that is already free are not releases.
     """
-    ends = [first_after(waves.falls("pfdrst"), fall, 1 * NS) for fall, _ in armings(waves)]
-    ends = [end for end in ends if end is not None]
+    ends = injection_ends(waves)
     rises, falls = waves.rises("pfdrst"), waves.falls("pfdrst")
     count = 0
     for fall in falls[falls > START]:
         rise = last_before(rises, fall)
         if rise is not None and fall - rise <= hold:
             continue
-        if not any(abs(fall - end) < 1 * PS for end in ends):
+        if not any(0 <= fall - end < within for end in ends):
             count += 1
     return count
 
@@ -281,7 +291,6 @@ def stuck_figures(waves):
     sel_falls = waves.falls("sel")
     timeouts = [need(first_after(sel_falls, sel), "SEL fall after an arming") for _, sel in arms[:2]]
     line_rise = need(last_before(waves.rises("line"), timeouts[0]), "LINE rise before the timeout")
-    rst = need(first_after(waves.rises("pfdrst"), timeouts[0] - 0.5 * NS, 1 * NS), "PFDRST rise at the timeout")
     inj_fall = need(first_after(waves.falls("inj_en"), timeouts[1]), "INJ_EN fall after the second timeout")
     inj_rise = need(first_after(waves.rises("inj_en"), inj_fall), "INJ_EN rise with REFB stuck high")
     lost_rises = waves.rises("reflost")
@@ -293,12 +302,27 @@ def stuck_figures(waves):
         raise ValueError("DIV stopped with REFB stuck low")
     return {
         "sel_timeout_ns": (timeouts[0] - line_rise) / NS,
-        "pfdrst_timeout_ps": (rst - timeouts[0]) / PS,
         "reflost": int(waves.high("reflost", inj_fall - 50 * PS)),
         "reflost_cleared": int(not waves.high("reflost", inj_rise - 50 * PS)),
         "reflost_stuck_high": int(waves.high("reflost", waves.time[-1])),
         "div_gap_ns": float(np.max(np.diff(div_rises))) / NS,
     }, early_lost
+
+
+def timeout_resets(waves):
+    """SEL's fall to PFDRST's rise (s) at every SEL timeout that found the PFD free.
+
+    A timeout is a SEL fall after an arming with REFBD still low. Once the PFD is held it stays in
+    reset across a timeout, so only those with PFDRST low just before count.
+    """
+    delays = []
+    for _, rise in armings(waves):
+        fall = first_after(waves.falls("sel"), rise)
+        if fall is None or waves.high("refbd", fall - 20 * PS) or waves.high("pfdrst", fall - 50 * PS):
+            continue
+        delays.append(need(first_after(waves.rises("pfdrst"), fall - 0.5 * NS, 1 * NS),
+                           f"PFDRST rise at the timeout at {fall:g} s") - fall)
+    return delays
 
 
 def figures(directory, vdd):
@@ -318,6 +342,12 @@ def figures(directory, vdd):
     # REFB stuck low
     stuck_result, early_lost = stuck_figures(stuck)
     result.update(stuck_result)
+
+    # a timeout after injections, with the PFD free: the run's last arming finds no REFB
+    resets = timeout_resets(stuck) + timeout_resets(run)
+    if not resets:
+        raise ValueError("no SEL timeout found the PFD free, so its reset at the timeout is not seen")
+    result["pfdrst_timeout_ps"] = max(resets) / PS
 
     # REFB pulses of the main run: one alone, three of the train, then five placed
     refs = run.rises("refb")

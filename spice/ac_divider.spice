@@ -62,7 +62,6 @@ xseli SEL SELI VDD VSS ac_divider_inv
 xtimen SEL LINEI TIMEN VDD VSS ac_divider_nand2
 xtimea TIMEN TIMEA VDD VSS ac_divider_inv
 xtimeout TIMEA TIMEOUT VDD VSS ac_divider_timeout
-xtimeoutn TIMEOUT TIMEOUTN VDD VSS ac_divider_inv
 
 * arming pulse on PFDRST, from the LINE fall to the fall of the delayed LINE
 * Once SEL is set the pulse ignores REFB, so a reference edge just after the arming cannot cut it short.
@@ -72,12 +71,14 @@ xpulsex REFLOWN SELI PULSEX VDD VSS ac_divider_nand2
 xpulsen ARM PULSEX LINED PULSEN VDD VSS ac_divider_nand3
 xpulse LINE PULSEN PULSE VDD VSS ac_divider_nor2
 
-* PFD released by an arming pulse, held in reset while disabled or lost and from a timeout on
+* PFD held in reset while disabled or lost and from a timeout on, and released by the fall of SEL at
+* the end of an armed injection that did not time out. The first injection after a hold comes at a
+* random phase of the ring and may wait up to half a reference period for REFB: comparing it would pump
+* that wait into VCTRL. Released after it, the first comparison is of a ring that started on REFB.
+* A timeout resets the flop before SEL falls and holds it until SELN has risen, so it stays held.
 xhold ENR LOSTN HOLD VDD VSS ac_divider_nand2
-xholdn HOLD HOLDN VDD VSS ac_divider_inv
-xfreerst HOLDN TIMEOUTN FREERST VDD VSS ac_divider_nand2
-xfree FREERST FREEN FREE VDD VSS ac_divider_nor2
-xfreen PULSE FREE FREEN VDD VSS ac_divider_nor2
+xfreern HOLD TIMEOUT FREERN VDD VSS ac_divider_nor2
+xfree VDD SELN FREERN FREE FREEN VDD VSS ac_divider_dffr
 xpfdrst LINE PULSEN FREE PFDRST VDD VSS ac_divider_oai21
 
 * timeout count, cleared while REFB is high, two timeouts raise REFLOST
@@ -210,8 +211,8 @@ cw_armn ARMN VSS 1.5f
 cw_setn SETN VSS 1.5f
 * 20 um
 cw_clrn CLRN VSS 3f
-* 10 um
-cw_seln SELN VSS 1.5f
+* 20 um, to the latch and the release flop
+cw_seln SELN VSS 3f
 * 20 um
 cw_seli SELI VSS 3f
 * 10 um
@@ -220,8 +221,6 @@ cw_timen TIMEN VSS 1.5f
 cw_timea TIMEA VSS 1.5f
 * 40 um
 cw_timeout TIMEOUT VSS 6f
-* 20 um
-cw_timeoutn TIMEOUTN VSS 3f
 * 20 um
 cw_lined LINED VSS 3f
 * 10 um
@@ -232,10 +231,8 @@ cw_pulsen PULSEN VSS 3f
 cw_pulse PULSE VSS 1.5f
 * 10 um
 cw_hold HOLD VSS 1.5f
-* 20 um
-cw_holdn HOLDN VSS 3f
 * 10 um
-cw_freerst FREERST VSS 1.5f
+cw_freern FREERN VSS 1.5f
 * 20 um
 cw_free FREE VSS 3f
 * 10 um

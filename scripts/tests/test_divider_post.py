@@ -169,22 +169,42 @@ def test_skipped_late_cycle_without_up():
 # early release of the PFD
 
 def test_early_release_counted():
-    # armed pulse at 10 ns, then a release at 15 ns with no arming
-    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 11.0]), pfdrst=(1, [10.3, 14.0, 15.0]))
+    # armed at 10 ns and injected at 10.6 ns, SEL ends at 10.7 ns, then a release at 15 ns
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 10.7]), refbd=(0, [10.55, 15.55]),
+                pfdrst=(1, [10.8, 14.0, 15.0]))
 
     assert post.early_releases(run) == 1
 
 
 def test_short_pulse_on_a_free_pfd_is_not_a_release():
-    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 11.0]), pfdrst=(1, [10.3, 14.0, 14.2]))
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 10.7]), refbd=(0, [10.55, 15.55]),
+                pfdrst=(1, [10.8, 14.0, 14.2]))
 
     assert post.early_releases(run) == 0
 
 
-def test_release_at_armed_pulse_is_not_early():
-    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 11.0]), pfdrst=(1, [10.3]))
+def test_release_after_the_injection_is_not_early():
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 10.7]), refbd=(0, [10.55, 15.55]),
+                pfdrst=(1, [10.8]))
 
     assert post.early_releases(run) == 0
+
+
+def test_release_at_the_arming_pulse_is_early():
+    # the PFD let go at the arming pulse, before the injected edge: the first comparison would
+    # measure the ring's wait for REFB
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 10.7]), refbd=(0, [10.55, 15.55]),
+                pfdrst=(1, [10.3]))
+
+    assert post.early_releases(run) == 1
+
+
+def test_release_after_a_timeout_is_early():
+    # SEL armed at 10 ns times out at 14 ns with REFBD low; the PFD must stay held
+    run = waves(20, line=(1, [10.0, 10.6]), sel=(0, [10.15, 14.0]), refbd=(0, [16.0, 18.0]),
+                pfdrst=(1, [14.1]))
+
+    assert post.early_releases(run) == 1
 
 
 # held flags
@@ -299,12 +319,45 @@ def test_stuck_figures():
     result, early = post.stuck_figures(stuck_run())
 
     assert result["sel_timeout_ns"] == pytest.approx(4.5, abs=1e-3)
-    assert result["pfdrst_timeout_ps"] == pytest.approx(100, abs=0.5)
     assert result["reflost"] == 1
     assert result["reflost_cleared"] == 1
     assert result["reflost_stuck_high"] == 1
     assert result["div_gap_ns"] == pytest.approx(10, abs=1e-3)
     assert early == 0
+
+
+# PFDRST at a timeout that finds the PFD free
+
+def timeout_run(pfdrst):
+    # an injection at 10.6 ns (REFBD high when SEL falls at 10.7 ns), then an arming at 20 ns that
+    # finds no REFB and times out at 25.1 ns
+    return waves(40, line=(1, [10.0, 10.6, 20.0, 20.6]), sel=(0, [10.15, 10.7, 20.15, 25.1]),
+                 refbd=(0, [10.55, 15.55]), pfdrst=pfdrst)
+
+
+def test_timeout_reset_measured_on_a_free_pfd():
+    # released after the injection, reset 150 ps after the timeout
+    assert post.timeout_resets(timeout_run((1, [10.8, 25.25]))) == pytest.approx([150 * PS], abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("delays", [(150, 80), (80, 150)])
+def test_timeout_resets_keeps_each(delays):
+    # two timeouts on a free PFD with unequal delays, in both orders
+    run = waves(60, line=(1, [10.0, 10.6, 20.0, 20.6, 40.0, 40.6]),
+                sel=(0, [10.15, 10.7, 20.15, 25.1, 40.15, 45.1]), refbd=(0, [10.55, 15.55]),
+                pfdrst=(1, [10.8, 25.1 + delays[0] / 1000, 30.0, 45.1 + delays[1] / 1000]))
+
+    assert max(post.timeout_resets(run)) == pytest.approx(150 * PS, abs=0.5 * PS)
+
+
+def test_timeout_on_a_held_pfd_is_not_measured():
+    # never released: the PFD is already in reset at the timeout
+    assert post.timeout_resets(timeout_run((1, []))) == []
+
+
+def test_timeout_without_pfdrst_fails():
+    with pytest.raises(ValueError):
+        post.timeout_resets(timeout_run((1, [10.8])))
 
 
 def test_reflost_after_one_timeout_is_false():
