@@ -122,6 +122,9 @@ vctl vctrl 0 {vlock}
 * error is held tight: with default settings the offsets moved by 5 ps at ff.
 .options trtol=1 reltol=1e-4
 
+* Under mismatch only the trim search is wanted (the offset after it): 1 in the samples' header
+.csparam mismatch = {MC_MM_SWITCH}
+
 .control
 * runs: code 16 with a wide bracket of two cycles, again with a narrow one, then every other
 * code in one cycle at the balance extrapolated from the codes before it (near1, near2)
@@ -182,96 +185,135 @@ destroy all
 setplot const
 let supply = state[9]
 
+* Under mismatch the codes run from 16 towards the change of sign only, as the controller's
+* calibration does, and stop at the first code past it; the others keep a large offset that is
+* never the best. The full sweep, for the range and the step, runs at the corners alone.
+let sweep = 1
+if mismatch > 0
+  let sweep = 0
+end
+let k = 0
+while k < 32
+  let injected[k] = 1e6
+  let k = k + 1
+end
+
 let run = 0
 while run < 33
   let code = order[run]
-  let r = code
-  let c4 = floor(r/16)
-  let r = r - 16*c4
-  let c3 = floor(r/8)
-  let r = r - 8*c3
-  let c2 = floor(r/4)
-  let r = r - 4*c2
-  let c1 = floor(r/2)
-  let c0 = r - 2*c1
-  let v4 = c4*supply
-  let v3 = c3*supply
-  let v2 = c2*supply
-  let v1 = c1*supply
-  let v0 = c0*supply
-  alter vt4 dc = $&v4
-  alter vt3 dc = $&v3
-  alter vt2 dc = $&v2
-  alter vt1 dc = $&v1
-  alter vt0 dc = $&v0
-
-  * LINE falls of the source for the two reference edges at 4 and 14 ns
-  let f1 = 4e-9 + state[0] - state[1] - state[2]
-  let f2 = 14e-9 + state[0] + state[1] - state[3]
-  let wave[0] = 0
-  let wave[1] = supply
-  let k = 0
-  while k < 12
-    let wave[2*k + 2] = f1 + edge[k]
-    let wave[2*k + 3] = level[k]*supply
-    let wave[2*k + 26] = f2 + edge[k]
-    let wave[2*k + 27] = level[k]*supply
-    let k = k + 1
+  let measure = 1
+  if sweep = 0
+    if run >= 2
+      if run < 17
+        if injected[16] > 0
+          let measure = 0
+        end
+        if run > 2
+          if injected[code - 1] >= 0
+            let measure = 0
+          end
+        end
+      else
+        if injected[16] < 0
+          let measure = 0
+        end
+        if run > 17
+          if injected[code + 1] <= 0
+            let measure = 0
+          end
+        end
+      end
+    end
   end
-  alter @vline[pwl] = [ $&wave ]
-  if run < 2
-    tran 20p 21n 0 100p
-  else
-    tran 20p 11n 0 100p
+  if measure = 1
+    let r = code
+    let c4 = floor(r/16)
+    let r = r - 16*c4
+    let c3 = floor(r/8)
+    let r = r - 8*c3
+    let c2 = floor(r/4)
+    let r = r - 4*c2
+    let c1 = floor(r/2)
+    let c0 = r - 2*c1
+    let v4 = c4*supply
+    let v3 = c3*supply
+    let v2 = c2*supply
+    let v1 = c1*supply
+    let v0 = c0*supply
+    alter vt4 dc = $&v4
+    alter vt3 dc = $&v3
+    alter vt2 dc = $&v2
+    alter vt1 dc = $&v1
+    alter vt0 dc = $&v0
+
+    * LINE falls of the source for the two reference edges at 4 and 14 ns
+    let f1 = 4e-9 + state[0] - state[1] - state[2]
+    let f2 = 14e-9 + state[0] + state[1] - state[3]
+    let wave[0] = 0
+    let wave[1] = supply
+    let k = 0
+    while k < 12
+      let wave[2*k + 2] = f1 + edge[k]
+      let wave[2*k + 3] = level[k]*supply
+      let wave[2*k + 26] = f2 + edge[k]
+      let wave[2*k + 27] = level[k]*supply
+      let k = k + 1
+    end
+    alter @vline[pwl] = [ $&wave ]
+    if run < 2
+      tran 20p 21n 0 100p
+    else
+      tran 20p 11n 0 100p
+    end
+
+    * charge, LINE against REFBD, the injected MUX period against the ring's, FB against FBREF
+    let half = supply/2
+    meas tran q1 integ i(vctl) from=1n to=11n
+    meas tran x1 trig v(refbd) val=$&half rise=1 td=1n targ v(line) val=$&half rise=2 td=1n
+    meas tran m1 when v(mux)=$&half rise=2 td=1n
+    meas tran m2 when v(mux)=$&half rise=3 td=1n
+    meas tran p1 trig v(fbref) val=$&half rise=1 td=1n targ v(fb) val=$&half rise=1 td=1n
+    let e1 = 1.25e-9 - (m2 - m1)
+    let x0 = x1 - q1/state[7]
+    let p0 = p1 + x0 - x1
+    let e0 = e1 - (x0 - x1)
+    let state[2] = x1 - (f1 - 4e-9)
+
+    * two cycles: balance by interpolation, and the charge slope for the single-cycle runs
+    if run < 2
+      meas tran q2 integ i(vctl) from=11n to=21n
+      meas tran x2 trig v(refbd) val=$&half rise=1 td=11n targ v(line) val=$&half rise=2 td=11n
+      meas tran m3 when v(mux)=$&half rise=2 td=11n
+      meas tran m4 when v(mux)=$&half rise=3 td=11n
+      meas tran p2 trig v(fbref) val=$&half rise=1 td=11n targ v(fb) val=$&half rise=1 td=11n
+      meas tran wup trig v(up) val=$&half rise=1 td=1n targ v(up) val=$&half fall=1 td=1n
+      meas tran wdn trig v(dn) val=$&half rise=1 td=11n targ v(dn) val=$&half fall=1 td=11n
+      meas tran dr trig v(refbd) val=$&half rise=1 td=1n targ v(mux) val=$&half rise=2 td=1n
+      meas tran dl trig v(line) val=$&half rise=3 td=1n targ v(mux) val=$&half rise=3 td=1n
+      let e2 = 1.25e-9 - (m4 - m3)
+      let share = q1/(q1 - q2)
+      let x0 = x1 + share*(x2 - x1)
+      let e0 = e1 + share*(e2 - e1)
+      let p0 = p1 + share*(p2 - p1)
+      let state[3] = x2 - (f2 - 14e-9)
+      let state[7] = (q2 - q1)/(x2 - x1)
+      let state[4] = (wup + wdn)*0.5e12
+      let state[5] = p0*1e12
+      let state[6] = (dr - dl)*1e12
+    end
+    let injected[code] = e0*1e12
+    let balance[code] = x0
+    let offset_k = injected[code]
+    echo offset_c{$&code}_ps = $&offset_k
+    destroy all
+    setplot const
+
+    * next run at the balance extrapolated from the nearest two codes, 5 ps either side at code 16
+    let index1 = near1[run]
+    let index2 = near2[run]
+    let state[0] = 2*balance[index1] - balance[index2]
+    let state[1] = 5e-12
   end
-
-  * charge, LINE against REFBD, the injected MUX period against the ring's, FB against FBREF
-  let half = supply/2
-  meas tran q1 integ i(vctl) from=1n to=11n
-  meas tran x1 trig v(refbd) val=$&half rise=1 td=1n targ v(line) val=$&half rise=2 td=1n
-  meas tran m1 when v(mux)=$&half rise=2 td=1n
-  meas tran m2 when v(mux)=$&half rise=3 td=1n
-  meas tran p1 trig v(fbref) val=$&half rise=1 td=1n targ v(fb) val=$&half rise=1 td=1n
-  let e1 = 1.25e-9 - (m2 - m1)
-  let x0 = x1 - q1/state[7]
-  let p0 = p1 + x0 - x1
-  let e0 = e1 - (x0 - x1)
-  let state[2] = x1 - (f1 - 4e-9)
-
-  * two cycles: balance by interpolation, and the charge slope for the single-cycle runs
-  if run < 2
-    meas tran q2 integ i(vctl) from=11n to=21n
-    meas tran x2 trig v(refbd) val=$&half rise=1 td=11n targ v(line) val=$&half rise=2 td=11n
-    meas tran m3 when v(mux)=$&half rise=2 td=11n
-    meas tran m4 when v(mux)=$&half rise=3 td=11n
-    meas tran p2 trig v(fbref) val=$&half rise=1 td=11n targ v(fb) val=$&half rise=1 td=11n
-    meas tran wup trig v(up) val=$&half rise=1 td=1n targ v(up) val=$&half fall=1 td=1n
-    meas tran wdn trig v(dn) val=$&half rise=1 td=11n targ v(dn) val=$&half fall=1 td=11n
-    meas tran dr trig v(refbd) val=$&half rise=1 td=1n targ v(mux) val=$&half rise=2 td=1n
-    meas tran dl trig v(line) val=$&half rise=3 td=1n targ v(mux) val=$&half rise=3 td=1n
-    let e2 = 1.25e-9 - (m4 - m3)
-    let share = q1/(q1 - q2)
-    let x0 = x1 + share*(x2 - x1)
-    let e0 = e1 + share*(e2 - e1)
-    let p0 = p1 + share*(p2 - p1)
-    let state[3] = x2 - (f2 - 14e-9)
-    let state[7] = (q2 - q1)/(x2 - x1)
-    let state[4] = (wup + wdn)*0.5e12
-    let state[5] = p0*1e12
-    let state[6] = (dr - dl)*1e12
-  end
-  let injected[code] = e0*1e12
-  let balance[code] = x0
-  let offset_k = injected[code]
-  echo offset_c{$&code}_ps = $&offset_k
-  destroy all
-  setplot const
-
-  * next run at the balance extrapolated from the nearest two codes, 5 ps either side at code 16
-  let index1 = near1[run]
-  let index2 = near2[run]
-  let state[0] = 2*balance[index1] - balance[index2]
-  let state[1] = 5e-12
   let run = run + 1
 end
 
@@ -286,29 +328,31 @@ while k < 32
   let k = k + 1
 end
 let trimmed = abs(injected[best])
-let lo = injected[0] - untrimmed
-let hi = injected[31] - untrimmed
-let step = 0
-let k = 1
-while k < 32
-  let d = abs(injected[k] - injected[k-1])
-  if d > step
-    let step = d
-  end
-  let k = k + 1
-end
-let reset_delay = state[4]
-let pfd_skew = state[5]
-let mux_skew = state[6]
 echo offset_untrimmed_ps = $&untrimmed
 echo offset_trimmed_ps = $&trimmed
 echo trim_code = $&best
-echo trim_range_lo_ps = $&lo
-echo trim_range_hi_ps = $&hi
-echo trim_step_ps = $&step
+let reset_delay = state[4]
+let pfd_skew = state[5]
+let mux_skew = state[6]
 echo reset_delay_ps = $&reset_delay
 echo pfd_skew_untrimmed_ps = $&pfd_skew
 echo mux_skew_ps = $&mux_skew
+if sweep = 1
+  let lo = injected[0] - untrimmed
+  let hi = injected[31] - untrimmed
+  let step = 0
+  let k = 1
+  while k < 32
+    let d = abs(injected[k] - injected[k-1])
+    if d > step
+      let step = d
+    end
+    let k = k + 1
+  end
+  echo trim_range_lo_ps = $&lo
+  echo trim_range_hi_ps = $&hi
+  echo trim_step_ps = $&step
+end
 .endc
 
 .end

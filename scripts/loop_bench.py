@@ -242,7 +242,8 @@ def main():
     if len(errors) == 0:
         raise SimulationError("no armed injection in the whole run")
     print(f"start_error_ps = {errors[0] * 1e12:.1f}")
-    reflost = numpy.max(waves["v(reflost)"]) > vdd / 2
+    # from INJ_EN on: before it, the divider's latch is still leaving its initial operating point
+    reflost = numpy.max(waves["v(reflost)"][time >= INJ_EN_AT]) > vdd / 2
     print(f"reflost_in_loop = {int(reflost)}")
     print(f"vctrl_max_v = {float(numpy.max(waves['v(vctrl)'])):.4f}")
     print(f"vctrl_min_v = {float(numpy.min(waves['v(vctrl)'])):.4f}")
