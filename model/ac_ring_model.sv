@@ -19,6 +19,10 @@ module ac_ring_model (
   real tune_mhz[8][POINTS];
   real line_mux_ps[8];
   real ref_mux_ps;
+  // The stages follow VCTRL through the branch's mirror gate, a first-order lag of lag_ps:
+  // v_stage' = (vctrl - v_stage) / lag, exact for VCTRL held between updates.
+  real lag_ps, v_stage, v_held;
+  realtime v_time;
   logic line_at_mux, ref_at_mux, sel_at_mux;
   realtime last_edge;
   int short_pulses;
@@ -35,6 +39,12 @@ module ac_ring_model (
       line_mux_ps[b] = ac_param(ac_indexed("line_mux_b", b, "_ps"));
     end
     ref_mux_ps = ac_param("ref_mux_ps");
+    lag_ps = 1.0e3 * ac_param("ring_lag_ns");
+    if (lag_ps <= 0.0)
+      $fatal(1, "ring_lag_ns must be positive");
+    v_stage = 0.0;
+    v_held = 0.0;
+    v_time = 0;
     line = 1'b0;
     line_at_mux = 1'b0;
     ref_at_mux = 1'b0;
@@ -57,6 +67,16 @@ module ac_ring_model (
       frequency_mhz = 0.2 * tune_mhz[b][0];
   endfunction
 
+  // the stage bias brought up to date with the VCTRL that held since the last update
+  function automatic real stage_volts();
+    v_stage = v_held + (v_stage - v_held) * $exp(-($realtime - v_time) / lag_ps);
+    v_time = $realtime;
+    v_held = vctrl;
+    return v_stage;
+  endfunction
+
+  always @(vctrl) void'(stage_volts());
+
   // mux inputs through their own paths; SEL switches the tristates as fast as REFB passes them
   always @(line) line_at_mux <= #(line_mux_ps[band]) line;
   always @(refb) ref_at_mux <= #(ref_mux_ps) refb;
@@ -66,7 +86,7 @@ module ac_ring_model (
   // stages and regenerator: the half period less the mux's own delay
   always @(mux) begin
     real stages_ps;
-    stages_ps = 1.0e6 / (2.0 * frequency_mhz(band, vctrl)) - line_mux_ps[band];
+    stages_ps = 1.0e6 / (2.0 * frequency_mhz(band, stage_volts())) - line_mux_ps[band];
     line <= #(stages_ps) ~mux;
   end
 

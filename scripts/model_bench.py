@@ -341,6 +341,67 @@ def measure_ring(folder, header, netlist, vdd):
     return table, line_mux, line_fb
 
 
+LAG_STEP_AT = 5e-9
+LAG_STEP_V = 0.02
+LAG_STOP = 60e-9
+
+
+def fit_lag(times, periods, step_at):
+    """Time constant (s) of a ring's period settling after a VCTRL step at step_at.
+
+    times are the middles of consecutive periods. The period before the step is the mean of those
+    that end before it, the settled one the mean of the last fifth, and the normalised response
+    1 - exp(-(t - step_at) / tau) is fitted over the periods that start after the step.
+    """
+    times = numpy.asarray(times, dtype=float)
+    periods = numpy.asarray(periods, dtype=float)
+    if times.shape != periods.shape or times.ndim != 1 or not numpy.all(numpy.isfinite(periods)):
+        raise SimulationError("the ring's periods are not one finite sequence with their times")
+    before = periods[times + periods / 2 < step_at]
+    after = times - periods / 2 > step_at
+    if before.size < 2 or numpy.count_nonzero(after) < 20:
+        raise SimulationError(f"{before.size} periods before the VCTRL step and {numpy.count_nonzero(after)} after it")
+    settled = periods[after][-max(numpy.count_nonzero(after) // 5, 3):]
+    change = settled.mean() - before.mean()
+    if abs(change) < 20 * numpy.std(before) or abs(change) < 1e-14:
+        raise SimulationError(f"the VCTRL step moved the period by {change * 1e12:.3f} ps, lost in its scatter")
+    response = (periods[after] - before.mean()) / change
+    elapsed = times[after] - step_at
+    candidates = numpy.geomspace(0.05e-9, 200e-9, 2000)
+    residuals = [numpy.sum((response - (1 - numpy.exp(-elapsed / tau))) ** 2) for tau in candidates]
+    best = int(numpy.argmin(residuals))
+    if best in (0, len(candidates) - 1):
+        raise SimulationError(f"the ring's lag fits at the end of its range ({candidates[best] * 1e9:.3g} ns)")
+    return float(candidates[best])
+
+
+def measure_ring_lag(folder, header, netlist, vdd, band, volts):
+    """The ring in band, loaded as in the tuning deck, with VCTRL stepped by LAG_STEP_V at LAG_STEP_AT:
+    the lag (s) with which its period follows VCTRL through the branch's mirrors."""
+    deck = Deck(folder, "ring_lag", "model bench: the ring's period after a VCTRL step", header, netlist, vdd)
+    delayed = has_port(netlist, "ac_refbuf", "OUTD")
+    deck.block("refbuf", "ac_refbuf", {"in": "ref_in", "out": "refb", "outd": "refbd"})
+    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
+                                   "band1": "band1", "band0": "band0", "refb": "refbd" if delayed else "refb",
+                                   "sel": "sel"})
+    deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
+    deck.code("band", band, 3)
+    deck.lines += ["vrefsrc refsrc 0 dc {vdd}", kit("refdrv", "sky130_fd_sc_hd__inv_1", "refsrc", "ref_in"),
+                   "vselsrc selsrc 0 dc {vdd}", kit("seldrv", "sky130_fd_sc_hd__inv_1", "selsrc", "sel"),
+                   f"vforce vctrl 0 pwl(0 {volts:.4f} {LAG_STEP_AT:.4g} {volts:.4f} "
+                   f"{LAG_STEP_AT + 10e-12:.5g} {volts + LAG_STEP_V:.4f})", ".ic v(mux)=0",
+                   kit("muxload", "sky130_fd_sc_hd__inv_1", "mux", "mux_load"),
+                   kit("lineload", "sky130_fd_sc_hd__inv_1", "line", "line_load"),
+                   "cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
+                   "cw_clk_out clk_out vss 15f", "cphy clk_out vss 200f"]
+    if delayed:
+        deck.lines.append("cw_refbd refbd vss 18f")
+    deck.run([f"tran 5p {LAG_STOP:.4g} 0 5p", "wrdata ring_lag.txt v(mux)"])
+    edges = rises(read_wrdata(folder / "ring_lag.txt"), "v(mux)", vdd)
+    edges = edges[edges > 1e-9]
+    return fit_lag((edges[1:] + edges[:-1]) / 2, numpy.diff(edges), LAG_STEP_AT)
+
+
 def rises(waves, name, vdd):
     return crossings(waves["time"], waves[name], vdd / 2, "rise")
 
@@ -677,6 +738,14 @@ def measure_parameters(folder, header, netlist, vdd):
     params.update(measure_wide_window(folder, header, netlist, vdd))
     bias = measure_bias(folder, header, netlist, vdd)
     params.update({name: value for name, value in bias.items() if name != "preset_error_mv"})
+    # the lag of the ring's period behind VCTRL, at the band and VCTRL of lock at N = 8 (band 7 near its
+    # top when no band is searched there)
+    band = searched_band(params, 8)
+    volts = slope_point(params, band, 8 * F_REF)[0] if band is not None and tuning(params, band)[1][-1] >= 8 * F_REF \
+        else TUNE_VOLTS[-2]
+    band = 7 if band is None else band
+    params["ring_lag_ns"] = measure_ring_lag(folder, header, netlist, vdd, band, volts) * 1e9
+    print(f"ring_lag_ns = {params['ring_lag_ns']:.3f}")
     # The sign detector is taken as ideal. Its own bench finds its offset by a bisection that takes
     # minutes a corner, and a sweep of kit-buffer edges here stalled on the arbiter's resolution.
     params["early_offset_ps"] = 0.0
@@ -853,6 +922,22 @@ def phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_befo
     return cycle_errors(run["fb"], run["fbref"], first, cycles_before + cycles_after), run["errors"]
 
 
+def from_peak(errors, before):
+    """The step response from one cycle before its largest correction on, for the decay fit.
+
+    errors holds `before` locked cycles, the stepped edge, then the cycles after it. The ring follows
+    VCTRL through a lag, so the correction first grows for a cycle or two; the loop's decay, which
+    sets its bandwidth, is read from the peak on. The returned first entry is left out of the fit as
+    the stepped edge is.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.size < before + 4 or not numpy.all(numpy.isfinite(errors)):
+        raise SimulationError("the model's step response is too short or has a skipped injection")
+    response = errors[before + 1:] - numpy.mean(errors[:before])
+    peak = int(numpy.argmax(numpy.abs(response)))
+    return errors[before + peak:]
+
+
 def bandwidth_mhz(gain):
     """Closed-loop bandwidth of a loop that keeps (1 - a) of its error each reference cycle."""
     if not 0 <= gain < 1:
@@ -936,7 +1021,7 @@ def run_cases(folder, params_file, params):
         errors, failed = phase_step_run(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
                                         4, FIT_CYCLES)
         assertions += failed
-        gain = fit_loop_gain(errors[4:])
+        gain = fit_loop_gain(from_peak(errors, 4))
         print(f"loop_gain_n{n} = {gain:.4f}")
         print(f"bandwidth_mhz = {bandwidth_mhz(gain):.3f}")
 

@@ -240,3 +240,95 @@ def test_arming_after_a_hold_is_passed_over():
     delays = bench.injection_delays(waves, 1.8, "refbd")
 
     assert delays["pfdrst_start_ps"] == pytest.approx(90, abs=0.5)
+
+
+# the ring's lag behind VCTRL
+
+def lagged_periods(tau, step_at=5e-9, before=1200e-12, change=-17e-12, stop=60e-9):
+    """Periods of a ring whose period follows a VCTRL step through a first-order lag tau."""
+    times, periods, t = [], [], 0.0
+    while t < stop:
+        middle = t + before / 2
+        settled = 0.0 if middle < step_at else 1 - math.exp(-(middle - step_at) / tau)
+        period = before + change * settled
+        times.append(t + period / 2)
+        periods.append(period)
+        t += period
+    return np.array(times), np.array(periods)
+
+
+@pytest.mark.parametrize("tau", [3e-9, 7e-9, 14e-9])
+def test_fit_lag_finds_the_time_constant(tau):
+    times, periods = lagged_periods(tau)
+
+    assert bench.fit_lag(times, periods, 5e-9) == pytest.approx(tau, rel=0.1)
+
+
+def test_fit_lag_reads_a_step_up_as_well():
+    times, periods = lagged_periods(7e-9, change=+17e-12)
+
+    assert bench.fit_lag(times, periods, 5e-9) == pytest.approx(7e-9, rel=0.1)
+
+
+def test_fit_lag_fails_without_a_step():
+    times, periods = lagged_periods(7e-9, change=0.0)
+
+    with pytest.raises(bench.SimulationError):
+        bench.fit_lag(times, periods, 5e-9)
+
+
+@pytest.mark.parametrize("cut", ["short", "nan", "shape"])
+def test_fit_lag_fails_on_garbled_input(cut):
+    times, periods = lagged_periods(7e-9)
+    if cut == "short":
+        times, periods = times[:10], periods[:10]
+    elif cut == "nan":
+        periods[20] = math.nan
+    else:
+        periods = periods[:-1]
+
+    with pytest.raises(bench.SimulationError):
+        bench.fit_lag(times, periods, 5e-9)
+
+
+# bandwidth from the decay after the peak
+
+def lagged_response(gain, lag_ns, step=50 * PS, offset=18 * PS, before=4, cycles=30):
+    errors = [offset] * before + [offset - step]
+    control, followed = gain * step, 0.0
+    for _ in range(cycles):
+        total = 0.0
+        for _ in range(100):
+            followed += (control - followed) * (1 - math.exp(-0.1 / lag_ns))
+            total += followed / 100
+        errors.append(offset + total)
+        control -= gain * total
+    return errors
+
+
+def test_from_peak_starts_one_cycle_before_the_largest_correction():
+    errors = lagged_response(0.17, 7.0)
+    tail = bench.from_peak(errors, 4)
+    response = np.array(errors[5:]) - 18 * PS
+
+    assert tail[1] == pytest.approx(errors[5 + int(np.argmax(response))])
+
+
+def test_decay_from_the_peak_tells_gains_apart():
+    # a model with 1.25 times the gain decays visibly faster from its peak
+    slow = bench.fit_loop_gain(bench.from_peak(lagged_response(0.17, 7.0), 4))
+    fast = bench.fit_loop_gain(bench.from_peak(lagged_response(0.17 * 1.25, 7.0), 4))
+
+    assert 0.05 < slow < fast < 0.6
+
+
+def test_decay_without_a_lag_is_the_gain():
+    errors = [18 * PS] * 4 + [18 * PS - 50 * PS] + [18 * PS + 0.17 * 50 * PS * 0.83 ** k for k in range(30)]
+
+    assert bench.fit_loop_gain(bench.from_peak(errors, 4)) == pytest.approx(0.17, abs=1e-3)
+
+
+@pytest.mark.parametrize("errors", [[18 * PS] * 6, [18 * PS] * 4 + [math.nan] * 10])
+def test_from_peak_fails_on_short_or_skipped(errors):
+    with pytest.raises(bench.SimulationError):
+        bench.from_peak(errors, 4)
