@@ -122,8 +122,9 @@ vctl vctrl 0 {vlock}
 * error is held tight: with default settings the offsets moved by 5 ps at ff.
 .options trtol=1 reltol=1e-4
 
-* Under mismatch only the trim search is wanted (the offset after it): 1 in the samples' header
-.csparam mismatch = {MC_MM_SWITCH}
+* Under mismatch only the trim search is wanted (the offset after it): 1 in the samples' header.
+* The loop bench sets it to 1 as well, since it needs only the searched code.
+.csparam search_only = {MC_MM_SWITCH}
 
 .control
 * runs: code 16 with a wide bracket of two cycles, again with a narrow one, then every other
@@ -189,7 +190,7 @@ let supply = state[9]
 * calibration does, and stop at the first code past it; the others keep a large offset that is
 * never the best. The full sweep, for the range and the step, runs at the corners alone.
 let sweep = 1
-if mismatch > 0
+if search_only > 0
   let sweep = 0
 end
 let k = 0

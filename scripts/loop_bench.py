@@ -93,6 +93,11 @@ def pump_trim(folder, header, netlist, band, icp, v_lock):
     if len(chosen) != 1:
         raise SimulationError("the pump bench has no single .param line for band, code and lock voltage")
     body[chosen[0]] = f".param band={band} icp={icp} vlock={v_lock:.4f}"
+    # only the searched code is needed here: the search stops at the change of sign
+    search = [number for number, line in enumerate(body) if line.startswith(".csparam search_only")]
+    if len(search) != 1:
+        raise SimulationError("the pump bench has no single .csparam line for search_only")
+    body[search[0]] = ".csparam search_only = 1"
     lines = ["* annularclock pump trim search", f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]
     deck = folder / "pump.sp"
     deck.write_text("\n".join(lines) + "\n")
