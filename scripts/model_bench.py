@@ -262,31 +262,37 @@ def ring_and_divider(deck):
 
 # measurements
 
-def measure_ring(folder, header, netlist, vdd):
-    """Free-running ring, every band at every tuning point, VCTRL forced, and LINE to MUX and through
-    the divider's FB gate at V_preset. The rest of the divider's inputs are kit inverters here, as in
-    the line testbench, because the whole divider tripled the run time."""
-    deck = Deck(folder, "ring", "model bench: ring tuning, LINE to MUX and LINE to FB", header, netlist, vdd)
-    delayed = has_port(netlist, "ac_refbuf", "OUTD")
+def free_ring(deck, band, vforce):
+    """The ring with its reference buffer and output buffer, injection off, in band, with VCTRL from
+    the source line vforce and kit inverters on MUX and LINE, as in the line testbench."""
+    delayed = has_port(deck.netlist, "ac_refbuf", "OUTD")
     deck.block("refbuf", "ac_refbuf", {"in": "ref_in", "out": "refb", "outd": "refbd"})
     deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
                                    "band1": "band1", "band0": "band0", "refb": "refbd" if delayed else "refb",
                                    "sel": "sel"})
     deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
-    deck.code("band", 7, 3)
+    deck.code("band", band, 3)
     deck.lines += ["vrefsrc refsrc 0 dc {vdd}", kit("refdrv", "sky130_fd_sc_hd__inv_1", "refsrc", "ref_in"),
                    "vselsrc selsrc 0 dc {vdd}", kit("seldrv", "sky130_fd_sc_hd__inv_1", "selsrc", "sel"),
-                   "vforce vctrl 0 dc 1.25", ".ic v(mux)=0",
+                   vforce, ".ic v(mux)=0",
                    kit("muxload", "sky130_fd_sc_hd__inv_1", "mux", "mux_load"),
                    kit("lineload", "sky130_fd_sc_hd__inv_1", "line", "line_load"),
-                   "vgatesrc gatesrc 0 dc 0", kit("gatedrv", "sky130_fd_sc_hd__inv_1", "gatesrc", "gate"),
-                   "xfbgate line gate fb vdd vss ac_divider_and2",
-                   # the PFD's FB input and its wire
-                   "cl_fb fb vss 5f", "cw_fb fb vss 4.5f",
                    "cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
                    "cw_clk_out clk_out vss 15f", "cphy clk_out vss 200f"]
     if delayed:
         deck.lines.append("cw_refbd refbd vss 18f")
+
+
+def measure_ring(folder, header, netlist, vdd):
+    """Free-running ring, every band at every tuning point, VCTRL forced, and LINE to MUX and through
+    the divider's FB gate at V_preset. The rest of the divider's inputs are kit inverters here, as in
+    the line testbench, because the whole divider tripled the run time."""
+    deck = Deck(folder, "ring", "model bench: ring tuning, LINE to MUX and LINE to FB", header, netlist, vdd)
+    free_ring(deck, 7, "vforce vctrl 0 dc 1.25")
+    deck.lines += ["vgatesrc gatesrc 0 dc 0", kit("gatedrv", "sky130_fd_sc_hd__inv_1", "gatesrc", "gate"),
+                   "xfbgate line gate fb vdd vss ac_divider_and2",
+                   # the PFD's FB input and its wire
+                   "cl_fb fb vss 5f", "cw_fb fb vss 4.5f"]
 
     # Each band is swept down from its fast end, and each run's step and length follow the last period.
     control = ["let period = 1n"]
@@ -379,23 +385,8 @@ def measure_ring_lag(folder, header, netlist, vdd, band, volts):
     """The ring in band, loaded as in the tuning deck, with VCTRL stepped by LAG_STEP_V at LAG_STEP_AT:
     the lag (s) with which its period follows VCTRL through the branch's mirrors."""
     deck = Deck(folder, "ring_lag", "model bench: the ring's period after a VCTRL step", header, netlist, vdd)
-    delayed = has_port(netlist, "ac_refbuf", "OUTD")
-    deck.block("refbuf", "ac_refbuf", {"in": "ref_in", "out": "refb", "outd": "refbd"})
-    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
-                                   "band1": "band1", "band0": "band0", "refb": "refbd" if delayed else "refb",
-                                   "sel": "sel"})
-    deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
-    deck.code("band", band, 3)
-    deck.lines += ["vrefsrc refsrc 0 dc {vdd}", kit("refdrv", "sky130_fd_sc_hd__inv_1", "refsrc", "ref_in"),
-                   "vselsrc selsrc 0 dc {vdd}", kit("seldrv", "sky130_fd_sc_hd__inv_1", "selsrc", "sel"),
-                   f"vforce vctrl 0 pwl(0 {volts:.4f} {LAG_STEP_AT:.4g} {volts:.4f} "
-                   f"{LAG_STEP_AT + 10e-12:.5g} {volts + LAG_STEP_V:.4f})", ".ic v(mux)=0",
-                   kit("muxload", "sky130_fd_sc_hd__inv_1", "mux", "mux_load"),
-                   kit("lineload", "sky130_fd_sc_hd__inv_1", "line", "line_load"),
-                   "cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
-                   "cw_clk_out clk_out vss 15f", "cphy clk_out vss 200f"]
-    if delayed:
-        deck.lines.append("cw_refbd refbd vss 18f")
+    free_ring(deck, band, f"vforce vctrl 0 pwl(0 {volts:.4f} {LAG_STEP_AT:.4g} {volts:.4f} "
+                          f"{LAG_STEP_AT + 10e-12:.5g} {volts + LAG_STEP_V:.4f})")
     deck.run([f"tran 5p {LAG_STOP:.4g} 0 5p", "wrdata ring_lag.txt v(mux)"])
     edges = rises(read_wrdata(folder / "ring_lag.txt"), "v(mux)", vdd)
     edges = edges[edges > 1e-9]

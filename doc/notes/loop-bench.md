@@ -24,3 +24,11 @@ The bench prints its own CPU time, the sum over its ngspice runs, as cpu_minutes
 | ff_m40c_1v89 | 41.5 | over 50 minutes of wall time, stopped | 4 | 0.975 | 2 | 30 |
 
 A third run of the fast corner on its own, with only one other bench running, took 29.5 CPU minutes and 31 minutes of wall time, and its figures were the same as the first run's. The loaded runs are over the 30 minutes a corner that the bench was given, and it stands in signoff/pending. By simulated time, the closed loop (80 reference cycles at a 20 ps step) is about 60 % of it, the characterisation about 30 % and the trim search the rest. Fewer tuning points and 72 cycles would bring it near 30 minutes, but that run has not been made. The bench's time-out in signoff/annularclock.toml is 110 minutes of wall time, so a loaded machine does not stop it.
+
+## Changes after the merged tree's first whole run
+
+- The bench starts from the preset codes with VCTRL 30 mV fast and a set 200 ps phase error. It settles, measures the untrimmed and trimmed errors, and then takes a 100 ps phase step. In the whole run of commit 61826c0 the start error read −200.5 ps at tt_27c_1v80 and −199.8 ps at ff_m40c_1v89.
+- reflost_in_loop read 1 at ff_m40c_1v89 in that run. REFLOST started at 1.07 V from the divider's initial operating point and fell within 0.1 ns, long before INJ_EN rose at 4 ns. The bench now reads REFLOST from INJ_EN on.
+- The bench prints VCTRL's extremes over the whole run, held by the rows loop_vctrl_max (at most 1.25 V) and loop_vctrl_min (at least 0.55 V). At tt_27c_1v80 they read 0.860 to 0.925 V (`signoff sim` on 2026-12-22).
+- The trim search is the pump bench's deck with search_only set, so it stops at the change of sign (note on the pump bench under mismatch).
+- The step comparison and the model's ring lag are in the note on the ring's lag.
