@@ -20,43 +20,52 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-The transistor figures below come from whole runs of `signoff run signoff/annularclock.toml` on 2026-12-22 (through .ci/run on a clean clone), at its three corners, made before the divider, pump, sign detector and controller of the current tree were merged. The loop rows of that table are from the earlier loop bench and are to be replaced by the figures of a whole run of this tree. Every figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet.
+The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-22, through .ci/run on a clean clone of commit be36df6 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet. Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
 
-| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Run |
+| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (MHz) | at most 400 | 238.9 | 210.9 | 284.5 | line bench, schematic |
-| Highest frequency of band 7 (MHz) | at least 800 | 1162.9 | 871.9 | 1524.3 | line bench, schematic |
-| Least overlap of adjacent bands (%) | at least 10 | 22.6 | 17.7 | 24.4 | line bench, schematic |
-| Phase error in lock, last 16 cycles (ps) | at most 50 | 18.3 | 14.1 | 21.2 | loop bench, schematic |
-| Injected-cycle error after trim (ps) | at most 20 | 17.2 | 16.4 | 21.8 (missed) | loop bench, schematic |
-| Injected-cycle error before trim (ps) | reported | 9.5 | 11.9 | 34.4 | loop bench, schematic |
-| Reference spur (dBc) | at most −35 | −39.2 | −41.8 | −38.8 | loop bench, schematic |
-| Power in lock (mW) | at most 8 at typical | 3.14 | | | loop bench, schematic |
-| Static offset after trim search, 8 mismatch samples (ps) | at most 20 | 0.93 worst | | | pump bench, schematic |
-| Output duty cycle, 10 mismatch samples (%) | 45 to 55 (stretch) | 50.4 to 51.8 | | | buffer bench, schematic |
-| Lock time from reset, N = 4 to 8 (us) | at most 8 | 4.21 to 4.29 | cal_fail at N = 8 | | model bench, `signoff sim` at tt_27c_1v80 on 2026-12-22 (ss from the bench's own earlier run) |
-| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.26 to 2.82 | | | model bench, `signoff sim` at tt_27c_1v80 on 2026-12-22 |
-| Random jitter, model agreement | | not run | not run | not run | no jitter budget yet; the loop bench's step comparison has not been read back from a whole run |
-| Period jitter with supply ripple (ps) | at most 15 (stretch) | not run | not run | not run | no ripple bench yet |
+| Lowest frequency of band 0 (MHz) | at most 400 | 238.4 | 211.5 | 283.3 | line bench |
+| Highest frequency of band 7 (MHz) | at least 800 | 1162.9 | 871.9 | 1524.3 | line bench |
+| Least overlap of adjacent bands (%) | at least 10 | 22.6 | 17.7 | 24.3 | line bench |
+| Lock from reset, N = 4 to 8 (us) | at most 8 | 4.21 to 4.28 | 4.21 to 4.32 at N = 4 to 7; cal_fail at N = 8 (missed) | 4.19 to 4.29 | model bench |
+| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.17 to 2.99 | 1.22 to 2.04 at N = 4 to 7; 0 at N = 8 (missed) | 1.94 to 3.40 | model bench |
+| Phase error in lock, last 16 cycles (ps) | at most 50 | 6.68 | not measured | 14.56 | loop bench |
+| Injected-cycle error after trim (ps) | at most 20 | 7.12 | not measured | 13.39 | loop bench |
+| Injected-cycle error before trim (ps) | reported | 15.01 | not measured | 24.01 | loop bench |
+| Reference spur (dBc) | at most −35 | −42.67 | not measured | −43.54 | loop bench |
+| Power in lock (mW) | at most 8 at typical | 3.632 | | | loop bench |
+| Model against transistors after a 100 ps phase step (%) | at most 20 | 24.12 (missed) | not measured | 29.76 (missed) | loop bench |
+| Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 9.82 worst | | | pump bench |
+| Output duty cycle, 10 mismatch samples (%) | 45 to 55 (stretch) | 50.4 to 51.8 | | | buffer bench |
+| Logic bench failures; outputs unknown after reset | 0; 0 | 0; 0 | | | logic bench (RTL and model, no corner) |
+| Random jitter; ripple jitter; flow rows | | not run | not run | not run | no jitter budget, ripple bench or flow yet |
 
-Rows of our own, from the architecture's budgets and the design review:
+At ss_125c_1v71 the band search finds no band counting 66 at N = 8 (band 7 gives about 770 MHz at V_preset under full load), so the model reports cal_fail there and the loop bench stops before its closed loop. This is finding F1 of the design review, to be fixed with the drawn line. The model's bandwidth is read from the decay of its step response after its peak. The model's ring follows VCTRL through the lag of the branch's mirror gate, which the model bench measures at each corner: 7.18, 7.48 and 5.67 ns.
 
-| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Run |
+Rows of our own, from the architecture's budgets and the design review (the whole run):
+
+| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
-| VPRESET settling, 64 cycles after EN (mV) | at most 3 | 0.0 | 0.0 | 0.0 | bias bench |
-| REFB rise and fall into its loads (ps) | at most 100 | 51 / 50 | 64 / 67 | 42 / 40 | buffer bench |
-| Largest trim step (ps) | at most 3 | 3.2 (missed) | 3.9 (missed) | 2.8 | pump bench |
-| Trim range (ps) | ±30 | −43 to +39 | −53 to +52 | −36 to +31 | pump bench |
-| UP left after the arming pulse (V) | at most 0.2 | 0.0 | 0.0 | 0.0 | pfd bench |
-| DN minus UP for a ring 200 ps fast after a stale UP (ps) | at least 150 | 208 | 210 | 208 | pfd bench |
-| Select delay, LINE falling to SEL (ps) | at most 250 | 165 | 220 | 128 | divider bench |
-| SEL timeout (ns) | 3 to 6 | 4.70 | 6.81 (missed) | 3.31 | divider bench |
-| FB against FBREF skew (ps) | at most 5 | 6.3 (missed) | 8.1 (missed) | 2.3 | divider bench |
-| Narrowest MUX pulse (ps) | at least 300 | 602 | 750 | 482 | divider bench |
+| VPRESET settling, 64 cycles after EN (mV) | at most 3 | 0.0 | 0.0 | 0.0 | bias |
+| REFB rise / fall into its loads (ps) | at most 100 | 54 / 52 | 67 / 70 | 44 / 41 | buffer |
+| REFB to REFBD (ns) | at most 0.5 | 0.361 | 0.468 | 0.274 | buffer |
+| Largest trim step (ps) | at most 3 | 2.99 | 3.53 (missed) | 2.59 | pump |
+| Trim range (ps) | −30 and +30 | −44.8 to +35.0 | −52.4 to +43.4 | −34.3 to +27.8 (missed) | pump |
+| UP left after the arming pulse (V) | at most 0.2 | 0.0 | 0.0 | 0.0 | pfd |
+| DN minus UP for a ring 200 ps fast after a stale UP (ps) | at least 150 | 205.8 | 206.1 | 205.9 | pfd |
+| Select delay, LINE falling to SEL (ps) | at most 250 | 168.7 | 224.5 | 131.8 | divider |
+| SEL timeout (ns) | 3 to 6 | 4.40 | 5.83 | 3.23 | divider |
+| FB against FBREF skew (ps) | at most 5 | 0.35 | 1.05 | −1.36 | divider |
+| Narrowest MUX pulse (ps) | at least 300 | 481.9 | 508.9 | 347.0 | divider |
+| SEL timeout to PFDRST, with the PFD free (ps) | at most 300 | 126.7 | 167.8 | 112.7 | divider |
+| False REFLOST; early PFD releases; held-flag errors | 0 | 0; 0; 0 | 0; 0; 0 | 0; 0; 0 | divider |
+| Sign detector offset, 8 mismatch samples (ps) | ±3 | −1.81 to +2.75 | | | early |
+| Model cases not relocked; model assertions | 0; 0 | 0; 2 (missed) | 0; 2 (missed) | 0; 1 (missed) | model |
+| Loop VCTRL, lowest to highest (V) | 0.55 to 1.25 | 0.860 to 0.925 | not measured | 0.981 to 1.035 | loop |
 
-The loop bench picked band 5 at the typical corner, band 7 at the slow one and band 4 at the fast one, and locked at VCTRL of 1.05, 1.00 and 0.97 V. Two whole runs were made, with the same circuits, and they gave the same figures wherever both finished. Two runs did not finish in either. The slow-corner divider run failed to converge in the first (fixed with `.option rshunt`) and reached its 25-minute time-out in the second. Its figures above come from the divider bench run on its own. The fast-corner loop reached its 50-minute time-out in the second run, so its figures come from the first. Both time-outs have since been raised (divider 60 minutes, loop 110 minutes), and no whole run has been made since.
+The loop bench starts from the preset codes with VCTRL 30 mV fast and a 200 ps phase error (−201.1 ps at tt_27c_1v80, −200.4 ps at ff_m40c_1v89), settles, measures the untrimmed and trimmed injected-cycle errors around the trim write, and then takes a 100 ps reference phase step. It chose band 6 and ICP 3 at the typical corner and band 4 and ICP 2 at the fast one, locking at VCTRL of 0.862 and 0.985 V, with trim codes 22 and 24 from the pump's search. It took 35.4 and 38.0 CPU minutes with the other benches sharing the cores, against 20, and the whole run took longer than the 30 minutes it is given. Both are listed in signoff/pending.
 
-The lock transient at the typical corner (doc/plots/lock.png) starts with VCTRL 30 mV above its lock value and the first armed injection 3 ns early. VCTRL first jumps by 0.15 V, because UP pumps from the PFD's release until the first arming, and the error then shrinks by about 13 % a reference cycle (a = 0.16 from the measured slope). The tuning curves of the eight bands are in doc/plots/tuning.png.
+The lock transient at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 15 reference cycles; the trim write at cycle 32 and the phase step at cycle 60 show as small steps.
 
 ![Lock at the typical corner](doc/plots/lock.png)
 
