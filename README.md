@@ -93,8 +93,10 @@ The project needs the machine's `signoff` command, which is its sign-off. Only a
 ## Commands
 
 ```
-make lock-tt    # the locked loop and the tuning curves at tt_27c_1v80, with doc/plots/*.png
+make lock-tt    # the locked loop and the tuning curves at tt_27c_1v80 side by side, with doc/plots/*.png
 make test       # the tests, as CI runs them: pytest, then signoff run on every configuration
 ```
+
+`make lock-tt` runs the loop and line benches together and draws the plots even when a row misses. It prints each bench's rows, lists the rows that missed, and fails only when a bench left no waveforms or tuning table behind. `CORNER=ss_125c_1v71 make lock-tt` runs another corner.
 
 `make behavioural` runs the closed loop on the behavioural stand-ins.
