@@ -38,8 +38,8 @@ cw_line LINE VSS 3f
 cw_vp VP VSS 12f
 * 80 um
 cw_vn VN VSS 12f
-* 15 um each: decoder to the leg switches
-cw_selb0 SELB0 VSS 2.25f
+* 15 um each: decoder to the segment switches. SELB0 is tied low in the decoder and
+* goes nowhere, because segment 0 is always on.
 cw_selb1 SELB1 VSS 2.25f
 cw_selb2 SELB2 VSS 2.25f
 cw_selb3 SELB3 VSS 2.25f
