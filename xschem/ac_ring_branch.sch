@@ -7,10 +7,10 @@ E {}
 T {VCTRL device, 1 um long for flicker} 45 110 0 0 0.15 0.15 {}
 T {degeneration, sets the VCTRL slope} 45 230 0 0 0.15 0.15 {}
 T {fixed part of the branch current, so the stages are starved lightly} 225 110 0 0 0.15 0.15 {}
-T {branch diode, 1 um long for flicker, at twice the legs' usual current density so VA settles within 1 ns} 45 -130 0 0 0.15 0.15 {}
+T {branch diode, 1 um long for flicker, at a current density that lets VA settle within 1 ns} 45 -130 0 0 0.15 0.15 {}
 T {segment 0, the whole of band 0, always on} 445 -210 0 0 0.15 0.15 {}
 T {segment 1, added from band 1 up} 685 -210 0 0 0.15 0.15 {}
-T {pass, a fifth of the segment} 685 -50 0 0 0.15 0.15 {}
+T {pass, a fifth of its segment} 685 -50 0 0 0.15 0.15 {}
 T {holds an off segment's gate at VDD} 685 -130 0 0 0.15 0.15 {}
 T {static bit} 685 50 0 0 0.15 0.15 {}
 T {segment 2, added from band 2 up} 925 -210 0 0 0.15 0.15 {}
