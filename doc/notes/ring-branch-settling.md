@@ -62,7 +62,7 @@ The line bench gives the frequencies below (MHz, VCTRL = 1.05 V, `signoff sim si
 | Line figure | tt before | after | ss before | after | ff before | after |
 |---|---|---|---|---|---|---|
 | f_low_mhz | 238.4 | 239.3 | 211.5 | 208.6 | 283.3 | 289.8 |
-| f_high_mhz | 1162.9 | 1165.1 | 871.9 | 871.7 | 1524.3 | 1528.4 |
+| f_high_mhz | 1162.9 | 1164.7 | 871.9 | 871.7 | 1524.3 | 1527.8 |
 | overlap_pct | 22.63 | 22.73 | 17.66 | 18.08 | 24.31 | 23.67 |
 | step_max | 1.165 | 1.165 | 1.145 | 1.150 | 1.186 | 1.182 |
 | tune_down_min | 1.300 | 1.298 | 1.232 | 1.237 | 1.322 | 1.310 |
