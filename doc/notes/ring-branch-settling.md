@@ -36,7 +36,7 @@ The branch testbench (bench/branch.sp) holds the ring still with SEL high and RE
 | 6 | 6.62 | 0.90 | 8.32 | 1.25 | 5.26 | 0.67 |
 | 7 | 6.48 | 1.00 | 8.13 | 1.37 | 5.14 | 0.75 |
 
-VP is the later node in every band. In band 0 it is VP's own pole at the lowest current that sets the figure, and in band 7 it is VA with every segment on. The model bench, which fits one time constant to the running ring's period, gives 0.806 ns in band 6 at the typical corner (`signoff sim signoff/annularclock.toml model --corner tt_27c_1v80`), against 7.18 ns before.
+VP is the later node in every band. In band 0 it is VP's own pole at the lowest current that sets the figure, and in band 7 it is VA with every segment on. The model bench, which fits one time constant to the running ring's period in the band of lock at N = 8, gives 0.806 ns (band 6) at tt_27c_1v80, 1.166 ns (band 7, where no band is found at N = 8) at ss_125c_1v71 and 0.411 ns (band 4) at ff_m40c_1v89, from `signoff sim signoff/annularclock.toml model --corner CORNER`. Before this change it gave 7.18 ns at tt_27c_1v80.
 
 | Figure | tt_27c_1v80 before | after | ss_125c_1v71 before | after | ff_m40c_1v89 before | after |
 |---|---|---|---|---|---|---|
@@ -69,6 +69,8 @@ The line bench gives the frequencies below (MHz, VCTRL = 1.05 V, `signoff sim si
 | tune_up_min | 1.063 | 1.067 | 1.044 | 1.048 | 1.083 | 1.083 |
 
 Note that the line bench reads "V_preset" at 1.05 V, while ac_bias gives 1.101 V at ff_m40c_1v89. There band 0 runs about 506 MHz by interpolation between 1.05 and 1.15 V after this change, and about 503 MHz before it.
+
+Two crossings were run once outside the signoff corners with `--at`. At ss_125c_1v71 with 125 °C replaced by −40 °C the stage bias settles in 1.02 ns and the margin is 112 mV. At ff_m40c_1v89 at 125 °C and 1.71 V it settles in 1.13 ns, but in bands 6 and 7 at VCTRL = 1.25 V the segments fall out of saturation, by 117 mV at worst (segment 1, whose single narrow finger has the highest saturation voltage, with VN at 1.18 V). The first cut misses there too, by 94 mV. This crossing stays on the list of crossings.
 
 ## Band steps under mismatch
 
