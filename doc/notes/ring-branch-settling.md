@@ -70,7 +70,7 @@ The line bench gives the frequencies below (MHz, VCTRL = 1.05 V, `signoff sim si
 
 Note that the line bench reads "V_preset" at 1.05 V, while ac_bias gives 1.101 V at ff_m40c_1v89. There band 0 runs about 506 MHz by interpolation between 1.05 and 1.15 V after this change, and about 503 MHz before it.
 
-Two crossings were run once outside the signoff corners with `--at`. At ss_125c_1v71 with 125 °C replaced by −40 °C the stage bias settles in 1.02 ns and the margin is 112 mV. At ff_m40c_1v89 at 125 °C and 1.71 V it settles in 1.13 ns, but in bands 6 and 7 at VCTRL = 1.25 V the segments fall out of saturation, by 117 mV at worst (segment 1, whose single narrow finger has the highest saturation voltage, with VN at 1.18 V). The first cut misses there too, by 94 mV. This crossing stays on the list of crossings.
+Two crossings were run once outside the signoff corners with `--at`. At ss_125c_1v71 with 125 °C replaced by −40 °C the stage bias settles in 1.02 ns and the margin is 112 mV. At ff_m40c_1v89 at 125 °C and 1.71 V it settles in 1.13 ns, but in bands 6 and 7 at VCTRL = 1.25 V the segments fall out of saturation, by 117 mV at worst (segment 1, whose single narrow finger has the highest saturation voltage, with VN at 1.18 V). The first cut misses there too, by 94 mV. The crossings as a whole stay on the list of open items.
 
 ## Band steps under mismatch
 
