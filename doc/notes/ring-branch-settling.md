@@ -6,7 +6,7 @@ The stages follow VCTRL through the branch's mirrors: VCTRL sets the current of 
 
 The legs are now thermometer coded. Band k turns on segments 0 to k, so each band adds one segment to the band below it. The cumulative widths keep the first cut's ratios of 10, 12, 14.7, 18.3, 23, 30, 40 and 60 units, trimmed by up to 1.6 % so that each band's current matches the first cut's at the typical corner. Segment 0 is band 0 and is always on. Every other segment is switched at its gate: an LVT NMOS pass device, a fifth of the segment's width, connects the gate to VA, and a small PMOS holds an off segment's gate at VDD, so an off segment carries no current and puts no channel on VA. The segments' drains go straight to VN, so the drain switches and their drop of up to 0.15 V are gone. Each segment's gate select comes from a local inverter on SELB, and SELB0 is tied low in the decoder.
 
-VA runs at 2.5 times the first cut's current. MPA keeps its 1 um length but is 21.25 um wide, which puts it at twice the first cut's current density, and the segments have half the first cut's width for the same current. MC is 2.5 times as wide, and the degeneration (RC1, RC2) and the fixed part (RF1, RF2) are each two resistors in parallel, sized so that the current at 0.55 V, at V_preset and at 1.25 V stays within 0.5 % of the first cut's at the typical corner. In band 7 VA then carries 73 um² of gate, and in band 0 only 30 um².
+VA runs at 2.5 times the first cut's current. MPA keeps its 1 um length but is 21.25 um wide, which puts it at twice the first cut's current density, and the segments have half the first cut's width for the same current. MC is 2.5 times as wide, and the degeneration (RC1, RC2) and the fixed part (RF1, RF2) are each two resistors in parallel, sized so that the current at 0.55 V, at V_preset and at 1.25 V stays within 0.5 % of the first cut's at the typical corner. In band 7 VA then carries 73 um² of gate, and in band 0 only 30 um². VA also has 9 fF of estimated wire (60 um) in the schematic.
 
 | Device | Size | Purpose |
 |---|---|---|
