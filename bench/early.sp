@@ -17,14 +17,14 @@ xrefbuf ref_in refb refbd vdd vss ac_refbuf
 cw_refb refb vss 18f
 cw_refbd refbd vss 18f
 
-* SEL: held high until 1 ns to start the ring from a known state, then one armed pulse
-vselstart sstart 0 pulse({vdd} 0 1n 60p 60p 1 2)
+* SEL: held high until 0.3 ns to start the ring from a known state, then one armed pulse
+vselstart sstart 0 pulse({vdd} 0 0.3n 60p 60p 1 2)
 vselarm sarm 0 pulse(0 {vdd} 20n 60p 60p 0.2n 100n)
 xseldrv sstart sarm vss vss vdd vdd sel sky130_fd_sc_hd__or2_2
 cw_sel sel vss 6f
 
 * WCLR: high until the start-up SEL has fallen, then one pulse at counter state N/2
-vwclrstart wstart 0 pulse({vdd} 0 2n 60p 60p 1 2)
+vwclrstart wstart 0 pulse({vdd} 0 0.8n 60p 60p 1 2)
 vwclrhalf whalf 0 pulse(0 {vdd} 40n 60p 60p 0.4n 100n)
 xwclrdrv wstart whalf vss vss vdd vdd wclr sky130_fd_sc_hd__or2_2
 cw_wclr wclr vss 4.5f
@@ -54,6 +54,9 @@ xearly line_early refbd_early sel wclr early vdd vss ac_early
 xearlyload early vss vss vdd vdd early_next sky130_fd_sc_hd__inv_1
 cw_early early vss 4.5f
 
+* Under mismatch only the flip point is wanted: 1 in the samples' header.
+.csparam sample = {MC_MM_SWITCH}
+
 .control
 set noaskquit
 
@@ -68,19 +71,19 @@ let half = $sup/2
 let low = 0.2*$sup
 let high = 0.8*$sup
 
-* calibration: the free-running ring's edges, then REFBD and SEL edges late in the run
-alter @vref[pulse] = [ 0 $&supply 7n 60p 60p 4.94n 10n ]
-alter @vselarm[pulse] = [ 0 $&supply 8.5n 60p 60p 0.3n 100n ]
-tran 1p 9.5n 0 2p
-meas tran cal_fall when v(line)=$&half fall=1 td=3.5n
-meas tran cal_rise when v(line)=$&half rise=1 td=4n
-meas tran cal_next when v(line)=$&half rise=2 td=4n
+* calibration: the ring's first LINE fall and rise after its start, then REFBD and SEL edges
+alter @vref[pulse] = [ 0 $&supply 2n 60p 60p 4.94n 10n ]
+alter @vselarm[pulse] = [ 0 $&supply 3.2n 60p 60p 0.3n 100n ]
+tran 1p 3.8n 0 2p
+meas tran cal_fall when v(line)=$&half fall=1 td=0.8n
+meas tran cal_rise when v(line)=$&half rise=1 td=$&cal_fall
+meas tran cal_next when v(line)=$&half fall=1 td=$&cal_rise
 meas tran cal_mux when v(mux)=$&half rise=1 td=$&cal_rise
-meas tran cal_ref when v(refbd)=$&half rise=1 td=6n
-meas tran cal_sel_rise trig v(sarm) val=$&half rise=1 targ v(sel) val=$&half rise=1 td=5n
-meas tran cal_sel_fall trig v(sarm) val=$&half fall=1 targ v(sel) val=$&half fall=1 td=5n
+meas tran cal_ref when v(refbd)=$&half rise=1 td=2n
+meas tran cal_sel_rise trig v(sarm) val=$&half rise=1 targ v(sel) val=$&half rise=1 td=3n
+meas tran cal_sel_fall trig v(sarm) val=$&half fall=1 targ v(sel) val=$&half fall=1 td=3n
 meas tran cal_line_edge trig v(line) val=$&low rise=1 td=$&cal_fall targ v(line) val=$&high rise=1 td=$&cal_fall
-meas tran cal_ref_edge trig v(refbd) val=$&low rise=1 td=6n targ v(refbd) val=$&high rise=1 td=6n
+meas tran cal_ref_edge trig v(refbd) val=$&low rise=1 td=2n targ v(refbd) val=$&high rise=1 td=2n
 set t_fallv = "$&cal_fall"
 set t_linev = "$&cal_rise"
 set t_refv = "$&cal_ref"
@@ -88,7 +91,7 @@ let d_line = cal_mux - cal_rise
 set d_linev = "$&d_line"
 set d_riv = "$&cal_sel_rise"
 set d_fav = "$&cal_sel_fall"
-let line_mhz = 1e-6/(cal_next - cal_rise)
+let line_mhz = 1e-6/(cal_next - cal_fall)
 let line_rise_ps = cal_line_edge*1e12
 let refbd_rise_ps = cal_ref_edge*1e12
 echo line_mhz = $&line_mhz
@@ -100,29 +103,40 @@ destroy all
 let t_fall = $t_fallv
 let t_line = $t_linev
 let t_ref0 = $t_refv
-let ref_td0 = 7n
+let ref_td0 = 2n
 
 * SEL rises 165 ps after the LINE fall and falls 120 ps after the armed edges, as the
 * divider's select logic does at its fastest
 let sel_on = t_fall + 165p - $d_riv
 let sel_width = t_line + 120p - $d_fav - sel_on
 alter @vselarm[pulse] = [ 0 $&supply $&sel_on 60p 60p $&sel_width 100n ]
-let stop_at = t_line + 1.1n
 
-* Runs: the two ends of the search, six halvings, then the sign cases 2 ps either side
-* of zero, which run on to the WCLR pulse at counter state N/2 (5 ns later).
-* A run aims at LINE - REFBD = target at the mux inputs by moving the reference
-* source; the skew left over from the previous run is taken out of the next.
+* Runs aim at LINE - REFBD = target at the mux inputs by moving the reference source, and the
+* skew left over from one run is taken out of the next. The first aims at zero. At a corner the
+* sign cases, 2 ps either side, come next and run on to the WCLR pulse at counter state N/2
+* (5 ns later). Then the flip is bracketed, by steps of 4, 16 and 64 ps while EARLY has only
+* been seen one way, and halved down to 0.15 ps.
+let stop_short = t_line + 1.1n
+let stop_long = t_line + 5.9n
+let wclr_at = t_line + 5n
+let t_read = t_line + 1n
+let t_held = t_line + 4.95n
+let t_cleared = t_line + 5.75n
+let t_armed = t_fall + 150p
 let phase = 0
-let span = 10p
-let lo_dt = 0
-let hi_dt = 0
-let lo_ok = 0
-let halvings = 0
-let tries = 0
-let bias = 0
+if sample
+  let phase = 3
+end
 let target_dt = 0
-let long_run = 0
+let bias = 0
+let tries = 0
+let lo_dt = -1
+let hi_dt = 1
+let have_lo = 0
+let have_hi = 0
+let step = 4p
+let first = 1
+let offset_ps = 1000
 let sign_errors = 0
 let clear_errors = 0
 let unresolved = 0
@@ -130,37 +144,40 @@ let decide = 0
 let cin_line = 0
 let cin_ref = 0
 let mux_skew = 0
-let offset_ps = 0
-let wclr_at = t_line + 5n
-let stop_long = t_line + 5.9n
-let t_read = t_line + 1n
-let t_held = t_line + 4.95n
-let t_cleared = t_line + 5.75n
-let t_armed = t_fall + 150p
 let run = 0
 
 while run lt 24
-  * target of this run
-  if phase = 5
-    break
-  end
+  * target of this run: phases 1 and 2 are the sign cases, 3 the search
   let long_run = 0
-  if phase = 0
-    let target_dt = -span
-  end
-  if phase = 1
-    let target_dt = span
-  end
-  if phase = 2
-    let target_dt = (lo_dt + hi_dt)/2
-  end
-  if phase = 3
-    let target_dt = -2p
-    let long_run = 1
-  end
-  if phase = 4
-    let target_dt = 2p
-    let long_run = 1
+  if first = 0
+    if phase = 1
+      let target_dt = -2p
+      let long_run = 1
+    end
+    if phase = 2
+      let target_dt = 2p
+      let long_run = 1
+    end
+    if phase = 3
+      if have_lo and have_hi
+        if hi_dt - lo_dt le 0.15p
+          let offset_ps = (lo_dt + hi_dt)/2*1e12
+          break
+        end
+        let target_dt = (lo_dt + hi_dt)/2
+      else
+        if step gt 70p
+          echo no flip of EARLY within 84 ps either side
+          break
+        end
+        if have_lo
+          let target_dt = lo_dt + step
+        else
+          let target_dt = hi_dt - step
+        end
+        let step = step*4
+      end
+    end
   end
   let ref_td = ref_td0 + t_line - (target_dt - bias) - t_ref0
   alter @vref[pulse] = [ 0 $&supply $&ref_td 60p 60p 4.94n 10n ]
@@ -169,7 +186,7 @@ while run lt 24
     tran 1p $&stop_long 0 1p
   else
     alter @vwclrhalf[pulse] = [ 0 $&supply 40n 60p 60p 0.4n 100n ]
-    tran 1p $&stop_at 0 1p
+    tran 1p $&stop_short 0 2p
   end
 
   * edges at the mux inputs and EARLY before the arming and after the decision
@@ -236,89 +253,76 @@ while run lt 24
     let unresolved = unresolved + 1
   end
 
-  * search ends and halvings
-  if phase = 0
-    let lo_dt = dt
-    let lo_ok = early
-    let phase = 1
+  * every run's decision narrows the bracket
+  if early
+    if (have_lo = 0) or (dt gt lo_dt)
+      let lo_dt = dt
+    end
+    let have_lo = 1
   else
-    if phase = 1
+    if (have_hi = 0) or (dt lt hi_dt)
       let hi_dt = dt
-      if lo_ok and (early eq 0)
-        let phase = 2
-      else
-        if span lt 30p
-          let span = 40p
-          let phase = 0
-        else
-          echo no flip of EARLY within 40 ps either side
-          let offset_ps = 1000
-          let phase = 3
-        end
-      end
+    end
+    let have_hi = 1
+  end
+
+  * sign cases, run again while the skew is more than 0.1 ps off
+  if long_run = 1
+    if (abs(dt - target_dt) gt 0.1p) and (tries lt 2)
+      let tries = tries + 1
     else
-      if phase = 2
-        if early
-          let lo_dt = dt
-        else
-          let hi_dt = dt
-        end
-        let halvings = halvings + 1
-        if halvings = 6
-          let offset_ps = (lo_dt + hi_dt)/2*1e12
-          let phase = 3
+      let tries = 0
+      let expected = phase eq 1
+      if early eq expected
+        if $decidev gt decide
+          let decide = $decidev
         end
       else
-        * sign cases, run again while the skew is more than 0.1 ps off
-        if (abs(dt - target_dt) gt 0.1p) and (tries lt 2)
-          let tries = tries + 1
-        else
-          let tries = 0
-          let expected = phase eq 3
-          if early eq expected
-            if $decidev gt decide
-              let decide = $decidev
-            end
-          else
-            let sign_errors = sign_errors + 1
-          end
-          if abs(dt - target_dt) gt 0.5p
-            echo sign case placed more than 0.5 ps off
-            let sign_errors = sign_errors + 1
-          end
-          if $heldv ne early
-            let clear_errors = clear_errors + 1
-          end
-          if $clearedv gt 0.1*supply
-            let clear_errors = clear_errors + 1
-          end
-          let cin_line = cin_line + $qlinev/supply*1e15/2
-          let cin_ref = cin_ref + $qrefv/supply*1e15/2
-          let mux_skew = mux_skew + $skewv/2
-          let phase = phase + 1
-        end
+        let sign_errors = sign_errors + 1
       end
+      if abs(dt - target_dt) gt 0.5p
+        echo sign case placed more than 0.5 ps off
+        let sign_errors = sign_errors + 1
+      end
+      if $heldv ne early
+        let clear_errors = clear_errors + 1
+      end
+      if $clearedv gt 0.1*supply
+        let clear_errors = clear_errors + 1
+      end
+      let cin_line = cin_line + $qlinev/supply*1e15/2
+      let cin_ref = cin_ref + $qrefv/supply*1e15/2
+      let mux_skew = mux_skew + $skewv/2
+      let phase = phase + 1
+    end
+  end
+  if first
+    let first = 0
+    if phase = 0
+      let phase = 1
     end
   end
   let run = run + 1
 end
 
-if phase lt 5
+if offset_ps gt 999
   echo search did not finish within 24 runs
   let sign_errors = sign_errors + 10
 end
-let cin_diff = cin_line - cin_ref
-let offset_injected_ps = offset_ps - mux_skew
 echo early_offset_ps = $&offset_ps
-echo sign_errors = $&sign_errors
-echo clear_errors = $&clear_errors
 echo unresolved = $&unresolved
-echo decide_ps = $&decide
-echo mux_skew_ps = $&mux_skew
-echo offset_injected_ps = $&offset_injected_ps
-echo cin_line_ff = $&cin_line
-echo cin_refbd_ff = $&cin_ref
-echo cin_diff_ff = $&cin_diff
+if sample = 0
+  let cin_diff = cin_line - cin_ref
+  let offset_injected_ps = offset_ps - mux_skew
+  echo sign_errors = $&sign_errors
+  echo clear_errors = $&clear_errors
+  echo decide_ps = $&decide
+  echo mux_skew_ps = $&mux_skew
+  echo offset_injected_ps = $&offset_injected_ps
+  echo cin_line_ff = $&cin_line
+  echo cin_refbd_ff = $&cin_ref
+  echo cin_diff_ff = $&cin_diff
+end
 .endc
 
 .end
