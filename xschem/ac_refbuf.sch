@@ -75,7 +75,16 @@ L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 90 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 160 0 0 {name=M13
+W=1.1
+L=1
+nf=1
+mult=1
+ad=0.319 as=0.319 pd=2.78 ps=2.78
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=M7
 W=1
 L=0.15
@@ -87,11 +96,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=M8
-W=0.5
-L=0.15
+W=0.42
+L=2
 nf=1
 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
@@ -151,8 +160,26 @@ C {lab_pin.sym} 420 60 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 420 90 0 1 {name=l13 lab=VSS}
 C {lab_wire.sym} 460 0 0 0 {name=l14 lab=TAP}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=VSS}
-C {lab_wire.sym} 740 60 0 0 {name=l16 lab=SLOW}
-C {lab_pin.sym} 700 120 0 1 {name=l17 lab=VSS}
+C {lab_wire.sym} 650 60 0 0 {name=l16 lab=SLOW}
+C {lab_pin.sym} 740 130 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 740 160 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 740 190 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 780 -60 0 0 {name=l34 lab=SLOW}
+C {lab_pin.sym} 780 60 0 0 {name=l35 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=M14
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 160 0 0 {name=l36 lab=TAP}
+C {lab_pin.sym} 900 130 0 1 {name=l37 lab=SLOWN}
+C {lab_pin.sym} 900 160 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 900 190 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 -90 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 820 -60 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 820 60 0 1 {name=l20 lab=VSS}
@@ -191,11 +218,9 @@ N 500 -60 600 -60 {lab=TAP}
 N 600 -60 600 -30 {lab=TAP}
 N 600 30 600 60 {lab=SLOW}
 N 600 60 700 60 {lab=SLOW}
-N 700 60 780 60 {lab=SLOW}
+N 700 60 700 160 {lab=SLOW}
 N 820 -30 820 0 {lab=SLOWN}
 N 820 0 820 30 {lab=SLOWN}
-N 780 -60 780 0 {lab=SLOW}
-N 780 0 780 60 {lab=SLOW}
 N 820 0 980 0 {lab=SLOWN}
 N 1020 -30 1020 0 {lab=PRE}
 N 1020 0 1020 30 {lab=PRE}
@@ -212,7 +237,10 @@ T {half of M1, threshold near VDD/2} 40 40 0 0 0.2 0.2 {}
 T {REFB rise under 70 ps into 60 fF at ss, 125 C} 240 -80 0 0 0.2 0.2 {}
 T {fall matched to the rise} 240 40 0 0 0.2 0.2 {}
 T {drives the RC, so R1 sets most of the delay} 440 -80 0 0 0.2 0.2 {}
-T {RC of R1 and C1 is about two thirds of REFB to REFBD} 640 -20 0 0 0.2 0.2 {}
-T {small, to load the RC little} 840 -80 0 0 0.2 0.2 {}
+T {RC of R1 and the gate of M13 is most of REFB to REFBD} 640 -20 0 0 0.2 0.2 {}
+T {a gate, not a MIM: it holds within 1 % over the corners where a small MIM spreads 1.5 to 1} 640 210 0 0 0.2 0.2 {}
+T {turns once SLOW is a PMOS threshold below VDD, which comes earlier when hot and offsets part of R1's spread} 840 -80 0 0 0.2 0.2 {}
+T {weak load, so M7 sets the threshold} 840 40 0 0 0.2 0.2 {}
+T {clears SLOWN as soon as REFB falls, since M8 alone would take nanoseconds} 920 170 0 0 0.2 0.2 {}
 T {the LINE regenerator's output stage, so REFBD's edge tracks LINE's} 1240 -80 0 0 0.2 0.2 {}
 T {lvt as in the regenerator} 1240 40 0 0 0.2 0.2 {}

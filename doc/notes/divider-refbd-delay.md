@@ -9,3 +9,15 @@ We set d by the slow corner, where it must stay under 0.5 ns (row refbd_delay), 
 REFBD's output stage copies the LINE regenerator's (5 um PMOS, 2.5 um lvt NMOS) and its load is close to LINE's, so the FB and FBREF gates see matching edges at every corner. That took the FB-against-FBREF skew from 6.3 and 8.1 ps (tt and ss, REFB into FBREF) to about 1 ps.
 
 Arming now needs REFBD low as well as REFB (REFLOW is a NOR of the two). A REFB that fell just before the arming LINE fall would otherwise leave REFBD high at the mux when SEL switches it, and MUX would rise early.
+
+## Attempts at a flat 0.40 to 0.45 ns
+
+The window allows a spread of 1.125 to 1 between the corners, and every part of this buffer spreads more than that. We tried three changes to the delay branch, each in a scratch deck of ac_refbuf with bench/buffer.sp's loads on the corner headers of signoff, run with ngspice outside signoff on 2026-12-23. The table gives REFB to REFBD, rising, in ps (the present cell gives 361, 468 and 274 in the same deck).
+
+| Attempt | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Spread |
+|---|---|---|---|---|
+| res_xhigh_po (0.35 by 5 um) in place of res_high_po | 560 | 712 | 420 | 1.70 |
+| NMOS gate capacitor (1.1 by 1 um) in place of the MIM | 348 | 417 | 289 | 1.44 |
+| The same, with the slow node read by a PMOS against a weak NMOS load, so that it turns at VDD less the PMOS threshold | 384 | 453 | 331 | 1.37 |
+
+The kit's res_xhigh_po model carries a negative temperature coefficient, but a DC run of a 0.35 by 10 um resistor gave 73.5, 84.5 and 62.5 kOhm at the three corners, the same spread as res_high_po (10.9, 12.7 and 9.4 kOhm). The small MIM spreads 1.49 to 1 between ss and ff (9.25, 11.24 and 7.52 fF for 2 by 2 um, from the area and edge corners together), while an NMOS gate in inversion stays within 1 % (16.3, 16.2 and 16.4 fF). Reading the slow node at VDD less the PMOS threshold turns earlier when hot, which takes the RC part down to 1.19 to 1, but the four gates around it still spread 1.72 to 1 and no share of RC brings the sum under 1.125. A flat delay needs a reference that this two-inverter buffer does not have, so the present cell stays and the margin rows (refbd_margin, late_ref_margin) carry the requirement.
