@@ -13,9 +13,13 @@ from waveforms import read_wrdata  # noqa: E402
 NS = 1e-9
 PS = 1e-12
 
-# the runs of bench/divider.sp
+# the runs of bench/divider.sp, and that of bench/counter.sp
 STUCK = "divider_stuck.txt"
 RUN = "divider_run.txt"
+COUNT = "divider_count.txt"
+
+# INJ_EN in the main run: the rise at the start, then four drops near lock
+ENABLE_EDGES = 9
 
 # Edges closer than this to the start of a run belong to the ring's start-up.
 START = 3 * NS
@@ -280,10 +284,9 @@ def counter_errors(waves, clock="muxc", divided="divc", bits=("nc2", "nc1", "nc0
 
 
 def stuck_figures(waves):
-    """REFB stuck low: timeout, PFDRST at the timeout, REFLOST, DIV still running; then stuck high.
+    """REFB stuck low: timeout, REFLOST, DIV still running, and REFLOST cleared once INJ_EN falls.
 
-    INJ_EN rises, falls after the second timeout, and rises again with REFB
-    stuck high, which the watchdog must catch by the end of the run.
+    INJ_EN rises, and falls after the second timeout.
     """
     arms = armings(waves)
     if len(arms) < 2:
@@ -292,7 +295,8 @@ def stuck_figures(waves):
     timeouts = [need(first_after(sel_falls, sel), "SEL fall after an arming") for _, sel in arms[:2]]
     line_rise = need(last_before(waves.rises("line"), timeouts[0]), "LINE rise before the timeout")
     inj_fall = need(first_after(waves.falls("inj_en"), timeouts[1]), "INJ_EN fall after the second timeout")
-    inj_rise = need(first_after(waves.rises("inj_en"), inj_fall), "INJ_EN rise with REFB stuck high")
+    if inj_fall > waves.time[-1] - 1 * NS:
+        raise ValueError("the run ends less than 1 ns after INJ_EN falls")
     lost_rises = waves.rises("reflost")
     # REFLOST and SEL's fall both follow the second timeout, in either order
     early_lost = int(np.count_nonzero(lost_rises < timeouts[1] - 0.5 * NS))
@@ -303,8 +307,7 @@ def stuck_figures(waves):
     return {
         "sel_timeout_ns": (timeouts[0] - line_rise) / NS,
         "reflost": int(waves.high("reflost", inj_fall - 50 * PS)),
-        "reflost_cleared": int(not waves.high("reflost", inj_rise - 50 * PS)),
-        "reflost_stuck_high": int(waves.high("reflost", waves.time[-1])),
+        "reflost_cleared": int(not waves.high("reflost", waves.time[-1])),
         "div_gap_ns": float(np.max(np.diff(div_rises))) / NS,
     }, early_lost
 
@@ -325,19 +328,35 @@ def timeout_resets(waves):
     return delays
 
 
+def enable_phases(waves, refs, train):
+    """Phase of every INJ_EN edge after the first, in periods of train after the REFB rise before it."""
+    edges = np.sort(np.concatenate((waves.rises("inj_en"), waves.falls("inj_en"))))
+    if edges.size != ENABLE_EDGES:
+        raise ValueError(f"{edges.size} INJ_EN edges in the main run, {ENABLE_EDGES} expected")
+    period = float(np.mean(np.diff(train)))
+    return [(edge - need(last_before(refs, edge), "REFB rise before an INJ_EN edge")) / period
+            for edge in edges[1:]]
+
+
+def counter_figures(directory, vdd):
+    """The counter at 1.2 GHz, and REFLOST from its watchdog with REFB stuck high from enable."""
+    waves = Waves(read_wrdata(pathlib.Path(directory) / COUNT), vdd)
+    errors, checked, frequency = counter_errors(waves)
+    for n, count in checked.items():
+        if count == 0:
+            raise ValueError(f"no clean DIV period of the counter at N = {n}")
+    enable = need(first_after(waves.rises("injc"), 0), "INJ_EN rise in the counter run")
+    lost = first_after(waves.rises("lostc"), enable)
+    return {"count_mhz": frequency / 1e6, "count_errors": errors,
+            "reflost_stuck_high": int(waves.high("lostc", waves.time[-1])),
+            "reflost_stuck_high_ns": (lost - enable) / NS if lost is not None else -1}
+
+
 def figures(directory, vdd):
     directory = pathlib.Path(directory)
     stuck = Waves(read_wrdata(directory / STUCK), vdd)
     run = Waves(read_wrdata(directory / RUN), vdd)
     result = {}
-
-    # counter at 1.2 GHz
-    errors, checked, frequency = counter_errors(stuck)
-    for n, count in checked.items():
-        if count == 0:
-            raise ValueError(f"no clean DIV period of the counter at N = {n}")
-    result["count_mhz"] = frequency / 1e6
-    result["count_errors"] = errors
 
     # REFB stuck low
     stuck_result, early_lost = stuck_figures(stuck)
@@ -349,24 +368,30 @@ def figures(directory, vdd):
         raise ValueError("no SEL timeout found the PFD free, so its reset at the timeout is not seen")
     result["pfdrst_timeout_ps"] = max(resets) / PS
 
-    # REFB pulses of the main run: one alone, three of the train, then five placed
+    # REFB pulses of the main run: one alone, two of the fast train, two near lock, five placed,
+    # five more near lock
     refs = run.rises("refb")
     refs = refs[refs > 0.3 * NS]
-    if refs.size != 9:
-        raise ValueError(f"{refs.size} REFB rises in the main run, 9 expected")
+    if refs.size != 15:
+        raise ValueError(f"{refs.size} REFB rises in the main run, 15 expected")
     first = need(arming_before(run, refs[1], 6 * NS), "first arming before the train")
     result["first_wait_ns"] = (refs[1] - first[0]) / NS
-    result.update(normal_arming(run, refs[3]))
+    result.update(normal_arming(run, refs[4]))
 
     # late reference, and the one 0.5 ns early that must be skipped
-    offsets, margin, missed = late_reference(run, refs[[4, 5, 7, 8]])
+    offsets, margin, missed = late_reference(run, refs[[5, 6, 8, 9]])
     result["late_ref_cases"] = len(offsets)
     result["late_ref_offset_min_ps"] = min(offsets) / PS
     result["late_ref_offset_max_ps"] = max(offsets) / PS
     result["late_ref_margin_ps"] = margin / PS
     result["late_ref_up_missed"] = missed
-    skipped = not any(refs[6] - 0.1 * NS < sel < refs[6] + 1.5 * NS for _, sel in armings(run))
+    skipped = not any(refs[7] - 0.1 * NS < sel < refs[7] + 1.5 * NS for _, sel in armings(run))
     result["early_ref_skipped"] = int(skipped)
+
+    # INJ_EN dropped near lock, at phases across the reference period
+    phases = enable_phases(run, refs, refs[10:])
+    result["enable_phase_min"] = min(phases)
+    result["enable_phase_max"] = max(phases)
 
     # EARLY and WIDE events against the REFB rise before them
     events = np.concatenate((run.rises("early"), run.rises("wide")))
@@ -391,7 +416,10 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     if "SIGNOFF_VDD" not in os.environ:
         raise SystemExit("SIGNOFF_VDD is not set")
-    for name, value in figures(directory, float(os.environ["SIGNOFF_VDD"])).items():
+    if sys.argv[1:] not in ([], ["counter"]):
+        raise SystemExit(f"unknown arguments {sys.argv[1:]}; give none, or counter")
+    measure = counter_figures if sys.argv[1:] == ["counter"] else figures
+    for name, value in measure(directory, float(os.environ["SIGNOFF_VDD"])).items():
         print(f"{name} = {value:.6g}")
 
 

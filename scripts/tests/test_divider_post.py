@@ -275,6 +275,79 @@ def test_counter_wrong_period():
     assert post.counter_errors(counter_run([4, 4, 4, 5, 5, 5, 5], wrong_at=5))[0] == 1
 
 
+def counter_bench(tmp_path, lost):
+    # every N from 4 to 8 three times on a 1.2 GHz clock, NSEL changing 0.2 ns before each new N,
+    # INJ_EN at 1 ns and REFLOST at the given times, written as wrdata
+    periods_n = [4, 4, 4, 5, 5, 5, 6, 6, 6, 7, 7, 7, 8, 8, 8]
+    clock = 0.8333
+    rises = np.arange(1, 400) * clock
+    div, k, starts = [], 0, []
+    for n in periods_n:
+        starts.append(rises[k])
+        div += [rises[k] + 0.05, rises[k] + 0.05 + 2 * clock]
+        k += n
+    toggles = [t for r in rises[:k + 2] for t in (r, r + clock / 2)]
+    bits = {name: [] for name in ("nc2", "nc1", "nc0")}
+    level = {name: 0 for name in bits}
+    for start, n, previous in zip(starts[1:], periods_n[1:], periods_n):
+        if n == previous:
+            continue
+        for shift, name in enumerate(("nc2", "nc1", "nc0")):
+            bit = (n - 4) >> (2 - shift) & 1
+            if bit != level[name]:
+                bits[name].append(start - 0.2)
+                level[name] = bit
+    run = waves(rises[k + 2], muxc=(0, toggles), divc=(0, div), injc=(0, [1.0]), lostc=(0, lost),
+                **{name: (0, times) for name, times in bits.items()})
+    names = ["muxc", "divc", "nc2", "nc1", "nc0", "injc", "lostc"]
+    table = np.column_stack([run.time] + [run.wave(name) for name in names])
+    header = "time " + " ".join(f"v({name})" for name in names)
+    np.savetxt(tmp_path / post.COUNT, table, header=header, comments="")
+
+
+def test_counter_figures(tmp_path):
+    counter_bench(tmp_path, [9.0])
+    result = post.counter_figures(tmp_path, VDD)
+
+    assert result["count_errors"] == 0
+    assert result["count_mhz"] == pytest.approx(1200, rel=1e-3)
+    assert result["reflost_stuck_high"] == 1
+    assert result["reflost_stuck_high_ns"] == pytest.approx(8, abs=1e-3)
+
+
+def test_counter_without_reflost(tmp_path):
+    counter_bench(tmp_path, [])
+    result = post.counter_figures(tmp_path, VDD)
+
+    assert result["reflost_stuck_high"] == 0
+
+
+def test_counter_file_missing(tmp_path):
+    with pytest.raises(OSError):
+        post.counter_figures(tmp_path, VDD)
+
+
+# INJ_EN edges against REFB
+
+def test_enable_phases():
+    # REFB every 10 ns from 10 ns, INJ_EN rising at 2 ns, then four drops
+    refs = np.arange(1, 9) * 10 * NS
+    drops = [11.4, 12.7, 23.9, 25.2, 36.4, 37.7, 49.3, 50.7]
+    run = waves(90, inj_en=(0, [2.0] + drops))
+
+    phases = post.enable_phases(run, refs, refs)
+
+    assert phases == pytest.approx([0.14, 0.27, 0.39, 0.52, 0.64, 0.77, 0.93, 0.07], abs=1e-3)
+
+
+def test_enable_phases_need_every_edge():
+    refs = np.arange(1, 9) * 10 * NS
+    run = waves(90, inj_en=(0, [2.0, 11.4, 12.7]))
+
+    with pytest.raises(ValueError, match="INJ_EN edges"):
+        post.enable_phases(run, refs, refs)
+
+
 # inputs
 
 def test_missing_vector():
@@ -297,20 +370,21 @@ def test_garbled_file(tmp_path):
         post.figures(tmp_path, VDD)
 
 
-# REFB stuck low, then stuck high
+# REFB stuck low
 
-def stuck_run(lost_early=False, div=tuple(12 + 10 * k for k in range(9))):
+def stuck_run(lost_early=False, div=tuple(12 + 10 * k for k in range(5)), lost=None, end=70):
     # armings at 20 and 35 ns, LINE rising 0.6 ns after each fall and SEL
     # timing out 4.5 ns later; REFLOST after the second, cleared once INJ_EN
-    # falls at 56 ns, and raised again with REFB stuck high
-    lost = [30.0, 57.0, 80.0] if lost_early else [40.0, 57.0, 80.0]
+    # falls at 56 ns
+    if lost is None:
+        lost = [30.0, 57.0] if lost_early else [40.0, 57.0]
     return waves(
-        100,
+        end,
         line=(1, [20.0, 20.6, 35.0, 35.6]),
         sel=(0, [20.15, 25.1, 35.15, 40.1]),
         pfdrst=(1, [20.3, 25.2, 35.3, 40.2]),
         reflost=(0, lost),
-        inj_en=(0, [2.0, 56.0, 60.0]),
+        inj_en=(0, [2.0, 56.0]),
         div=(0, [t for rise in div for t in (rise, rise + 2)]),
     )
 
@@ -321,9 +395,25 @@ def test_stuck_figures():
     assert result["sel_timeout_ns"] == pytest.approx(4.5, abs=1e-3)
     assert result["reflost"] == 1
     assert result["reflost_cleared"] == 1
-    assert result["reflost_stuck_high"] == 1
     assert result["div_gap_ns"] == pytest.approx(10, abs=1e-3)
     assert early == 0
+
+
+def test_reflost_not_cleared():
+    result, _ = post.stuck_figures(stuck_run(lost=[40.0]))
+
+    assert result["reflost_cleared"] == 0
+
+
+def test_reflost_not_raised():
+    result, _ = post.stuck_figures(stuck_run(lost=[]))
+
+    assert result["reflost"] == 0
+
+
+def test_stuck_run_ending_at_the_enable_fall_fails():
+    with pytest.raises(ValueError, match="ends"):
+        post.stuck_figures(stuck_run(lost=[40.0], end=56.5))
 
 
 # PFDRST at a timeout that finds the PFD free

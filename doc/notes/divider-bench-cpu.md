@@ -14,3 +14,11 @@ The second run's reference edges are placed from figures of the first: the free 
 With the cores shared with other work, `signoff sim` of the whole bench (ngspice and the post script) took 3.3 CPU minutes at tt_27c_1v80, 2.2 at ss_125c_1v71 and 3.5 at ff_m40c_1v89. Earlier runs of the same deck ranged from 2.7 to 3.2 minutes a corner, so the load of the machine moves these figures by a few tens of seconds. No run on an idle machine has been made.
 
 When the PFD's release moved to the end of an armed injection, the stuck run no longer had a timeout with the PFD free, so the main run was lengthened by one count cycle and 5 ns. `signoff sim` of the bench at tt_27c_1v80 then took 495 s of wall time, with four other benches running. Its CPU time from the final whole run is in the note on CPU time by bench.
+
+## Counter split off, ring at 800 MHz
+
+In the whole run of commit be36df6 the bench took about 8 CPU minutes a corner against the architecture's 3, and 4.0 to 4.6 minutes with fewer benches running (`signoff sim` at each corner on 2026-12-23, load 4 to 6). A 30 ns test of the main run at tt_27c_1v80 took 35.9 CPU seconds with the stand-alone counter in the deck and 19.4 without it. The counter sits still in the main run, yet it nearly doubled the main run's time. It is now a bench of its own (bench/counter.sp, rows counter_1g2 and counter_clock). The same deck holds the reference stuck high from enable, so the watchdog case (row reflost_stuck_high) moved there too and the stuck run ends at 56 ns instead of 80.
+
+The ring now runs at 800 MHz at every corner, as in lock at N = 8 (band 7, 5 and 4 at 1.07, 1.07 and 0.98 V with this bench's loads, 799 MHz at tt_27c_1v80), and the post script prints the free ring's frequency as ring_mhz. The ring still slows by about 20 % over its first 20 ns as the branch's mirror gate settles (design review K2), so the restart-to-arming time measured in the stuck run at about 25 ns is scaled to the period measured at 44 ns.
+
+The main run grew by the INJ_EN drops (note on INJ_EN dropped near lock) and by one reference edge, because at ff_m40c_1v89 the first two armings wait nearly the timeout and the PFD stays held until the fourth edge.
