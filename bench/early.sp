@@ -74,7 +74,7 @@ let high = 0.8*$sup
 * calibration: the ring's first LINE fall and rise after its start, then REFBD and SEL edges
 alter @vref[pulse] = [ 0 $&supply 2n 60p 60p 4.94n 10n ]
 alter @vselarm[pulse] = [ 0 $&supply 3.2n 60p 60p 0.3n 100n ]
-tran 1p 3.8n 0 2p
+tran 1p 4.4n 0 2p
 meas tran cal_fall when v(line)=$&half fall=1 td=0.8n
 meas tran cal_rise when v(line)=$&half rise=1 td=$&cal_fall
 meas tran cal_next when v(line)=$&half fall=1 td=$&cal_rise
