@@ -3,6 +3,9 @@ counter: ac_divider's TSPC counter clocked at 1.2 GHz, N stepped from 4 to 8, an
 * The reference is stuck high from the start and injection is enabled at 1 ns, so the watchdog must
 * raise REFLOST while the counter runs.
 
+* KLU and device bypass, as in the divider bench
+.option klu bypass=1
+
 vdd vdd 0 {vdd}
 
 * 1.2 GHz clock on MUX, and LINE from it

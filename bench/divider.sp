@@ -6,8 +6,9 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, ring at 800 MHz
 * KLU and device bypass halve the CPU time of the two runs.
 .option klu bypass=1
 
-* ring at 800 MHz with this bench's loads, as in lock at N = 8: band 7 (ss), 5 (tt) and 4 (ff)
-.param vctrl={vdd < 1.75 ? 1.07 : (vdd > 1.85 ? 0.98 : 1.07)}
+* ring at 800 MHz with this bench's loads, as in lock at N = 8: band 7 (ss) and 5 (tt) at 1.07 V,
+* band 4 (ff) at 0.98 V
+.param vctrl={vdd > 1.85 ? 0.98 : 1.07}
 
 * reference train from t0 with period pref until tstop, and a second one near lock
 .param t0=3n pref=10n tstop=10p

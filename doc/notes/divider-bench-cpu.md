@@ -22,3 +22,23 @@ In the whole run of commit be36df6 the bench took about 8 CPU minutes a corner a
 The ring now runs at 800 MHz at every corner, as in lock at N = 8 (band 7, 5 and 4 at 1.07, 1.07 and 0.98 V with this bench's loads, 799 MHz at tt_27c_1v80), and the post script prints the free ring's frequency as ring_mhz. The ring still slows by about 20 % over its first 20 ns as the branch's mirror gate settles (design review K2), so the restart-to-arming time measured in the stuck run at about 25 ns is scaled to the period measured at 44 ns.
 
 The main run grew by the INJ_EN drops (note on INJ_EN dropped near lock) and by one reference edge, because at ff_m40c_1v89 the first two armings wait nearly the timeout and the PFD stays held until the fourth edge.
+
+The counter deck also runs with KLU and device bypass. Rows and CPU time, before (`signoff sim` of commit 245ef20's bench) and now, each at one corner with five other workers sharing the 8 cores (load 4 to 8), on 2026-12-23:
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| select_delay (ps) | 168.7, 168.7 | 224.5, 225.9 | 131.8, 131.6 |
+| SEL timeout (ns) | 4.40, 4.40 | 5.83, 5.83 | 3.23, 3.23 |
+| fb_skew (ps) | 0.35, 1.20 | 1.05, 1.15 | -1.36, -0.77 |
+| mux_no_runt (ps) | 481.9, 409.2 | 508.9, 553.5 | 347.0, 366.2 |
+| refbd_margin (ps) | 63.1, 87.6 | 63.3, 62.5 | 48.6, 104.8 |
+| late_ref_margin (ps) | 223.2, 149.2 | 140.0, 202.4 | 149.9, 168.7 |
+| late-reference cases in 0 to 0.35 ns | 3, 4 | 2, 4 | 2, 4 |
+| pfdrst_at_timeout (ps) | 126.7, 127.6 | 167.8, 169.0 | 112.7, 112.5 |
+| late_ref_up | 0, 1 | 0, 1 | 0, 1 |
+| reflost, reflost_cleared, reflost_stuck_high | 1, 1, 1 both | 1, 1, 1 both | 1, 1, 1 both |
+| false REFLOST, early releases, held-flag errors, count errors | 0 both | 0 both | 0 both |
+| CPU minutes, bench before | 4.03 | 4.58 | 3.93 |
+| CPU minutes, divider and counter now | 2.32 and 0.72 | 2.59 and 0.71 | 2.67 and 0.74 |
+
+The margin rows moved with the ring's frequency and with the reference buffer's new delay (note on the REFBD delay), and the late-reference cases now reach 36 to 64 ps after the LINE fall. The narrowest MUX pulse now comes from an armed late-reference case, where the low half of MUX ends at REFBD, about d after REFB. late_ref_up misses for the reason in the note on the stale UP.
