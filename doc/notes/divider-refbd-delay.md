@@ -20,4 +20,6 @@ The window allows a spread of 1.125 to 1 between the corners, and every part of 
 | NMOS gate capacitor (1.1 by 1 um) in place of the MIM | 348 | 417 | 289 | 1.44 |
 | The same, with the slow node read by a PMOS against a weak NMOS load, so that it turns at VDD less the PMOS threshold | 384 | 453 | 331 | 1.37 |
 
-The kit's res_xhigh_po model carries a negative temperature coefficient, but a DC run of a 0.35 by 10 um resistor gave 73.5, 84.5 and 62.5 kOhm at the three corners, the same spread as res_high_po (10.9, 12.7 and 9.4 kOhm). The small MIM spreads 1.49 to 1 between ss and ff (9.25, 11.24 and 7.52 fF for 2 by 2 um, from the area and edge corners together), while an NMOS gate in inversion stays within 1 % (16.3, 16.2 and 16.4 fF). Reading the slow node at VDD less the PMOS threshold turns earlier when hot, which takes the RC part down to 1.19 to 1, but the four gates around it still spread 1.72 to 1 and no share of RC brings the sum under 1.125. A flat delay needs a reference that this two-inverter buffer does not have, so the present cell stays and the margin rows (refbd_margin, late_ref_margin) carry the requirement.
+The kit's res_xhigh_po model carries a negative temperature coefficient, but a DC run of a 0.35 by 10 um resistor gave 73.5, 84.5 and 62.5 kOhm at the three corners, the same spread as res_high_po (10.9, 12.7 and 9.4 kOhm). The small MIM spreads 1.49 to 1 between ss and ff (9.25, 11.24 and 7.52 fF for 2 by 2 um, from the area and edge corners together), while an NMOS gate in inversion stays within 1 % (16.3, 16.2 and 16.4 fF). Reading the slow node at VDD less the PMOS threshold turns earlier when hot, which takes the RC part down to 1.19 to 1, but the four gates around it still spread 1.72 to 1 and no share of RC brings the sum under 1.125. A flat delay needs a reference that this two-inverter buffer does not have, and the margin rows (refbd_margin, late_ref_margin) carry the requirement.
+
+The third attempt is now the cell all the same, because the fast corner needed a longer REFBD. With the ring at 800 MHz the divider bench armed a late-reference case with REFB 57 ps after the LINE fall at ff_m40c_1v89, and MUX's low half then ends at REFBD, 300.3 ps after it began, against the 300 ps of row mux_no_runt. With the new cell the same case (REFB 64 ps after the fall) gives 366 ps, and refbd_margin rises from 48 to 105 ps there (`signoff sim signoff/annularclock.toml divider --corner ff_m40c_1v89` on 2026-12-23). The buffer bench gives REFBD 0.387, 0.460 and 0.331 ns after REFB, with its edges unchanged (70, 83 and 62 ps rising), and REFBD now falls 0.15, 0.20 and 0.11 ns after REFB, since M14 clears SLOWN at once. The weak load draws current while REFB is high, about 14 uA more on average from the supply at tt_27c_1v80 in the scratch deck (buffer bench: 0.081 mW for the whole reference buffer).
