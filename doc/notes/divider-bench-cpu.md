@@ -42,3 +42,5 @@ The counter deck also runs with KLU and device bypass. Rows and CPU time, before
 | CPU minutes, divider and counter now | 2.32 and 0.72 | 2.59 and 0.71 | 2.67 and 0.74 |
 
 The margin rows moved with the ring's frequency and with the reference buffer's new delay (note on the REFBD delay), and the late-reference cases now reach 36 to 64 ps after the LINE fall. The narrowest MUX pulse now comes from an armed late-reference case, where the low half of MUX ends at REFBD, about d after REFB. late_ref_up misses for the reason in the note on the stale UP.
+
+These times are not steady. The same two decks at tt_27c_1v80, rerun about an hour later at the same load average of 5 and with the same figures to the last digit, took 4.14 and 1.02 CPU minutes instead of 2.32 and 0.72. A time from an idle machine is still wanted.
