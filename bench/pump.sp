@@ -1,8 +1,9 @@
 pump: injected-cycle error at the pump's balance point against the trim code
 
-* Band, pump code and lock voltage of the loop at N = 8 at each signoff corner, told apart by
-* the supply. The loop bench replaces this line with its own band, code and lock voltage.
-.param band={vdd < 1.75 ? 7 : vdd > 1.85 ? 4 : 5} icp={vdd < 1.75 ? 7 : vdd > 1.85 ? 2 : 3} vlock={vdd < 1.75 ? 1.00 : vdd > 1.85 ? 0.97 : 1.05}
+* Lock points, told apart by the supply: band, pump code, lock voltage and N of the loop at each
+* signoff corner, then the lock point of N = 4 at the typical corner (the n4_ names), which the
+* typical corner searches as well. The loop bench rewrites band, icp, vlock and n on this line.
+.param band={vdd < 1.75 ? 7 : vdd > 1.85 ? 4 : 6} icp={vdd < 1.75 ? 3 : vdd > 1.85 ? 2 : 3} vlock={vdd < 1.75 ? 1.00 : vdd > 1.85 ? 0.985 : 0.862} n=8 n4_band=1 n4_icp=2 n4_vlock=0.944
 
 * leaf cells of the ring and the divider that this testbench places on their own
 .include "$ROOT/build/xschem/ac_ring_decode.spice"
@@ -21,9 +22,8 @@ pump: injected-cycle error at the pump's balance point against the trim code
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference: REF_IN from a kit buffer, rising at 3.65 ns and 13.65 ns, so that REFBD rises
-* after about 4 ns and 14 ns, between the SEL edges below
-vref rsrc 0 pulse(0 {vdd} 3.65n 60p 60p 4.94n 10n)
+* reference: REF_IN from a kit buffer, one rising edge a run; the search may move it later
+vref rsrc 0 pulse(0 {vdd} 1.65n 60p 60p 4.94n 10n)
 xrefdrv rsrc vss vss vdd vdd refin sky130_fd_sc_hd__buf_2
 xrefbuf refin refb refbd vdd vss ac_refbuf
 * REFB to the divider's arming check and the controller
@@ -32,14 +32,14 @@ cw_refb refb vss 18f
 * sign detector on both mux inputs
 xearly line refbd sel vss early vdd vss ac_early
 
-* ring side: three ring cycles at 800 MHz around each reference edge, through the band's
-* starved stages at the lock voltage and the regenerator, so LINE has the ring's own edge.
-* The search below rewrites the source for each run.
+* ring side: the band's starved stages at the lock voltage and the regenerator, so LINE has the
+* ring's own edge. The search rewrites the source for each run with the one edge that the
+* injection replaces.
 vline lsrc 0 pwl(0 {vdd} 1 {vdd})
 xlinedrv lsrc vss vss vdd vdd s0 sky130_fd_sc_hd__buf_2
-vband2 band2 0 {vdd*floor(band/4)}
-vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband2 band2 0 0
+vband1 band1 0 0
+vband0 band0 0 0
 xdecode band2 band1 band0 selb7 selb6 selb5 selb4 selb3 selb2 selb1 selb0 vdd vss ac_ring_decode
 xbranch vctrl selb7 selb6 selb5 selb4 selb3 selb2 selb1 selb0 vp vn vdd vss ac_ring_branch
 xstage1 s0 s1 vp vn vdd vss ac_ring_stage
@@ -49,13 +49,12 @@ xstage4 s3 s4 vp vn vdd vss ac_ring_stage
 xstage5 s4 s5 vp vn vdd vss ac_ring_stage
 xregen s5 line vdd vss ac_ring_regen
 
-* SEL and the arming pulse on PFDRST as the divider gives them. SEL rises about 0.45 ns
-* before REFBD and falls after it, late enough for REFBD at the slow corner (about 4.35 ns),
-* and the pulse ends before either edge.
-vsel selsrc 0 pwl(0 0 3.6n 0 3.66n {vdd} 4.55n {vdd} 4.61n 0 13.6n 0 13.66n {vdd} 14.55n {vdd} 14.61n 0)
+* SEL and PFDRST as the divider gives them, rewritten for each run. PFDRST holds the PFD in
+* reset from the start and ends as the arming pulse does, after LINE's fall before the compared
+* edge. SEL rises after it and falls after REFBD.
+vsel selsrc 0 pwl(0 0 1 0)
 xseldrv selsrc vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
-vrst rstsrc 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0 3.5n 0 3.56n {vdd} 3.65n {vdd} 3.71n 0
-+ 13.5n 0 13.56n {vdd} 13.65n {vdd} 13.71n 0)
+vrst rstsrc 0 pwl(0 {vdd} 1 {vdd})
 xrstdrv rstsrc vss vss vdd vdd pfdrst sky130_fd_sc_hd__buf_2
 
 * mux with its loads: first stage, divider clock, output buffer
@@ -75,10 +74,10 @@ xfree line vdd vdd free vdd vss ac_divider_oai21
 xclrn line refbd vss clrn vdd vss ac_divider_aoi21
 xreflow vss refbd reflow vdd vss ac_divider_nor2
 
-* codes: ICP and TRIM, injection on
-vicp2 icp2 0 {vdd*floor(icp/4)}
-vicp1 icp1 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
-vicp0 icp0 0 {vdd*(icp-2*floor(icp/2))}
+* codes: ICP and TRIM, set by the search; injection on
+vicp2 icp2 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 0
 vt4 trim4 0 0
 vt3 trim3 0 0
 vt2 trim2 0 0
@@ -116,7 +115,7 @@ cw_s4 s4 vss 1.5f
 cw_s5 s5 vss 1.5f
 
 * VCTRL held at the lock voltage; the charge through this source is the measurement
-vctl vctrl 0 {vlock}
+vctl vctrl 0 0
 
 * The net charge is a small difference of large switching charges, so the truncation
 * error is held tight: with default settings the offsets moved by 5 ps at ff.
@@ -125,108 +124,244 @@ vctl vctrl 0 {vlock}
 * Under mismatch only the trim search is wanted (the offset after it): 1 in the samples' header.
 * The loop bench sets it to 1 as well, since it needs only the searched code.
 .csparam search_only = {MC_MM_SWITCH}
+.csparam lock_band = {band}
+.csparam lock_icp = {icp}
+.csparam lock_vctrl = {vlock}
+.csparam lock_n = {n}
+.csparam low_band = {n4_band}
+.csparam low_icp = {n4_icp}
+.csparam low_vctrl = {n4_vlock}
 
 .control
-* runs: code 16 with a wide bracket of two cycles, again with a narrow one, then every other
-* code in one cycle at the balance extrapolated from the codes before it (near1, near2)
-let order = vector(33)
-let near1 = vector(33)
-let near2 = vector(33)
-let k = 0
-while k < 15
-  let order[k + 2] = 17 + k
-  let near1[k + 2] = 17 + k
-  let near2[k + 2] = 16 + k
-  let k = k + 1
-end
+* Every code starts from its own operating point, so the up mirror has settled on the new code.
+* Its gate settles in about 9 ns, and a code changed inside one transient leaves a fifth of a
+* step in the next comparison. Each run holds one comparison, the LINE edge that the injection
+* replaces against one REFBD edge.
+
+* per case: balance and offset of each code, code order of the sweep
+let balance = vector(32)
+let injected = vector(32)
+let measured = vector(32)
+let order = vector(32)
 let k = 0
 while k < 16
-  let order[k + 17] = 15 - k
-  let near1[k + 17] = 15 - k
-  let near2[k + 17] = 16 - k
+  let order[k] = 16 + k
+  let order[k + 16] = 15 - k
   let k = k + 1
 end
-let order[0] = 16
-let order[1] = 16
-let near1[0] = 16
-let near2[0] = 16
-let near1[1] = 16
-let near2[1] = 16
-let near1[16] = 16
-let near2[16] = 17
-let injected = vector(32)
-let balance = vector(32)
 
-* LINE source: three ring cycles, falls (LINE rises) at -1.25, 0 and +1.25 ns
-let edge = vector(12)
-let level = vector(12)
-let k = 0
-while k < 3
-  let edge[4*k] = 1.25e-9*(k - 1)
-  let edge[4*k + 1] = 1.25e-9*(k - 1) + 60e-12
-  let edge[4*k + 2] = 1.25e-9*(k - 1) + 625e-12
-  let edge[4*k + 3] = 1.25e-9*(k - 1) + 685e-12
-  let level[4*k] = 1
-  let level[4*k + 1] = 0
-  let level[4*k + 2] = 0
-  let level[4*k + 3] = 1
-  let k = k + 1
-end
-let wave = vector(50)
+* one-element registers kept in the constant plot across runs
+let supply = 0
+let period = 0
+let refdelay = 0
+let refbd_at = 0
+let line_delay = 0
+let fall_delay = 0
+let slope = 0
+let code = 0
+let target = 0
+let shift = 0
+let charge = 0
+let line_at = 0
+let fb_skew = 0
+let mux_line = 0
+let mux_ref = 0
+let width_up = 0
+let width_dn = 0
+let previous_x = 0
+let previous_q = 0
+let have_previous = 0
+let runs = 0
+let low = 0
+let high = 0
+let best = 0
+let found = 0
+let wave = vector(30)
+let selwave = vector(14)
+let rstwave = vector(6)
 
-* bracket centre and half width, source-to-mux path, figures of code 16, charge slope, supply
-let state = vector(10)
-let state[0] = 0
-let state[1] = 40e-12
-let state[2] = 450e-12
-let state[3] = 450e-12
 op
-let state[9] = v(vdd)
+let supply[0] = v(vdd)
 destroy all
 setplot const
-let supply = state[9]
 
-* Under mismatch the codes run from 16 towards the change of sign only, as the controller's
-* calibration does, and stop at the first code past it; the others keep a large offset that is
-* never the best. The full sweep, for the range and the step, runs at the corners alone.
-let sweep = 1
-if search_only > 0
-  let sweep = 0
-end
-let k = 0
-while k < 32
-  let injected[k] = 1e6
-  let k = k + 1
+* cases: the loop's lock point, then at the typical corner the lock point of N = 4
+let cases = 1
+if search_only = 0
+  if abs(supply - 1.8) < 0.02
+    let cases = 2
+  end
 end
 
-let run = 0
-while run < 33
-  let code = order[run]
-  let measure = 1
-  if sweep = 0
-    if run >= 2
-      if run < 17
-        if injected[16] > 0
-          let measure = 0
-        end
-        if run > 2
-          if injected[code - 1] >= 0
-            let measure = 0
-          end
-        end
-      else
-        if injected[16] < 0
-          let measure = 0
-        end
-        if run > 17
-          if injected[code + 1] <= 0
-            let measure = 0
+let case = 0
+while case < cases
+  if case = 0
+    let case_band = lock_band
+    let case_icp = lock_icp
+    let case_vctrl = lock_vctrl
+    let case_n = lock_n
+  else
+    let case_band = low_band
+    let case_icp = low_icp
+    let case_vctrl = low_vctrl
+    let case_n = 4
+  end
+  let period[0] = 10e-9/case_n
+  let b2 = supply*floor(case_band/4)
+  let b1 = supply*(floor(case_band/2) - 2*floor(case_band/4))
+  let b0 = supply*(case_band - 2*floor(case_band/2))
+  alter vband2 dc = $&b2
+  alter vband1 dc = $&b1
+  alter vband0 dc = $&b0
+  let i2 = supply*floor(case_icp/4)
+  let i1 = supply*(floor(case_icp/2) - 2*floor(case_icp/4))
+  let i0 = supply*(case_icp - 2*floor(case_icp/2))
+  alter vicp2 dc = $&i2
+  alter vicp1 dc = $&i1
+  alter vicp0 dc = $&i0
+  alter vctl dc = $&case_vctrl
+  alter vt4 dc = $&supply
+  alter vt3 dc = 0
+  alter vt2 dc = 0
+  alter vt1 dc = 0
+  alter vt0 dc = 0
+
+  * calibration with SEL low: REFBD's edge, the delays from the LINE source to LINE, and from
+  * LINE through the mux
+  let refdelay[0] = 1.65e-9
+  let wave[0] = 0
+  let wave[1] = supply
+  let wave[2] = 0.6e-9
+  let wave[3] = supply
+  let wave[4] = 0.66e-9
+  let wave[5] = 0
+  let wave[6] = 0.6e-9 + period/2
+  let wave[7] = 0
+  let wave[8] = 0.66e-9 + period/2
+  let wave[9] = supply
+  let cal = wave[0,9]
+  alter @vline[pwl] = [ $&cal ]
+  alter @vsel[pwl] = [ 0 0 1 0 ]
+  alter @vrst[pwl] = [ 0 $&supply 1 $&supply ]
+  let rise = refdelay
+  alter @vref[pulse] = [ 0 $&supply $&rise 60e-12 60e-12 4.94e-9 10e-9 ]
+  tran 20p 6n 0 100p
+  let half = supply/2
+  meas tran cal_ref when v(refbd)=$&half rise=1
+  meas tran cal_line when v(line)=$&half rise=1
+  meas tran cal_fall when v(line)=$&half fall=1
+  meas tran cal_mux when v(mux)=$&half rise=1
+  let refbd_at[0] = cal_ref
+  let line_delay[0] = cal_line - 0.63e-9
+  let fall_delay[0] = cal_fall - 0.63e-9 - period/2
+  let mux_line[0] = cal_mux - cal_line
+  destroy all
+  setplot const
+
+  * The source's edge and the arming below must come after the start, so a slow band moves the
+  * reference later. A ring cycle before the compared edge moved the balance by 0.05 to 0.1 ps
+  * at tt_27c_1v80, the same at every code, so the runs leave it out.
+  let arm = refbd_at - period/2 + fall_delay - line_delay
+  let late = 0.4e-9 - (refbd_at - line_delay - 100e-12)
+  if 0.3e-9 - arm > late
+    let late = 0.3e-9 - arm
+  end
+  if late > 0
+    let refdelay[0] = refdelay + late
+    let refbd_at[0] = refbd_at + late
+    let arm = arm + late
+  end
+  let stop = refbd_at + 1.0e-9
+  let rise = refdelay
+  alter @vref[pulse] = [ 0 $&supply $&rise 60e-12 60e-12 4.94e-9 10e-9 ]
+
+  * arming at LINE's fall half a ring period before the edge
+  let rstwave[0] = 0
+  let rstwave[1] = supply
+  let rstwave[2] = arm + 0.22e-9
+  let rstwave[3] = supply
+  let rstwave[4] = arm + 0.28e-9
+  let rstwave[5] = 0
+  let rst = rstwave[0,5]
+  alter @vrst[pwl] = [ $&rst ]
+  let selwave[0] = 0
+  let selwave[1] = 0
+  let selwave[2] = arm + 0.17e-9
+  let selwave[3] = 0
+  let selwave[4] = arm + 0.23e-9
+  let selwave[5] = supply
+  let selwave[6] = refbd_at + 0.32e-9
+  let selwave[7] = supply
+  let selwave[8] = refbd_at + 0.38e-9
+  let selwave[9] = 0
+  let sw = selwave[0,9]
+  alter @vsel[pwl] = [ $&sw ]
+
+  let k = 0
+  while k < 32
+    let measured[k] = 0
+    let balance[k] = 0
+    let injected[k] = 0
+    let k = k + 1
+  end
+  let sweep = 1
+  if search_only > 0
+    let sweep = 0
+  end
+  if case > 0
+    let sweep = 0
+  end
+
+  let shift[0] = 0
+
+  * bisection state: codes known below zero (low) and at or above it (high)
+  let low[0] = -1
+  let high[0] = 32
+  let slope[0] = 0
+  let step_index = 0
+  let searching = 1
+
+  while searching > 0
+    if sweep > 0
+      let code[0] = order[step_index]
+    else
+      let code[0] = floor((low + high + 1)/2)
+    end
+
+    * first guess from the codes measured so far
+    let guess = 0
+    let nearest = -1
+    let second = -1
+    let k = 0
+    while k < 32
+      if measured[k] > 0
+        if nearest < 0
+          let nearest = k
+        else
+          if abs(k - code) < abs(nearest - code)
+            let second = nearest
+            let nearest = k
+          else
+            if second < 0
+              let second = k
+            else
+              if abs(k - code) < abs(second - code)
+                let second = k
+              end
+            end
           end
         end
       end
+      let k = k + 1
     end
-  end
-  if measure = 1
+    if nearest >= 0
+      let guess = balance[nearest] - 2.5e-12*(code - nearest)
+      if second >= 0
+        let guess = balance[nearest] + (balance[nearest] - balance[second])*(code - nearest)/(nearest - second)
+      end
+    end
+
+    * trim bits
     let r = code
     let c4 = floor(r/16)
     let r = r - 16*c4
@@ -247,112 +382,186 @@ while run < 33
     alter vt1 dc = $&v1
     alter vt0 dc = $&v0
 
-    * LINE falls of the source for the two reference edges at 4 and 14 ns
-    let f1 = 4e-9 + state[0] - state[1] - state[2]
-    let f2 = 14e-9 + state[0] + state[1] - state[3]
-    let wave[0] = 0
-    let wave[1] = supply
-    let k = 0
-    while k < 12
-      let wave[2*k + 2] = f1 + edge[k]
-      let wave[2*k + 3] = level[k]*supply
-      let wave[2*k + 26] = f2 + edge[k]
-      let wave[2*k + 27] = level[k]*supply
+    * runs at this code until the net charge moves LINE by less than 0.2 ps: the first code
+    * takes a second run 20 ps away for the charge slope, every other one a secant when needed
+    let target[0] = guess
+    let have_previous[0] = 0
+    let limit = 0.5e-12
+    if code = 16
+      let limit = 0.2e-12
+    end
+    let runs[0] = 0
+    let converged = 0
+    while converged = 0
+      let f = refbd_at + target - shift - line_delay - 30e-12
+      let wave[0] = 0
+      let wave[1] = supply
+      let wave[2] = f
+      let wave[3] = supply
+      let wave[4] = f + 60e-12
+      let wave[5] = 0
+      let edge = wave[0,5]
+      alter @vline[pwl] = [ $&edge ]
+      tran 20p $&stop 0 100p
+
+      let half = supply/2
+      let window_start = arm + 0.4e-9
+      * meas integ resamples the current and scatters the charge by about 15 aC (0.3 ps), so the
+      * charge is integrated over the simulator's own time points
+      let charge_wave = integ(i(vctl))
+      meas tran q_start find charge_wave at=$&window_start
+      let q = charge_wave[length(charge_wave) - 1] - q_start
+      meas tran t_ref when v(refbd)=$&half rise=1
+      meas tran t_line when v(line)=$&half rise=1
+      meas tran t_fb when v(fb)=$&half rise=1
+      meas tran t_fbref when v(fbref)=$&half rise=1
+      meas tran t_mux_ref when v(mux)=$&half rise=1
+      meas tran w_up trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
+      meas tran w_dn trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
+      let charge[0] = q
+      let line_at[0] = t_line - t_ref
+      let fb_skew[0] = t_fb - t_fbref
+      let mux_ref[0] = t_mux_ref - t_ref
+      let width_up[0] = w_up
+      let width_dn[0] = w_dn
+      destroy all
+      setplot const
+      let runs[0] = runs + 1
+
+      * LINE lands a little off its placement after the ring cycle before it, the same at every code
+      let shift[0] = line_at - target + shift
+
+      * charge slope: the global one, or a secant at this code when the runs are far enough
+      * apart for the charge scatter (about 0.1 ps) not to matter
+      let local = slope
+      if have_previous > 0
+        if abs(line_at - previous_x) > 2e-12
+          let local = (charge - previous_q)/(line_at - previous_x)
+          if abs(line_at - previous_x) > 5e-12
+            let slope[0] = local
+          end
+        end
+      end
+      if slope = 0
+        let next = line_at + 20e-12
+      else
+        * one run at a good guess is enough: its error is the correction times the error of the
+        * slope, which is under a tenth when the guess comes from the neighbouring codes
+        let correction = -charge/local
+        if abs(correction) < limit
+          let converged = 1
+          let balance[code] = line_at + correction
+          let injected[code] = (mux_ref - mux_line - line_at - correction)*1e12
+          let measured[code] = 1
+          if code = 16
+            let state_skew = (fb_skew + correction)*1e12
+            let state_reset = (width_up + width_dn)*0.5e12
+            let state_mux = (mux_ref - mux_line)*1e12
+          end
+        end
+        if abs(correction) > 100e-12
+          let correction = 100e-12*correction/abs(correction)
+        end
+        let next = line_at + correction
+      end
+      let previous_x[0] = line_at
+      let previous_q[0] = charge
+      let have_previous[0] = 1
+      let target[0] = next
+      if runs > 8
+        echo pump search: no balance at code $&code after 8 runs
+        quit 1
+      end
+    end
+
+    let offset_k = injected[code]
+    if case = 0
+      echo offset_c{$&code}_ps = $&offset_k
+    else
+      echo n4_offset_c{$&code}_ps = $&offset_k
+    end
+
+    * next code: every code in the sweep, the change of sign in the search
+    if sweep > 0
+      let step_index = step_index + 1
+      if step_index > 31
+        let searching = 0
+      end
+    else
+      if injected[code] < 0
+        let low[0] = code
+      else
+        let high[0] = code
+      end
+      if high - low < 2
+        let searching = 0
+      end
+    end
+  end
+
+  * best code: the smaller error across the change of sign, or the end code without one
+  let found[0] = 1
+  if low < 0
+    let best[0] = 0
+    let found[0] = 0
+  else
+    if high > 31
+      let best[0] = 31
+      let found[0] = 0
+    else
+      let best[0] = low
+      if abs(injected[high]) < abs(injected[low])
+        let best[0] = high
+      end
+    end
+  end
+  if sweep > 0
+    let best[0] = 0
+    let k = 1
+    while k < 32
+      if abs(injected[k]) < abs(injected[best])
+        let best[0] = k
+      end
       let k = k + 1
     end
-    alter @vline[pwl] = [ $&wave ]
-    if run < 2
-      tran 20p 21n 0 100p
-    else
-      tran 20p 11n 0 100p
-    end
-
-    * charge, LINE against REFBD, the injected MUX period against the ring's, FB against FBREF
-    let half = supply/2
-    meas tran q1 integ i(vctl) from=1n to=11n
-    meas tran x1 trig v(refbd) val=$&half rise=1 td=1n targ v(line) val=$&half rise=2 td=1n
-    meas tran m1 when v(mux)=$&half rise=2 td=1n
-    meas tran m2 when v(mux)=$&half rise=3 td=1n
-    meas tran p1 trig v(fbref) val=$&half rise=1 td=1n targ v(fb) val=$&half rise=1 td=1n
-    let e1 = 1.25e-9 - (m2 - m1)
-    let x0 = x1 - q1/state[7]
-    let p0 = p1 + x0 - x1
-    let e0 = e1 - (x0 - x1)
-    let state[2] = x1 - (f1 - 4e-9)
-
-    * two cycles: balance by interpolation, and the charge slope for the single-cycle runs
-    if run < 2
-      meas tran q2 integ i(vctl) from=11n to=21n
-      meas tran x2 trig v(refbd) val=$&half rise=1 td=11n targ v(line) val=$&half rise=2 td=11n
-      meas tran m3 when v(mux)=$&half rise=2 td=11n
-      meas tran m4 when v(mux)=$&half rise=3 td=11n
-      meas tran p2 trig v(fbref) val=$&half rise=1 td=11n targ v(fb) val=$&half rise=1 td=11n
-      meas tran wup trig v(up) val=$&half rise=1 td=1n targ v(up) val=$&half fall=1 td=1n
-      meas tran wdn trig v(dn) val=$&half rise=1 td=11n targ v(dn) val=$&half fall=1 td=11n
-      meas tran dr trig v(refbd) val=$&half rise=1 td=1n targ v(mux) val=$&half rise=2 td=1n
-      meas tran dl trig v(line) val=$&half rise=3 td=1n targ v(mux) val=$&half rise=3 td=1n
-      let e2 = 1.25e-9 - (m4 - m3)
-      let share = q1/(q1 - q2)
-      let x0 = x1 + share*(x2 - x1)
-      let e0 = e1 + share*(e2 - e1)
-      let p0 = p1 + share*(p2 - p1)
-      let state[3] = x2 - (f2 - 14e-9)
-      let state[7] = (q2 - q1)/(x2 - x1)
-      let state[4] = (wup + wdn)*0.5e12
-      let state[5] = p0*1e12
-      let state[6] = (dr - dl)*1e12
-    end
-    let injected[code] = e0*1e12
-    let balance[code] = x0
-    let offset_k = injected[code]
-    echo offset_c{$&code}_ps = $&offset_k
-    destroy all
-    setplot const
-
-    * next run at the balance extrapolated from the nearest two codes, 5 ps either side at code 16
-    let index1 = near1[run]
-    let index2 = near2[run]
-    let state[0] = 2*balance[index1] - balance[index2]
-    let state[1] = 5e-12
   end
-  let run = run + 1
-end
+  let untrimmed = injected[16]
+  let trimmed = abs(injected[best])
+  let chosen = best
 
-* best code, range and largest step
-let untrimmed = injected[16]
-let best = 0
-let k = 1
-while k < 32
-  if abs(injected[k]) < abs(injected[best])
-    let best = k
-  end
-  let k = k + 1
-end
-let trimmed = abs(injected[best])
-echo offset_untrimmed_ps = $&untrimmed
-echo offset_trimmed_ps = $&trimmed
-echo trim_code = $&best
-let reset_delay = state[4]
-let pfd_skew = state[5]
-let mux_skew = state[6]
-echo reset_delay_ps = $&reset_delay
-echo pfd_skew_untrimmed_ps = $&pfd_skew
-echo mux_skew_ps = $&mux_skew
-if sweep = 1
-  let lo = injected[0] - untrimmed
-  let hi = injected[31] - untrimmed
-  let step = 0
-  let k = 1
-  while k < 32
-    let d = abs(injected[k] - injected[k-1])
-    if d > step
-      let step = d
+  if case = 0
+    echo offset_untrimmed_ps = $&untrimmed
+    echo offset_trimmed_ps = $&trimmed
+    echo trim_code = $&chosen
+    echo reset_delay_ps = $&state_reset
+    echo pfd_skew_untrimmed_ps = $&state_skew
+    echo mux_skew_ps = $&state_mux
+    if sweep > 0
+      let lo = injected[0] - untrimmed
+      let hi = injected[31] - untrimmed
+      let largest = 0
+      let k = 1
+      while k < 32
+        let d = abs(injected[k] - injected[k-1])
+        if d > largest
+          let largest = d
+        end
+        let k = k + 1
+      end
+      echo trim_range_lo_ps = $&lo
+      echo trim_range_hi_ps = $&hi
+      echo trim_step_ps = $&largest
     end
-    let k = k + 1
+  else
+    * no change of sign within the codes prints -1, as the controller's trim_fail
+    if found = 0
+      let chosen = -1
+    end
+    echo n4_offset_untrimmed_ps = $&untrimmed
+    echo n4_offset_trimmed_ps = $&trimmed
+    echo n4_trim_code = $&chosen
   end
-  echo trim_range_lo_ps = $&lo
-  echo trim_range_hi_ps = $&hi
-  echo trim_step_ps = $&step
+  let case = case + 1
 end
 .endc
 

@@ -92,7 +92,13 @@ def pump_trim(folder, header, netlist, band, icp, v_lock):
     chosen = [number for number, line in enumerate(body) if line.startswith(".param band=")]
     if len(chosen) != 1:
         raise SimulationError("the pump bench has no single .param line for band, code and lock voltage")
-    body[chosen[0]] = f".param band={band} icp={icp} vlock={v_lock:.4f}"
+    # the line also holds the bench's own lock point of N = 4, which is left as it is
+    line = body[chosen[0]]
+    for name, value in (("band", band), ("icp", icp), ("vlock", f"{v_lock:.4f}"), ("n", N)):
+        line, count = re.subn(rf"(?<=\s){name}=(\{{[^}}]*\}}|\S+)", f"{name}={value}", line)
+        if count != 1:
+            raise SimulationError(f"the pump bench's .param line has no single {name}")
+    body[chosen[0]] = line
     # only the searched code is needed here: the search stops at the change of sign
     search = [number for number, line in enumerate(body) if line.startswith(".csparam search_only")]
     if len(search) != 1:
