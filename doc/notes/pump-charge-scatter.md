@@ -1,0 +1,9 @@
+# Scatter of the pump bench's charge
+
+The pump bench finds each code's balance from the net charge through the VCTRL source over one comparison. That charge is a few attocoulombs left over from UP and DN pulses of about 8 fC each, so a small error in it moves the balance a long way (one picosecond is about 30 to 46 aC at the lock points' pump currents).
+
+The bench read the charge with `meas tran ... integ i(vctl)`. A grid of LINE positions 2 ps apart at code 16, tt_27c_1v80, gave charge steps of 43 to 126 aC where about 93 were expected, and two runs with LINE at the same place to 1 fs, placed from slightly different source times, differed by 32 aC (0.7 ps). The same waveforms integrated by the trapezoid rule over the simulator's own time points gave steps of 93.5, 96.2 and 95.1 aC, so the scatter came from the measure and not from the simulation. `meas integ` does not integrate over the time points as they are.
+
+The bench now integrates with `let charge_wave = integ(i(vctl))` and takes the difference from the start of the window. On a grid 0.7 ps apart the charge slope then reads 45.3 to 51.6 aC/ps, a scatter of about 3 aC, or 0.07 ps in a balance. The old bench's steps between adjacent codes carried the larger scatter: its 1.95 to 2.69 ps on the source side at tt_27c_1v80 alternated from code to code.
+
+What is left comes from the Newton tolerance. The same grid gave 46.6, 46.3, 46.9, 47.2, 45.8 and 46.0 aC/ps with reltol=1e-5, and was no smoother with 3e-5. reltol=1e-5 takes 2.3 times the time points (1678 against about 730 a run), which the bench's budget cannot carry, so it keeps reltol=1e-4. The largest step of 31 is therefore read about 0.2 to 0.3 ps high when the steps are otherwise even. These grids were run outside signoff on the deck of the run folder, one ngspice run each.
