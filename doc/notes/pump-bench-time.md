@@ -1,0 +1,36 @@
+# Pump bench time
+
+The pump bench finds, for each trim code, where LINE must sit against REFBD for the pump's net charge over one comparison to be zero, and reads the injected-cycle error there. At the corners it does this for all 32 codes (rows trim_step, trim_range_high and trim_range_low), and under mismatch it bisects over the codes as the controller's calibration does (row pump_offset_mismatch). The architecture gives it 2 CPU minutes a corner and 1 a sample. In the whole run of commit be36df6 the corners took 9.8 to 14.2 minutes and each sample 4 to 7.
+
+## How a code is measured
+
+Every code starts from its own operating point and runs one comparison: REFBD's edge, the LINE edge that the injection replaces through the band's stages at the lock voltage, the arming pulse on PFDRST and SEL before it, and the PFD and pump after them. The run stops 1 ns after REFBD. The first run at code 16 sits where LINE and REFBD coincide, the second 20 ps later, and their secant gives the charge slope. Every other code starts at the balance extrapolated from the two nearest measured codes, and one run is enough when its Newton correction is under 0.5 ps (0.2 ps at code 16). Otherwise the code gets a secant of its own. A calibration run before each lock point measures REFBD's edge and the LINE delays, so the first guess needs no assumed delay (note on the pump search at the lock point of N = 4).
+
+We tried one transient with the code changed between reference cycles first. The up mirror's gate settles with a time constant of about 9 ns, so the first comparison after a change still carried a fifth of the step and the second 7 % of it (tt_27c_1v80, code 16 to 17, charge 1.52, 1.40, 1.33 and 1.34 × 10⁻¹⁶ C in the four cycles after the change). Three cycles a code would have cost more than a fresh operating point, which costs 0.1 s.
+
+Three cuts came from runs outside signoff on the deck of the run folder, at tt_27c_1v80:
+
+| Cut | Time points a run | Effect on the balance |
+|---|---|---|
+| the old deck (three ring cycles, 11 ns, reference fall included) | about 1170 | |
+| one ring cycle before the edge, stop 1.3 ns after REFBD | about 730 | |
+| the same, stop 1 ns after REFBD | about 640 | |
+| no LINE fall after the compared edge | about 610 | 0.01 to 0.09 ps, no trend over 8 codes |
+| no ring cycle before the edge | about 390 | 0.05 to 0.10 ps, the same at codes 16, 17 and 18 |
+
+The ring cycle before the edge changes LINE's edge only, which every code sees alike, so the steps and the range do not move with it. LINE's delay through the mux, which the injected-cycle error needs, now comes from the calibration run. trtol stays 1: trtol=2 moved the step between codes 17 and 18 by 0.07 ps and the default moved it by 1.3 ps.
+
+## CPU time
+
+From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER` (user plus system time), on 2026-12-23 with the eight cores shared by other work (load average 6 to 8):
+
+| Run | Before | After |
+|---|---|---|
+| tt_27c_1v80, full sweep | 5.3 min (old deck, this machine, same day) | 2.8 min, with the lock point of N = 4 |
+| ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min |
+| ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min |
+| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min |
+
+The new figures are for the pump of commit 3c5d85b. The slow and fast corners ran side by side with `-j 1` and `--out` folders of their own. The typical corner ran with its 8 samples under `-j 2`, which took 465 s of user and system time in all, and the times of the corner (165 s) and of each sample (31 to 44 s) are read from the times of its command file and its log, which is close to CPU time for a single ngspice run. With the first loop's pump the same bench took 155, 118 and 189 s at tt, ss and ff on the same day.
+
+The typical corner also searches the lock point of N = 4, which takes about half a minute of its figure. The corners remain over the 2 minutes that the architecture gives them while the machine is this loaded, by up to 45 s, and a sample is within its minute. Each run costs about 390 time points, so the remaining lever is fewer runs, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off.

@@ -1,0 +1,41 @@
+# Trim step and range, three attempts
+
+The rows trim_step (3 ps or less) and trim_range_high (30 ps or more) are read by the pump bench from all 32 codes at each corner. A diode code m (below 16) adds m up-diode units and cuts the up current to S/(D + m) of the down current, and a source code k (above 16) adds k up-source units for (S + k)/D. While REF leads at the balance (UP is the longer pulse), the offset moves by the DN pulse's effective width over S for each diode unit. While FB leads (DN is the longer pulse), it moves by the UP pulse's effective width over D for each source unit. Where a code sits on the other side, the steps shrink with the square of the current ratio. At code 16 REF leads by 11.9 to 18.7 ps at the three corners, so the first source codes are on the compressed side.
+
+The PFD's reset delay, read as the mean width of UP and DN at code 16's balance, is 307.5, 352.0 and 257.6 ps at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, a spread of 1.37 to 1. That is inside the 1.5 to 1 that the architecture asks for, so the PFD was left alone.
+
+Every figure below is from `signoff sim signoff/annularclock.toml pump --corner CORNER --samples 0` on 2026-12-23, with the bench that integrates the charge over the time points (note on the charge scatter) and the lock points band 6, ICP 3, 0.862 V (tt), band 7, ICP 3, 1.00 V (ss) and band 4, ICP 2, 0.985 V (ff). Steps are given as the mean of the diode side and of the source side, then the largest.
+
+| Pump | Corner | Diode steps | Source steps | trim_step | trim_range_low | trim_range_high |
+|---|---|---|---|---|---|---|
+| first loop (D = S = 110) | tt | not kept | not kept | 2.69 | −40.50 | 34.77 |
+| | ss | 3.02 | 2.77 | 3.27 | −48.34 | 41.54 |
+| | ff | 2.24 | 1.87 | 2.58 | −35.90 | 27.98 |
+| 1: D = 116, S = 122 | ss | 2.75 | 2.62 | 3.13 | −43.95 | 39.24 |
+| | ff | 1.97 | 1.76 | 2.28 | −31.44 | 26.40 |
+| 2: diode units 0.9 of 1/110 | ss | 2.84 | 2.77 | 3.07 | −45.43 | 41.54 |
+| | ff | 2.17 | 1.87 | 2.44 | −34.64 | 28.04 |
+| 3: diode units 0.88, source units 1.08 | tt | 2.39 | 2.41 | 2.53 | −38.17 | 36.19 |
+| | ss | 2.81 | 2.90 | 3.11 | −44.87 | 43.49 |
+| | ff | 2.16 | 1.92 | 2.43 | −34.50 | 28.76 |
+
+The typical corner was run only for the first pump and the third attempt.
+
+1. More base units, with six more in the up source than in the up diode, brought REF's lead at code 16 to 2.3 ps (ss) and 1.8 ps (ff), so every source code sits where FB leads. The source steps got smaller, not larger: at ff the UP pulse's effective width with FB leading works out at about 204 ps, against 240 ps for the DN pulse with REF leading.
+2. Diode units of 0.9 of the old current took the diode side at ss from 3.02 to 2.84 ps, only 6 % instead of 10 %, and left the source side alone.
+3. Source units 8 % stronger moved the source steps at ff by only 2.6 % (1.87 to 1.92 ps), while they moved those at ss by 4.7 %. Something other than the unit current sets the source steps at ff.
+
+The diode side behaves as a current trim should, with a spread of 2.81/2.16 = 1.30 over the corners. The source side at ff does not: the offset moves less than the charge that a unit adds. To see why, the first loop's pump was run twice at code 16 (REF leading) and at code 28 (FB leading) at each corner, with LINE 4 ps apart near the balance, outside signoff on the deck of the run folder. The charge slope is given per ps of LINE and divided by the pump current at code 16, and the PFD's gain is the change of UP's width less DN's over the change of FB − FBREF:
+
+| Corner | Code | FB − FBREF (ps) | Charge slope over pump current | PFD gain |
+|---|---|---|---|---|
+| tt_27c_1v80 | 16 | 9.4 to 13.5 | 1.23 | 1.15 |
+| | 28 | −18.7 to −14.6 | 1.20 | 1.12 |
+| ss_125c_1v71 | 16 | 17.7 to 21.7 | 1.17 | 1.13 |
+| | 28 | −15.6 to −11.6 | 1.15 | 1.06 |
+| ff_m40c_1v89 | 16 | 12.1 to 16.2 | 1.18 | 1.17 |
+| | 28 | −12.0 to −8.1 | 1.29 | 1.18 |
+
+Every step is the charge of one unit divided by this slope. The PFD stretches the skew it is given by 6 to 18 %, and with FB leading the pump adds 8 to 10 % more at every corner. The gain with FB leading is 1.06 at ss and 1.18 at ff, so the source steps spread by 11 % more over the corners than the unit charge does, which is the difference between the two sides. By this arithmetic, a PFD gain of 1.06 at ff as at ss would take the source steps at ff from 1.92 to about 2.14 ps, 32 ps over 15 codes, with the steps at ss unchanged. The largest step also reads about 0.2 to 0.3 ps high from the charge scatter that reltol=1e-4 leaves (note on the charge scatter), which is most of the miss at ss.
+
+Both rows stay in signoff/pending with the third attempt's figures, which is the pump now in xschem/ac_cpump.sch.
