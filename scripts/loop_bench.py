@@ -85,6 +85,16 @@ def reference(edges, vdd):
     return f"vrefsrc refsrc 0 pwl({text})"
 
 
+def lock_point_line(line, **values):
+    """The pump bench's .param line with these parameters set. The line also holds the bench's own lock point
+    of N = 4 (n4_band and the others), which is left as it is."""
+    for name, value in values.items():
+        line, count = re.subn(rf"(?<=\s){name}=(\{{[^}}]*\}}|\S+)", f"{name}={value}", line)
+        if count != 1:
+            raise SimulationError(f"the pump bench's .param line has no single {name}")
+    return line
+
+
 def pump_trim(folder, header, netlist, band, icp, v_lock):
     """The pump bench's own trim search, rerun here on this corner's netlist at the lock voltage."""
     body = (ROOT / "bench" / "pump.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
@@ -92,13 +102,7 @@ def pump_trim(folder, header, netlist, band, icp, v_lock):
     chosen = [number for number, line in enumerate(body) if line.startswith(".param band=")]
     if len(chosen) != 1:
         raise SimulationError("the pump bench has no single .param line for band, code and lock voltage")
-    # the line also holds the bench's own lock point of N = 4, which is left as it is
-    line = body[chosen[0]]
-    for name, value in (("band", band), ("icp", icp), ("vlock", f"{v_lock:.4f}"), ("n", N)):
-        line, count = re.subn(rf"(?<=\s){name}=(\{{[^}}]*\}}|\S+)", f"{name}={value}", line)
-        if count != 1:
-            raise SimulationError(f"the pump bench's .param line has no single {name}")
-    body[chosen[0]] = line
+    body[chosen[0]] = lock_point_line(body[chosen[0]], band=band, icp=icp, vlock=f"{v_lock:.4f}", n=N)
     # only the searched code is needed here: the search stops at the change of sign
     search = [number for number, line in enumerate(body) if line.startswith(".csparam search_only")]
     if len(search) != 1:
