@@ -177,7 +177,7 @@ let high = 0
 let best = 0
 let found = 0
 let wave = vector(30)
-let selwave = vector(14)
+let selwave = vector(10)
 let rstwave = vector(6)
 
 op
@@ -382,8 +382,9 @@ while case < cases
     alter vt1 dc = $&v1
     alter vt0 dc = $&v0
 
-    * runs at this code until the net charge moves LINE by less than 0.2 ps: the first code
-    * takes a second run 20 ps away for the charge slope, every other one a secant when needed
+    * runs at this code until the net charge moves LINE by less than 0.5 ps (0.2 ps at code 16):
+    * the first code takes a second run 20 ps away for the charge slope, every other one a secant
+    * when needed
     let target[0] = guess
     let have_previous[0] = 0
     let limit = 0.5e-12
@@ -428,7 +429,7 @@ while case < cases
       setplot const
       let runs[0] = runs + 1
 
-      * LINE lands a little off its placement after the ring cycle before it, the same at every code
+      * LINE lands a little off the calibrated placement, by the same amount at every code
       let shift[0] = line_at - target + shift
 
       * charge slope: the global one, or a secant at this code when the runs are far enough
@@ -445,8 +446,8 @@ while case < cases
       if slope = 0
         let next = line_at + 20e-12
       else
-        * one run at a good guess is enough: its error is the correction times the error of the
-        * slope, which is under a tenth when the guess comes from the neighbouring codes
+        * One run at a good guess is enough. Its error is the correction times the error of the
+        * slope, which moves by up to 15 % over the codes.
         let correction = -charge/local
         if abs(correction) < limit
           let converged = 1
@@ -454,9 +455,9 @@ while case < cases
           let injected[code] = (mux_ref - mux_line - line_at - correction)*1e12
           let measured[code] = 1
           if code = 16
-            let state_skew = (fb_skew + correction)*1e12
-            let state_reset = (width_up + width_dn)*0.5e12
-            let state_mux = (mux_ref - mux_line)*1e12
+            let skew_untrimmed = (fb_skew + correction)*1e12
+            let reset_width = (width_up + width_dn)*0.5e12
+            let mux_skew = (mux_ref - mux_line)*1e12
           end
         end
         if abs(correction) > 100e-12
@@ -533,9 +534,9 @@ while case < cases
     echo offset_untrimmed_ps = $&untrimmed
     echo offset_trimmed_ps = $&trimmed
     echo trim_code = $&chosen
-    echo reset_delay_ps = $&state_reset
-    echo pfd_skew_untrimmed_ps = $&state_skew
-    echo mux_skew_ps = $&state_mux
+    echo reset_delay_ps = $&reset_width
+    echo pfd_skew_untrimmed_ps = $&skew_untrimmed
+    echo mux_skew_ps = $&mux_skew
     if sweep > 0
       let lo = injected[0] - untrimmed
       let hi = injected[31] - untrimmed

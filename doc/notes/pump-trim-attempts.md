@@ -4,7 +4,7 @@ The rows trim_step (3 ps or less) and trim_range_high (30 ps or more) are read b
 
 The PFD's reset delay, read as the mean width of UP and DN at code 16's balance, is 307.5, 352.0 and 257.6 ps at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, a spread of 1.37 to 1. That is inside the 1.5 to 1 that the architecture asks for, so the PFD was left alone.
 
-Every figure below is from `signoff sim signoff/annularclock.toml pump --corner CORNER --samples 0` on 2026-12-23, with the bench that integrates the charge over the time points (note on the charge scatter) and the lock points band 6, ICP 3, 0.862 V (tt), band 7, ICP 3, 1.00 V (ss) and band 4, ICP 2, 0.985 V (ff). Steps are given as the mean of the diode side and of the source side, then the largest.
+Every figure below is from `signoff sim signoff/annularclock.toml pump --corner CORNER --samples 0` on 2026-12-23, with the bench that integrates the charge over the time points (note on the scatter of the pump bench's charge) and the lock points band 6, ICP 3, 0.862 V (tt), band 7, ICP 3, 1.00 V (ss) and band 4, ICP 2, 0.985 V (ff). Steps are given as the mean of the diode side and of the source side, then the largest.
 
 | Pump | Corner | Diode steps | Source steps | trim_step | trim_range_low | trim_range_high |
 |---|---|---|---|---|---|---|
@@ -36,6 +36,6 @@ The diode side behaves as a current trim should, with a spread of 2.81/2.16 = 1.
 | ff_m40c_1v89 | 16 | 12.1 to 16.2 | 1.18 | 1.17 |
 | | 28 | −12.0 to −8.1 | 1.29 | 1.18 |
 
-Every step is the charge of one unit divided by this slope. The PFD stretches the skew it is given by 6 to 18 %, and with FB leading the pump adds 8 to 10 % more at every corner. The gain with FB leading is 1.06 at ss and 1.18 at ff, so the source steps spread by 11 % more over the corners than the unit charge does, which is the difference between the two sides. By this arithmetic, a PFD gain of 1.06 at ff as at ss would take the source steps at ff from 1.92 to about 2.14 ps, 32 ps over 15 codes, with the steps at ss unchanged. The largest step also reads about 0.2 to 0.3 ps high from the charge scatter that reltol=1e-4 leaves (note on the charge scatter), which is most of the miss at ss.
+Every step is the charge of one unit divided by this slope. The PFD stretches the skew it is given by 6 to 18 %, and with FB leading the pump adds 8 to 10 % more at every corner. The gain with FB leading is 1.06 at ss and 1.18 at ff, so the source steps spread by 11 % more over the corners than the unit charge does, which is the difference between the two sides. By this arithmetic, a PFD gain of 1.06 at ff as at ss would take the source steps at ff from 1.92 to about 2.14 ps, 32 ps over 15 codes, with the steps at ss unchanged. The largest step also reads about 0.2 to 0.3 ps high from the charge scatter that reltol=1e-4 leaves (note on the scatter of the pump bench's charge), which is most of the miss at ss.
 
 Both rows stay in signoff/pending with the third attempt's figures, which is the pump now in xschem/ac_cpump.sch.
