@@ -407,8 +407,8 @@ while case < cases
 
       let half = supply/2
       let window_start = arm + 0.4e-9
-      * meas integ resamples the current and scatters the charge by about 15 aC (0.3 ps), so the
-      * charge is integrated over the simulator's own time points
+      * meas integ differed from the trapezoid over the time points by up to about 15 aC (0.3 ps),
+      * so the charge is integrated over the simulator's own time points
       let charge_wave = integ(i(vctl))
       meas tran q_start find charge_wave at=$&window_start
       let q = charge_wave[length(charge_wave) - 1] - q_start

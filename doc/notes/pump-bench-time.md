@@ -22,15 +22,15 @@ The ring cycle before the edge changes LINE's edge only, which every code sees a
 
 ## CPU time
 
-From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER` (user plus system time), on 2026-12-23 with the eight cores shared by other work (load average 6 to 8):
+From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER` (user plus system time), on 2026-12-23 with the eight cores shared by other work (load average 4 to 8). The pump of commit 3c5d85b was run twice with the same figures, and the CPU time of the same run changed by up to 2.4 times between the two:
 
-| Run | Before | After |
-|---|---|---|
-| tt_27c_1v80, full sweep | 5.3 min (old deck, this machine, same day) | 2.8 min, with the lock point of N = 4 |
-| ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min |
-| ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min |
-| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min |
+| Run | Before (old deck) | First run | Second run |
+|---|---|---|---|
+| tt_27c_1v80, full sweep and the lock point of N = 4 | 5.3 min (this machine, same day, without N = 4) | 2.8 min | 5.1 min |
+| ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min | 3.1 min |
+| ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min | 5.3 min |
+| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min | about 0.9 min |
 
-The new figures are for the pump of commit 3c5d85b. The slow and fast corners ran side by side with `-j 1` and `--out` folders of their own. The typical corner ran with its 8 samples under `-j 2`, which took 465 s of user and system time in all, and the times of the corner (165 s) and of each sample (31 to 44 s) are read from the times of its command file and its log, which is close to CPU time for a single ngspice run. With the first loop's pump the same bench took 155, 118 and 189 s at tt, ss and ff on the same day.
+The slow and fast corners ran one after the other or side by side, each with its own `--out` folder. The typical corner ran with its 8 samples, which took 465 s of user and system time in all in the first run and 746 s in the second. The corner's own time is read from the times of its command file and its log (165 and 304 s), which is close to CPU time for a single ngspice run, and a sample's time is the rest divided by 8. With the first loop's pump the bench took 155, 118 and 189 s at tt, ss and ff earlier the same day.
 
-The typical corner also searches the lock point of N = 4, which takes about half a minute of its figure. The corners remain over the 2 minutes that the architecture gives them while the machine is this loaded, by up to 45 s, and a sample is within its minute. Each run costs about 390 time points, so the remaining lever is fewer runs, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off.
+The typical corner's search at the lock point of N = 4 takes about a fifth of its figure. On this shared machine the corners stay over the 2 minutes that the architecture gives them, and in the slower period a sample was just under its minute. Each run costs about 390 time points, so the remaining lever is fewer runs, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off.

@@ -2,7 +2,7 @@
 
 The pump bench finds each code's balance from the net charge through the VCTRL source over one comparison. That charge is a few attocoulombs left over from UP and DN pulses of about 8 fC each, so a small error in it moves the balance a long way (one picosecond is about 30 to 46 aC at the lock points' pump currents).
 
-The bench read the charge with `meas tran ... integ i(vctl)`. A grid of LINE positions 2 ps apart at code 16, tt_27c_1v80, gave charge steps of 43 to 126 aC where about 93 were expected, and two runs with LINE at the same place to 1 fs, placed from slightly different source times, differed by 32 aC (0.7 ps). The same waveforms integrated by the trapezoid rule over the simulator's own time points gave steps of 93.5, 96.2 and 95.1 aC, so the scatter came from the measure and not from the simulation. `meas integ` does not integrate over the time points as they are.
+The bench read the charge with `meas tran ... integ i(vctl)`. A grid of LINE positions 2 ps apart at code 16, tt_27c_1v80, gave charge steps of 43 to 126 aC where about 93 were expected, and two runs with LINE at the same place to 1 fs, placed from slightly different source times, differed by 32 aC (0.7 ps). In a second grid of four runs, the trapezoid rule over the simulator's own time points (from `wrdata`) gave steps of 93.5, 96.2 and 95.1 aC where `meas integ` read 92.2, 80.0 and 72.7 aC from the same runs, so the scatter came from the measure and not from the simulation.
 
 The bench now integrates with `let charge_wave = integ(i(vctl))` and takes the difference from the start of the window. On a grid 0.7 ps apart the charge slope then reads 45.3 to 51.6 aC/ps, a scatter of about 3 aC, or 0.07 ps in a balance. The old bench's steps between adjacent codes carried the larger scatter: its 1.95 to 2.69 ps on the source side at tt_27c_1v80 alternated from code to code.
 
