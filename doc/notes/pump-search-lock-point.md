@@ -15,3 +15,5 @@ The lock point of N = 4 (band 1, ICP 2 from the controller's table, 0.944 V) sit
 ## Results
 
 `signoff sim signoff/annularclock.toml pump --corner tt_27c_1v80 --samples 0` on 2026-12-23, with the first loop's pump, gave an offset of −18.6 ps at code 16 and code 24 with 0.02 ps at the lock point of N = 4. LINE trailed its source by 1.16 ns there, against 0.61 ns in band 6 at 0.862 V.
+
+Two lock points at the ends of the tuning range were searched at tt_27c_1v80 outside signoff, on the deck of the run folder of commit 42154c1 with its `.param` line edited and search_only set. Band 0 at 0.60 V with N = 4 (LINE 1.91 ns after its source) found code 15 with 1.89 ps, and band 7 at 1.25 V with N = 8 found code 28 with 0.28 ps.
