@@ -226,6 +226,22 @@ while case < cases
   alter vt1 dc = 0
   alter vt0 dc = 0
 
+  * Every code of the sweep at the corners runs with reltol=1e-5. With 1e-4 the Newton tolerance
+  * scatters each code's balance by about 0.1 ps, which reads the largest of 31 steps 0.2 ps high.
+  * The searches keep 1e-4, which takes less than half the time.
+  let sweep = 1
+  if search_only > 0
+    let sweep = 0
+  end
+  if case > 0
+    let sweep = 0
+  end
+  if sweep > 0
+    option reltol=1e-5
+  else
+    option reltol=1e-4
+  end
+
   * calibration with SEL low: REFBD's edge, the delays from the LINE source to LINE, and from
   * LINE through the mux
   let refdelay[0] = 1.65e-9
@@ -304,14 +320,6 @@ while case < cases
     let injected[k] = 0
     let k = k + 1
   end
-  let sweep = 1
-  if search_only > 0
-    let sweep = 0
-  end
-  if case > 0
-    let sweep = 0
-  end
-
   let shift[0] = 0
 
   * bisection state: codes known below zero (low) and at or above it (high)
