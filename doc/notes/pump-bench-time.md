@@ -22,15 +22,15 @@ The ring cycle before the edge changes LINE's edge only, which every code sees a
 
 ## CPU time
 
-From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER` (user plus system time), on 2026-12-23 with the eight cores shared by other work (load average 4 to 8). The pump of commit 3c5d85b was run twice with the same figures, and the CPU time of the same run changed by up to 2.4 times between the two:
+From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER` (user plus system time), on 2026-12-23 with the eight cores shared by other work (load average 4 to 8). The pump is that of commit 3c5d85b in every column after the first. With every run at reltol=1e-4 it was run twice with the same figures, and the CPU time of the same run changed by up to 2.4 times between the two. The last column is the bench as committed, with the sweep at reltol=1e-5 (note on the scatter of the pump bench's charge):
 
-| Run | Before (old deck) | First run | Second run |
-|---|---|---|---|
-| tt_27c_1v80, full sweep and the lock point of N = 4 | 5.3 min (this machine, same day, without N = 4) | 2.8 min | 5.1 min |
-| ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min | 3.1 min |
-| ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min | 5.3 min |
-| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min | about 0.9 min |
+| Run | Old deck | reltol=1e-4, first run | reltol=1e-4, second run | Sweep at reltol=1e-5 |
+|---|---|---|---|---|
+| tt_27c_1v80, full sweep and the lock point of N = 4 | 5.3 min (this machine, same day, without N = 4) | 2.8 min | 5.1 min | 6.1 min |
+| ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min | 3.1 min | 4.7 min |
+| ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min | 5.3 min | 5.6 min |
+| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min | about 0.9 min | not rerun, its search is unchanged |
 
-The slow and fast corners ran one after the other or side by side, each with its own `--out` folder. The typical corner ran with its 8 samples, which took 465 s of user and system time in all in the first run and 746 s in the second. The corner's own time is read from the times of its command file and its log (165 and 304 s), which is close to CPU time for a single ngspice run, and a sample's time is the rest divided by 8. With the first loop's pump the bench took 155, 118 and 189 s at tt, ss and ff earlier the same day.
+The corners ran one after the other or side by side, each with its own `--out` folder. In the runs at reltol=1e-4 the typical corner ran with its 8 samples, which took 465 s of user and system time in all in the first run and 746 s in the second. The corner's own time is read from the times of its command file and its log (165 and 304 s), which is close to CPU time for a single ngspice run, and a sample's time is the rest divided by 8. With the first loop's pump the bench took 155, 118 and 189 s at tt, ss and ff earlier the same day, all at reltol=1e-4.
 
-The typical corner's search at the lock point of N = 4 takes about a fifth of its figure. On this shared machine the corners stay over the 2 minutes that the architecture gives them, and in the slower period a sample was just under its minute. Each run costs about 390 time points, so the remaining lever is fewer runs, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off.
+The typical corner's search at the lock point of N = 4 takes about half a minute of its figure. A sample is within its minute, but the corners are 2.3 to 3 times over the 2 minutes that the architecture gives them, because the sweep needs reltol=1e-5 for a largest step that is not read high by 0.2 ps. Each run costs about 390 time points at 1e-4 and about 2.3 times that at 1e-5, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off, so the remaining lever is the number of codes that the corner rows need.

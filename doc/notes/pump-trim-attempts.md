@@ -38,4 +38,12 @@ The diode side behaves as a current trim should, with a spread of 2.81/2.16 = 1.
 
 Every step is the charge of one unit divided by this slope. The PFD stretches the skew it is given by 6 to 18 %, and with FB leading the pump adds 8 to 10 % more at every corner. The gain with FB leading is 1.06 at ss and 1.18 at ff, so the source steps spread by 11 % more over the corners than the unit charge does, which is the difference between the two sides. By this arithmetic, a PFD gain of 1.06 at ff as at ss would take the source steps at ff from 1.92 to about 2.14 ps, 32 ps over 15 codes, with the steps at ss unchanged. The largest step also reads about 0.2 to 0.3 ps high from the charge scatter that reltol=1e-4 leaves (note on the scatter of the pump bench's charge), which is most of the miss at ss.
 
-Both rows stay in signoff/pending with the third attempt's figures, which is the pump now in xschem/ac_cpump.sch.
+The pump of the third attempt is the one now in xschem/ac_cpump.sch. After these attempts the sweep at the corners moved to reltol=1e-5 (note on the scatter of the pump bench's charge), and `signoff sim signoff/annularclock.toml pump --corner CORNER --samples 0` then gave, with the same pump:
+
+| Corner | Diode steps | Source steps | trim_step | trim_range_low | trim_range_high |
+|---|---|---|---|---|---|
+| tt_27c_1v80 | 2.40 | 2.40 | 2.54 | −38.36 | 36.04 |
+| ss_125c_1v71 | 2.82 | 2.89 | 2.97 | −45.04 | 43.41 |
+| ff_m40c_1v89 | 2.17 | 1.92 | 2.33 | −34.74 | 28.82 |
+
+trim_step now holds at every corner, by 0.03 ps at ss. trim_range_high still misses at ff and stays in signoff/pending with these figures.
