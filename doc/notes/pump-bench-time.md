@@ -4,11 +4,11 @@ The pump bench finds, for each trim code, where LINE must sit against REFBD for 
 
 ## How a code is measured
 
-Every code starts from its own operating point and runs one comparison: REFBD's edge, the LINE edge that the injection replaces through the band's stages at the lock voltage, the arming pulse on PFDRST and SEL before it, and the PFD and pump after them. The run stops 1 ns after REFBD. The first run at code 16 sits where LINE and REFBD coincide, the second 20 ps later, and their secant gives the charge slope. Every other code starts at the balance extrapolated from the two nearest measured codes, and one run is enough when its Newton correction is under 0.5 ps (0.2 ps at code 16). Otherwise the code gets a secant of its own. A calibration run before each lock point measures REFBD's edge and the LINE delays, so the first guess needs no assumed delay (note on the pump search at the lock point of N = 4).
+Every code starts from its own operating point and runs one comparison: REFBD's edge, the LINE edge that the injection replaces through the band's stages at the lock voltage, the arming pulse on PFDRST and SEL before it, and the PFD and pump after them. The run stops 1 ns after REFBD. The first run at code 16 sits where LINE and REFBD coincide, the second 20 ps later, and their secant gives the charge slope. Every other code starts at the balance extrapolated from the two nearest measured codes, and one run is enough when its Newton correction is under 0.5 ps (0.2 ps at code 16). The sweep at the corners runs at reltol=1e-5 and the searches at 1e-4 (note on the scatter of the pump bench's charge). Otherwise the code gets a secant of its own. A calibration run before each lock point measures REFBD's edge and the LINE delays, so the first guess needs no assumed delay (note on the pump search at the lock point of N = 4).
 
 We tried one transient with the code changed between reference cycles first. The up mirror's gate settles with a time constant of about 9 ns, so the first comparison after a change still carried a fifth of the step and the second 7 % of it (tt_27c_1v80, code 16 to 17, charge 1.52, 1.40, 1.33 and 1.34 × 10⁻¹⁶ C in the four cycles after the change). Three cycles a code would have cost more than a fresh operating point, which costs 0.1 s.
 
-Three cuts came from runs outside signoff on the deck of the run folder, at tt_27c_1v80:
+The cuts came from runs outside signoff on the deck of the run folder, at tt_27c_1v80:
 
 | Cut | Time points a run | Effect on the balance |
 |---|---|---|
@@ -18,7 +18,7 @@ Three cuts came from runs outside signoff on the deck of the run folder, at tt_2
 | no LINE fall after the compared edge | about 610 | 0.01 to 0.09 ps, no trend over 8 codes |
 | no ring cycle before the edge | about 390 | 0.05 to 0.10 ps, the same at codes 16, 17 and 18 |
 
-The ring cycle before the edge changes LINE's edge only, which every code sees alike, so the steps and the range do not move with it. LINE's delay through the mux, which the injected-cycle error needs, now comes from the calibration run. trtol stays 1: trtol=2 moved the step between codes 17 and 18 by 0.07 ps and the default moved it by 1.3 ps.
+The ring cycle before the edge changes LINE's edge only, which every code sees alike, so the steps and the range do not move with it. The run cannot stop much earlier than 1 ns after REFBD: at code 0 UP ends 0.74 ns after REFBD at tt_27c_1v80 and 0.90 ns at ss_125c_1v71, and a stop at 0.8 ns moved code 0 by 0.5 ps at tt. After 1 ns the charge still drifts by 11 to 15 aC up to 2.2 ns at ss, but that tail is nearly the same at every code (4 aC more at code 0 than at code 16), so it moves the offsets together by about 0.3 ps and the steps by less than 0.01 ps. LINE's delay through the mux, which the injected-cycle error needs, now comes from the calibration run. trtol stays 1: trtol=2 moved the step between codes 17 and 18 by 0.07 ps and the default moved it by 1.3 ps.
 
 ## CPU time
 

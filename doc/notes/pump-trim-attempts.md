@@ -4,7 +4,7 @@ The rows trim_step (3 ps or less) and trim_range_high (30 ps or more) are read b
 
 The PFD's reset delay, read as the mean width of UP and DN at code 16's balance, is 307.5, 352.0 and 257.6 ps at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, a spread of 1.37 to 1. That is inside the 1.5 to 1 that the architecture asks for, so the PFD was left alone.
 
-Every figure below is from `signoff sim signoff/annularclock.toml pump --corner CORNER --samples 0` on 2026-12-23, with the bench that integrates the charge over the time points (note on the scatter of the pump bench's charge) and the lock points band 6, ICP 3, 0.862 V (tt), band 7, ICP 3, 1.00 V (ss) and band 4, ICP 2, 0.985 V (ff). Those of tt and ff are the loop bench's in the whole run of be36df6. The loop has no lock point at ss yet (its band search fails there), so ss keeps 1.00 V and takes ICP 3, the controller's table entry for band 7, where the bench used ICP 7 before. Steps are given as the mean of the diode side and of the source side, then the largest.
+Every figure in the first table is from `signoff sim signoff/annularclock.toml pump --corner CORNER --samples 0` on 2026-12-23, with the bench that integrates the charge over the time points at reltol=1e-4 (note on the scatter of the pump bench's charge) and the lock points band 6, ICP 3, 0.862 V (tt), band 7, ICP 3, 1.00 V (ss) and band 4, ICP 2, 0.985 V (ff). Those of tt and ff are the loop bench's in the whole run of be36df6. The loop has no lock point at ss yet (its band search fails there), so ss keeps 1.00 V and takes ICP 3, the controller's table entry for band 7, where the bench used ICP 7 before. Steps are given as the mean of the diode side and of the source side, then the largest.
 
 | Pump | Corner | Diode steps | Source steps | trim_step | trim_range_low | trim_range_high |
 |---|---|---|---|---|---|---|
