@@ -29,8 +29,8 @@ From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNE
 | tt_27c_1v80, full sweep and the lock point of N = 4 | 5.3 min (this machine, same day, without N = 4) | 2.8 min | 5.1 min | 6.1 min |
 | ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min | 3.1 min | 4.7 min |
 | ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min | 5.3 min | 5.6 min |
-| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min | about 0.9 min | not rerun, its search is unchanged |
+| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min | about 0.9 min | about 0.4 min |
 
-The corners ran one after the other or side by side, each with its own `--out` folder. In the runs at reltol=1e-4 the typical corner ran with its 8 samples, which took 465 s of user and system time in all in the first run and 746 s in the second. The corner's own time is read from the times of its command file and its log (165 and 304 s), which is close to CPU time for a single ngspice run, and a sample's time is the rest divided by 8. With the first loop's pump the bench took 155, 118 and 189 s at tt, ss and ff earlier the same day, all at reltol=1e-4.
+The corners ran one after the other or side by side, each with its own `--out` folder. In the runs at reltol=1e-4 the typical corner ran with its 8 samples, which took 465 s of user and system time in all in the first run and 746 s in the second. The corner's own time is read from the times of its command file and its log (165 and 304 s), which is close to CPU time for a single ngspice run, and a sample's time is the rest divided by 8. With the first loop's pump the bench took 155, 118 and 189 s at tt, ss and ff earlier the same day, all at reltol=1e-4. The typical corner with its 8 samples as committed took 497 s in all, 301 s of it the corner, and gave the same figures as the corner's own run (368 s) and as the samples of the runs at 1e-4.
 
 The typical corner's search at the lock point of N = 4 takes about half a minute of its figure. A sample is within its minute, but the corners are 2.3 to 3 times over the 2 minutes that the architecture gives them, because the sweep needs reltol=1e-5 for a largest step that is not read high by 0.2 ps. Each run costs about 390 time points at 1e-4 and about 2.3 times that at 1e-5, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off, so the remaining lever is the number of codes that the corner rows need.
