@@ -1,0 +1,36 @@
+# Pump bench time
+
+The pump bench finds, for each trim code, where LINE must sit against REFBD for the pump's net charge over one comparison to be zero, and reads the injected-cycle error there. At the corners it does this for all 32 codes (rows trim_step, trim_range_high and trim_range_low), and under mismatch it bisects over the codes as the controller's calibration does (row pump_offset_mismatch). The architecture gives it 2 CPU minutes a corner and 1 a sample. In the whole run of commit be36df6 the corners took 9.8 to 14.2 minutes and each sample 4 to 7.
+
+## How a code is measured
+
+Every code starts from its own operating point and runs one comparison: REFBD's edge, the LINE edge that the injection replaces through the band's stages at the lock voltage, the arming pulse on PFDRST and SEL before it, and the PFD and pump after them. The run stops 1 ns after REFBD. The first run at code 16 sits where LINE and REFBD coincide, the second 20 ps later, and their secant gives the charge slope. Every other code starts at the balance extrapolated from the two nearest measured codes, and one run is enough when its Newton correction is under 0.5 ps (0.2 ps at code 16). The sweep at the corners runs at reltol=1e-5 and the searches at 1e-4 (note on the scatter of the pump bench's charge). Otherwise the code gets a secant of its own. A calibration run before each lock point measures REFBD's edge and the LINE delays, so the first guess needs no assumed delay (note on the pump search at the lock point of N = 4).
+
+We tried one transient with the code changed between reference cycles first. The up mirror's gate settles with a time constant of about 9 ns, so the first comparison after a change still carried a fifth of the step and the second 7 % of it (tt_27c_1v80, code 16 to 17, charge 1.52, 1.40, 1.33 and 1.34 × 10⁻¹⁶ C in the four cycles after the change). Three cycles a code would have cost more than a fresh operating point, which costs 0.1 s.
+
+The cuts came from runs outside signoff on the deck of the run folder, at tt_27c_1v80:
+
+| Cut | Time points a run | Effect on the balance |
+|---|---|---|
+| the old deck (three ring cycles, 11 ns, reference fall included) | about 1170 | |
+| one ring cycle before the edge, stop 1.3 ns after REFBD | about 730 | |
+| the same, stop 1 ns after REFBD | about 640 | |
+| no LINE fall after the compared edge | about 610 | 0.01 to 0.09 ps, no trend over 8 codes |
+| no ring cycle before the edge | about 390 | 0.05 to 0.10 ps, the same at codes 16, 17 and 18 |
+
+The ring cycle before the edge changes LINE's edge only, which every code sees alike, so the steps and the range do not move with it. The run cannot stop much earlier than 1 ns after REFBD: at code 0 UP ends 0.74 ns after REFBD at tt_27c_1v80 and 0.90 ns at ss_125c_1v71, and a stop at 0.8 ns moved code 0 by 0.5 ps at tt. After 1 ns the charge still drifts by 11 to 15 aC up to 2.2 ns at ss, but that tail is nearly the same at every code (4 aC more at code 0 than at code 16), so it moves the offsets together by about 0.3 ps and the steps by less than 0.01 ps. LINE's delay through the mux, which the injected-cycle error needs, now comes from the calibration run. trtol stays 1: trtol=2 moved the step between codes 17 and 18 by 0.07 ps and the default moved it by 1.3 ps.
+
+## CPU time
+
+From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER` (user plus system time), on 2026-12-23 with the eight cores shared by other work (load average 4 to 8). The pump is that of commit 3c5d85b in every column after the first. With every run at reltol=1e-4 it was run twice with the same figures, and the CPU time of the same run changed by up to 2.4 times between the two. The last column is the bench as committed, with the sweep at reltol=1e-5 (note on the scatter of the pump bench's charge):
+
+| Run | Old deck | reltol=1e-4, first run | reltol=1e-4, second run | Sweep at reltol=1e-5 |
+|---|---|---|---|---|
+| tt_27c_1v80, full sweep and the lock point of N = 4 | 5.3 min (this machine, same day, without N = 4) | 2.8 min | 5.1 min | 6.1 min |
+| ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min | 3.1 min | 4.7 min |
+| ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min | 5.3 min | 5.6 min |
+| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min | about 0.9 min | about 0.4 min |
+
+The corners ran one after the other or side by side, each with its own `--out` folder. In the runs at reltol=1e-4 the typical corner ran with its 8 samples, which took 465 s of user and system time in all in the first run and 746 s in the second. The corner's own time is read from the times of its command file and its log (165 and 304 s), which is close to CPU time for a single ngspice run, and a sample's time is the rest divided by 8. With the first loop's pump the bench took 155, 118 and 189 s at tt, ss and ff earlier the same day, all at reltol=1e-4. The typical corner with its 8 samples as committed took 497 s in all, 301 s of it the corner, and gave the same figures as the corner's own run (368 s) and as the samples of the runs at 1e-4.
+
+The typical corner's search at the lock point of N = 4 takes about half a minute of its figure. A sample is within its minute, but the corners are 2.3 to 3 times over the 2 minutes that the architecture gives them, because the sweep needs reltol=1e-5 for a largest step that is not read high by 0.2 ps. Each run costs about 390 time points at 1e-4 and about 2.3 times that at 1e-5, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off, so the remaining lever is the number of codes that the corner rows need.
