@@ -6,22 +6,22 @@
 xdecode BAND2 BAND1 BAND0 SELB7 SELB6 SELB5 SELB4 SELB3 SELB2 SELB1 SELB0 VDD VSS ac_ring_decode
 xbranch VCTRL SELB7 SELB6 SELB5 SELB4 SELB3 SELB2 SELB1 SELB0 VP VN VDD VSS ac_ring_branch
 
-* injection mux
-xmux LINE REFB SEL MUX VDD VSS ac_ring_mux
+* injection mux, inverting into stage 1, with MUX buffered off the ring
+xmux LINE REFB SEL MUXB MUX VDD VSS ac_ring_mux
 
 * five starved stages
-xstage1 MUX S1 VP VN VDD VSS ac_ring_stage
+xstage1 MUXB S1 VP VN VDD VSS ac_ring_stage
 xstage2 S1 S2 VP VN VDD VSS ac_ring_stage
 xstage3 S2 S3 VP VN VDD VSS ac_ring_stage
 xstage4 S3 S4 VP VN VDD VSS ac_ring_stage
 xstage5 S4 S5 VP VN VDD VSS ac_ring_stage
 
-* regenerator
+* regenerator, one inversion, so the loop has seven with the mux
 xregen S5 LINE VDD VSS ac_ring_regen
 
 * wire loads, 0.15 fF/um
 * 20 um: mux output to stage 1
-cw_mux MUX VSS 3f
+cw_muxb MUXB VSS 3f
 * 10 um
 cw_s1 S1 VSS 1.5f
 * 10 um

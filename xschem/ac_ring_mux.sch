@@ -6,7 +6,7 @@ S {}
 E {}
 T {SEL complement, off the signal path} -195 -70 0 0 0.15 0.15 {}
 T {minimum, off the signal path} -195 50 0 0 0.15 0.15 {}
-T {LINE tristate inverter, equal to the REFB one so both delays match} 45 -150 0 0 0.15 0.15 {}
+T {LINE tristate inverter, equal to the REFB one so both delays match; it drives stage 1 itself} 45 -150 0 0 0.15 0.15 {}
 T {enable, equal to the data device} 45 -70 0 0 0.15 0.15 {}
 T {enable, LVT} 45 50 0 0 0.15 0.15 {}
 T {data, LVT} 45 130 0 0 0.15 0.15 {}
@@ -14,7 +14,7 @@ T {REFB tristate inverter} 365 -150 0 0 0.15 0.15 {}
 T {enable, equal to the data device} 365 -70 0 0 0.15 0.15 {}
 T {enable, LVT} 365 50 0 0 0.15 0.15 {}
 T {data, LVT} 365 130 0 0 0.15 0.15 {}
-T {drives stage 1, the counter and the output buffer, about 30 fF} 685 -70 0 0 0.15 0.15 {}
+T {MUX buffer, small so the counter, the output buffer and their wire stay off the ring} 685 -70 0 0 0.15 0.15 {}
 T {LVT, half the PMOS width} 685 50 0 0 0.15 0.15 {}
 T {SEL delayed: the LINE pull-up and REFB pull-down open one gate later, so the mux makes before it breaks} -195 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -240 -60 0 0 {name=MP1
@@ -70,29 +70,29 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -90 0 1 {name=l13 lab=PL}
-C {lab_pin.sym} 20 -30 0 1 {name=l14 lab=XB}
+C {lab_pin.sym} 20 -30 0 1 {name=l14 lab=MUXB}
 C {lab_pin.sym} -20 -60 0 0 {name=l15 lab=SELD}
 C {lab_pin.sym} 20 -60 0 1 {name=l16 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MNEL
 W=3
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=0.435 as=0.87 pd=3.58 ps=7.16
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 1 {name=l17 lab=XB}
+C {lab_pin.sym} 20 30 0 1 {name=l17 lab=MUXB}
 C {lab_pin.sym} 20 90 0 1 {name=l18 lab=NL}
 C {lab_pin.sym} -20 60 0 0 {name=l19 lab=SELB}
 C {lab_pin.sym} 20 60 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MNDL
 W=3
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=0.435 as=0.87 pd=3.58 ps=7.16
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -126,29 +126,29 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 340 -90 0 1 {name=l29 lab=PR}
-C {lab_pin.sym} 340 -30 0 1 {name=l30 lab=XB}
+C {lab_pin.sym} 340 -30 0 1 {name=l30 lab=MUXB}
 C {lab_pin.sym} 300 -60 0 0 {name=l31 lab=SELB}
 C {lab_pin.sym} 340 -60 0 1 {name=l32 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 60 0 0 {name=MNER
 W=3
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=0.435 as=0.87 pd=3.58 ps=7.16
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 340 30 0 1 {name=l33 lab=XB}
+C {lab_pin.sym} 340 30 0 1 {name=l33 lab=MUXB}
 C {lab_pin.sym} 340 90 0 1 {name=l34 lab=NR}
 C {lab_pin.sym} 300 60 0 0 {name=l35 lab=SELD}
 C {lab_pin.sym} 340 60 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 140 0 0 {name=MNDR
 W=3
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=0.435 as=0.87 pd=3.58 ps=7.16
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -158,32 +158,32 @@ C {lab_pin.sym} 340 170 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 300 140 0 0 {name=l39 lab=REFB}
 C {lab_pin.sym} 340 140 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -60 0 0 {name=MPO
-W=10
+W=1
 L=0.15
-nf=4
+nf=1
 mult=1
-ad=1.45 as=2.175 pd=11.16 ps=16.74
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 660 -90 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 660 -30 0 1 {name=l42 lab=MUX}
-C {lab_pin.sym} 620 -60 0 0 {name=l43 lab=XB}
+C {lab_pin.sym} 620 -60 0 0 {name=l43 lab=MUXB}
 C {lab_pin.sym} 660 -60 0 1 {name=l44 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 60 0 0 {name=MNO
-W=5
+W=0.5
 L=0.15
-nf=2
+nf=1
 mult=1
-ad=0.725 as=1.45 pd=5.58 ps=11.16
+ad=0.145 as=0.145 pd=1.58 ps=1.58
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 660 30 0 1 {name=l45 lab=MUX}
 C {lab_pin.sym} 660 90 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 620 60 0 0 {name=l47 lab=XB}
+C {lab_pin.sym} 620 60 0 0 {name=l47 lab=MUXB}
 C {lab_pin.sym} 660 60 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -60 0 0 {name=MP2
 W=0.84
@@ -216,6 +216,7 @@ C {lab_pin.sym} -140 60 0 1 {name=l56 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=LINE}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=REFB}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=SEL}
-C {opin.sym} -340 -240 0 0 {name=p4 lab=MUX}
+C {opin.sym} -340 -240 0 0 {name=p4 lab=MUXB}
+C {opin.sym} -340 -180 0 0 {name=p7 lab=MUX}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}

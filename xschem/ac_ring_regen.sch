@@ -4,66 +4,36 @@ K {}
 V {}
 S {}
 E {}
-T {small, to load the fifth stage lightly} 45 -70 0 0 0.15 0.15 {}
-T {LVT, for the top band} 45 50 0 0 0.15 0.15 {}
-T {drives LINE with an edge near REFB's} 285 -70 0 0 0.15 0.15 {}
-T {LVT, half the PMOS width} 285 50 0 0 0.15 0.15 {}
+T {one inversion, so the ring has seven; drives LINE with an edge near REFB's in the top bands} 45 -70 0 0 0.15 0.15 {}
+T {LVT, half the PMOS width} 45 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP1
-W=2
+W=10
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=1.45 as=2.9 pd=10.58 ps=21.16
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=MID}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=OUT}
 C {lab_pin.sym} -20 -60 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MN1
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0 nrs=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 30 0 1 {name=l5 lab=MID}
-C {lab_pin.sym} 20 90 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} -20 60 0 0 {name=l7 lab=IN}
-C {lab_pin.sym} 20 60 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=MP2
 W=5
 L=0.15
 nf=2
 mult=1
 ad=0.725 as=1.45 pd=5.58 ps=11.16
 nrd=0 nrs=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 260 -90 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 260 -30 0 1 {name=l10 lab=OUT}
-C {lab_pin.sym} 220 -60 0 0 {name=l11 lab=MID}
-C {lab_pin.sym} 260 -60 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 60 0 0 {name=MN2
-W=2.5
-L=0.15
-nf=1
-mult=1
-ad=0.725 as=0.725 pd=5.58 ps=5.58
-nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 260 30 0 1 {name=l13 lab=OUT}
-C {lab_pin.sym} 260 90 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 220 60 0 0 {name=l15 lab=MID}
-C {lab_pin.sym} 260 60 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 20 30 0 1 {name=l5 lab=OUT}
+C {lab_pin.sym} 20 90 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} -20 60 0 0 {name=l7 lab=IN}
+C {lab_pin.sym} 20 60 0 1 {name=l8 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} -340 -280 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=VDD}

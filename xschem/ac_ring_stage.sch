@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS source, 0.47 of the VP diode, LVT at 0.5 um because the standard PMOS is weak when long} 45 -130 0 0 0.15 0.15 {}
-T {switch, minimum length, twice the NMOS width} 45 -50 0 0 0.15 0.15 {}
+T {PMOS source, equal to the VP diode, LVT at 0.5 um because the standard PMOS is weak when long} 45 -130 0 0 0.15 0.15 {}
+T {switch, wide so the top band runs close to its source current} 45 -50 0 0 0.15 0.15 {}
 T {switch, LVT for a fast top band} 45 30 0 0 0.15 0.15 {}
-T {NMOS source, 0.47 of the VN diode so band 0 stays slow, twice minimum length for flicker} 45 110 0 0 0.15 0.15 {}
+T {NMOS source, equal to the VN diode, twice minimum length for flicker} 45 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=MP1
-W=6
+W=13
 L=0.5
-nf=3
+nf=5
 mult=1
-ad=1.16 as=1.16 pd=9.16 ps=9.16
+ad=2.262 as=2.262 pd=17.34 ps=17.34
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -23,11 +23,11 @@ C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=PS}
 C {lab_pin.sym} -20 -120 0 0 {name=l3 lab=VP}
 C {lab_pin.sym} 20 -120 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MP2
-W=2
+W=6
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.87 as=1.74 pd=6.58 ps=13.16
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -37,11 +37,11 @@ C {lab_pin.sym} 20 -10 0 1 {name=l6 lab=OUT}
 C {lab_pin.sym} -20 -40 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 20 -40 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 40 0 0 {name=MN2
-W=1
+W=3
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.435 as=0.87 pd=3.58 ps=7.16
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -51,11 +51,11 @@ C {lab_pin.sym} 20 70 0 1 {name=l10 lab=NS}
 C {lab_pin.sym} -20 40 0 0 {name=l11 lab=IN}
 C {lab_pin.sym} 20 40 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MN1
-W=2.4
+W=5.2
 L=0.3
 nf=2
 mult=1
-ad=0.348 as=0.696 pd=2.98 ps=5.96
+ad=0.754 as=1.508 pd=5.78 ps=11.56
 nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
