@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS source, equal to the VP diode, LVT at 0.5 um because the standard PMOS is weak when long} 45 -130 0 0 0.15 0.15 {}
+T {PMOS source, about the VP diode, LVT at 0.5 um because the standard PMOS is weak when long} 45 -130 0 0 0.15 0.15 {}
 T {switch, wide so the top band runs close to its source current} 45 -50 0 0 0.15 0.15 {}
 T {switch, LVT for a fast top band} 45 30 0 0 0.15 0.15 {}
-T {NMOS source, equal to the VN diode, twice minimum length for flicker} 45 110 0 0 0.15 0.15 {}
+T {NMOS source, about the VN diode, twice minimum length for flicker} 45 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=MP1
 W=13
 L=0.5
