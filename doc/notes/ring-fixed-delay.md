@@ -38,9 +38,11 @@ The line bench now loads MUX and LINE as the loop does and takes V_preset from t
 | Largest step at V_preset | 1.223 | 1.187 | 1.241 |
 | Least tuning, V_preset down to 0.55 V | 1.400 | 1.293 | 1.475 |
 | Least tuning, V_preset up to 1.25 V | 1.085 | 1.076 | 1.074 |
+| LINE rise and fall, band 7 at V_preset (ps) | 50, 42 | 62, 55 | 41, 32 |
+| REFBD rise (ps) | 67 | 79 | 59 |
 | Ring and branch in band 7 at V_preset (mW) | 2.28 | 1.71 | 3.14 |
 
-Two budgets are still missed. The largest step at tt_27c_1v80 and ff_m40c_1v89 is band 6 to band 7 (1.223 and 1.241), with band 4 to band 5 at 1.202 at the fast corner. The legs step by 1.2 to 1.5 in current (10 to 60 units), which the old ring compressed to 1.15 to 1.19 with its fixed delay. The faster ring follows the current more closely, so the legs need steps nearer 1.19. Band 7 tunes ×1.293 down from V_preset at the slow corner, against ×1.30 (it was ×1.23 before). Both are in signoff/pending.
+Two budgets are still missed. The largest step at tt_27c_1v80 and ff_m40c_1v89 is band 6 to band 7 (1.223 and 1.241), and band 4 to band 5 at the fast corner is 1.202. The legs step by 1.2 to 1.5 in current (10 to 60 units), which the old ring compressed to 1.15 to 1.19 with its fixed delay. The faster ring follows the current more closely, so the legs need steps nearer 1.19. Band 7 tunes ×1.293 down from V_preset at the slow corner, against ×1.30 (it was ×1.23 before). Both are in signoff/pending.
 
 ## Failures met on the way
 
@@ -48,10 +50,17 @@ Two budgets are still missed. The largest step at tt_27c_1v80 and ff_m40c_1v89 i
 - Seven inversions with the old stages gave 827 MHz. The larger regenerator input slowed stage 5 by about 50 ps.
 - Putting the tristate's data devices next to its output gained about 40 MHz, but then REFBD couples straight into MUXB while the ring runs free, once a reference cycle at a fixed ring phase, and the ring's own LINE edge couples into MUXB in the injected cycle. Either would shift edges that the loop cannot see, so we kept the data devices at the rails.
 - Tristates of 8/4 µm raised REFBD's load and slowed its edge, which moved the divider bench's FB against FBREF skew to −5.1 ps at ss_125c_1v71 (limit 5 ps), so they went back to 6/3 µm for 8 MHz less.
+- A regenerator of 8/6 µm, with a strong LVT NMOS, matched LINE's rise to REFBD's better and gained 5 MHz, but the divider bench at ss_125c_1v71 then stopped in its post with no PFDRST rise at an arming. We kept 10/5 µm, which that bench passes.
 - Stage current trades band 7 at the slow corner against band 0 at the fast corner. Band 0 is fully starved and follows the source current one for one, while band 7 gains less. Wider switches improve the ratio, because they add load that band 0 pays for in full and band 7 partly recovers in drive. With the final sizes the ratio is 967/479 = 2.02, against the 1.9 that the two limits need.
 - The line bench with the whole divider in it took 423 CPU seconds at ss_125c_1v71, because the divider costs about four times the rest of the deck even with injection off. A deck may place only listed cells, so the bench carries copies of the divider's input gates at the sizes of its leaves. On band 7 at the slow corner, with 8/4 µm tristates, the copies gave 974.7 MHz where the whole divider gave 975.2 MHz.
 - With three points a band the 0.55 V run must be long enough for a period 1.5 times the one before it (band 7 at the fast corner tunes ×1.48), or its measure fails and voids the run.
 
+## Injection timing
+
+The divider bench at ss_125c_1v71 (`signoff sim signoff/annularclock.toml divider --corner ss_125c_1v71`) gives a select delay of 244.2 ps (limit 250, 224.5 ps before), a narrowest MUX pulse of 578.7 ps, an FB against FBREF skew of −4.83 ps (limit ±5, +1.05 ps before), and REFBD margins of 169.2 and 311.7 ps. The skew moved because LINE's rise (62 ps in the line bench) is now sharper than REFBD's (79 ps). The select delay grew because the single regenerator passes more of stage 5's slow edge on to LINE's fall in band 5, where that bench runs. Both are close to their limits.
+
+In the starved bands LINE's edges are slower than before. Band 0 at ff_m40c_1v89 and V_preset gives a LINE rise and fall of 106 and 84 ps in a scratch deck with the whole divider, against about 60 ps for REFBD, which may add offset at N = 4 that the sign detector does not see.
+
 ## CPU time
 
-The line bench took 45, 77 and 85 CPU seconds at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (user plus system, `/usr/bin/time -v`, with other benches sharing the machine), against about 94 seconds at ss_125c_1v71 for the old bench with lighter loads and eight points a band.
+The line bench took 45, 67 and 85 CPU seconds at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (user plus system, `/usr/bin/time -v`, with other benches sharing the machine), against about 94 seconds at ss_125c_1v71 for the old bench with lighter loads and eight points a band.

@@ -1,5 +1,7 @@
 # Ring sizing
 
+The sizes below are those of the first ring. The stages, the mux and the regenerator were resized when the ring's fixed delay was cut, as the note on the fixed delay of the ring describes.
+
 The stage current is set by the top band, where a stage must slew its load fast enough for the ring to approach 1180 MHz at V_preset in the typical corner. The half period is then 424 ps. The mux (LINE to MUX, 86 ps) and the regenerator (about 75 ps) take 160 ps of it, which leaves 53 ps for each of the five stages.
 
 A stage drives the switches of the next stage (2 µm PMOS and 1 µm NMOS at 0.15 µm, about 5 fF with overlap), its own drains (about 2 fF) and 10 µm of wire (1.5 fF), so about 8.5 fF. Slewing 8.5 fF through VDD/2 in 53 ps takes 8.5 fF × 0.9 V / 53 ps ≈ 145 µA. In band 7 VN reaches 1.10 V and VP sits 1.08 V below VDD, where the NMOS source (2.4 µm by 0.3 µm) and the PMOS source (LVT, 6 µm by 0.5 µm) each give about 175 µA. The margin over 145 µA covers the slow corner, where band 7 must still reach 800 MHz at V_preset for the band search at N = 8.
