@@ -75,8 +75,8 @@ cl_out clk_out 0 200f
 cw_mux mux 0 9f
 cw_line line 0 6f
 
-* copies of the divider's leaf gates, with the sizes of xschem/ac_divider_*.sch, because a deck
-* may place only listed cells and the whole divider costs four times the rest of this bench
+* copies of the divider's leaf gates at their sizes, because a deck may place only listed cells and
+* the whole divider costs about four times the rest of this bench. They must follow the divider's leaves.
 .subckt divider_inv A Y VDD VSS
 XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
