@@ -57,7 +57,7 @@ Two budgets are still missed. The largest step at tt_27c_1v80 and ff_m40c_1v89 i
 
 ## Injection timing
 
-The divider bench at ss_125c_1v71 (`signoff sim signoff/annularclock.toml divider --corner ss_125c_1v71`) gives a select delay of 244.2 ps (limit 250, 224.5 ps before), a narrowest MUX pulse of 578.7 ps, an FB against FBREF skew of −4.83 ps (limit ±5, +1.05 ps before), and REFBD margins of 169.2 and 311.7 ps. The skew moved because LINE's rise (62 ps in the line bench) is now sharper than REFBD's (79 ps). The select delay grew because the single regenerator passes more of stage 5's slow edge on to LINE's fall in band 5, where that bench runs. Both are close to their limits.
+The divider bench at ss_125c_1v71 (`signoff sim signoff/annularclock.toml divider --corner ss_125c_1v71`) gives a select delay of 244.2 ps (limit 250, 224.5 ps before), a narrowest MUX pulse of 578.7 ps, an FB against FBREF skew of −4.83 ps (limit ±5, +1.05 ps before), and REFBD margins of 169.2 and 311.7 ps. The skew moved because LINE's rise (62 ps in the line bench) is now sharper than REFBD's (79 ps). The select delay grew because the single regenerator passes more of stage 5's slow edge on to LINE's fall in band 5, where that bench runs. Both are close to their limits. At tt_27c_1v80 and ff_m40c_1v89 the same bench gives select delays of 175.3 and 137.7 ps, narrowest MUX pulses of 458.5 and 342.0 ps and skews of −2.74 and −1.80 ps, and every row of the divider bench holds at all three corners.
 
 In the starved bands LINE's edges are slower than before. Band 0 at ff_m40c_1v89 and V_preset gives a LINE rise and fall of 106 and 84 ps in a scratch deck with the whole divider, against about 60 ps for REFBD, which may add offset at N = 4 that the sign detector does not see.
 
