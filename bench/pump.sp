@@ -36,7 +36,8 @@ xearly line refbd sel vss early vdd vss ac_early
 * ring's own edge. The search rewrites the source for each run with the one edge that the
 * injection replaces.
 vline lsrc 0 pwl(0 {vdd} 1 {vdd})
-xlinedrv lsrc vss vss vdd vdd s0 sky130_fd_sc_hd__buf_2
+* an inverter ahead of the five stages and the one-inverter regenerator, so LINE is the source inverted
+xlinedrv lsrc vss vss vdd vdd s0 sky130_fd_sc_hd__inv_2
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
@@ -58,8 +59,8 @@ vrst rstsrc 0 pwl(0 {vdd} 1 {vdd})
 xrstdrv rstsrc vss vss vdd vdd pfdrst sky130_fd_sc_hd__buf_2
 
 * mux with its loads: first stage, divider clock, output buffer
-xmux line refbd sel mux vdd vss ac_ring_mux
-xmuxload mux mux1 vp vn vdd vss ac_ring_stage
+xmux line refbd sel muxb mux vdd vss ac_ring_mux
+xmuxload muxb mux1 vp vn vdd vss ac_ring_stage
 xmuxn mux muxn vdd vss ac_divider_inv
 xoutbuf mux clk_out vdd vss ac_outbuf
 cphy clk_out vss 200f
@@ -96,6 +97,7 @@ xbias en iref vpreset vdd vss ac_bias
 cw_refbd refbd vss 18f
 cw_line line vss 9f
 cw_mux mux vss 12f
+cw_muxb muxb vss 3f
 cw_sel sel vss 6f
 cw_fb fb vss 4.5f
 cw_fbref fbref vss 4.5f
