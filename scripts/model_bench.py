@@ -107,87 +107,6 @@ def echoed(text, pattern):
     return found
 
 
-class Deck:
-    """One measurement deck: the corner's header and netlist, supplies, then the circuit."""
-
-    def __init__(self, folder, name, title, header, netlist):
-        self.folder = Path(folder)
-        self.name = name
-        self.netlist = netlist
-        self.lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-                      "vdd vdd 0 dc {vdd}", "vss vss 0 dc 0"]
-
-    def block(self, label, cell, nets):
-        nets = {"vdd": "vdd", "vss": "vss", **nets}
-        self.lines.append(instance(label, cell, subckt_ports(self.netlist, cell), nets))
-
-    def run(self, control):
-        deck = self.folder / f"{self.name}.sp"
-        deck.write_text("\n".join(self.lines + [".control", "set noaskquit", *control, ".endc", ".end"]) + "\n")
-        return run_ngspice(deck, self.folder / f"{self.name}.log")
-
-
-def has_port(netlist, cell, port):
-    return port in subckt_ports(netlist, cell)
-
-
-def reference_nets(netlist):
-    """REFBD where the reference buffer has its delayed output, else REFB serves both."""
-    return "refbd" if has_port(netlist, "ac_refbuf", "OUTD") else "refb"
-
-
-def loads(deck, netlist):
-    """Top-level wire loads between the blocks."""
-    deck.lines += ["cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
-                   "cw_fb fb vss 4.5f", "cw_fbref fbref vss 4.5f", "cw_pfdrst pfdrst vss 4.5f",
-                   "cw_up up vss 4.5f", "cw_upb upb vss 4.5f", "cw_dn dn vss 4.5f", "cw_dnb dnb vss 4.5f",
-                   "cw_vctrl vctrl vss 9f", "cw_iref iref vss 6f", "cw_vpreset vpreset vss 6f",
-                   "cw_clk_out clk_out vss 15f", "cphy clk_out vss 200f"]
-    if reference_nets(netlist) == "refbd":
-        deck.lines.append("cw_refbd refbd vss 18f")
-
-
-def loop_blocks(deck, netlist, early=True):
-    """Every analog block as at the top level, the nets named as the top level's."""
-    refbd = reference_nets(netlist)
-    nets = {"in": "ref_in", "out": "refb", "outd": "refbd"}
-    deck.block("refbuf", "ac_refbuf", nets)
-    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
-                                   "band1": "band1", "band0": "band0", "refb": refbd, "sel": "sel"})
-    deck.block("divider", "ac_divider", {name: name for name in (
-        "mux", "line", "refb", "refbd", "nsel2", "nsel1", "nsel0", "inj_en", "wide", "early", "sel", "fb",
-        "fbref", "pfdrst", "wclr", "div", "reflost", "armedq", "wideq", "earlyq")})
-    deck.block("pfd", "ac_pfd", {"ref": "fbref", "fb": "fb", "rst": "pfdrst", "up": "up", "upb": "upb",
-                                 "dn": "dn", "dnb": "dnb", "wide": "wide", "wclr": "wclr"})
-    deck.block("cpump", "ac_cpump", {name: name for name in (
-        "up", "upb", "dn", "dnb", "icp2", "icp1", "icp0", "trim4", "trim3", "trim2", "trim1", "trim0",
-        "preset", "iref", "vpreset", "vctrl")})
-    deck.block("loopcap", "ac_loopcap", {"vctrl": "vctrl"})
-    deck.block("bias", "ac_bias", {"en": "en", "iref": "iref", "vpreset": "vpreset"})
-    deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
-    if early and cell_exists(netlist, "ac_early"):
-        deck.block("early", "ac_early", {"line": "line", "refbd": refbd, "sel": "sel", "wclr": "wclr",
-                                         "early": "early"})
-    if not has_port(netlist, "ac_divider", "WCLR"):
-        deck.lines.append("vwclr wclr 0 dc 0")
-    if not has_port(netlist, "ac_divider", "EARLY") and cell_exists(netlist, "ac_early"):
-        deck.lines.append("cw_early early vss 1f")
-    loads(deck, netlist)
-
-
-def cell_exists(netlist, name):
-    try:
-        subckt_ports(netlist, name)
-    except SimulationError:
-        return False
-    return True
-
-
-def code_sources(prefix, value, width):
-    return [f"v{prefix}{bit} {prefix}{bit} 0 dc {{vdd*{level}}}"
-            for bit, level in zip(reversed(range(width)), bits(value, width))]
-
-
 def has_port(netlist, cell, port):
     return port in subckt_ports(netlist, cell)
 
@@ -413,10 +332,6 @@ def last_before(edges, when, what):
     if not earlier.size:
         raise SimulationError(f"no {what} before {when * 1e9:.3f} ns")
     return float(earlier[-1])
-
-
-def injection_n(f_ring):
-    return int(min(8, max(4, round(f_ring * T_REF))))
 
 
 def injection_delays(waves, vdd, refbd):
