@@ -27,7 +27,7 @@ module ac_cpump_model (
 
   real dn_ua[8];
   real offset_ps[TRIM_POINTS];
-  real reset_ps, iref_nominal_ua, preset_ohm;
+  real reset_ps, iref_nominal_ua, preset_ohm, up_gain, dn_gain, zero_ps;
 
   initial begin
     for (int c = 0; c < 8; c++)
@@ -35,6 +35,11 @@ module ac_cpump_model (
     for (int k = 0; k < TRIM_POINTS; k++)
       offset_ps[k] = ac_param(ac_indexed("offset_trim", trim_code(k), "_ps"));
     reset_ps = ac_param("pfd_reset_ps");
+    up_gain = ac_param("pump_up_gain");
+    dn_gain = ac_param("pump_dn_gain");
+    zero_ps = ac_param("pump_zero_ps");
+    if (up_gain <= 0.0 || dn_gain <= 0.0)
+      $fatal(1, "pump_up_gain and pump_dn_gain must be positive");
     iref_nominal_ua = ac_param("iref_ua");
     preset_ohm = 1.0e3 * ac_param("preset_tau_ns") / ac_param("c_loop_pf");
     current = 0.0;
@@ -52,19 +57,32 @@ module ac_cpump_model (
            / real'(trim_code(k + 1) - trim_code(k));
   endfunction
 
-  // UP current that gives that offset with equal reset pulses on UP and DN
-  function automatic real up_ratio(input real offset);
-    real late, early;
-    late = offset > 0.0 ? offset : 0.0;
-    early = offset < 0.0 ? -offset : 0.0;
-    return (reset_ps + early) / (reset_ps + late);
+  // FB minus FBREF at zero net charge: measured at TRIM 16 in the loop's own comparison, and moved
+  // with the code as the static offset moves
+  function automatic real zero_offset_ps(input int code);
+    return zero_ps + trim_offset_ps(code) - trim_offset_ps(16);
+  endfunction
+
+  // Charge per ps of UP and of DN is what the gain deck measured, not the DC current. While both are
+  // on, the current is set so that a comparison at the zero-charge offset leaves no net charge.
+  function automatic real overlap_current(input real i_dc, input real offset);
+    if (offset >= 0.0)
+      return -i_dc * up_gain * offset / reset_ps;
+    return i_dc * dn_gain * (-offset) / reset_ps;
   endfunction
 
   always @(up or dn or icp or trim or preset or iref or vpreset) begin
-    real scale, i_dn;
+    real scale, i_dc;
     scale = iref / iref_nominal_ua;
-    i_dn = 1.0e-6 * dn_ua[icp] * scale;
-    current = (up ? i_dn * up_ratio(trim_offset_ps(trim)) : 0.0) - (dn ? i_dn : 0.0);
+    i_dc = 1.0e-6 * dn_ua[icp] * scale;
+    if (up && dn)
+      current = overlap_current(i_dc, zero_offset_ps(trim));
+    else if (up)
+      current = i_dc * up_gain;
+    else if (dn)
+      current = -i_dc * dn_gain;
+    else
+      current = 0.0;
     conductance = preset ? 1.0 / preset_ohm : 0.0;
     source_v = vpreset;
   end

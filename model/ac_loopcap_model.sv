@@ -18,7 +18,8 @@ module ac_loopcap_model (
   realtime last;
 
   initial begin
-    capacitance = 1.0e-12 * ac_param("c_loop_pf");
+    // the whole node: the loop capacitor, the ring's control branch, the pump and the wire
+    capacitance = 1.0e-12 * ac_param("c_vctrl_pf");
     volts = 0.0;
     vctrl = 0.0;
     held_current = 0.0;

@@ -19,6 +19,8 @@ module ac_model_step;
 
   int n, band_code, icp_code, trim_code, settle, cycles_before, cycles_after, edge_index, first_armed, step_edge;
   real start_v, step_ps;
+  real lock_sum;
+  int lock_samples;
 
   initial begin
     if (!$value$plusargs("n=%d", n)) $fatal(1, "no +n");
@@ -40,6 +42,8 @@ module ac_model_step;
     inj_en = 1'b0;
     first_armed = -1;
     step_edge = 1 << 30;
+    lock_sum = 0.0;
+    lock_samples = 0;
   end
 
   // VCTRL starts where the benches say, held while the pump is off
@@ -92,10 +96,20 @@ module ac_model_step;
         begin
           #((settle + cycles_before + cycles_after + 2) * T_REF_PS);
           $display("vctrl_end %0.4f", vctrl);
+          if (lock_samples > 0)
+            $display("vctrl_lock %0.5f", lock_sum / lock_samples);
           $display("end");
           $finish;
         end
       join_none
+    end
+  end
+
+  // VCTRL in lock, sampled halfway between comparisons over the cycles before the step
+  always @(negedge refb) begin
+    if (first_armed >= 0 && fbref_count > step_edge - cycles_before && fbref_count <= step_edge) begin
+      lock_sum += vctrl;
+      lock_samples++;
     end
   end
 

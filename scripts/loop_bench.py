@@ -13,6 +13,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from edges import crossings, injected_error_ps, lock_error_ps, worst_abs  # noqa: E402
+from model_bench import MAX_STEP  # noqa: E402
 from power import mean_power_mw  # noqa: E402
 from spectrum import spur_dbc  # noqa: E402
 from waveforms import read_wrdata  # noqa: E402
@@ -27,15 +28,15 @@ START_ERROR = 200e-12
 STEP = 100e-12
 INJ_EN_AT = 4e-9
 PRE_PULSE = (1e-9, 3e-9)
-PRE_STOP = 34e-9
+PRE_STOP = 28e-9
 REGISTER_LAG = 0.3e-9
 
 # reference cycles from the first injection
-TRIM_CYCLE = 32
+TRIM_CYCLE = 28
 UNTRIMMED_CYCLES = 10
-STEP_CYCLE = 60
+STEP_CYCLE = 56
 LOCK_CYCLES = 16
-AFTER_STEP = 12
+AFTER_STEP = 10
 
 TOP_PORTS = ("ref_in clk_out en inj_en preset band2 band1 band0 nsel2 nsel1 nsel0 "
              "icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 refb div reflost armedq wideq earlyq vctrl vdd vss")
@@ -149,8 +150,9 @@ def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, 
               "* KLU and device bypass take a third off the run. In a four-cycle comparison at tt_27c_1v80 they",
               "* moved the 200 ps start error by 3 ps and the errors after it by 0.5 ps or less.",
               ".option klu bypass=1",
+              f".save {probes}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran {step} {stop:.6g} 0 20p",
+              f"tran {step} {stop:.6g} 0 {MAX_STEP}",
               f"wrdata {name}.txt {probes}",
               ".endc", ".end"]
     return lines
@@ -275,7 +277,8 @@ def main():
     print(f"power_mw = {mean_power_mw(time, waves['i(vdd)'], vdd, start, t_lock_end):.3f}")
     print(f"spur_dbc = {spur_dbc(time, waves['v(clk_out)'], F_TARGET, 1 / T_REF, start, t_lock_end):.2f}")
     settled = waves["v(vctrl)"][(time > start) & (time < t_lock_end)]
-    print(f"vctrl_lock_v = {float(numpy.mean(settled)):.4f}")
+    vctrl_lock = float(numpy.mean(settled))
+    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
 
     # phase step, against the model on the same step
     offset = float(numpy.mean(errors[in_cycles(armed, first_fbref, lock_start, lock_end)]))
@@ -283,8 +286,11 @@ def main():
     transistor = errors[stepped] - offset
     if len(transistor) != AFTER_STEP:
         raise SimulationError(f"{len(transistor)} armed injections in the {AFTER_STEP} cycles from the phase step")
-    model = numpy.asarray(model_phase_step(folder / "model_step", folder / "params.txt", N, band, icp, trim,
-                                           STEP * 1e12, LOCK_CYCLES, AFTER_STEP))
+    model, model_vctrl = model_phase_step(folder / "model_step", folder / "params.txt", N, band, icp, trim,
+                                          STEP * 1e12, LOCK_CYCLES, AFTER_STEP)
+    model = numpy.asarray(model)
+    print(f"model_vctrl_lock_v = {model_vctrl:.4f}")
+    print(f"vctrl_lock_diff_mv = {(model_vctrl - vctrl_lock) * 1e3:.2f}")
     if not numpy.all(numpy.isfinite(model)):
         raise SimulationError("the model skipped an injection around the phase step")
     model = model[LOCK_CYCLES:] - numpy.mean(model[:LOCK_CYCLES])

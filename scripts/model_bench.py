@@ -38,6 +38,11 @@ BANDWIDTH_STEP_PS = 50.0
 SETTLE_CYCLES = 100
 START_OFFSET_V = 0.030
 FIT_CYCLES = 30
+# Every transient that times the ring runs at the loop bench's largest step. A coarser step reads a
+# ring slow (by 24 ps a period at 53 ps, tt_27c_1v80), and that moved the model's lock VCTRL.
+TRAN_STEP = "5p"
+MAX_STEP = "20p"
+RING_PERIODS = 6
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
              "sky130_fd_sc_hd__and2_1"]
 
@@ -213,19 +218,16 @@ def measure_ring(folder, header, netlist, vdd):
                    # the PFD's FB input and its wire
                    "cl_fb fb vss 5f", "cw_fb fb vss 4.5f"]
 
-    # Each band is swept down from its fast end, and each run's step and length follow the last period.
+    # Each band is swept down from its fast end, and each run's length follows the last period.
     control = ["let period = 1n"]
     for band in reversed(range(8)):
         for bit, level in zip((2, 1, 0), bits(band, 3)):
             control.append(f"alter vband{bit} dc = {level * vdd}")
         for k in reversed(range(len(TUNE_VOLTS))):
-            # edges are timed at V_preset only, with a finer step
-            fine = k == PRESET_INDEX
             control += [
                 f"alter vforce dc = {TUNE_VOLTS[k]}",
-                f"let tstep = period / {100 if fine else 40}",
-                "let tstop = 0.5n + 8 * period",
-                "tran $&tstep $&tstop 0 $&tstep",
+                f"let tstop = 0.4n + {RING_PERIODS} * period",
+                f"tran {TRAN_STEP} $&tstop 0 {MAX_STEP}",
                 f"wrdata ring_b{band}_v{k}.txt v(mux) v(line) v(fb)",
                 "let vhalf = v(vdd)[0] / 2",
                 "let ta = -1",
@@ -245,9 +247,9 @@ def measure_ring(folder, header, netlist, vdd):
         for k in range(len(TUNE_VOLTS)):
             waves = read_wrdata(folder / f"ring_b{band}_v{k}.txt")
             mux = rises(waves, "v(mux)", vdd)
-            if mux.size < 6:
+            if mux.size < RING_PERIODS - 1:
                 raise SimulationError(f"ring band {band} at {TUNE_VOLTS[k]} V gave {mux.size} MUX edges")
-            # the last three periods, after the branch has settled
+            # the last three periods, clear of the start from the operating point
             table[band, k] = 3 / (mux[-1] - mux[-4])
             if k == PRESET_INDEX:
                 line = rises(waves, "v(line)", vdd)
@@ -340,8 +342,11 @@ def injection_delays(waves, vdd, refbd):
     sel_fall = falls(waves, "v(sel)", vdd)
     line_fall = falls(waves, "v(line)", vdd)
     reset_rise = rises(waves, "v(pfdrst)", vdd)
-    # the last arming whose PFDRST pulse stands alone, not one that ends a hold after a timeout
+    # the last arming whose PFDRST pulse stands alone, not one that ends a hold after a timeout, and
+    # that a reference edge follows, not one after the reference stopped
+    ref_rise = rises(waves, f"v({refbd})", vdd)
     armed = [t for t in sel_rise if sel_fall[sel_fall > t].size and line_fall[line_fall < t].size
+             and ref_rise[ref_rise > t].size
              and reset_rise[(reset_rise > line_fall[line_fall < t][-1]) & (reset_rise < t + 0.5e-9)].size]
     if len(armed) < 1:
         raise SimulationError("no armed injection with its own PFDRST pulse")
@@ -384,7 +389,7 @@ def timeout_ns(waves, vdd, refbd):
 def measure_injection(folder, header, netlist, vdd, table):
     """Ring and divider at N = 8 in the band that the search keeps at V_preset: first running free,
     which gives the ring's period under its whole load, then with injection on and the reference
-    0.3 ns longer than eight of those periods, then with the reference stopped."""
+    0.3 ns longer than eight of those periods, and last with the reference stopped."""
     deck = Deck(folder, "inject", "model bench: loaded ring, injection paths and SEL timeout", header, netlist, vdd)
     refbd = ring_and_divider(deck)
     n = 8
@@ -405,34 +410,31 @@ def measure_injection(folder, header, netlist, vdd, table):
     probes = f"v(ref_in) v(refb) v({refbd}) v(line) v(mux) v(sel) v(fb) v(fbref) v(pfdrst) v(clk_out)"
     if refbd == "refb":
         probes = probes.replace("v(refb) v(refb)", "v(refb)")
-    step = 1 / f_ring / 80
     control = [
-        f"tran {4 * step:.4g} {0.5e-9 + 12 / f_ring:.5g} 0 {4 * step:.4g}", "wrdata free.txt v(mux)",
+        f"tran {TRAN_STEP} {0.5e-9 + 12 / f_ring:.5g} 0 {MAX_STEP}", "wrdata free.txt v(mux)",
         "let vhalf = v(vdd)[0] / 2",
         "meas tran ta when v(mux)=$&vhalf rise=6",
         "meas tran tb when v(mux)=$&vhalf rise=10",
         f"let pref = {n} * (tb - ta) / 4 + {RING_LEAD}",
         "let tinj = 1.3n + pref",
-        # the first arming may time out and hold the PFD, so two more follow it
-        "let tend = 1n + 6.6 * pref",
-        "let tstop = 1n + 4 * pref",
-        "let tlong = tstop + pref + 8n",
+        # the first arming may time out and hold the PFD, so two more follow it before the
+        # reference stops and the next arming times out
+        "let tstop = 1n + 6.6 * pref",
+        "let tend = tstop + pref + 8n",
         # kept as strings, which outlive the plot
         "set prefs = \"$&pref\"", "set tinjs = \"$&tinj\"", "set tends = \"$&tend\"", "set tstops = \"$&tstop\"",
-        "set tlongs = \"$&tlong\"",
         "destroy all",
-        "alterparam pref = $prefs", "alterparam tinj = $tinjs", "reset",
-        f"tran {step:.4g} $tends 0 {step:.4g}", f"wrdata inject.txt {probes}", "destroy all",
-        "alterparam tstop = $tstops", "reset",
-        f"tran {4 * step:.4g} $tlongs 0 {4 * step:.4g}", f"wrdata stop.txt {probes}",
+        "alterparam pref = $prefs", "alterparam tinj = $tinjs", "alterparam tstop = $tstops", "reset",
+        f"tran {TRAN_STEP} $tends 0 {MAX_STEP}", f"wrdata inject.txt {probes}",
     ]
     deck.run(control)
 
     mux = rises(read_wrdata(folder / "free.txt"), "v(mux)", vdd)
     if mux.size < 10:
         raise SimulationError(f"the loaded ring gave {mux.size} MUX edges running free")
-    result = injection_delays(read_wrdata(folder / "inject.txt"), vdd, refbd)
-    result["sel_timeout_ns"] = timeout_ns(read_wrdata(folder / "stop.txt"), vdd, refbd)
+    waves = read_wrdata(folder / "inject.txt")
+    result = injection_delays(waves, vdd, refbd)
+    result["sel_timeout_ns"] = timeout_ns(waves, vdd, refbd)
     result["ring_load_ps"] = ((mux[-1] - mux[-4]) / 3 - 1 / f_ring) * 1e12
     return result
 
@@ -521,6 +523,92 @@ def measure_offsets(folder, header, netlist, vdd):
     if not 50 < values.get("pfd_reset_ps", 0) < 500:
         raise SimulationError(f"PFD reset pulse {values.get('pfd_reset_ps')} ps")
     return values
+
+
+# FB minus FBREF of each comparison in the gain deck: two far on the DN side, the rest around lock
+GAIN_SKEWS_PS = [-120, -80, -20, -10, 0, 10, 20, 30, 40, 50]
+GAIN_CYCLE = 10e-9
+GAIN_UP_SPAN_PS = 20.0
+GAIN_DN_SPAN_PS = 100.0
+
+
+def charge_slopes(skews_ps, charges, up_span=GAIN_UP_SPAN_PS, dn_span=GAIN_DN_SPAN_PS):
+    """Zero-charge skew (ps) and the charge per ps on each side of it (A), from the net charge of
+    one comparison at each FB minus FBREF skew.
+
+    The first two skews are on the DN side, where the charge is linear in the skew, and the rest
+    bracket the zero. UP's gain is the chord from the zero to up_span later, and DN's the chord from
+    dn_span earlier to the zero, which is what a loop settling from a phase step of that size sees.
+    """
+    skews = numpy.asarray(skews_ps, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or skews.size < 5 or not numpy.all(numpy.isfinite(charges)):
+        raise SimulationError("the gain deck's charges are not one finite value for each skew")
+    if numpy.any(numpy.diff(skews) <= 0):
+        raise SimulationError("the gain deck's skews do not rise")
+    near_skews, near = skews[2:], charges[2:]
+    if numpy.any(numpy.diff(near) <= 0):
+        raise SimulationError(f"the charge does not rise with FB's lag: {near} C")
+    if not near[0] < 0 < near[-1]:
+        raise SimulationError(f"no zero of the net charge between {near_skews[0]:g} and {near_skews[-1]:g} ps")
+    zero = float(numpy.interp(0.0, near, near_skews))
+    if zero + up_span > near_skews[-1]:
+        raise SimulationError(f"the zero at {zero:.1f} ps leaves no {up_span:g} ps above it in the deck")
+    up = float(numpy.interp(zero + up_span, near_skews, near)) / (up_span * 1e-12)
+    slope = (charges[1] - charges[0]) / (skews[1] - skews[0])
+    if not slope > 0:
+        raise SimulationError("the charge does not rise with FB's lag on the DN side")
+    dn_charge = charges[1] + slope * (zero - dn_span - skews[1])
+    dn = -float(dn_charge) / (dn_span * 1e-12)
+    if not (up > 0 and dn > 0):
+        raise SimulationError(f"charge per ps of UP {up} A and DN {dn} A")
+    return zero, up, dn
+
+
+def measure_pump_gain(folder, header, netlist, vdd, volts, sel_clear_ps):
+    """Net charge of one comparison against FB minus FBREF at the lock VCTRL, TRIM 16 and ICP 3, with
+    FB and FBREF through the divider's gate cells and FB ending sel_clear_ps after the later edge, as
+    SEL ends it in the loop. Returns the zero-charge skew and the charge per ps of UP and of DN."""
+    deck = Deck(folder, "pump_gain", "model bench: charge per comparison against FB's lag", header, netlist, vdd)
+    pump_blocks(deck, pfd=True)
+    deck.code("icp", 3, 3)
+    deck.code("trim", 16, 5)
+    # one comparison at zero skew first, because the first after the operating point reads off
+    skews = [0] + list(GAIN_SKEWS_PS)
+    ref, fb, reset = ["0 {vdd}"], ["0 {vdd}"], ["0 0"]
+    for index, skew in enumerate(skews):
+        edge = 3e-9 + index * GAIN_CYCLE
+        lag = edge + skew * 1e-12
+        fb_end = max(edge, lag) + sel_clear_ps * 1e-12
+        # the sources are inverted by the kit drivers
+        ref += [f"{edge - 30e-12:.6g} {{vdd}}", f"{edge + 30e-12:.6g} 0", f"{edge + 5e-9:.6g} 0",
+                f"{edge + 5.06e-9:.6g} {{vdd}}"]
+        fb += [f"{lag - 30e-12:.6g} {{vdd}}", f"{lag + 30e-12:.6g} 0", f"{fb_end - 30e-12:.6g} 0",
+               f"{fb_end + 30e-12:.6g} {{vdd}}"]
+        # the divider's arming pulse on PFDRST, 0.6 ns before the comparison
+        reset += [f"{edge - 0.6e-9:.6g} 0", f"{edge - 0.57e-9:.6g} {{vdd}}", f"{edge - 0.4e-9:.6g} {{vdd}}",
+                  f"{edge - 0.37e-9:.6g} 0"]
+    deck.lines += [f"vrsrc rsrc 0 pwl({' '.join(ref)})", f"vfsrc fsrc 0 pwl({' '.join(fb)})",
+                   f"vrst rst 0 pwl({' '.join(reset)})",
+                   kit("refdrv", "sky130_fd_sc_hd__inv_2", "rsrc", "refi"),
+                   kit("fbdrv", "sky130_fd_sc_hd__inv_2", "fsrc", "fbi"),
+                   "xrefgate refi vdd ref vdd vss ac_divider_and2",
+                   "xfbgate fbi vdd fb vdd vss ac_divider_and2",
+                   "cw_fbref ref vss 4.5f", "cw_fb fb vss 4.5f", "vwclr wclr 0 dc 0",
+                   f"vctl vctrl 0 dc {volts:.4f}",
+                   # the net charge is a small difference of large switching charges, so truncation is held tight
+                   ".options trtol=1 reltol=1e-4"]
+    stop = 3e-9 + len(skews) * GAIN_CYCLE
+    control = [f"tran {TRAN_STEP} {stop - 1e-9:.6g} 0 {MAX_STEP}"]
+    for index in range(len(GAIN_SKEWS_PS)):
+        edge = 3e-9 + (index + 1) * GAIN_CYCLE
+        control += [f"meas tran q{index} integ i(vctl) from={edge - 2e-9:.6g} to={edge + 7.5e-9:.6g}",
+                    f"echo gain_q{index} = $&q{index}"]
+    values = echoed(deck.run(control), r"gain_q\d+")
+    charges = [values.get(f"gain_q{index}") for index in range(len(GAIN_SKEWS_PS))]
+    if any(charge is None for charge in charges):
+        raise SimulationError(f"the gain deck did not print every charge: {charges}")
+    return charge_slopes(GAIN_SKEWS_PS, charges)
 
 
 WIDE_SKEWS_PS = [20, 35, 50, 65, 80, 100]
@@ -614,6 +702,168 @@ def measure_bias(folder, header, netlist, vdd):
     return values
 
 
+# LINE minus REFBD of each trial of the sign detector, and ring periods between trials
+EARLY_SKEWS_PS = [-10, -7.5, -5, -2.5, 0, 2.5, 5, 7.5, 10]
+EARLY_PERIODS = 3
+EARLY_MAX_STEP = "2p"
+
+
+def early_circuit(deck, band, volts, ref_points, sel_points, clear_points):
+    """Reference buffer, ring and sign detector as at the top level, the ring in band at volts, with
+    REF_IN, SEL and WCLR from kit buffers driven by the given PWL points. SEL arms the ring's mux as
+    the divider does, so each trial restarts the ring from REFBD."""
+    delayed = has_port(deck.netlist, "ac_refbuf", "OUTD")
+    refbd = "refbd" if delayed else "refb"
+    deck.block("refbuf", "ac_refbuf", {"in": "ref_in", "out": "refb", "outd": "refbd"})
+    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
+                                   "band1": "band1", "band0": "band0", "refb": refbd, "sel": "sel"})
+    deck.block("outbuf", "ac_outbuf", {"in": "mux", "out": "clk_out"})
+    deck.block("early", "ac_early", {"line": "line", "refbd": refbd, "sel": "sel", "wclr": "wclr",
+                                     "early": "early"})
+    deck.code("band", band, 3)
+    for name, points in (("ref", ref_points), ("sel", sel_points), ("clr", clear_points)):
+        text = " ".join(f"{time:.12g} {{vdd*{level}}}" for time, level in points)
+        deck.lines.append(f"v{name}src {name}src 0 pwl({text})")
+    deck.lines += [kit("refdrv", "sky130_fd_sc_hd__buf_2", "refsrc", "ref_in"),
+                   kit("seldrv", "sky130_fd_sc_hd__buf_2", "selsrc", "sel"),
+                   kit("clrdrv", "sky130_fd_sc_hd__buf_2", "clrsrc", "wclr"),
+                   f"vforce vctrl 0 dc {volts:.4f}", ".ic v(mux)=0",
+                   # the divider's and PFD's inputs on LINE, MUX and REFB, and the controller's flop on EARLY
+                   kit("muxload", "sky130_fd_sc_hd__inv_1", "mux", "mux_load"),
+                   kit("lineload", "sky130_fd_sc_hd__inv_1", "line", "line_load"),
+                   kit("refload", "sky130_fd_sc_hd__inv_1", "refb", "ref_load"),
+                   kit("earlyload", "sky130_fd_sc_hd__inv_1", "early", "early_load"),
+                   "cw_refb refb vss 18f", "cw_mux mux vss 9f", "cw_line line vss 6f", "cw_sel sel vss 6f",
+                   "cw_wclr wclr vss 6f", "cw_early early vss 4.5f", "cw_clk_out clk_out vss 15f",
+                   "cphy clk_out vss 200f"]
+    if delayed:
+        deck.lines.append("cw_refbd refbd vss 18f")
+    return refbd
+
+
+def pulse_points(pulses, edge=30e-12):
+    """PWL points of a logic source, low, high over each (start, stop) of pulses."""
+    points = [] if pulses and pulses[0][0] <= 0 else [(0.0, 0)]
+    for start, stop in pulses:
+        points += [(start, 0), (start + edge, 1), (stop, 1), (stop + edge, 0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise SimulationError("pulses of a PWL source overlap or are out of order")
+    return points
+
+
+def early_decisions(waves, vdd, refbd, trials, read_after):
+    """LINE minus REFBD (s) and EARLY (1, 0, or None when between 20 and 80 % of the supply) at each
+    trial, a trial being the first LINE rise after each of the given times, read read_after later."""
+    line = rises(waves, "v(line)", vdd)
+    ref = rises(waves, f"v({refbd})", vdd)
+    results = []
+    for start in trials:
+        t_line = first_after(line, start, "LINE rise at a trial")
+        t_ref = ref[numpy.argmin(numpy.abs(ref - t_line))] if ref.size else math.nan
+        if not abs(t_ref - t_line) < 0.2e-9:
+            raise SimulationError(f"no REFBD edge near the trial's LINE rise at {t_line * 1e9:.3f} ns")
+        level = float(numpy.interp(t_line + read_after, waves["time"], waves["v(early)"]))
+        decision = 1 if level > 0.8 * vdd else 0 if level < 0.2 * vdd else None
+        results.append((t_line - t_ref, decision))
+    return results
+
+
+def flip_point(results):
+    """LINE minus REFBD (s) at which EARLY changes from early to late, the middle of the last early
+    trial and the first late one in order of skew. Unresolved trials are left out."""
+    decided = sorted((skew, decision) for skew, decision in results if decision is not None)
+    if len(decided) < 2:
+        raise SimulationError("fewer than two trials of the sign detector resolved")
+    decisions = [decision for _, decision in decided]
+    if decisions[0] != 1 or decisions[-1] != 0:
+        raise SimulationError(f"EARLY does not flip within the trials: {decided}")
+    flips = [index for index in range(len(decisions) - 1) if decisions[index] != decisions[index + 1]]
+    if len(flips) != 1:
+        raise SimulationError(f"EARLY changes more than once with the skew: {decided}")
+    index = flips[0]
+    return (decided[index][0] + decided[index + 1][0]) / 2
+
+
+def measure_early_offset(folder, header, netlist, vdd, band, volts):
+    """The sign detector's offset: LINE minus REFBD at the mux inputs where EARLY flips.
+
+    A first run injects the ring once and gives the time from that REFBD edge to the ring's own LINE
+    rise EARLY_PERIODS later. The second run then places each REFBD edge that far after the last one,
+    less the trial's skew, so that each trial's LINE edge comes from a ring just restarted by REFBD."""
+    folder = Path(folder)
+    first_ref = 3e-9
+    deck = Deck(folder, "early_cal", "model bench: sign detector, ring after one injection", header, netlist, vdd)
+    refbd = early_circuit(deck, band, volts, pulse_points([(first_ref, first_ref + 2e-9)]),
+                          pulse_points([(first_ref - 0.3e-9, first_ref + 0.9e-9)]), pulse_points([(0.0, 2e-9)]))
+    deck.run([f"tran 1p {first_ref + 6e-9:.6g} 0 {EARLY_MAX_STEP}", f"wrdata early_cal.txt v({refbd}) v(line)"])
+    waves = read_wrdata(folder / "early_cal.txt")
+    t_ref = first_after(rises(waves, f"v({refbd})", vdd), first_ref, "REFBD rise")
+    line = rises(waves, "v(line)", vdd)
+    free = line[line < first_ref - 0.3e-9]
+    if free.size < 2:
+        raise SimulationError(f"{free.size} LINE rises before the calibration injection")
+    # an edge of the free ring may still be on its way through the stages when REFBD restarts it
+    line = line[line > t_ref + (free[-1] - free[-2]) / 2]
+    if line.size < EARLY_PERIODS + 1:
+        raise SimulationError(f"{line.size} LINE rises after the calibration injection")
+    spacing = float(line[EARLY_PERIODS - 1] - t_ref)
+    period = float(numpy.mean(numpy.diff(line[:EARLY_PERIODS + 1])))
+    source_delay = t_ref - first_ref
+
+    # each REFBD edge is placed at the ring's expected LINE rise less the skew
+    refs, sels = [(first_ref, first_ref + 2e-9)], [(first_ref - 0.3e-9, first_ref + 0.9e-9)]
+    clears, trials = [(0.0, 2e-9), (t_ref + 1.5e-9, t_ref + 1.8e-9)], []
+    ref_edge = t_ref
+    for skew in EARLY_SKEWS_PS:
+        line_rise = ref_edge + spacing
+        ref_edge = line_rise - skew * 1e-12
+        source = ref_edge - source_delay
+        refs.append((source, source + 2e-9))
+        # SEL ends as late after each reference edge as after the calibration's, because the mux's
+        # switch back to LINE shortens the next period when it comes close to LINE's fall
+        sels.append((line_rise - period / 2 + 0.15e-9, source + 0.9e-9))
+        clears.append((line_rise + 1.5e-9, line_rise + 1.8e-9))
+        trials.append(line_rise - period / 4)
+    deck = Deck(folder, "early", "model bench: sign detector trials", header, netlist, vdd)
+    early_circuit(deck, band, volts, pulse_points(refs), pulse_points(sels), pulse_points(clears))
+    deck.run([f"tran 1p {ref_edge + 2e-9:.6g} 0 {EARLY_MAX_STEP}", f"wrdata early.txt v({refbd}) v(line) v(early)"])
+    results = early_decisions(read_wrdata(folder / "early.txt"), vdd, refbd, trials, 1.2e-9)
+    return flip_point(results) * 1e12
+
+
+CAP_FREQUENCY = 1e6
+
+
+def measure_vctrl_capacitance(folder, header, netlist, vdd, band, volts):
+    """Small-signal capacitance of the whole VCTRL node at volts: the loop capacitor, the ring's
+    control branch in band, the pump with its switches off and the wire, from a 1 MHz AC current."""
+    deck = Deck(folder, "vctrl_cap", "model bench: capacitance of the VCTRL node", header, netlist, vdd)
+    delayed = has_port(netlist, "ac_refbuf", "OUTD")
+    deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
+                                   "band1": "band1", "band0": "band0", "refb": "refbd" if delayed else "refb",
+                                   "sel": "sel"})
+    deck.block("cpump", "ac_cpump", {name: name for name in (
+        "up", "upb", "dn", "dnb", "icp2", "icp1", "icp0", "trim4", "trim3", "trim2", "trim1", "trim0",
+        "preset", "iref", "vpreset", "vctrl")})
+    deck.block("loopcap", "ac_loopcap", {"vctrl": "vctrl"})
+    deck.block("bias", "ac_bias", {"en": "en", "iref": "iref", "vpreset": "vpreset"})
+    deck.code("band", band, 3)
+    deck.code("icp", 3, 3)
+    deck.code("trim", 16, 5)
+    deck.lines += ["vref refbd 0 dc 0" if delayed else "vref refb 0 dc 0", "vsel sel 0 dc 0",
+                   "vup up 0 dc 0", "vupb upb 0 dc {vdd}", "vdn dn 0 dc 0", "vdnb dnb 0 dc {vdd}",
+                   "vpre preset 0 dc 0", "ven en 0 dc {vdd}", "cw_vctrl vctrl vss 9f",
+                   "cw_iref iref vss 6f", "cw_vpreset vpreset vss 6f",
+                   f"vhold hold 0 dc {volts:.4f}", "rhold hold vctrl 1g", "iprobe 0 vctrl dc 0 ac 1"]
+    control = [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+               f"let c_pf = imag(1 / v(vctrl)) / (2 * pi * {CAP_FREQUENCY:g}) * 1e12",
+               "let c_pf_real = real(c_pf)", "echo c_vctrl_pf = $&c_pf_real"]
+    values = echoed(deck.run(control), r"c_vctrl_pf")
+    if not 0.3 <= values.get("c_vctrl_pf", -1) <= 10:
+        raise SimulationError(f"VCTRL capacitance {values.get('c_vctrl_pf')} pF")
+    return values["c_vctrl_pf"]
+
+
 # parameters
 
 def measure_parameters(folder, header, netlist, vdd):
@@ -644,17 +894,20 @@ def measure_parameters(folder, header, netlist, vdd):
     params.update(measure_wide_window(folder, header, netlist, vdd))
     bias = measure_bias(folder, header, netlist, vdd)
     params.update({name: value for name, value in bias.items() if name != "preset_error_mv"})
-    # the lag of the ring's period behind VCTRL, at the band and VCTRL of lock at N = 8 (band 7 near its
-    # top when no band is searched there)
+    # The lag, the node's capacitance, the charge per comparison and the detector's offset are taken
+    # at the band and VCTRL of lock at N = 8 (band 7 near its top when no band is searched there).
     band = searched_band(params, 8)
     volts = slope_point(params, band, 8 * F_REF)[0] if band is not None and tuning(params, band)[1][-1] >= 8 * F_REF \
         else TUNE_VOLTS[-2]
     band = 7 if band is None else band
     params["ring_lag_ns"] = measure_ring_lag(folder, header, netlist, vdd, band, volts) * 1e9
     print(f"ring_lag_ns = {params['ring_lag_ns']:.3f}")
-    # The sign detector is taken as ideal. Its own bench finds its offset by a bisection that takes
-    # minutes a corner, and a sweep of kit-buffer edges here stalled on the arbiter's resolution.
-    params["early_offset_ps"] = 0.0
+    params["c_vctrl_pf"] = measure_vctrl_capacitance(folder, header, netlist, vdd, band, volts)
+    zero, up, dn = measure_pump_gain(folder, header, netlist, vdd, volts, params["sel_clear_ps"])
+    params["pump_zero_ps"] = zero
+    params["pump_up_gain"] = up / (params["icp3_ua"] * 1e-6)
+    params["pump_dn_gain"] = dn / (params["icp3_ua"] * 1e-6)
+    params["early_offset_ps"] = measure_early_offset(folder, header, netlist, vdd, band, volts)
     write_params(folder / "params.txt", params, f"measured at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
     return params
 
@@ -806,12 +1059,15 @@ def model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_be
     """Per-reference-cycle FB minus FBREF (s) of the model in lock, with a reference phase step of
     step_ps after cycles_before cycles; the stepped edge is entry cycles_before. The model starts
     30 mV on the fast side of its lock VCTRL, as the transistor loop does, and settles for
-    SETTLE_CYCLES before entry 0. A skipped injection gives NaN, and a failed assertion stops it."""
-    errors, assertions = phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_before,
-                                        cycles_after)
+    SETTLE_CYCLES before entry 0. A skipped injection gives NaN, and a failed assertion stops it.
+    Returns the errors and the model's mean VCTRL over the cycles before the step."""
+    errors, assertions, values = phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_before,
+                                                cycles_after)
     if assertions:
         raise SimulationError(f"model assertions in the step run: {assertions[:2]}")
-    return errors
+    if "vctrl_lock" not in values:
+        raise SimulationError("the model's step run printed no lock VCTRL")
+    return errors, values["vctrl_lock"]
 
 
 def phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after):
@@ -825,7 +1081,8 @@ def phase_step_run(folder, params_file, n, band, icp, trim, step_ps, cycles_befo
                  f"+cycles_before={cycles_before}", f"+cycles_after={cycles_after}"]
     run = run_model(binary, Path(params_file).resolve(), arguments, folder / "step.log")
     first = int(run["values"]["step_edge"]) - cycles_before
-    return cycle_errors(run["fb"], run["fbref"], first, cycles_before + cycles_after), run["errors"]
+    errors = cycle_errors(run["fb"], run["fbref"], first, cycles_before + cycles_after)
+    return errors, run["errors"], run["values"]
 
 
 def from_peak(errors, before):
@@ -889,7 +1146,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     params = measure_parameters(folder, header, netlist, vdd)
-    for name in ("vpreset_v", "c_loop_pf", "pfd_reset_ps", "sel_timeout_ns", "offset_trim16_ps", "early_offset_ps"):
+    for name in ("vpreset_v", "c_loop_pf", "c_vctrl_pf", "pfd_reset_ps", "sel_timeout_ns", "offset_trim16_ps",
+                 "pump_zero_ps", "pump_up_gain", "pump_dn_gain", "early_offset_ps"):
         print(f"{name} = {params[name]:.4g}")
     run_cases(folder, (folder / "params.txt").resolve(), params)
 
@@ -924,8 +1182,8 @@ def run_cases(folder, params_file, params):
             print("bandwidth_mhz = 0")
             continue
         band, icp = locked[n]
-        errors, failed = phase_step_run(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
-                                        4, FIT_CYCLES)
+        errors, failed, _ = phase_step_run(folder / f"step_n{n}", params_file, n, band, icp, 16, BANDWIDTH_STEP_PS,
+                                           4, FIT_CYCLES)
         assertions += failed
         gain = fit_loop_gain(from_peak(errors, 4))
         print(f"loop_gain_n{n} = {gain:.4f}")

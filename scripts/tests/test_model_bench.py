@@ -50,9 +50,9 @@ def pulses(time, edges, width, vdd=1.8, slew=20 * PS):
     return value * vdd
 
 
-def injection_waves(line_rise, ref_rise):
+def injection_waves(line_rise, ref_rise, until=30 * NS):
     """Two armed injections at 10 ns and 20 ns, with known delays around them."""
-    time = np.arange(0, 30 * NS, 2 * PS)
+    time = np.arange(0, until, 2 * PS)
     line_fall = [t - 600 * PS for t in line_rise]
     sel_rise = [t + 160 * PS for t in line_fall]
     waves = {
@@ -79,6 +79,22 @@ def test_injection_delays_known_answer():
                 "outbuf_delay_ps": 190}
     for name, value in expected.items():
         assert delays[name] == pytest.approx(value, abs=0.5), name
+
+
+def test_arming_after_the_reference_stopped_is_not_read():
+    waves = injection_waves([9.7 * NS, 19.7 * NS], [10 * NS, 20 * NS], until=40 * NS)
+    time = waves["time"]
+    # a third arming at 29.26 ns with no reference edge after it, timing out 4.4 ns after LINE rises
+    waves["v(line)"] += pulses(time, [29.7 * NS], 600 * PS)
+    waves["v(sel)"] += pulses(time, [29.26 * NS], 4.84 * NS)
+    waves["v(pfdrst)"] += pulses(time, [29.19 * NS], 180 * PS)
+
+    delays = bench.injection_delays(waves, 1.8, "refbd")
+
+    assert delays["sel_delay_ps"] == pytest.approx(160, abs=0.5)
+    assert delays["ref_mux_ps"] == pytest.approx(80, abs=0.5)
+    assert delays["sel_clear_ps"] == pytest.approx(200, abs=0.5)
+    assert bench.timeout_ns(waves, 1.8, "refbd") == pytest.approx(4.4, abs=0.01)
 
 
 def test_ring_that_did_not_wait_fails():
@@ -332,3 +348,103 @@ def test_decay_without_a_lag_is_the_gain():
 def test_from_peak_fails_on_short_or_skipped(errors):
     with pytest.raises(bench.SimulationError):
         bench.from_peak(errors, 4)
+
+
+# charge per comparison against FB's lag
+
+def kinked_charges(skews_ps, zero=12.0, up=50e-6, dn=40e-6, kink=-18.0):
+    """Net charge (C) of a comparison: up A a ps above the kink, dn A a ps below it, zero at zero."""
+    skews = np.asarray(skews_ps, dtype=float)
+    at_kink = up * (kink - zero) * PS
+    return np.where(skews >= kink, up * (skews - zero) * PS, at_kink + dn * (skews - kink) * PS)
+
+
+def test_charge_slopes_known_answer():
+    skews = bench.GAIN_SKEWS_PS
+    zero, up, dn = bench.charge_slopes(skews, kinked_charges(skews))
+
+    assert zero == pytest.approx(12.0, abs=0.01)
+    assert up == pytest.approx(50e-6, rel=1e-3)
+    # from 88 ps before the zero: 30 ps at 50 uA and 70 ps at 40 uA
+    assert dn == pytest.approx(43e-6, rel=1e-3)
+
+
+def test_charge_slopes_sides_are_not_swapped():
+    skews = bench.GAIN_SKEWS_PS
+    _, up, dn = bench.charge_slopes(skews, kinked_charges(skews, up=40e-6, dn=80e-6, kink=0.0))
+
+    assert up == pytest.approx(40e-6, rel=1e-3)
+    assert dn == pytest.approx((12 * 40e-6 + 88 * 80e-6) / 100, rel=1e-3)
+
+
+def test_charge_slopes_garbled_fail():
+    skews = bench.GAIN_SKEWS_PS
+    good = kinked_charges(skews)
+    with pytest.raises(bench.SimulationError):
+        bench.charge_slopes(skews, np.where(np.arange(len(skews)) == 5, np.nan, good))
+    with pytest.raises(bench.SimulationError):
+        bench.charge_slopes(skews[:-1], good)
+    # no zero of the charge inside the deck
+    with pytest.raises(bench.SimulationError):
+        bench.charge_slopes(skews, kinked_charges(skews, zero=80.0))
+    # a charge that falls with FB's lag
+    with pytest.raises(bench.SimulationError):
+        bench.charge_slopes(skews, -good)
+
+
+def test_pulse_points_known_answer_and_overlap():
+    points = bench.pulse_points([(1e-9, 2e-9)], edge=10 * PS)
+    assert [level for _, level in points] == [0, 0, 1, 1, 0]
+    assert [time / NS for time, _ in points] == pytest.approx([0, 1, 1.01, 2, 2.01])
+    assert bench.pulse_points([(0.0, 1e-9)], edge=10 * PS)[0] == (0.0, 0)
+    with pytest.raises(bench.SimulationError):
+        bench.pulse_points([(1e-9, 3e-9), (2e-9, 4e-9)])
+
+
+# sign detector trials
+
+def early_waves(line_rise, ref_rise, early_high):
+    """LINE and REFBD rising at the given times, EARLY high from 0.3 ns after each trial that is in
+    early_high until 1 ns before the next; None in early_high leaves EARLY at half the supply."""
+    time = np.arange(0, 30 * NS, 1 * PS)
+    early = np.zeros_like(time)
+    for start, level in zip(line_rise, early_high):
+        window = (time > start + 0.3 * NS) & (time < start + 3 * NS)
+        early[window] = 0.9 if level is None else 1.8 * level
+    return {"time": time, "v(line)": pulses(time, line_rise, 600 * PS),
+            "v(refbd)": pulses(time, ref_rise, 2 * NS), "v(early)": early}
+
+
+def test_early_decisions_known_answer():
+    line = [5 * NS, 10 * NS, 15 * NS]
+    ref = [5 * NS + 3 * PS, 10 * NS - 2 * PS, 15 * NS]
+    waves = early_waves(line, ref, [1, 0, None])
+
+    results = bench.early_decisions(waves, 1.8, "refbd", [t - 300 * PS for t in line], 1 * NS)
+
+    assert [decision for _, decision in results] == [1, 0, None]
+    assert [skew / PS for skew, _ in results] == pytest.approx([-3, 2, 0], abs=0.05)
+
+
+def test_early_decisions_without_a_reference_edge_fail():
+    waves = early_waves([5 * NS, 10 * NS], [5 * NS, 12 * NS], [1, 0])
+    with pytest.raises(bench.SimulationError):
+        bench.early_decisions(waves, 1.8, "refbd", [4.7 * NS, 9.7 * NS], 1 * NS)
+
+
+def test_flip_point_known_answer_in_any_order():
+    results = [(3 * PS, 0), (-5 * PS, 1), (1 * PS, 1), (0.5 * PS, None), (-3 * PS, 1), (5 * PS, 0)]
+
+    assert bench.flip_point(results) == pytest.approx(2 * PS)
+    assert bench.flip_point(list(reversed(results))) == pytest.approx(2 * PS)
+
+
+def test_flip_point_without_one_clean_flip_fails():
+    with pytest.raises(bench.SimulationError):
+        bench.flip_point([(-2 * PS, 1), (0, 1), (2 * PS, 1)])
+    with pytest.raises(bench.SimulationError):
+        bench.flip_point([(-2 * PS, 0), (2 * PS, 1)])
+    with pytest.raises(bench.SimulationError):
+        bench.flip_point([(-4 * PS, 1), (-2 * PS, 0), (0, 1), (2 * PS, 0)])
+    with pytest.raises(bench.SimulationError):
+        bench.flip_point([(-2 * PS, None), (2 * PS, 0)])

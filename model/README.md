@@ -16,7 +16,7 @@ The file named by `+params=FILE` holds one `name value` a line, with `#` comment
 | Name | Unit | Meaning | Measured by |
 |---|---|---|---|
 | tune_v0 to tune_v7 | V | VCTRL points of the tuning table, rising | set by the bench (0.55 to 1.25 V) |
-| tune_bB_vK_mhz | MHz | ring frequency in band B at tune_vK | ring running free, VCTRL forced |
+| tune_bB_vK_mhz | MHz | ring frequency in band B at tune_vK, at the loop bench's largest time step of 20 ps | ring running free, VCTRL forced, plus the whole load's delay from the loaded ring |
 | ring_lag_ns | ns | time constant with which the ring's period follows a 20 mV step of VCTRL, in the band and at the VCTRL of lock at N = 8 | ring running free, VCTRL stepped |
 | line_mux_bB_ps | ps | LINE rising to MUX rising in band B at V_preset | ring running free |
 | ref_mux_ps | ps | REFBD rising to MUX rising through the selected mux | injection run at N = 8 |
@@ -36,10 +36,13 @@ The file named by `+params=FILE` holds one `name value` a line, with `#` comment
 | bias_start_ns | ns | EN rising to IREF within 5 % of its final value | bias run |
 | preset_tau_ns | ns | time constant of VCTRL settling to V_preset through the PRESET switch | bias run |
 | c_loop_pf | pF | loop capacitor | loop capacitor charged by a known current |
+| c_vctrl_pf | pF | the whole VCTRL node: loop capacitor, the ring's control branch, the pump with its switches off and the wire, at the VCTRL of lock at N = 8 | 1 MHz AC current into VCTRL |
+| pump_zero_ps | ps | FB minus FBREF at which one comparison leaves no net charge, TRIM 16, ICP 3, at the VCTRL of lock at N = 8, with FB and FBREF through the divider's gate cells and FB ended by SEL | gain run |
+| pump_up_gain, pump_dn_gain | | charge per ps of UP from that zero to 20 ps later, and of DN from 100 ps earlier to the zero, each over icp3_ua | gain run |
 | outbuf_delay_ps | ps | MUX rising to CLK_OUT rising into 200 fF | output buffer run |
-| early_offset_ps | ps | LINE minus REFBD at which the sign detector changes its decision | not measured here: written as 0, and the early testbench holds the detector's own offset within 3 ps |
+| early_offset_ps | ps | LINE minus REFBD at the mux inputs at which the sign detector changes its decision, to within 1.25 ps | nine trials 2.5 ps apart, each on a ring just restarted by REFBD |
 
-The pump model turns the offset at the present trim code (interpolated between the five measured codes) into an UP current against the DN current, so that with equal reset pulses the net charge is zero at that offset. The divider model also takes the band, as a model-only input, because the FB gate's delay follows LINE's edge and that follows the band.
+The pump model drives pump_up_gain times the DN current of the code while UP alone is on, and pump_dn_gain times it while DN alone is on. While both are on, it drives the current that makes a comparison at the zero-charge offset leave no charge. That offset is pump_zero_ps at TRIM 16 and moves with the code as offset_trimT_ps does (interpolated between the five measured codes). A long UP or DN pulse, as in a slow start, is therefore driven at the gain rather than at the DC current, which overstates it by the gain's excess over 1. The loop capacitor model integrates on c_vctrl_pf. The divider model also takes the band, as a model-only input, because the FB gate's delay follows LINE's edge and that follows the band.
 
 ## Assertions
 
