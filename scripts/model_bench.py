@@ -411,10 +411,10 @@ def measure_injection(folder, header, netlist, vdd, table):
     if refbd == "refb":
         probes = probes.replace("v(refb) v(refb)", "v(refb)")
     control = [
-        f"tran {TRAN_STEP} {0.5e-9 + 12 / f_ring:.5g} 0 {MAX_STEP}", "wrdata free.txt v(mux)",
+        f"tran {TRAN_STEP} {0.5e-9 + 8 / f_ring:.5g} 0 {MAX_STEP}", "wrdata free.txt v(mux)",
         "let vhalf = v(vdd)[0] / 2",
-        "meas tran ta when v(mux)=$&vhalf rise=6",
-        "meas tran tb when v(mux)=$&vhalf rise=10",
+        "meas tran ta when v(mux)=$&vhalf rise=3",
+        "meas tran tb when v(mux)=$&vhalf rise=7",
         f"let pref = {n} * (tb - ta) / 4 + {RING_LEAD}",
         "let tinj = 1.3n + pref",
         # the first arming may time out and hold the PFD, so two more follow it before the
@@ -430,7 +430,7 @@ def measure_injection(folder, header, netlist, vdd, table):
     deck.run(control)
 
     mux = rises(read_wrdata(folder / "free.txt"), "v(mux)", vdd)
-    if mux.size < 10:
+    if mux.size < 7:
         raise SimulationError(f"the loaded ring gave {mux.size} MUX edges running free")
     waves = read_wrdata(folder / "inject.txt")
     result = injection_delays(waves, vdd, refbd)
@@ -705,7 +705,7 @@ def measure_bias(folder, header, netlist, vdd):
 # LINE minus REFBD of each trial of the sign detector, and ring periods between trials
 EARLY_SKEWS_PS = [-10, -7.5, -5, -2.5, 0, 2.5, 5, 7.5, 10]
 EARLY_PERIODS = 3
-EARLY_MAX_STEP = "2p"
+EARLY_MAX_STEP = "4p"
 
 
 def early_circuit(deck, band, volts, ref_points, sel_points, clear_points):

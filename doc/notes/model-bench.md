@@ -4,16 +4,24 @@ scripts/model_bench.py is run by signoff as the bench model, once a corner. It m
 
 ## Block measurements
 
-Five short ngspice decks give every parameter but the sign detector's offset, which the model takes as zero. The early testbench finds that offset by a bisection at a picosecond step that takes minutes a corner, and a quicker sweep with kit-buffer edges stalled on the arbiter's resolution, so the model bench does not measure it. Each block is driven by kit cells or by the block that drives it at the top level, and loaded by its next stage with the top level's wire loads.
+Nine short ngspice decks give every parameter. Each block is driven by kit cells or by the block that drives it at the top level, and loaded by its next stage with the top level's wire loads. Every transient that times the ring runs at the loop bench's largest time step of 20 ps (note on the model's lock voltage).
 
 | Deck | Circuit | What it gives |
 |---|---|---|
 | ring | ac_refbuf, ac_ring and ac_outbuf, the divider's inputs as kit inverters plus its own FB gate cell, VCTRL forced | frequency of every band at eight VCTRL points from 0.55 to 1.25 V, and LINE to MUX and LINE to FB at V_preset |
-| inject | every block but the pump and bias, N = 8, the band that the search keeps at V_preset | the ring's period under its whole load (running free), then with injection on and the reference 0.3 ns longer than eight of those periods the select, PFDRST, FBREF, mux and buffer delays, and with the reference stopped the SEL timeout |
+| inject | every block but the pump and bias, N = 8, the band that the search keeps at V_preset | the ring's period under its whole load (running free), then in one run with injection on and the reference 0.3 ns longer than eight of those periods the select, PFDRST, FBREF, mux and buffer delays, and once the reference stops the SEL timeout |
 | pump_dc, offset, wide | ac_pfd, ac_cpump, ac_loopcap and ac_bias, VCTRL held at 1.0 V | DN current of each ICP code, the static offset at TRIM 0, 8, 16, 24 and 31 and the reset pulse (as the pump testbench measures them), the WIDE window |
-| bias | ac_bias into the pump's IREF and PRESET switch, and a second ac_loopcap charged by 10 uA for 10 ns | IREF, V_preset, the start-up time, VCTRL's settling time constant, the loop capacitance |
+| bias | ac_bias into the pump's IREF and PRESET switch, and a second ac_loopcap charged by 10 uA for 10 ns | IREF, V_preset, the start-up time, VCTRL's settling time constant, the loop capacitor |
+| ring_lag | the ring deck's circuit in the band and at the VCTRL of lock at N = 8, VCTRL stepped by 20 mV | the lag of the ring's period behind VCTRL |
+| vctrl_cap | ac_ring, ac_cpump with its switches off, ac_loopcap and ac_bias, VCTRL held at the lock VCTRL through 1 Gohm | the whole node's capacitance from a 1 MHz AC current |
+| pump_gain | ac_pfd, ac_cpump, ac_loopcap and ac_bias at the lock VCTRL, TRIM 16, ICP 3; FB and FBREF through the divider's gate cells, FB ended sel_clear_ps after the later edge as SEL ends it | the net charge of ten comparisons at FB minus FBREF from -120 to +50 ps, and from it the zero-charge skew and the charge per ps of UP and DN |
+| early_cal, early | ac_refbuf, ac_ring and ac_early, the ring at the lock VCTRL with SEL arming its mux as the divider does | the sign detector's offset from nine trials of LINE minus REFBD from -10 to +10 ps |
 
-The ring needs eight periods after each change of VCTRL before its period is steady, because the branch nodes settle slowly at low current. A first version read two periods after three and was 12 % slow at one point of band 4. The bench now runs eight periods and reads the last three from the waveform. The whole divider as the ring's load tripled the ring deck's run time, so only its FB gate is kept there. The lighter load runs the ring about 3 % fast at 800 MHz, which is as much as the band search's margin, so the bench takes the period of the fully loaded ring in one band from the inject deck and adds the difference (ring_load_ps, printed) to every period of the table.
+The ring deck reads the last three of six periods, after the start from the operating point. The whole divider as the ring's load tripled the ring deck's run time, so only its FB gate is kept there. The lighter load runs the ring faster, so the bench takes the period of the fully loaded ring in one band from the inject deck and adds the difference (ring_load_ps, printed, 37.6 ps at tt_27c_1v80) to every period of the table. A comparison at 0.862 and 1.05 V in band 6 at tt_27c_1v80 found that difference the same at both within 1 ps.
+
+The gain deck holds its truncation tight (trtol=1, reltol=1e-4), as the offset deck does, because the net charge of a comparison is a small difference of large switching charges. At the default tolerances the charge of single comparisons scattered by about 0.2 fC, which is 4 ps at 45 uA. Its first comparison after the operating point read 0.15 fC off, so an unmeasured one goes first.
+
+The detector deck runs in two parts. The first injects the ring once and measures the time from that REFBD edge to the ring's own LINE rise three periods later. The second places each REFBD edge that far after the last one, less the trial's skew, so each trial compares a LINE edge from a ring just restarted by REFBD, as in the loop. SEL ends at the same time after each reference edge as in the first part. A first version ended it 150 ps after the later edge instead, and every trial after the first came 56 ps off its skew, because a mux that switches back to LINE close to LINE's fall delays the next MUX fall. The offset is the middle of the last early and the first late trial, so it is known to 1.25 ps, and the deck fails unless EARLY flips exactly once.
 
 ## Model runs
 
@@ -38,9 +46,9 @@ A case fails if the locked flag is not set at the end of its 20 us run. relock_f
 |---|---|
 | `measure_parameters(folder, header, netlist, vdd)` | the parameter dict, also written to folder/params.txt |
 | `lock_point(params, n)` | dict with band (as the search chooses it), vctrl_v, sensitivity_per_v (S) and frequency_hz |
-| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | list of FB minus FBREF in seconds, one a reference cycle, cycles_before + cycles_after long; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises. The model starts 30 mV on the fast side of its lock VCTRL and settles for 100 cycles before entry 0, because its first armed injection comes at a random phase and the wait kicks VCTRL. |
+| `model_phase_step(folder, params_file, n, band, icp, trim, step_ps, cycles_before, cycles_after)` | a list of FB minus FBREF in seconds, one a reference cycle, cycles_before + cycles_after long, and the model's mean VCTRL over the cycles before the step; entry cycles_before is the stepped edge, a skipped injection is NaN, and a failed assertion raises. The model starts 30 mV on the fast side of its lock VCTRL and settles for 100 cycles before entry 0, because its first armed injection comes at a random phase and the wait kicks VCTRL. |
 
-scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)` takes two such lists, each starting at the stepped edge, and returns the larger of two figures: the difference of the fitted loop gains as a fraction of the transistor loop's, and the largest difference of the first five cycle-to-cycle corrections after the stepped edge as a fraction of the transistor loop's first one. Because only differences of consecutive cycles and the fitted gain are compared, each loop's own static offset drops out. A model with 1.25 or 0.8 times the gain, or with no loop, fails the 20 % bar.
+scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)` takes two such lists, each starting at the stepped edge and each less its own loop's mean over its locked cycles, and compares the eight cycles after the stepped edge one by one. The largest difference is taken as a fraction of the transistor loop's largest correction in those cycles (note on the ring's lag). A model with 1.25 or 0.75 times the gain, or with no loop, fails the 20 % bar.
 
 `python3 scripts/model_bench.py --icp-table PARAMS RUN` writes rtl/ac_icp_reset.svh from a typical run's params.txt: for each band, the code that gives a = 0.17 at the lock point it has at the N that selects it (a band that no N selects is taken at the middle of the targets for which the search keeps it).
 
