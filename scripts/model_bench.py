@@ -525,8 +525,9 @@ def measure_offsets(folder, header, netlist, vdd):
     return values
 
 
-# FB minus FBREF of each comparison in the gain deck: two far on the DN side, the rest around lock
-GAIN_SKEWS_PS = [-120, -80, -20, -10, 0, 10, 20, 30, 40, 50]
+# FB minus FBREF of each comparison in the gain deck, from the static offset at TRIM 16: two far on
+# the DN side, the rest around the zero of the net charge
+GAIN_SKEWS_PS = [-130, -90, -30, -20, -10, 0, 10, 20, 30, 40]
 GAIN_CYCLE = 10e-9
 GAIN_UP_SPAN_PS = 20.0
 GAIN_DN_SPAN_PS = 100.0
@@ -565,16 +566,18 @@ def charge_slopes(skews_ps, charges, up_span=GAIN_UP_SPAN_PS, dn_span=GAIN_DN_SP
     return zero, up, dn
 
 
-def measure_pump_gain(folder, header, netlist, vdd, volts, sel_clear_ps):
+def measure_pump_gain(folder, header, netlist, vdd, volts, sel_clear_ps, centre_ps):
     """Net charge of one comparison against FB minus FBREF at the lock VCTRL, TRIM 16 and ICP 3, with
     FB and FBREF through the divider's gate cells and FB ending sel_clear_ps after the later edge, as
-    SEL ends it in the loop. Returns the zero-charge skew and the charge per ps of UP and of DN."""
+    SEL ends it in the loop. The skews are taken from centre_ps. Returns the zero-charge skew and the
+    charge per ps of UP and of DN."""
     deck = Deck(folder, "pump_gain", "model bench: charge per comparison against FB's lag", header, netlist, vdd)
     pump_blocks(deck, pfd=True)
     deck.code("icp", 3, 3)
     deck.code("trim", 16, 5)
-    # one comparison at zero skew first, because the first after the operating point reads off
-    skews = [0] + list(GAIN_SKEWS_PS)
+    # one comparison at the centre first, because the first after the operating point reads off
+    measured = [round(centre_ps + skew, 1) for skew in GAIN_SKEWS_PS]
+    skews = [measured[5]] + measured
     ref, fb, reset = ["0 {vdd}"], ["0 {vdd}"], ["0 0"]
     for index, skew in enumerate(skews):
         edge = 3e-9 + index * GAIN_CYCLE
@@ -600,15 +603,15 @@ def measure_pump_gain(folder, header, netlist, vdd, volts, sel_clear_ps):
                    ".options trtol=1 reltol=1e-4"]
     stop = 3e-9 + len(skews) * GAIN_CYCLE
     control = [f"tran {TRAN_STEP} {stop - 1e-9:.6g} 0 {MAX_STEP}"]
-    for index in range(len(GAIN_SKEWS_PS)):
+    for index in range(len(measured)):
         edge = 3e-9 + (index + 1) * GAIN_CYCLE
         control += [f"meas tran q{index} integ i(vctl) from={edge - 2e-9:.6g} to={edge + 7.5e-9:.6g}",
                     f"echo gain_q{index} = $&q{index}"]
     values = echoed(deck.run(control), r"gain_q\d+")
-    charges = [values.get(f"gain_q{index}") for index in range(len(GAIN_SKEWS_PS))]
+    charges = [values.get(f"gain_q{index}") for index in range(len(measured))]
     if any(charge is None for charge in charges):
         raise SimulationError(f"the gain deck did not print every charge: {charges}")
-    return charge_slopes(GAIN_SKEWS_PS, charges)
+    return charge_slopes(measured, charges)
 
 
 WIDE_SKEWS_PS = [20, 35, 50, 65, 80, 100]
@@ -903,7 +906,8 @@ def measure_parameters(folder, header, netlist, vdd):
     params["ring_lag_ns"] = measure_ring_lag(folder, header, netlist, vdd, band, volts) * 1e9
     print(f"ring_lag_ns = {params['ring_lag_ns']:.3f}")
     params["c_vctrl_pf"] = measure_vctrl_capacitance(folder, header, netlist, vdd, band, volts)
-    zero, up, dn = measure_pump_gain(folder, header, netlist, vdd, volts, params["sel_clear_ps"])
+    zero, up, dn = measure_pump_gain(folder, header, netlist, vdd, volts, params["sel_clear_ps"],
+                                     params["offset_trim16_ps"])
     params["pump_zero_ps"] = zero
     params["pump_up_gain"] = up / (params["icp3_ua"] * 1e-6)
     params["pump_dn_gain"] = dn / (params["icp3_ua"] * 1e-6)

@@ -1,0 +1,47 @@
+# The model's lock voltage and gain against the transistor loop
+
+At tt_27c_1v80 the transistor loop locked at VCTRL 0.862 V where the model locked at 0.895 V. After the 100 ps phase step the transistor loop seemed to return to its offset within 8 cycles and to undershoot, while the model took about 20 cycles. We found three terms that the model bench measured wrongly or not at all, and one property of the transistor run itself.
+
+## The ring's tuning read slow
+
+The model bench timed the ring with a step tied to its period: a largest step of a 40th of a period at seven of the eight tuning points, and a 20th of a period for the fully loaded ring whose extra delay is added to the whole table. The loop bench runs at a largest step of 20 ps. A trapezoidal ring runs slower the coarser its step. In band 6 at 0.862 V, tt_27c_1v80, the fully loaded ring gave these periods:
+
+| Largest step | 2 ps | 5 ps | 10 ps | 20 ps |
+|---|---|---|---|---|
+| Period (ps) | 1242.7 | 1243.1 | 1245.1 | 1248.5 |
+
+At 1.05 V the loaded ring read 1101.0 ps at 10 ps and 1125.2 ps at the 53 ps step that the bench used, so the load's delay came out as 61.8 ps where it is 37.6 ps. With the table at 781.6 MHz at 0.862 V, the model needed 33 mV more to reach 800 MHz.
+
+Every deck that times the ring now runs at the loop bench's own largest step of 20 ps, so the model and the transistor loop share the same small period error (0.5 % slow against a 2 ps step). The load's delay was checked at 0.862 and 1.05 V and came out equal within 1 ps, so one correction still serves the whole table.
+
+## Charge per picosecond and the whole VCTRL node
+
+The model drove the pump's DC current at 1.0 V for every picosecond of UP or DN (39.7 uA at ICP 3). A comparison in the loop is a pair of short pulses with large switching charges, and its net charge per picosecond is not the DC current. The new gain deck runs ten comparisons through the PFD and pump at the lock VCTRL, with FB and FBREF through the divider's own gate cells and FB ended by SEL as in the loop. At tt_27c_1v80 it gives 44.3 uA a picosecond for UP and 44.7 uA for DN, 12 % more than the DC current. The whole VCTRL node holds 1.645 pF against the loop capacitor's 1.583 pF, mostly the gate of the branch's input transistor.
+
+The deck needs tight truncation (trtol=1, reltol=1e-4). At the default tolerances, the slopes between adjacent skews 10 ps apart scattered from 26 to 77 uA, against 42 to 48 uA with tight truncation.
+
+## The transistor loop's own integration error
+
+The loop bench runs at the default tolerances, so each comparison's charge carries an error of about 0.1 to 0.2 fC, which is 2 to 4 ps of phase error at 45 uA. The transistor loop's sum rule shows it. After the step, VCTRL first dropped by 2.62 mV and then came back by 2.65 mV, while the errors after the stepped edge added up to only 71.7 ps against the 100.5 ps of the stepped edge. That is 1.4 times more charge per picosecond of UP than of DN, where the gain deck measures the two as equal.
+
+To check this, the loop bench's own deck of the typical run (`signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80` on commit 245ef20) was rerun by hand with TRIM 22 from the start and the step at cycle 26, once as it was and once with trtol=1 and reltol=1e-4. These decks were made for this note and are not kept. The errors after the stepped edge, each less the mean of the 8 cycles before the step, were:
+
+| Cycle after the step | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors, default tolerances (ps) | 7.3 | 11.5 | 15.8 | 13.8 | 9.9 | 8.5 | 4.8 | 3.9 | 4.2 | 4.4 |
+| Transistors, tight (ps) | 9.9 | 18.1 | 18.0 | 15.3 | 12.4 | 9.7 | 7.5 | 5.9 | 4.6 | 3.7 |
+| Model with the terms above (ps) | 8.5 | 16.0 | 16.1 | 13.8 | 11.1 | 8.6 | 6.6 | 5.0 | 3.8 | 2.9 |
+
+The tight run had not quite settled before its step: its last 8 cycles rose from -2.9 to 1.4 ps and were heading for about 1.8 ps. Taken from 1.8 ps, its response is 8.1, 16.3, 16.2, 13.5, 10.6, 7.9, 5.7, 4.1 ps, within 1.2 ps of the model in every cycle. The default run is the one that settles fast and undershoots, and it also drifts by 2 to 4 ps over 20 cycles where the tight run approaches its offset smoothly. So the fast settling of K8 and the drift of the locked window both come from the transistor run's integration error, not from the circuit. The tight run took 1549 CPU seconds against 362 for the default one, and trtol=1 with reltol=3e-4 was still over twice as slow, so the loop bench keeps the default tolerances, and model_agreement stays pending.
+
+## Results
+
+`signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80`, with the machine shared by other work:
+
+| | Commit 245ef20 | This change |
+|---|---|---|
+| Model's lock VCTRL (V) | 0.895 (table) | 0.8616 (the model's own locked run) |
+| Transistors' lock VCTRL (V) | 0.8624 | 0.8622 |
+| step_error_pct | 24.12 | 21.86 |
+
+The comparison's residual at typical is now the transistor run's scatter: its errors after the step were 5.8, 14.9, 20.4, 11.1, 6.6, 5.3, 5.0, 2.0 ps against the model's 8.5, 16.0, 16.1, 13.8, 11.1, 8.6, 6.6, 5.0 ps.
