@@ -448,3 +448,82 @@ def test_flip_point_without_one_clean_flip_fails():
         bench.flip_point([(-4 * PS, 1), (-2 * PS, 0), (0, 1), (2 * PS, 0)])
     with pytest.raises(bench.SimulationError):
         bench.flip_point([(-2 * PS, None), (2 * PS, 0)])
+
+
+# the pump model's charge per comparison
+
+PUMP_PARAMS = """icp0_ua 10\nicp1_ua 20\nicp2_ua 30\nicp3_ua 40\nicp4_ua 50\nicp5_ua 60\nicp6_ua 70\nicp7_ua 80
+offset_trim0_ps 60\noffset_trim8_ps 40\noffset_trim16_ps 20\noffset_trim24_ps 10\noffset_trim31_ps 0
+pfd_reset_ps 300\npump_up_gain 1.5\npump_dn_gain 1.1\npump_zero_ps 10\niref_ua 10\npreset_tau_ns 5\nc_loop_pf 1.6
+"""
+
+PUMP_BENCH = """`timescale 1ps / 1fs
+module top;
+  logic up, dn;
+  logic [2:0] icp;
+  logic [4:0] trim;
+  real current, conductance, source_v, charge, held;
+  realtime last;
+  ac_cpump_model u (.up(up), .upb(~up), .dn(dn), .dnb(~dn), .icp(icp), .trim(trim), .preset(1'b0),
+                    .iref(10.0), .vpreset(1.0), .current(current), .conductance(conductance), .source_v(source_v));
+  always @(current) begin
+    charge += held * ($realtime - last) * 1.0e-12;
+    held = current;
+    last = $realtime;
+  end
+  task automatic comparison(input real first_ps, input bit up_first, output real fc);
+    charge = 0.0;
+    last = $realtime;
+    if (up_first) up = 1; else dn = 1;
+    #(first_ps);
+    if (up_first) dn = 1; else up = 1;
+    #300;
+    up = 0;
+    dn = 0;
+    #100;
+    fc = charge * 1.0e15;
+  endtask
+  real q1, q2, q3, q4;
+  initial begin
+    up = 0; dn = 0; icp = 3; trim = 16; charge = 0.0; held = 0.0; last = 0;
+    #1000;
+    comparison(100.0, 1, q1);
+    comparison(100.0, 0, q2);
+    comparison(10.0, 1, q3);
+    trim = 24;
+    #100;
+    comparison(100.0, 1, q4);
+    $display("%0.4f %0.4f %0.4f %0.4f", q1, q2, q3, q4);
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_pump_model(tmp_path, params):
+    source = tmp_path / "top.sv"
+    source.write_text(PUMP_BENCH)
+    (tmp_path / "params.txt").write_text(params)
+    binary = tmp_path / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "top", "-o", str(binary), str(source),
+                    str(ROOT / "model" / "ac_cpump_model.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(binary), f"+params={tmp_path / 'params.txt'}"],
+                          capture_output=True, text=True)
+
+
+def test_pump_model_charge_known_answer(tmp_path):
+    done = run_pump_model(tmp_path, PUMP_PARAMS)
+    q_up, q_dn, q_zero, q_trim = (float(value) for value in done.stdout.split()[:4])
+
+    # TRIM 16: zero at 10 ps, so the overlap drives -40 uA * 1.5 * 10 / 300 = -2 uA for 300 ps
+    assert q_up == pytest.approx(40e-6 * 1.5 * 100e-12 * 1e15 - 0.6, abs=0.01)
+    assert q_dn == pytest.approx(-40e-6 * 1.1 * 100e-12 * 1e15 - 0.6, abs=0.01)
+    assert q_zero == pytest.approx(0.0, abs=0.01)
+    # TRIM 24 moves the zero by -10 ps to 0, so the overlap drives nothing
+    assert q_trim == pytest.approx(6.0, abs=0.01)
+
+
+def test_pump_model_refuses_a_missing_gain(tmp_path):
+    done = run_pump_model(tmp_path, PUMP_PARAMS.replace("pump_dn_gain 1.1\n", ""))
+
+    assert done.returncode != 0 and "FATAL" in done.stdout
