@@ -538,8 +538,11 @@ def charge_slopes(skews_ps, charges, up_span=GAIN_UP_SPAN_PS, dn_span=GAIN_DN_SP
     one comparison at each FB minus FBREF skew.
 
     The first two skews are on the DN side, where the charge is linear in the skew, and the rest
-    bracket the zero. UP's gain is the chord from the zero to up_span later, and DN's the chord from
-    dn_span earlier to the zero, which is what a loop settling from a phase step of that size sees.
+    bracket the zero. UP's gain is the slope of a line fitted to the skews from 10 ps before the zero
+    to 10 ps past up_span after it, and DN's the chord from dn_span before the zero to the zero, which
+    is what a loop settling from a phase step of that size sees. Single comparisons scatter by a few
+    hundredths of a femtocoulomb even at tight truncation, so UP's gain is fitted rather than read
+    between two of them.
     """
     skews = numpy.asarray(skews_ps, dtype=float)
     charges = numpy.asarray(charges, dtype=float)
@@ -555,7 +558,10 @@ def charge_slopes(skews_ps, charges, up_span=GAIN_UP_SPAN_PS, dn_span=GAIN_DN_SP
     zero = float(numpy.interp(0.0, near, near_skews))
     if zero + up_span > near_skews[-1]:
         raise SimulationError(f"the zero at {zero:.1f} ps leaves no {up_span:g} ps above it in the deck")
-    up = float(numpy.interp(zero + up_span, near_skews, near)) / (up_span * 1e-12)
+    fitted = (near_skews >= zero - 10) & (near_skews <= zero + up_span + 10)
+    if numpy.count_nonzero(fitted) < 3:
+        raise SimulationError(f"{numpy.count_nonzero(fitted)} skews of the deck lie around the zero at {zero:.1f} ps")
+    up = float(numpy.polyfit(near_skews[fitted] * 1e-12, near[fitted], 1)[0])
     slope = (charges[1] - charges[0]) / (skews[1] - skews[0])
     if not slope > 0:
         raise SimulationError("the charge does not rise with FB's lag on the DN side")

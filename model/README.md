@@ -38,7 +38,7 @@ The file named by `+params=FILE` holds one `name value` a line, with `#` comment
 | c_loop_pf | pF | loop capacitor | loop capacitor charged by a known current |
 | c_vctrl_pf | pF | the whole VCTRL node: loop capacitor, the ring's control branch, the pump with its switches off and the wire, at the VCTRL of lock at N = 8 | 1 MHz AC current into VCTRL |
 | pump_zero_ps | ps | FB minus FBREF at which one comparison leaves no net charge, TRIM 16, ICP 3, at the VCTRL of lock at N = 8, with FB and FBREF through the divider's gate cells and FB ended by SEL | gain run |
-| pump_up_gain, pump_dn_gain | | charge per ps of UP from that zero to 20 ps later, and of DN from 100 ps earlier to the zero, each over icp3_ua | gain run |
+| pump_up_gain, pump_dn_gain | | charge per ps of UP, fitted from 10 ps before that zero to 30 ps after it, and of DN from 100 ps before the zero to the zero, each over icp3_ua | gain run |
 | outbuf_delay_ps | ps | MUX rising to CLK_OUT rising into 200 fF | output buffer run |
 | early_offset_ps | ps | LINE minus REFBD at the mux inputs at which the sign detector changes its decision, to within 1.25 ps | nine trials 2.5 ps apart, each on a ring just restarted by REFBD |
 

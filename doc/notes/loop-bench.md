@@ -15,15 +15,24 @@ Only the probed vectors are saved. With every node of the top level saved, the b
 
 ## CPU time
 
-The bench prints its own CPU time, the sum over its ngspice runs, as cpu_minutes. Two whole signoff runs were made on 2026-12-22 with the eight cores shared by every bench, and the CPU time grew with the load:
+The bench prints its own CPU time, the sum over its ngspice and Icarus runs, as cpu_minutes. Its budget is 20 CPU minutes a corner on an idle machine. These runs were made one bench at a time with `signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80` on 2026-12-23, on a machine of 8 cores shared with other work (load average 5 to 10), so each figure is higher than an idle machine would give and varies by 10 % or more from run to run:
 
-| Corner | CPU minutes, first run | CPU minutes, second run | Band | Lock VCTRL (V) | ICP | Trim code |
-|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 34.7 | 45.5 | 5 | 1.047 | 3 | 20 |
-| ss_125c_1v71 | 30.0 | 41.4 | 7 | 0.996 | 7 | 13 |
-| ff_m40c_1v89 | 41.5 | over 50 minutes of wall time, stopped | 4 | 0.975 | 2 | 30 |
+| Tree | cpu_minutes | lock_error_ps | inj_error_ps | inj_error_untrimmed_ps | spur_dbc | power_mw | vctrl_lock_v | step_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| 245ef20 (the whole run's bench) | 15.6 | 6.68 | 7.12 | 15.01 | -42.67 | 3.632 | 0.8624 | 24.12 |
+| 245ef20 with only the cuts below | 15.1 | 6.34 | 6.86 | 15.01 | -42.61 | 3.632 | 0.8625 | 32.44 |
+| dd0c0cd (cuts and the model's new terms, trim code 21) | 15.1 | 8.07 | 8.35 | 14.84 | -42.55 | 3.632 | 0.8622 | 21.86 |
 
-A third run of the fast corner on its own, with only one other bench running, took 29.5 CPU minutes and 31 minutes of wall time, and its figures were the same as the first run's. The loaded runs are over the 30 minutes a corner that the bench was given, and it stands in signoff/pending. By simulated time, the closed loop (80 reference cycles at a 20 ps step) is about 60 % of it, the characterisation about 30 % and the trim search the rest. Fewer tuning points and 72 cycles would bring it near 30 minutes, but that run has not been made. The bench's time-out in signoff/annularclock.toml is 110 minutes of wall time, so a loaded machine does not stop it.
+The same bench took 35.4 CPU minutes in the whole run of be36df6, where signoff ran eight benches at once, so the load accounts for most of the difference from the budget.
+
+What was cut, none of it needed by a row:
+
+- The closed loop runs 66 reference cycles instead of 72. With the start 30 mV from the model's corrected lock voltage, the loop has settled within 16 cycles, so the trim write comes after cycle 28 instead of 32 and the step at cycle 56 instead of 60. Ten cycles follow the step, one more than the comparison reads. The loop's own run went from 10.9 to 10.0 minutes of wall time.
+- The start run stops at 28 ns instead of 34 ns. Its first arming came at 18.6 ns.
+- Only the probed vectors are saved.
+- In the model's decks, the loaded ring runs free for 8 periods instead of 12, the injection and the stopped reference share one run, and the tuning points run 6 periods instead of 8. The inject deck went from 100 to 74 seconds of wall time and the ring deck stayed at about 40, although both now run at a finer step. The new gain, capacitance and detector decks add about 40 seconds.
+
+The trim search, about 1.5 minutes, is the pump bench's and was left as it is. With only the cuts, every figure held within its scatter, and the untrimmed error read the same 15.01 ps. The step comparison moved from 24.12 to 32.44 % because it is dominated by the transistor run's own scatter in the cycles after the step (note on the model's lock voltage and gain): the third cycle after the step read 17.3 ps in one run and 21.8 ps in the other.
 
 ## Changes after the merged tree's first whole run
 
