@@ -71,16 +71,49 @@ module ac_cpump_model (
     return i_dc * dn_gain * (-offset) / reset_ps;
   endfunction
 
-  always @(up or dn or icp or trim or preset or iref or vpreset) begin
+  // The gains hold over the single-sided widths that the gain run covers. A longer lone UP or DN,
+  // as in a slow start, goes on at the DC current.
+  localparam real GAIN_SPAN_PS = 130.0;
+
+  logic [1:0] alone, alone_before;
+  realtime alone_since;
+  logic gain_over;
+
+  initial begin
+    alone_before = 2'b00;
+    alone_since = 0;
+    gain_over = 1'b0;
+  end
+
+  always @(up or dn) begin
+    alone = {up && !dn, dn && !up};
+    if (alone != alone_before) begin
+      alone_since = $realtime;
+      gain_over = 1'b0;
+      if (alone != 2'b00)
+        fork
+          begin
+            realtime started;
+            started = alone_since;
+            #(GAIN_SPAN_PS);
+            if (alone_since == started)
+              gain_over = 1'b1;
+          end
+        join_none
+    end
+    alone_before = alone;
+  end
+
+  always @(up or dn or icp or trim or preset or iref or vpreset or gain_over) begin
     real scale, i_dc;
     scale = iref / iref_nominal_ua;
     i_dc = 1.0e-6 * dn_ua[icp] * scale;
     if (up && dn)
       current = overlap_current(i_dc, zero_offset_ps(trim));
     else if (up)
-      current = i_dc * up_gain;
+      current = i_dc * (gain_over ? 1.0 : up_gain);
     else if (dn)
-      current = -i_dc * dn_gain;
+      current = -i_dc * (gain_over ? 1.0 : dn_gain);
     else
       current = 0.0;
     conductance = preset ? 1.0 / preset_ohm : 0.0;

@@ -483,7 +483,7 @@ module top;
     #100;
     fc = charge * 1.0e15;
   endtask
-  real q1, q2, q3, q4;
+  real q1, q2, q3, q4, q5;
   initial begin
     up = 0; dn = 0; icp = 3; trim = 16; charge = 0.0; held = 0.0; last = 0;
     #1000;
@@ -493,7 +493,8 @@ module top;
     trim = 24;
     #100;
     comparison(100.0, 1, q4);
-    $display("%0.4f %0.4f %0.4f %0.4f", q1, q2, q3, q4);
+    comparison(1000.0, 0, q5);
+    $display("%0.4f %0.4f %0.4f %0.4f %0.4f", q1, q2, q3, q4, q5);
     $finish;
   end
 endmodule
@@ -513,7 +514,7 @@ def run_pump_model(tmp_path, params):
 
 def test_pump_model_charge_known_answer(tmp_path):
     done = run_pump_model(tmp_path, PUMP_PARAMS)
-    q_up, q_dn, q_zero, q_trim = (float(value) for value in done.stdout.split()[:4])
+    q_up, q_dn, q_zero, q_trim, q_long = (float(value) for value in done.stdout.split()[:5])
 
     # TRIM 16: zero at 10 ps, so the overlap drives -40 uA * 1.5 * 10 / 300 = -2 uA for 300 ps
     assert q_up == pytest.approx(40e-6 * 1.5 * 100e-12 * 1e15 - 0.6, abs=0.01)
@@ -521,6 +522,8 @@ def test_pump_model_charge_known_answer(tmp_path):
     assert q_zero == pytest.approx(0.0, abs=0.01)
     # TRIM 24 moves the zero by -10 ps to 0, so the overlap drives nothing
     assert q_trim == pytest.approx(6.0, abs=0.01)
+    # a lone DN of 1 ns: the gain for 130 ps, then the DC current
+    assert q_long == pytest.approx(-40e-6 * (1.1 * 130e-12 + 870e-12) * 1e15, abs=0.01)
 
 
 def test_pump_model_refuses_a_missing_gain(tmp_path):

@@ -42,7 +42,7 @@ The file named by `+params=FILE` holds one `name value` a line, with `#` comment
 | outbuf_delay_ps | ps | MUX rising to CLK_OUT rising into 200 fF | output buffer run |
 | early_offset_ps | ps | LINE minus REFBD at the mux inputs at which the sign detector changes its decision, to within 1.25 ps | nine trials 2.5 ps apart, each on a ring just restarted by REFBD |
 
-The pump model drives pump_up_gain times the DN current of the code while UP alone is on, and pump_dn_gain times it while DN alone is on. While both are on, it drives the current that makes a comparison at the zero-charge offset leave no charge. That offset is pump_zero_ps at TRIM 16 and moves with the code as offset_trimT_ps does (interpolated between the five measured codes). A long UP or DN pulse, as in a slow start, is therefore driven at the gain rather than at the DC current, which overstates it by the gain's excess over 1. The loop capacitor model integrates on c_vctrl_pf. The divider model also takes the band, as a model-only input, because the FB gate's delay follows LINE's edge and that follows the band.
+The pump model drives pump_up_gain times the DN current of the code while UP alone is on, and pump_dn_gain times it while DN alone is on. While both are on, it drives the current that makes a comparison at the zero-charge offset leave no charge. That offset is pump_zero_ps at TRIM 16 and moves with the code as offset_trimT_ps does (interpolated between the five measured codes). The gain run covers lone pulses of up to about 130 ps, so a lone UP or DN goes on at the DC current after 130 ps, as in a slow start. The loop capacitor model integrates on c_vctrl_pf. The divider model also takes the band, as a model-only input, because the FB gate's delay follows LINE's edge and that follows the band.
 
 ## Assertions
 
