@@ -34,7 +34,7 @@ REGISTER_LAG = 0.3e-9
 # reference cycles from the first injection
 TRIM_CYCLE = 28
 UNTRIMMED_CYCLES = 10
-STEP_CYCLE = 56
+STEP_CYCLE = 60
 LOCK_CYCLES = 16
 AFTER_STEP = 10
 
