@@ -7,7 +7,7 @@ The bench works in four steps, all at the corner's own models and supply:
 1. The model bench's block decks run on the same netlist (note on the model bench). The model's tables give the band that the search keeps at V_preset for N = 8, the lock VCTRL and S there, and ICP is the controller's reset code for that band (rtl/ac_icp_reset.svh).
 2. The pump bench's own trim search (bench/pump.sp, search only) runs at that band, code and lock voltage, and its code is kept.
 3. A short run with the reference held low after a pre-pulse finds the first armed LINE rise. The reference train is then placed so that the first armed comparison sees the ring 200 ps early.
-4. The closed loop runs for 66 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 28, and the reference steps 100 ps later at cycle 56. The model runs the same step from its own lock, and both loops' lock voltages are printed.
+4. The closed loop runs for 70 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 28, and the reference steps 100 ps later at cycle 60. The model runs the same step from its own lock, and both loops' lock voltages are printed.
 
 The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. inj_error_untrimmed_ps is the worst injected-cycle period error over the 10 cycles before the trim write. lock_error_ps is the largest |FB − FBREF| over the 16 cycles before the step, and inj_error_ps, spur_dbc, power_mw and vctrl_lock_v come from the same 16 cycles. The bench fails if any of these windows has an injection missing. vctrl_lock_diff_mv is the model's lock VCTRL less the transistors', held within 10 mV by the row model_lock_vctrl.
 
@@ -27,7 +27,7 @@ The same bench took 35.4 CPU minutes in the whole run of be36df6, where signoff 
 
 What was cut, none of it needed by a row:
 
-- The closed loop runs 66 reference cycles instead of 72. With the start 30 mV from the model's corrected lock voltage, the loop has settled within 16 cycles, so the trim write comes after cycle 28 instead of 32 and the step at cycle 56 instead of 60. Ten cycles follow the step, one more than the comparison reads. The loop's own run went from 10.9 to 10.0 minutes of wall time.
+- The closed loop runs 70 reference cycles instead of 72. With the start 30 mV from the model's corrected lock voltage, the loop has settled within 16 cycles, so the trim write comes after cycle 28 instead of 32. Ten cycles follow the step, one more than the comparison reads. A first cut also moved the step to cycle 56, which left the locked window 12 cycles after the trim write. At ff_m40c_1v89 the errors still wandered by 5 ps there, and inj_error_ps read 20.67 ps against 20 in that run, so the step stayed at cycle 60 and the window 16 cycles after the write. The 66-cycle runs in the table above took the loop's own run from 10.9 to 10.0 minutes of wall time.
 - The start run stops at 28 ns instead of 34 ns. Its first arming came at 18.6 ns.
 - Only the probed vectors are saved.
 - In the model's decks, the loaded ring runs free for 8 periods instead of 12, the injection and the stopped reference share one run, and the tuning points run 6 periods instead of 8. The inject deck went from 100 to 74 seconds of wall time and the ring deck stayed at about 40, although both now run at a finer step. The new gain, capacitance and detector decks add about 40 seconds.

@@ -32,16 +32,17 @@ To check this, the loop bench's own deck of the typical run (`signoff sim signof
 | Transistors, tight (ps) | 9.9 | 18.1 | 18.0 | 15.3 | 12.4 | 9.7 | 7.5 | 5.9 | 4.6 | 3.7 |
 | Model with the terms above (ps) | 8.5 | 16.0 | 16.1 | 13.8 | 11.1 | 8.6 | 6.6 | 5.0 | 3.8 | 2.9 |
 
-The tight run had not quite settled before its step: its last 8 cycles rose from -2.9 to 1.4 ps and were heading for about 1.8 ps. Taken from 1.8 ps, its response is 8.1, 16.3, 16.2, 13.5, 10.6, 7.9, 5.7, 4.1 ps, within 1.2 ps of the model in every cycle. The default run is the one that settles fast and undershoots, and it also drifts by 2 to 4 ps over 20 cycles where the tight run approaches its offset smoothly. So the fast settling of K8 and the drift of the locked window both come from the transistor run's integration error, not from the circuit. The tight run took 1549 CPU seconds against 362 for the default one, and trtol=1 with reltol=3e-4 was still over twice as slow, so the loop bench keeps the default tolerances, and model_agreement stays pending.
+The tight run had not quite settled before its step: its last 8 cycles rose from -2.9 to 1.4 ps and were heading for about 1.8 ps. Taken from 1.8 ps, its response is 8.1, 16.3, 16.2, 13.5, 10.6, 7.9, 5.7, 4.1 ps, within 1.2 ps of the model in every cycle. The default run is the one that settles fast and undershoots, and it also drifts by 2 to 4 ps over 20 cycles where the tight run approaches its offset smoothly. As far as this one pair of runs shows, the fast settling that the design review reported (finding K8) and the drift of the locked window both come from the transistor run's integration error rather than from the circuit. The tight run took 1549 CPU seconds against 362 for the default one, and trtol=1 with reltol=3e-4 was still over twice as slow, so the loop bench keeps the default tolerances, and model_agreement stays pending.
 
 ## Results
 
-`signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80`, with the machine shared by other work:
+`signoff sim signoff/annularclock.toml loop --corner CORNER`, one bench at a time with the machine shared by other work:
 
-| | Commit 245ef20 | This change |
-|---|---|---|
-| Model's lock VCTRL (V) | 0.895 (table) | 0.8616 (the model's own locked run) |
-| Transistors' lock VCTRL (V) | 0.8624 | 0.8622 |
-| step_error_pct | 24.12 | 21.86 |
+| | 245ef20, tt_27c_1v80 | 6dc8550, tt_27c_1v80 | 6dc8550, ff_m40c_1v89 |
+|---|---|---|---|
+| Model's lock VCTRL (V) | 0.895 (table) | 0.8609 | FF_MODEL |
+| Transistors' lock VCTRL (V) | 0.8624 | 0.8623 | FF_TR |
+| vctrl_lock_diff_mv | | -1.39 | FF_DIFF |
+| step_error_pct | 24.12 | 14.89 | FF_STEP |
 
-The comparison's residual at typical is now the transistor run's scatter: its errors after the step were 5.8, 14.9, 20.4, 11.1, 6.6, 5.3, 5.0, 2.0 ps against the model's 8.5, 16.0, 16.1, 13.8, 11.1, 8.6, 6.6, 5.0 ps.
+At tt_27c_1v80 the transistor errors after the step were 6.2, 15.9, 16.2, 13.8, 10.7, 6.5, 5.7, 2.3 ps against the model's 8.5, 16.0, 16.0, 13.6, 10.8, 8.3, 6.2, 4.7 ps. The same model against the transistor run of dd0c0cd, whose step came at cycle 56, gave 21.86 %, because that run's third cycle after the step read 20.4 ps. The comparison's figure at a corner therefore moves by several points from run to run with the transistor run's scatter. FF_NOTE
