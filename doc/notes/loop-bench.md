@@ -15,19 +15,20 @@ Only the probed vectors are saved. With every node of the top level saved, the b
 
 ## CPU time
 
-The bench prints its own CPU time, the sum over its ngspice and Icarus runs, as cpu_minutes. Its budget is 20 CPU minutes a corner on an idle machine. These runs were made one bench at a time with `signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80` on 2026-12-23, on a machine of 8 cores shared with other work (load average 5 to 10), so each figure is higher than an idle machine would give and varies by 10 % or more from run to run:
+The bench prints its own CPU time, the sum over its ngspice and Icarus runs, as cpu_minutes. Its budget is 20 CPU minutes a corner on an idle machine. These runs were made with `signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80` on 2026-12-23, each beside one other ngspice run of ours, on a machine of 8 cores shared with other work (load average 4 to 10). Each figure is therefore higher than an idle machine would give, and varies by 10 % or more from run to run. The first three rows ran the closed loop for 72, 66 and 66 cycles:
 
 | Tree | cpu_minutes | lock_error_ps | inj_error_ps | inj_error_untrimmed_ps | spur_dbc | power_mw | vctrl_lock_v | step_error_pct |
 |---|---|---|---|---|---|---|---|---|
-| 245ef20 (the whole run's bench) | 15.6 | 6.68 | 7.12 | 15.01 | -42.67 | 3.632 | 0.8624 | 24.12 |
+| 245ef20 as committed | 15.6 | 6.68 | 7.12 | 15.01 | -42.67 | 3.632 | 0.8624 | 24.12 |
 | 245ef20 with only the cuts below | 15.1 | 6.34 | 6.86 | 15.01 | -42.61 | 3.632 | 0.8625 | 32.44 |
 | dd0c0cd (cuts and the model's new terms, trim code 21) | 15.1 | 8.07 | 8.35 | 14.84 | -42.55 | 3.632 | 0.8622 | 21.86 |
+| 6dc8550 (70 cycles, trim code 21), run beside the fast corner | 18.8 | 7.13 | 7.54 | 17.96 | -42.78 | 3.632 | 0.8623 | 14.89 |
 
-The same bench took 35.4 CPU minutes in the whole run of be36df6, where signoff ran eight benches at once, so the load accounts for most of the difference from the budget.
+At ff_m40c_1v89, run at the same time as the last row, 6dc8550 took 21.2 CPU minutes, with lock_error_ps 20.53, inj_error_ps 20.67, inj_error_untrimmed_ps 25.66, spur_dbc -41.45, power_mw 3.861 and step_error_pct 27.07 (note on the model's lock voltage and gain for that corner's scatter). The same bench took 35.4 and 38.0 CPU minutes at these two corners in the whole run of be36df6, where signoff ran eight benches at once, so the load accounts for much of the difference from the budget.
 
 What was cut, none of it needed by a row:
 
-- The closed loop runs 70 reference cycles instead of 72. With the start 30 mV from the model's corrected lock voltage, the loop has settled within 16 cycles, so the trim write comes after cycle 28 instead of 32. Ten cycles follow the step, one more than the comparison reads. A first cut also moved the step to cycle 56, which left the locked window 12 cycles after the trim write. At ff_m40c_1v89 the errors still wandered by 5 ps there, and inj_error_ps read 20.67 ps against 20 in that run, so the step stayed at cycle 60 and the window 16 cycles after the write. The 66-cycle runs in the table above took the loop's own run from 10.9 to 10.0 minutes of wall time.
+- The closed loop runs 70 reference cycles instead of 72. With the start 30 mV from the model's corrected lock voltage, the loop has settled within 16 cycles, so the trim write comes after cycle 28 instead of 32. Ten cycles follow the step, one more than the comparison reads. A first cut also moved the step to cycle 56, which left the locked window 12 cycles after the trim write, and took the loop's own run from 10.9 to 10.0 minutes of wall time. At ff_m40c_1v89 inj_error_ps then read 20.67 ps against 20, so the step went back to cycle 60, 16 cycles after the write as before. The fast corner read the same 20.67 ps with the window at either place, so its worst error comes from the cycle-to-cycle wandering of that run, not from settling after the trim write.
 - The start run stops at 28 ns instead of 34 ns. Its first arming came at 18.6 ns.
 - Only the probed vectors are saved.
 - In the model's decks, the loaded ring runs free for 8 periods instead of 12, the injection and the stopped reference share one run, and the tuning points run 6 periods instead of 8. The inject deck went from 100 to 74 seconds of wall time and the ring deck stayed at about 40, although both now run at a finer step. The new gain, capacitance and detector decks add about 40 seconds.

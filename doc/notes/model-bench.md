@@ -54,23 +54,21 @@ scripts/step_compare.py holds the comparison. `step_error_pct(transistor, model)
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/annularclock.toml model --corner CORNER` on 2026-12-22, with the code and schematic blocks of commit b71026e (divider with REFBD and the held flags, ac_early, the first loop's pump) and the pump codes in rtl/ac_icp_reset.svh. The slow and fast corners ran in clean copies of eae1874, whose code and blocks are the same. No run had the reworked pump. CPU minutes are the bench's own figure with other work on the machine (load average about 6 on 8 cores).
+Each corner was run once with `signoff sim signoff/annularclock.toml model --corner CORNER` on commit 6dc8550, one corner at a time, with one loop bench of ours and other work on the machine. CPU minutes are the bench's own figure.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| Band chosen at N = 4, 5, 6, 7, 8 | 1, 2, 4, 5, 6 | 2, 4, 6, 7, none | 0, 1, 2, 3, 4 |
-| lock_time_us at N = 4 to 8 (worst of four phases) | 4.27, 4.37, 4.30, 4.28, 4.24 | 4.31, 4.27, 4.30, 4.31, not locked (printed 12) | 4.38, 4.27, 4.32, 4.30, 4.34 |
-| Loop gain a at N = 4 to 8 | 0.197, 0.182, 0.172, 0.156, 0.178 | 0.139, 0.119, 0.130, 0.098, none | 0.173, 0.249, 0.232, 0.212, 0.209 |
-| bandwidth_mhz at N = 4 to 8 | 3.49, 3.20, 2.99, 2.70, 3.12 | 2.38, 2.01, 2.22, 1.63, 0 (not locked) | 3.02, 4.55, 4.20, 3.78, 3.73 |
-| Disturbances run at N | 8 | 7 | 8 |
-| Start fast, start slow (%) | +19.0, -16.0 | +15.2, -8.4 | +18.4, -16.0 |
-| VCTRL after one dropped pulse (V) | 0.68 to 1.44 | 0.55 to 1.19 | 0.87 to 1.10 |
-| VCTRL with the reference stopped for 100 ns (V) | 0.67 to 1.05 | 0.49 to 1.00 | 0.87 to 1.11 |
-| VCTRL after n was changed (V) | 0.86 to 1.05 | 0.76 to 1.00 | 0.98 to 1.11 |
+| ring_load_ps | 37.0 | 46.1 | 31.8 |
+| c_loop_pf, c_vctrl_pf | 1.583, 1.645 | 1.777, 1.830 | 1.400, 1.453 |
+| pump_zero_ps (offset_trim16_ps) | 18.55 (17.96) | 30.13 (20.61) | 18.23 (11.23) |
+| pump_up_gain, pump_dn_gain | 1.158, 1.124 | 1.114, 1.118 | 1.130, 1.148 |
+| early_offset_ps | 1.11 | -0.66 | -1.57 |
+| ring_lag_ns | 7.33 | 7.48 | 5.71 |
+| lock_time_us at N = 4 to 8 | 4.24 to 4.27 | 4.21 to 4.30 at N = 4 to 7; 12 (not locked) at N = 8 | 4.21 to 4.28 |
+| bandwidth_mhz at N = 4 to 8 | 2.38 to 3.34 | 1.66 to 2.55 at N = 4 to 7; 0 at N = 8 | 2.38 to 3.89 |
+| VCTRL after one dropped pulse (V) | 0.75 to 1.44 | 0.56 to 1.22 (N = 7) | 0.92 to 1.10 |
 | relock_failures | 0 | 0 | 0 |
-| assertion_failures | 2 (drop, slow start) | 4 (drop, slow start twice, stop) | 1 (slow start) |
-| ring_load_ps | 53.1 | 79.8 | 47.7 |
-| V_preset (V) | 1.047 | 0.997 | 1.099 |
-| CPU minutes | 2.69 | 2.83 | 4.13 |
+| assertion_failures | 2 | 0 | 1 |
+| cpu_minutes | 3.38 | 3.76 | 3.89 |
 
-Every assertion that failed is VCTRL leaving its window, for the reason given in the note on the first comparison after a timeout. N = 8 at the slow corner is explained in the note on the band search at the slow corner.
+N = 8 at the slow corner is explained in the note on the band search at the slow corner. Every assertion that failed is VCTRL leaving its window in the slow start or after the dropped pulse (note on the first comparison after a timeout).

@@ -16,7 +16,7 @@ Every deck that times the ring now runs at the loop bench's own largest step of 
 
 ## Charge per picosecond and the whole VCTRL node
 
-The model drove the pump's DC current at 1.0 V for every picosecond of UP or DN (39.7 uA at ICP 3). A comparison in the loop is a pair of short pulses with large switching charges, and its net charge per picosecond is not the DC current. The new gain deck runs ten comparisons through the PFD and pump at the lock VCTRL, with FB and FBREF through the divider's own gate cells and FB ended by SEL as in the loop. At tt_27c_1v80 it gives 44.3 uA a picosecond for UP and 44.7 uA for DN, 12 % more than the DC current. The whole VCTRL node holds 1.645 pF against the loop capacitor's 1.583 pF, mostly the gate of the branch's input transistor.
+The model drove the pump's DC current at 1.0 V for every picosecond of UP or DN (39.7 uA at ICP 3). A comparison in the loop is a pair of short pulses with large switching charges, and its net charge per picosecond is not the DC current. The new gain deck runs ten comparisons through the PFD and pump at the lock VCTRL, with FB and FBREF through the divider's own gate cells and FB ended by SEL as in the loop. At tt_27c_1v80 it gives 45.9 uA a picosecond for UP and 44.6 uA for DN, 16 and 12 % more than the DC current (model bench of commit 6dc8550). The whole VCTRL node holds 1.645 pF against the loop capacitor's 1.583 pF, mostly the gate of the branch's input transistor.
 
 The deck needs tight truncation (trtol=1, reltol=1e-4). At the default tolerances, the slopes between adjacent skews 10 ps apart scattered from 26 to 77 uA, against 42 to 48 uA with tight truncation.
 
@@ -36,13 +36,13 @@ The tight run had not quite settled before its step: its last 8 cycles rose from
 
 ## Results
 
-`signoff sim signoff/annularclock.toml loop --corner CORNER`, one bench at a time with the machine shared by other work:
+`signoff sim signoff/annularclock.toml loop --corner CORNER` on a machine shared with other work, the two corners of 6dc8550 at once:
 
 | | 245ef20, tt_27c_1v80 | 6dc8550, tt_27c_1v80 | 6dc8550, ff_m40c_1v89 |
 |---|---|---|---|
-| Model's lock VCTRL (V) | 0.895 (table) | 0.8609 | FF_MODEL |
-| Transistors' lock VCTRL (V) | 0.8624 | 0.8623 | FF_TR |
-| vctrl_lock_diff_mv | | -1.39 | FF_DIFF |
-| step_error_pct | 24.12 | 14.89 | FF_STEP |
+| Model's lock VCTRL (V) | 0.895 (table) | 0.8609 | 0.9865 |
+| Transistors' lock VCTRL (V) | 0.8624 | 0.8623 | 0.9842 |
+| vctrl_lock_diff_mv | | -1.39 | +2.27 |
+| step_error_pct | 24.12 | 14.89 | 27.07 |
 
-At tt_27c_1v80 the transistor errors after the step were 6.2, 15.9, 16.2, 13.8, 10.7, 6.5, 5.7, 2.3 ps against the model's 8.5, 16.0, 16.0, 13.6, 10.8, 8.3, 6.2, 4.7 ps. The same model against the transistor run of dd0c0cd, whose step came at cycle 56, gave 21.86 %, because that run's third cycle after the step read 20.4 ps. The comparison's figure at a corner therefore moves by several points from run to run with the transistor run's scatter. FF_NOTE
+At tt_27c_1v80 the transistor errors after the step were 6.2, 15.9, 16.2, 13.8, 10.7, 6.5, 5.7, 2.3 ps against the model's 8.5, 16.0, 16.0, 13.6, 10.8, 8.3, 6.2, 4.7 ps. The run of dd0c0cd, whose step came at cycle 56 and whose model differed only in how UP's gain was read, gave 21.86 %, because its third transistor cycle after the step read 20.4 ps. The comparison's figure at a corner therefore moves by several points from run to run with the transistor run's scatter. At ff_m40c_1v89 the transistor errors wandered by 5 ps from cycle to cycle already before the step (from 3.6 to 20.5 ps in the locked window), and after it they read 6.8, 21.8, 14.9, 8.4, 10.0, 11.8, 3.4, -1.4 ps against the model's 11.1, 18.9, 17.5, 14.1, 10.8, 8.1, 6.1, 4.5 ps. The same scatter took that run's inj_error_ps to 20.67 ps, against 13.39 ps in the whole run of be36df6.
