@@ -71,4 +71,4 @@ Each corner was run once with `signoff sim signoff/annularclock.toml model --cor
 | assertion_failures | 2 | 0 | 1 |
 | cpu_minutes | 3.38 | 3.76 | 3.89 |
 
-N = 8 at the slow corner is explained in the note on the band search at the slow corner. Every assertion that failed is VCTRL leaving its window in the slow start or after the dropped pulse (note on the first comparison after a timeout).
+N = 8 at the slow corner is explained in the note on the band search at the slow corner. At ff_m40c_1v89 the one assertion that failed is VCTRL passing 1.25 V in the slow start. The typical run's logs were not kept, but its dropped pulse took VCTRL to 1.44 V, past the same window (note on the first comparison after a timeout).
