@@ -32,7 +32,7 @@ To check this, the loop bench's own deck of the typical run (`signoff sim signof
 | Transistors, tight (ps) | 9.9 | 18.1 | 18.0 | 15.3 | 12.4 | 9.7 | 7.5 | 5.9 | 4.6 | 3.7 |
 | Model with the terms above (ps) | 8.5 | 16.0 | 16.1 | 13.8 | 11.1 | 8.6 | 6.6 | 5.0 | 3.8 | 2.9 |
 
-The tight run had not quite settled before its step: its last 8 cycles rose from -2.9 to 1.4 ps and were heading for about 1.8 ps. Taken from 1.8 ps, its response is 8.1, 16.3, 16.2, 13.5, 10.6, 7.9, 5.7, 4.1 ps, within 1.2 ps of the model in every cycle. The default run is the one that settles fast and undershoots, and it also drifts by 2 to 4 ps over 20 cycles where the tight run approaches its offset smoothly. As far as this one pair of runs shows, the fast settling that the design review reported (finding K8) and the drift of the locked window both come from the transistor run's integration error rather than from the circuit. The tight run took 1549 CPU seconds against 362 for the default one, and trtol=1 with reltol=3e-4 was still over twice as slow, so the loop bench keeps the default tolerances, and model_agreement stays pending.
+The tight run had not quite settled before its step: its last 8 cycles rose from -2.9 to 1.4 ps and were heading for about 1.8 ps. Taken from 1.8 ps, its response is 8.1, 16.3, 16.2, 13.5, 10.6, 7.9, 5.7, 4.1 ps, within 1.2 ps of the model in every cycle. The default run is the one that settles fast and undershoots, and it also drifts by 2 to 4 ps over 20 cycles where the tight run approaches its offset smoothly. As far as this one pair of runs shows, the fast settling that the design review reported (finding K8) and the drift of the locked window both come from the transistor run's integration error rather than from the circuit. The tight run took 1549 CPU seconds against 362 for the default one. A third run with trtol=1 and reltol=3e-4 had used 552 CPU seconds, 1.5 times the default run's whole time, when it was stopped unfinished. The loop bench therefore keeps the default tolerances, and model_agreement stays pending.
 
 ## Results
 
