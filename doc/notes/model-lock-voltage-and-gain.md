@@ -16,7 +16,7 @@ Every deck that times the ring now runs at the loop bench's own largest step of 
 
 ## Charge per picosecond and the whole VCTRL node
 
-The model drove the pump's DC current at 1.0 V for every picosecond of UP or DN (39.7 uA at ICP 3). A comparison in the loop is a pair of short pulses with large switching charges, and its net charge per picosecond is not the DC current. The new gain deck runs ten comparisons through the PFD and pump at the lock VCTRL, with FB and FBREF through the divider's own gate cells and FB ended by SEL as in the loop. At tt_27c_1v80 it gives 45.9 uA a picosecond for UP and 44.6 uA for DN, 16 and 12 % more than the DC current (model bench of commit 6dc8550). The whole VCTRL node holds 1.645 pF against the loop capacitor's 1.583 pF, mostly the gate of the branch's input transistor.
+The model drove the pump's DC current at 1.0 V for every picosecond of UP or DN (39.7 uA at ICP 3). A comparison in the loop is a pair of short pulses with large switching charges, and its net charge per picosecond is not the DC current. The new gain deck runs ten comparisons through the PFD and pump at the lock VCTRL, with FB and FBREF through the divider's own gate cells and FB ended by SEL as in the loop. At tt_27c_1v80 it gives 45.9 uA a picosecond for UP and 44.6 uA for DN, 16 and 12 % more than the DC current (model bench of commit 6dc8550). The whole VCTRL node holds 1.645 pF against the loop capacitor's 1.583 pF. The difference is the branch's input gate, the pump's switches and the wire, which were not measured one by one.
 
 The deck needs tight truncation (trtol=1, reltol=1e-4). At the default tolerances, the slopes between adjacent skews 10 ps apart scattered from 26 to 77 uA, against 42 to 48 uA with tight truncation.
 
@@ -30,9 +30,9 @@ To check this, the loop bench's own deck of the typical run (`signoff sim signof
 |---|---|---|---|---|---|---|---|---|---|---|
 | Transistors, default tolerances (ps) | 7.3 | 11.5 | 15.8 | 13.8 | 9.9 | 8.5 | 4.8 | 3.9 | 4.2 | 4.4 |
 | Transistors, tight (ps) | 9.9 | 18.1 | 18.0 | 15.3 | 12.4 | 9.7 | 7.5 | 5.9 | 4.6 | 3.7 |
-| Model with the terms above (ps) | 8.5 | 16.0 | 16.1 | 13.8 | 11.1 | 8.6 | 6.6 | 5.0 | 3.8 | 2.9 |
+| Model with the terms above, parameters of the model bench run of dd0c0cd (ps) | 8.5 | 16.0 | 16.1 | 13.8 | 11.1 | 8.6 | 6.6 | 5.0 | 3.8 | 2.9 |
 
-The tight run had not quite settled before its step: its last 8 cycles rose from -2.9 to 1.4 ps and were heading for about 1.8 ps. Taken from 1.8 ps, its response is 8.1, 16.3, 16.2, 13.5, 10.6, 7.9, 5.7, 4.1 ps, within 1.2 ps of the model in every cycle. The default run is the one that settles fast and undershoots, and it also drifts by 2 to 4 ps over 20 cycles where the tight run approaches its offset smoothly. As far as this one pair of runs shows, the fast settling that the design review reported (finding K8) and the drift of the locked window both come from the transistor run's integration error rather than from the circuit. The tight run took 1549 CPU seconds against 362 for the default one. A third run with trtol=1 and reltol=3e-4 had used 552 CPU seconds, 1.5 times the default run's whole time, when it was stopped unfinished. The loop bench therefore keeps the default tolerances, and model_agreement stays pending.
+The tight run had not quite settled before its step: its last 8 cycles rose from -2.9 to 1.4 ps and were heading for about 1.8 ps. Taken from 1.8 ps, its response is 8.1, 16.3, 16.2, 13.5, 10.6, 7.9, 5.7, 4.1 ps, within 1.2 ps of the model in every cycle. The default run is the ragged one, and its offset also drifted by 4 ps over the 10 cycles after the step, where the tight run approached its offset smoothly. As far as this one pair of runs shows, the fast settling that the design review reported (finding K8) and the drift of the locked window both come from the transistor run's integration error rather than from the circuit. The tight run took 1549 CPU seconds against 362 for the default one. A third run with trtol=1 and reltol=3e-4 had used 552 CPU seconds, 1.5 times the default run's whole time, when it was stopped unfinished. The loop bench therefore keeps the default tolerances, and model_agreement stays pending.
 
 ## Results
 
