@@ -4,26 +4,36 @@ scripts/loop_bench.py is run by signoff as the bench loop, once a corner. Every 
 
 The bench works in four steps, all at the corner's own models and supply:
 
-1. The ring runs free in the whole top level with VCTRL forced and injection off. Each band is read at 1.05 V, and the lowest band at or above 800 MHz is taken, as the band search would take it.
-2. That band is swept from 0.55 to 1.25 V. The lock voltage is interpolated at 800 MHz, and the slope there gives S. ICP is chosen for a = T_ref·S·I_cp/C = 0.17 with the 1.6 pF loop capacitor.
-3. The pump bench's own trim search (bench/pump.sp) is run on the same netlist, and its best code is kept.
-4. The closed loop runs for 80 reference cycles at N = 8, starting with VCTRL 30 mV above its lock value and TRIM = 16. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 48.
+1. The model bench's block decks run on the same netlist (note on the model bench). The model's tables give the band that the search keeps at V_preset for N = 8, the lock VCTRL and S there, and ICP is the controller's reset code for that band (rtl/ac_icp_reset.svh).
+2. The pump bench's own trim search (bench/pump.sp, search only) runs at that band, code and lock voltage, and its code is kept.
+3. A short run with the reference held low after a pre-pulse finds the first armed LINE rise. The reference train is then placed so that the first armed comparison sees the ring 200 ps early.
+4. The closed loop runs for 70 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 28, and the reference steps 100 ps later at cycle 60. The model runs the same step from its own lock, and both loops' lock voltages are printed.
 
-The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. lock_error_ps is the largest |FB − FBREF| over the last 16 reference cycles, and the bench fails if fewer than 16 armed injections fall there. inj_error_untrimmed_ps is the worst injected-cycle period error over the 16 cycles before the trim write, and inj_error_ps the same over the last 16 cycles. spur_dbc comes from CLK_OUT over the last 16 reference periods, and power_mw from the supply current over the same window.
+The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. inj_error_untrimmed_ps is the worst injected-cycle period error over the 10 cycles before the trim write. lock_error_ps is the largest |FB − FBREF| over the 16 cycles before the step, and inj_error_ps, spur_dbc, power_mw and vctrl_lock_v come from the same 16 cycles. The bench fails if any of these windows has an injection missing. vctrl_lock_diff_mv is the model's lock VCTRL less the transistors', held within 10 mV by the row model_lock_vctrl.
 
-The reference runs at a fixed phase, so the first armed comparison lands wherever the free-running ring happens to be. At the typical corner that was 1.1 to 3 ns early, far more than the 200 ps start error the bench is meant to apply. An attempt to set the first error to 200 ps by moving the reference train did not hold, because moving it changes which ring cycle arms first and how long UP pumps before that. The bench prints the first error as start_error_ps.
+Only the probed vectors are saved. With every node of the top level saved, the bench peaked at 2.4 GB against 1.0 GB now, and a 15 ns test of the start run took 6 % longer.
 
 ## CPU time
 
-The bench prints its own CPU time, the sum over its ngspice runs, as cpu_minutes. Two whole signoff runs were made on 2026-12-22 with the eight cores shared by every bench, and the CPU time grew with the load:
+The bench prints its own CPU time, the sum over its ngspice and Icarus runs, as cpu_minutes. Its budget is 20 CPU minutes a corner on an idle machine. These runs were made with `signoff sim signoff/annularclock.toml loop --corner tt_27c_1v80` on 2026-12-23, each beside one other ngspice run of ours, on a machine of 8 cores shared with other work (load average 4 to 10). Each figure is therefore higher than an idle machine would give, and varies by 10 % or more from run to run. The first three rows ran the closed loop for 72, 66 and 66 cycles:
 
-| Corner | CPU minutes, first run | CPU minutes, second run | Band | Lock VCTRL (V) | ICP | Trim code |
-|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 34.7 | 45.5 | 5 | 1.047 | 3 | 20 |
-| ss_125c_1v71 | 30.0 | 41.4 | 7 | 0.996 | 7 | 13 |
-| ff_m40c_1v89 | 41.5 | over 50 minutes of wall time, stopped | 4 | 0.975 | 2 | 30 |
+| Tree | cpu_minutes | lock_error_ps | inj_error_ps | inj_error_untrimmed_ps | spur_dbc | power_mw | vctrl_lock_v | step_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| 245ef20 as committed | 15.6 | 6.68 | 7.12 | 15.01 | -42.67 | 3.632 | 0.8624 | 24.12 |
+| 245ef20 with only the cuts below | 15.1 | 6.34 | 6.86 | 15.01 | -42.61 | 3.632 | 0.8625 | 32.44 |
+| dd0c0cd (cuts and the model's new terms, trim code 21) | 15.1 | 8.07 | 8.35 | 14.84 | -42.55 | 3.632 | 0.8622 | 21.86 |
+| 6dc8550 (70 cycles, trim code 21), run beside the fast corner | 18.8 | 7.13 | 7.54 | 17.96 | -42.78 | 3.632 | 0.8623 | 14.89 |
 
-A third run of the fast corner on its own, with only one other bench running, took 29.5 CPU minutes and 31 minutes of wall time, and its figures were the same as the first run's. The loaded runs are over the 30 minutes a corner that the bench was given, and it stands in signoff/pending. By simulated time, the closed loop (80 reference cycles at a 20 ps step) is about 60 % of it, the characterisation about 30 % and the trim search the rest. Fewer tuning points and 72 cycles would bring it near 30 minutes, but that run has not been made. The bench's time-out in signoff/annularclock.toml is 110 minutes of wall time, so a loaded machine does not stop it.
+At ff_m40c_1v89, run at the same time as the last row, 6dc8550 took 21.2 CPU minutes, with lock_error_ps 20.53, inj_error_ps 20.67, inj_error_untrimmed_ps 25.66, spur_dbc -41.45, power_mw 3.861 and step_error_pct 27.07 (note on the model's lock voltage and gain for that corner's scatter). The same bench took 35.4 and 38.0 CPU minutes at these two corners in the whole run of be36df6, where signoff ran eight benches at once, so the load accounts for much of the difference from the budget.
+
+What was cut, none of it needed by a row:
+
+- The closed loop runs 70 reference cycles instead of 72. With the start 30 mV from the model's corrected lock voltage, the loop has settled within 16 cycles, so the trim write comes after cycle 28 instead of 32. Ten cycles follow the step, one more than the comparison reads. A first cut also moved the step to cycle 56, which left the locked window 12 cycles after the trim write, and took the loop's own run from 10.9 to 10.0 minutes of wall time. At ff_m40c_1v89 inj_error_ps then read 20.67 ps against 20, so the step went back to cycle 60, 16 cycles after the write as before. The fast corner read the same 20.67 ps with the window at either place, so its worst error comes from the cycle-to-cycle wandering of that run, not from settling after the trim write.
+- The start run stops at 28 ns instead of 34 ns. Its first arming came at 18.6 ns.
+- Only the probed vectors are saved.
+- In the model's decks, the loaded ring runs free for 8 periods instead of 12, the injection and the stopped reference share one run, and the tuning points run 6 periods instead of 8. The inject deck went from 100 to 74 seconds of wall time and the ring deck stayed at about 40, although both now run at a finer step. The new gain, capacitance and detector decks add about 40 seconds.
+
+The trim search, about 1.5 minutes, is the pump bench's and was left as it is. With only the cuts, every figure held within its scatter, and the untrimmed error read the same 15.01 ps. The step comparison moved from 24.12 to 32.44 % because it is dominated by the transistor run's own scatter in the cycles after the step (note on the model's lock voltage and gain): the third cycle after the step read 17.3 ps in one run and 21.8 ps in the other.
 
 ## Changes after the merged tree's first whole run
 
