@@ -11,9 +11,9 @@ TUNE = re.compile(r"^tune_b\d_v\d_mhz$")
 
 # every band scaled by one factor, for the search's failing and shifted cases
 DERIVED = {
-    "all_bands_slow": (0.70, "with every band at 0.70 of its frequency, so that band 7 counts below 66 at N = 8 "
+    "all_bands_slow": (0.60, "with every band at 0.60 of its frequency, so that band 7 counts below 66 at N = 8 "
                              "and the band search must fail"),
-    "band0_fast": (1.30, "with every band at 1.30 of its frequency, so that band 0 counts above 80 at N = 4"),
+    "band0_fast": (1.40, "with every band at 1.40 of its frequency, so that band 0 counts above 80 at N = 4"),
     "band_step": (1.16, "with every band one band step (1.16) fast, so that the search ends one band lower"),
 }
 
