@@ -268,7 +268,7 @@ def measure_ring(folder, header, netlist, vdd):
     return table, line_mux, line_fb
 
 
-LAG_STEP_AT = 5e-9
+LAG_STEP_AT = 8e-9
 LAG_STEP_V = 0.02
 LAG_STOP = 60e-9
 
@@ -310,7 +310,8 @@ def measure_ring_lag(folder, header, netlist, vdd, band, volts):
                           f"{LAG_STEP_AT + 10e-12:.5g} {volts + LAG_STEP_V:.4f})")
     deck.run([f"tran 5p {LAG_STOP:.4g} 0 5p", "wrdata ring_lag.txt v(mux)"])
     edges = rises(read_wrdata(folder / "ring_lag.txt"), "v(mux)", vdd)
-    edges = edges[edges > 1e-9]
+    # the first periods still carry the ring's start
+    edges = edges[edges > 2e-9]
     return fit_lag((edges[1:] + edges[:-1]) / 2, numpy.diff(edges), LAG_STEP_AT)
 
 

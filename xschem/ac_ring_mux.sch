@@ -14,7 +14,7 @@ T {REFB tristate inverter} 365 -150 0 0 0.15 0.15 {}
 T {enable, equal to the data device} 365 -70 0 0 0.15 0.15 {}
 T {enable, LVT} 365 50 0 0 0.15 0.15 {}
 T {data, LVT} 365 130 0 0 0.15 0.15 {}
-T {MUX buffer, small so the counter, the output buffer and their wire stay off the ring} 685 -70 0 0 0.15 0.15 {}
+T {MUX buffer, small so the counter, the output buffer and their wire stay off the ring. At 1/0.5 um its 200 ps at the slow corner left the counter's ARM too late for the arming pulse at 1 GHz} 685 -70 0 0 0.15 0.15 {}
 T {LVT, half the PMOS width} 685 50 0 0 0.15 0.15 {}
 T {SEL delayed: the LINE pull-up and REFB pull-down open one gate later, so the mux makes before it breaks} -195 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -240 -60 0 0 {name=MP1
@@ -158,11 +158,11 @@ C {lab_pin.sym} 340 170 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 300 140 0 0 {name=l39 lab=REFB}
 C {lab_pin.sym} 340 140 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -60 0 0 {name=MPO
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -172,11 +172,11 @@ C {lab_pin.sym} 660 -30 0 1 {name=l42 lab=MUX}
 C {lab_pin.sym} 620 -60 0 0 {name=l43 lab=MUXB}
 C {lab_pin.sym} 660 -60 0 1 {name=l44 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 60 0 0 {name=MNO
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
