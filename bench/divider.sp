@@ -6,9 +6,8 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, ring at 800 MHz
 * KLU and device bypass halve the CPU time of the two runs.
 .option klu bypass=1
 
-* ring at 800 MHz with this bench's loads, as in lock at N = 8: band 7 (ss) and 5 (tt) at 1.07 V,
-* band 4 (ff) at 0.98 V
-.param vctrl={vdd > 1.85 ? 0.98 : 1.07}
+* ring at 800 MHz, as in lock at N = 8: band 7 at 0.70 V (ss), band 5 at 0.96 V (tt), band 4 at 0.94 V (ff)
+.param vctrl={vdd > 1.85 ? 0.94 : vdd < 1.75 ? 0.70 : 0.96}
 
 * reference train from t0 with period pref until tstop, and a second one near lock
 .param t0=3n pref=10n tstop=10p

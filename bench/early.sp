@@ -3,8 +3,8 @@ early: ac_early offset, sign at 2 ps either side, decision time and input load
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ring where the loop locked: band 7 at 1.00 V (ss), band 5 at 1.05 V (tt), band 4 at 0.97 V (ff)
-vctrl vctrl 0 {vdd < 1.75 ? 1.00 : (vdd > 1.85 ? 0.97 : 1.05)}
+* ring where the loop locked: band 7 at 0.70 V (ss), band 5 at 0.96 V (tt), band 4 at 0.94 V (ff)
+vctrl vctrl 0 {vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.94 : 0.96)}
 vband2 band2 0 {vdd}
 vband1 band1 0 {vdd < 1.75 ? vdd : 0}
 vband0 band0 0 {vdd < 1.85 ? vdd : 0}

@@ -126,21 +126,21 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=M11
-W=5
+W=5.8
 L=0.15
 nf=2
 mult=1
-ad=0.725 as=1.45 pd=5.58 ps=11.16
+ad=0.841 as=1.682 pd=6.38 ps=12.76
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 60 0 0 {name=M12
-W=2.5
+W=2.9
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.725 as=0.725 pd=5.58 ps=5.58
+ad=0.4205 as=0.841 pd=3.48 ps=6.96
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -242,5 +242,5 @@ T {a gate, not a MIM: it holds within 1 % over the corners where a small MIM spr
 T {turns once SLOW is a PMOS threshold below VDD, which comes earlier when hot and offsets part of R1's spread} 840 -80 0 0 0.2 0.2 {}
 T {weak load, so M7 sets the threshold} 840 40 0 0 0.2 0.2 {}
 T {clears SLOWN as soon as REFB falls, since M8 alone would take nanoseconds} 920 170 0 0 0.2 0.2 {}
-T {the LINE regenerator's output stage, so REFBD's edge tracks LINE's} 1240 -80 0 0 0.2 0.2 {}
+T {sized so that FB and FBREF stay matched against the one-inverter LINE regenerator at every corner (5/2.5 um gave -5.7 ps at ss, 6.4/3.2 um +5.1 ps at ff)} 1240 -80 0 0 0.2 0.2 {}
 T {lvt as in the regenerator} 1240 40 0 0 0.2 0.2 {}
