@@ -20,52 +20,59 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-22, through .ci/run on a clean clone of commit be36df6 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet. Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
+The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-23, through .ci/run on a clean clone of commit 4c5e213 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet. Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (MHz) | at most 400 | 238.4 | 211.5 | 283.3 | line bench |
-| Highest frequency of band 7 (MHz) | at least 800 | 1162.9 | 871.9 | 1524.3 | line bench |
-| Least overlap of adjacent bands (%) | at least 10 | 22.6 | 17.7 | 24.3 | line bench |
-| Lock from reset, N = 4 to 8 (us) | at most 8 | 4.21 to 4.28 | 4.21 to 4.32 at N = 4 to 7; cal_fail at N = 8 (missed) | 4.19 to 4.29 | model bench |
-| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.17 to 2.99 | 1.22 to 2.04 at N = 4 to 7; 0 at N = 8 (missed) | 1.94 to 3.40 | model bench |
-| Phase error in lock, last 16 cycles (ps) | at most 50 | 6.68 | not measured | 14.56 | loop bench |
-| Injected-cycle error after trim (ps) | at most 20 | 7.12 | not measured | 13.39 | loop bench |
-| Injected-cycle error before trim (ps) | reported | 15.01 | not measured | 24.01 | loop bench |
-| Reference spur (dBc) | at most −35 | −42.67 | not measured | −43.54 | loop bench |
-| Power in lock (mW) | at most 8 at typical | 3.632 | | | loop bench |
-| Model against transistors after a 100 ps phase step (%) | at most 20 | 24.12 (missed) | not measured | 29.76 (missed) | loop bench |
-| Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 9.82 worst | | | pump bench |
+| Lowest frequency of band 0 (MHz) | at most 400 | 216.5 | 187.5 | 265.6 | line bench |
+| Highest frequency of band 7 (MHz) | at least 800 | 1356.2 | 1031.3 | 1780.2 | line bench |
+| Least overlap of adjacent bands (%) | at least 10 | 28.1 | 23.1 | 29.1 | line bench |
+| Lock from reset, N = 4 to 8 (us) | at most 8 | 4.16 to 4.31 | 4.19 to 4.33 | 4.19 to 4.27 | model bench |
+| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.13 to 3.93 | 2.74 to 3.59 | 2.19 to 3.70 | model bench |
+| Phase error in lock, last 16 cycles (ps) | at most 50 | 6.41 | 6.62 | 21.52 | loop bench |
+| Injected-cycle error after trim (ps) | at most 20 | 6.58 | 4.16 | 20.39 (missed) | loop bench |
+| Injected-cycle error before trim (ps) | reported | 22.86 | 15.30 | 29.53 | loop bench |
+| Reference spur (dBc) | at most −35 | −48.97 | −50.01 | −41.50 | loop bench |
+| Power in lock (mW) | at most 8 at typical | 3.839 | | | loop bench |
+| Model against transistors after a 100 ps phase step (%) | at most 20 | 20.44 (missed) | 20.81 (missed) | 38.0 (missed) | loop bench |
+| Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 3.82 worst | | | pump bench |
 | Output duty cycle, 10 mismatch samples (%) | 45 to 55 (stretch) | 50.4 to 51.8 | | | buffer bench |
 | Logic bench failures; outputs unknown after reset | 0; 0 | 0; 0 | | | logic bench (RTL and model, no corner) |
 | Random jitter; ripple jitter; flow rows | | not run | not run | not run | no jitter budget, ripple bench or flow yet |
 
-At ss_125c_1v71 the band search finds no band counting 66 at N = 8 (band 7 gives about 770 MHz at V_preset under full load), so the model reports cal_fail there and the loop bench stops before its closed loop. This is finding F1 of the design review, to be fixed with the drawn line. The model's bandwidth is read from the decay of its step response after its peak. The model's ring follows VCTRL through the lag of the branch's mirror gate, which the model bench measures at each corner: 7.18, 7.48 and 5.67 ns.
+The loop now locks on transistors at all three corners. The ring has seven inversions (one tristate inverter a side in the mux and a one-inverter regenerator), so band 7 at V_preset reaches 953 MHz at ss_125c_1v71 under the loop's whole load and the band search finds band 7 at N = 8 there. The branch's band legs are thermometer-coded and switched at their gates, so the ring follows VCTRL with a lag of 1.02, 1.97 and 0.80 ns at the three corners (7.2 to 7.5 ns before). The model now locks within 3.7 mV of the transistors at every corner. Its step response still differs from theirs by more than 20 %, and signoff/pending gives the reason.
 
 Rows of our own, from the architecture's budgets and the design review (the whole run):
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
+| Band 7 at V_preset (MHz) | at least 950 at ss | | 953.4 | | line |
+| Band 0 at V_preset (MHz) | at most 500 at ff | | | 480.5 | line |
+| Largest step between adjacent bands | at most 1.19 | 1.220 (missed) | 1.191 (missed) | 1.235 (missed) | line |
+| Stage bias settling after a VCTRL step (ns) | at most 1.5 | 1.18 | 1.59 (missed) | 0.91 | branch |
+| Branch headroom at 0.55 and 1.25 V (mV) | at least 0 | 136.6 | 2.6 | 248.2 | branch |
+| Band step sigma, 8 mismatch samples (%) | at most 0.62 | 0.373 | | | branch |
+| Ring lag behind VCTRL (ns) | at most 1.5 | 1.017 | 1.966 (missed) | 0.799 | model |
+| Model lock VCTRL less the transistors' (mV) | −10 to 10 | −1.53 | −3.65 | −1.48 | loop |
+| Loop VCTRL, lowest to highest (V) | 0.55 to 1.25 | 0.960 to 1.005 | 0.698 to 0.730 | 0.941 to 0.984 | loop |
 | VPRESET settling, 64 cycles after EN (mV) | at most 3 | 0.0 | 0.0 | 0.0 | bias |
-| REFB rise / fall into its loads (ps) | at most 100 | 54 / 52 | 67 / 70 | 44 / 41 | buffer |
-| REFB to REFBD (ns) | at most 0.5 | 0.361 | 0.468 | 0.274 | buffer |
-| Largest trim step (ps) | at most 3 | 2.99 | 3.53 (missed) | 2.59 | pump |
-| Trim range (ps) | −30 and +30 | −44.8 to +35.0 | −52.4 to +43.4 | −34.3 to +27.8 (missed) | pump |
-| UP left after the arming pulse (V) | at most 0.2 | 0.0 | 0.0 | 0.0 | pfd |
-| DN minus UP for a ring 200 ps fast after a stale UP (ps) | at least 150 | 205.8 | 206.1 | 205.9 | pfd |
-| Select delay, LINE falling to SEL (ps) | at most 250 | 168.7 | 224.5 | 131.8 | divider |
-| SEL timeout (ns) | 3 to 6 | 4.40 | 5.83 | 3.23 | divider |
-| FB against FBREF skew (ps) | at most 5 | 0.35 | 1.05 | −1.36 | divider |
-| Narrowest MUX pulse (ps) | at least 300 | 481.9 | 508.9 | 347.0 | divider |
-| SEL timeout to PFDRST, with the PFD free (ps) | at most 300 | 126.7 | 167.8 | 112.7 | divider |
-| False REFLOST; early PFD releases; held-flag errors | 0 | 0; 0; 0 | 0; 0; 0 | 0; 0; 0 | divider |
-| Sign detector offset, 8 mismatch samples (ps) | ±3 | −1.81 to +2.75 | | | early |
-| Model cases not relocked; model assertions | 0; 0 | 0; 2 (missed) | 0; 2 (missed) | 0; 1 (missed) | model |
-| Loop VCTRL, lowest to highest (V) | 0.55 to 1.25 | 0.860 to 0.925 | not measured | 0.981 to 1.035 | loop |
+| REFB rise / fall into its loads (ps) | at most 100 | 54 / 52 | 67 / 69 | 44 / 41 | buffer |
+| REFB to REFBD (ns) | at most 0.5 | 0.384 | 0.458 | 0.328 | buffer |
+| Largest trim step (ps) | at most 3 | 2.57 | 3.27 (missed) | 2.30 | pump |
+| Trim range (ps) | −30 and +30 | −39.5 to +35.7 | −47.3 to +47.6 | −34.5 to +29.3 (missed) | pump |
+| Trim code found at the lock point of N = 4 | 0 to 31 | 22 | | | pump |
+| Select delay, LINE falling to SEL (ps) | at most 250 | 171.9 | 230.7 | 137.3 | divider |
+| FB against FBREF skew (ps) | at most 5 | 1.14 | −2.20 | 3.42 | divider |
+| Narrowest MUX pulse (ps) | at least 300 | 421.8 | 564.2 | 379.4 | divider |
+| Stale UP still set when the arming pulse ends | 0 | 1 (missed) | 1 (missed) | 1 (missed) | divider |
+| Sign detector offset (ps) | ±3 | 0.49 | 0.62 | 2.58 | early |
+| Sign detector offset, 8 mismatch samples (ps) | ±3 | −0.84 to +3.67 (missed) | | | early |
+| Wrong signs at ±2 ps | 0 | 0 | 0 | 1 (missed) | early |
+| Model cases not relocked; model assertions | 0; 0 | 0; 5 (missed) | 0; 2 (missed) | 0; 3 (missed) | model |
 
-The loop bench starts from the preset codes with VCTRL 30 mV fast and a 200 ps phase error (−201.1 ps at tt_27c_1v80, −200.4 ps at ff_m40c_1v89), settles, measures the untrimmed and trimmed injected-cycle errors around the trim write, and then takes a 100 ps reference phase step. It chose band 6 and ICP 3 at the typical corner and band 4 and ICP 2 at the fast one, locking at VCTRL of 0.862 and 0.985 V, with trim codes 22 and 24 from the pump's search. It took 35.4 and 38.0 CPU minutes with the other benches sharing the cores, against 20, and the whole run took longer than the 30 minutes it is given. Both are listed in signoff/pending.
+The loop bench starts from the preset codes with VCTRL 30 mV fast and a 200 ps phase error (−199.2, −206.0 and −209.8 ps at the three corners), settles, measures the untrimmed and trimmed injected-cycle errors around the trim write, and then takes a 100 ps reference phase step. It chose band 5 and ICP 2 at the typical corner, band 7 and ICP 3 at the slow one and band 4 and ICP 2 at the fast one, locking at VCTRL of 0.961, 0.696 and 0.942 V with trim codes 24, 21 and 21 from the pump's search. It took 16.1, 15.1 and 17.9 CPU minutes with the other benches sharing the cores. The time of every bench is in doc/notes/bench-cpu-time.md.
 
-The lock transient at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 15 reference cycles; the trim write at cycle 32 and the phase step at cycle 60 show as small steps.
+The lock transient at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 15 reference cycles, and the trim write and the phase step show as small steps.
 
 ![Lock at the typical corner](doc/plots/lock.png)
 

@@ -7,3 +7,5 @@ The inverter drove about 14 fF of divider input, output buffer and wire in 200 p
 The inverter is now 2/1 um. With 3/1.5 um the injection deck passed but band 7 at V_preset fell to 946 MHz at ss_125c_1v71 (line bench, signoff sim), under the 950 MHz of the row top_band_preset. With 2/1 um the line bench gives 953.4 MHz there and the model bench at ss_125c_1v71 runs its injection deck through (signoff sim on 2026-12-23).
 
 The same run first stopped in the ring's lag deck with "the VCTRL step moved the period by -17 ps, lost in its scatter". The first period after the ring's start was still 2 ps long, which tripled the scatter of the periods before the step. The lag deck now steps VCTRL at 8 ns and reads periods from 2 ns on.
+
+The margin is still thin. In the first whole run with the 2/1 um buffer (commit a16e643) the divider bench ran the ring at about 980 MHz at ss_125c_1v71 (band 7 at 1.07 V, the old ring's lock point) and its post stopped with "no PFDRST rise at the arming". Band 7 at V_preset gives 953 MHz there, so the first armings after the band search come close to this. A faster ARM (the counter clocked from MUXB's side of the buffer, or the arming decode one state earlier) is the fix, and it stands in signoff/pending until then.
