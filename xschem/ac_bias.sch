@@ -218,39 +218,44 @@ C {lab_pin.sym} 1520 0 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1520 30 0 1 {name=l54 lab=VBN}
 C {lab_pin.sym} 1480 0 0 0 {name=l55 lab=START}
 T {kicks VBP down and VBN up} 1540 -20 0 0 0.2 0.2 {}
-T {preset divider} 1800 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M14
-W=16
-L=0.15
-nf=4
+T {preset replica} 1800 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=M14
+W=64
+L=2
+nf=8
 mult=1
-ad=2.32 as=3.48 pd=17.16 ps=25.74
+ad=9.28 as=11.6 pd=66.32 ps=82.9
 nrd=0 nrs=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 -230 0 1 {name=l56 lab=VDD}
 C {lab_pin.sym} 1820 -200 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 1820 -170 0 1 {name=l58 lab=VTOP}
-C {lab_pin.sym} 1780 -200 0 0 {name=l59 lab=ENB}
-T {about 200 ohm, 2 % of the upper leg} 1840 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 -40 0 0 {name=R2
-W=1.41
-L=34
+C {lab_pin.sym} 1820 -170 0 1 {name=l58 lab=VPRESET}
+C {lab_pin.sym} 1780 -200 0 0 {name=l59 lab=VBP}
+T {4 x IREF, four units of M3} 1840 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M15
+W=8.5
+L=1
+nf=5
+mult=1
+ad=1.479 as=1.479 pd=11.94 ps=11.94
+nrd=0 nrs=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -30 0 1 {name=l60 lab=VPRESET}
+C {lab_pin.sym} 1820 0 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1820 30 0 1 {name=l62 lab=RS}
+C {lab_pin.sym} 1780 0 0 0 {name=l63 lab=VPRESET}
+T {half of the branch's MC, so V_preset is where MC carries 8 x IREF at every corner} 1840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1820 160 0 0 {name=R2
+W=0.69
+L=9.03
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1820 -70 0 1 {name=l60 lab=VTOP}
-C {lab_pin.sym} 1820 -10 0 1 {name=l61 lab=VPRESET}
-C {lab_pin.sym} 1800 -40 0 0 {name=l62 lab=VSS}
-T {VPRESET = 0.58 VDD from about 5 kohm} 1860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 120 0 0 {name=R3
-W=1.41
-L=49
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1820 90 0 1 {name=l63 lab=VPRESET}
-C {lab_pin.sym} 1820 150 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 1800 120 0 0 {name=l65 lab=VSS}
-T {lower leg, 90 uA through both} 1860 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 130 0 1 {name=l64 lab=RS}
+C {lab_pin.sym} 1820 190 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1800 160 0 0 {name=l66 lab=VSS}
+T {one unit of RC1 and RC2 in parallel} 1860 140 0 0 0.2 0.2 {}

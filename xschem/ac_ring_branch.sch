@@ -8,8 +8,8 @@ T {VCTRL device, 1 um long for flicker} 45 110 0 0 0.15 0.15 {}
 T {degeneration, sets the VCTRL slope} 45 230 0 0 0.15 0.15 {}
 T {fixed part of the branch current, so the stages are starved lightly} 225 110 0 0 0.15 0.15 {}
 T {branch diode, 1 um long for flicker, at a current density that lets VA settle within 1 ns} 45 -130 0 0 0.15 0.15 {}
-T {segment 0, the whole of band 0, always on} 445 -210 0 0 0.15 0.15 {}
-T {segment 1, added from band 1 up} 685 -210 0 0 0.15 0.15 {}
+T {segment 0, the whole of band 0, always on, about 484 MHz at V_preset at the fast corner} 445 -210 0 0 0.15 0.15 {}
+T {segment 1, added from band 1 up. Segments give equal steps of 1.177 at the fast corner, where the ring follows current most closely} 685 -210 0 0 0.15 0.15 {}
 T {pass, a fifth of its segment} 685 -50 0 0 0.15 0.15 {}
 T {holds an off segment's gate at VDD} 685 -130 0 0 0.15 0.15 {}
 T {static bit} 685 50 0 0 0.15 0.15 {}
@@ -20,8 +20,8 @@ T {segment 5, added from band 5 up} 1645 -210 0 0 0.15 0.15 {}
 T {segment 6, added from band 6 up} 1885 -210 0 0 0.15 0.15 {}
 T {segment 7, added from band 7 up} 2125 -210 0 0 0.15 0.15 {}
 T {VN diode, length of the stage sources} 45 270 0 0 0.15 0.15 {}
-T {copies the VN diode current into the VP diode} 285 270 0 0 0.15 0.15 {}
-T {VP diode, length of the stage sources} 285 390 0 0 0.15 0.15 {}
+T {copies twice the VN diode current into the VP diode, so VP settles within 1.5 ns} 285 270 0 0 0.15 0.15 {}
+T {VP diode, length of the stage sources, twice the stage source at its current density} 285 390 0 0 0.15 0.15 {}
 T {wire of VA, 60 um at 0.15 fF/um} 585 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MC
 W=17
@@ -88,11 +88,11 @@ C {lab_pin.sym} 20 -90 0 1 {name=l18 lab=VA}
 C {lab_pin.sym} -20 -120 0 0 {name=l19 lab=VA}
 C {lab_pin.sym} 20 -120 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MPL0
-W=8.45
+W=10.33
 L=1
 nf=2
 mult=1
-ad=1.2252 as=2.4505 pd=9.03 ps=18.06
+ad=1.4978 as=2.9957 pd=10.91 ps=21.82
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -102,11 +102,11 @@ C {lab_pin.sym} 420 -170 0 1 {name=l22 lab=VN}
 C {lab_pin.sym} 380 -200 0 0 {name=l23 lab=VA}
 C {lab_pin.sym} 420 -200 0 1 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -200 0 0 {name=MPL1
-W=1.68
+W=2.06
 L=1
 nf=1
 mult=1
-ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+ad=0.5974 as=0.5974 pd=4.7 ps=4.7
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -116,11 +116,11 @@ C {lab_pin.sym} 660 -170 0 1 {name=l26 lab=VN}
 C {lab_pin.sym} 620 -200 0 0 {name=l27 lab=G1}
 C {lab_pin.sym} 660 -200 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -40 0 0 {name=MNP1
-W=0.42
+W=0.45
 L=0.15
 nf=1
 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -172,11 +172,11 @@ C {lab_pin.sym} 660 170 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 620 140 0 0 {name=l43 lab=SELB1}
 C {lab_pin.sym} 660 140 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -200 0 0 {name=MPL2
-W=2.18
+W=2.59
 L=1
 nf=1
 mult=1
-ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+ad=0.7511 as=0.7511 pd=5.76 ps=5.76
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -186,11 +186,11 @@ C {lab_pin.sym} 900 -170 0 1 {name=l46 lab=VN}
 C {lab_pin.sym} 860 -200 0 0 {name=l47 lab=G2}
 C {lab_pin.sym} 900 -200 0 1 {name=l48 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -40 0 0 {name=MNP2
-W=0.48
+W=0.57
 L=0.15
 nf=1
 mult=1
-ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -242,11 +242,11 @@ C {lab_pin.sym} 900 170 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 860 140 0 0 {name=l63 lab=SELB2}
 C {lab_pin.sym} 900 140 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -200 0 0 {name=MPL3
-W=3.11
+W=3.43
 L=1
 nf=1
 mult=1
-ad=0.9019 as=0.9019 pd=6.8 ps=6.8
+ad=0.9947 as=0.9947 pd=7.44 ps=7.44
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -256,11 +256,11 @@ C {lab_pin.sym} 1140 -170 0 1 {name=l66 lab=VN}
 C {lab_pin.sym} 1100 -200 0 0 {name=l67 lab=G3}
 C {lab_pin.sym} 1140 -200 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -40 0 0 {name=MNP3
-W=0.68
+W=0.75
 L=0.15
 nf=1
 mult=1
-ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -312,11 +312,11 @@ C {lab_pin.sym} 1140 170 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 1100 140 0 0 {name=l83 lab=SELB3}
 C {lab_pin.sym} 1140 140 0 1 {name=l84 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -200 0 0 {name=MPL4
-W=4.01
+W=4.64
 L=1
 nf=1
 mult=1
-ad=1.1629 as=1.1629 pd=8.6 ps=8.6
+ad=1.3456 as=1.3456 pd=9.86 ps=9.86
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -326,11 +326,11 @@ C {lab_pin.sym} 1380 -170 0 1 {name=l86 lab=VN}
 C {lab_pin.sym} 1340 -200 0 0 {name=l87 lab=G4}
 C {lab_pin.sym} 1380 -200 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -40 0 0 {name=MNP4
-W=0.88
+W=1.02
 L=0.15
 nf=1
 mult=1
-ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -382,11 +382,11 @@ C {lab_pin.sym} 1380 170 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 1340 140 0 0 {name=l103 lab=SELB4}
 C {lab_pin.sym} 1380 140 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPL5
-W=6.04
+W=6.14
 L=1
 nf=1
 mult=1
-ad=1.7516 as=1.7516 pd=12.66 ps=12.66
+ad=1.7806 as=1.7806 pd=12.86 ps=12.86
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -396,11 +396,11 @@ C {lab_pin.sym} 1620 -170 0 1 {name=l106 lab=VN}
 C {lab_pin.sym} 1580 -200 0 0 {name=l107 lab=G5}
 C {lab_pin.sym} 1620 -200 0 1 {name=l108 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -40 0 0 {name=MNP5
-W=1.33
+W=1.35
 L=0.15
 nf=1
 mult=1
-ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -452,11 +452,11 @@ C {lab_pin.sym} 1620 170 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 1580 140 0 0 {name=l123 lab=SELB5}
 C {lab_pin.sym} 1620 140 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -200 0 0 {name=MPL6
-W=8.56
+W=8.69
 L=1
 nf=2
 mult=1
-ad=1.2412 as=2.4824 pd=9.14 ps=18.28
+ad=1.26 as=2.5201 pd=9.27 ps=18.54
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -466,11 +466,11 @@ C {lab_pin.sym} 1860 -170 0 1 {name=l126 lab=VN}
 C {lab_pin.sym} 1820 -200 0 0 {name=l127 lab=G6}
 C {lab_pin.sym} 1860 -200 0 1 {name=l128 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 -40 0 0 {name=MNP6
-W=1.88
+W=1.91
 L=0.15
 nf=1
 mult=1
-ad=0.5452 as=0.5452 pd=4.34 ps=4.34
+ad=0.5539 as=0.5539 pd=4.4 ps=4.4
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -522,11 +522,11 @@ C {lab_pin.sym} 1860 170 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 1820 140 0 0 {name=l143 lab=SELB6}
 C {lab_pin.sym} 1860 140 0 1 {name=l144 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -200 0 0 {name=MPL7
-W=17.34
+W=12.92
 L=1
-nf=4
+nf=3
 mult=1
-ad=2.5143 as=3.7714 pd=18.5 ps=27.75
+ad=2.4979 as=2.4979 pd=18.39 ps=18.39
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -536,11 +536,11 @@ C {lab_pin.sym} 2100 -170 0 1 {name=l146 lab=VN}
 C {lab_pin.sym} 2060 -200 0 0 {name=l147 lab=G7}
 C {lab_pin.sym} 2100 -200 0 1 {name=l148 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -40 0 0 {name=MNP7
-W=3.81
+W=2.84
 L=0.15
 nf=1
 mult=1
-ad=1.1049 as=1.1049 pd=8.2 ps=8.2
+ad=0.8236 as=0.8236 pd=6.26 ps=6.26
 nrd=0 nrs=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -606,11 +606,11 @@ C {lab_pin.sym} 20 310 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} -20 280 0 0 {name=l167 lab=VN}
 C {lab_pin.sym} 20 280 0 1 {name=l168 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 240 280 0 0 {name=MNM
-W=5.1
+W=10.2
 L=0.3
-nf=3
+nf=6
 mult=1
-ad=0.986 as=0.986 pd=7.96 ps=7.96
+ad=1.479 as=1.972 pd=11.94 ps=15.92
 nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
@@ -620,11 +620,11 @@ C {lab_pin.sym} 260 310 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 220 280 0 0 {name=l171 lab=VN}
 C {lab_pin.sym} 260 280 0 1 {name=l172 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 400 0 0 {name=MPD
-W=12.75
+W=25.5
 L=0.5
-nf=5
+nf=10
 mult=1
-ad=2.2185 as=2.2185 pd=17.04 ps=17.04
+ad=3.6975 as=4.437 pd=28.4 ps=34.08
 nrd=0 nrs=0
 model=pfet_01v8_lvt
 spiceprefix=X
