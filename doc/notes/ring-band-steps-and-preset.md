@@ -17,7 +17,14 @@ V_preset is now made by four units of the bias block's PMOS mirror (M14, 64/2 um
 
 The preset, start-up and power figures come from `signoff sim signoff/annularclock.toml bias --corner CORNER`. The source resistance was read in a scratch deck of the same cells under the corner's header, by the change of the replica's voltage for 1 uA drawn from it. The start-up is slower because M14 adds 128 um² of gate to VBP, and it stays under the 300 ns that the model bench accepts. The preset switch and the pump's dummy node are unchanged.
 
-Note that the preset now follows IREF. At the slow and cold crossing (`--corner ss_125c_1v71 --at temp=-40`) IREF falls to 6.5 uA and V_preset to 0.948 V, and at the fast, hot and low crossing (`--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71`) IREF rises to 16.6 uA and V_preset to 1.146 V. Both move the ring against the temperature, because the cold ring is the faster one, and VCTRL still settles to within 0.002 mV in 64 cycles. These crossings were run on the bias bench alone.
+The preset follows IREF, which is flat over the three signoff corners only because their temperatures and resistor corners offset each other. IREF goes as 1/(mobility × R²), and the crossings that the specification names separate the two. These runs were made outside CI with the final design:
+
+| Crossing | IREF (uA) | V_preset (V) | Band 0 at V_preset (MHz) | Band 7 at V_preset (MHz) | Least tuning up to 1.25 V |
+|---|---|---|---|---|---|
+| ss, −40 °C, 1.71 V (`--corner ss_125c_1v71 --at temp=-40`) | 6.5 | 0.948 | 289.7 | 859.6 | 1.230 |
+| ff, 125 °C, 1.71 V (`--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71`) | 16.6 | 1.146 | 544.6 | 1376.4 | 1.020 |
+
+IREF and V_preset come from the bias bench and the frequencies from the line bench at each crossing. VCTRL settles to within 0.002 mV of V_preset in 64 cycles at both. At the fast, hot crossing band 0 is over 500 MHz, so the band search would count 87 at N = 4 and set cal_fail, and band 7 tunes up by only x1.020. With the old divider's 0.996 V the same ring gives 471.7 MHz in band 0 there (scratch deck of band 0 under that crossing's header). At the slow, cold crossing band 7 stays above the 825 MHz that the search needs at N = 8. We also tried feeding the replica from a res_high_po from VDD, alone or beside one to three IREF units (scratch deck under the five headers). A resistor from VDD puts V_preset lower at ss_125c_1v71 than at ff_m40c_1v89 (1.042 against 1.138 V for 60 um of 1.41 um res_high_po), because the supply and the cold threshold dominate, and no mix of the two gave a higher preset at the slow corner than at the fast one together with the fast, hot crossing under 1.05 V. A current reference that does not scale with 1/R² would be needed, so this crossing stays open.
 
 ## Band segments
 
