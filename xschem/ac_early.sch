@@ -21,22 +21,22 @@ nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 110 0 0 {name=MNL1
-W=2.0
+C {sky130_fd_pr/nfet_01v8.sym} -1300 110 0 0 {name=MNL1
+W=2.5
 L=0.15
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.725 as=0.725 pd=5.58 ps=5.58
 nrd=0 nrs=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 300 0 0 {name=MPL2
-W=1.0
+W=3.0
 L=0.15
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -51,46 +51,6 @@ nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -1300 600 0 0 {name=MPL3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0 nrs=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -1300 710 0 0 {name=MNL3
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0 nrs=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 900 0 0 {name=MPL4
-W=3.0
-L=0.15
-nf=1
-mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
-nrd=0 nrs=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -1300 1010 0 0 {name=MNL4
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0 nrs=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 0 0 0 {name=MPR1
 W=0.42
 L=0.15
@@ -101,22 +61,22 @@ nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 110 0 0 {name=MNR1
-W=2.0
+C {sky130_fd_pr/nfet_01v8.sym} -1000 110 0 0 {name=MNR1
+W=2.5
 L=0.15
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.725 as=0.725 pd=5.58 ps=5.58
 nrd=0 nrs=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1000 300 0 0 {name=MPR2
-W=1.0
+W=3.0
 L=0.15
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -131,49 +91,8 @@ nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -1000 600 0 0 {name=MPR3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0 nrs=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 710 0 0 {name=MNR3
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0 nrs=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 900 0 0 {name=MPR4
-W=3.0
-L=0.15
-nf=1
-mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
-nrd=0 nrs=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 1010 0 0 {name=MNR4
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0 nrs=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {strong LVT pull-down: the threshold sits at 0.4 VDD, so the slower edge is not judged late} -1360 -90 0 0 0.15 0.15 {}
-T {light load on the first stage, then a taper to sharp edges into the arbiter} -1360 210 0 0 0.15 0.15 {}
-T {wide, its delay mismatch is most of the offset} -1360 810 0 0 0.15 0.15 {}
+T {standard-Vt 2.5 um pull-down and a minimum PMOS: the stage switches near mid-supply on both edges at every corner, and 2.5 um is the most the 5 fF input load allows for matching} -1360 -90 0 0 0.15 0.15 {}
+T {3 um PMOS drives the arbiter and the window directly, because every stage between input and arbiter adds its own delay mismatch} -1360 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 700 0 0 {name=MPWSEL
 W=0.84
 L=0.15
@@ -663,26 +582,6 @@ m=1
 value=0.3f
 footprint=1206
 device="ceramic capacitor"}
-C {capa.sym} 240 500 0 0 {name=CW3
-m=1
-value=0.3f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 360 500 0 0 {name=CW4
-m=1
-value=0.3f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 480 500 0 0 {name=CW5
-m=1
-value=0.6f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 600 500 0 0 {name=CW6
-m=1
-value=0.6f
-footprint=1206
-device="ceramic capacitor"}
 C {capa.sym} 720 500 0 0 {name=CW7
 m=1
 value=0.9f
@@ -739,13 +638,9 @@ value=1.5f
 footprint=1206
 device="ceramic capacitor"}
 N -1280 30 -1280 80 {lab=LINE_N}
-N -1280 330 -1280 380 {lab=LINE_2}
-N -1280 630 -1280 680 {lab=LINE_3}
-N -1280 930 -1280 980 {lab=LINE_S}
+N -1280 330 -1280 380 {lab=LINE_S}
 N -980 30 -980 80 {lab=REFBD_N}
-N -980 330 -980 380 {lab=REFBD_2}
-N -980 630 -980 680 {lab=REFBD_3}
-N -980 930 -980 980 {lab=REFBD_S}
+N -980 330 -980 380 {lab=REFBD_S}
 N -680 730 -680 750 {lab=OPEN_P}
 N -680 750 -440 750 {lab=OPEN_P}
 N -680 810 -440 810 {lab=OPEN_N}
@@ -797,22 +692,8 @@ C {lab_pin.sym} -1280 300 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} -1320 410 0 0 {name=l10 lab=LINE_N}
 C {lab_pin.sym} -1280 410 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -1280 270 0 1 {name=l12 lab=VDD}
-C {lab_pin.sym} -1280 370 0 1 {name=l13 lab=LINE_2}
+C {lab_pin.sym} -1280 370 0 1 {name=l13 lab=LINE_S}
 C {lab_pin.sym} -1280 440 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} -1320 600 0 0 {name=l15 lab=LINE_2}
-C {lab_pin.sym} -1280 600 0 1 {name=l16 lab=VDD}
-C {lab_pin.sym} -1320 710 0 0 {name=l17 lab=LINE_2}
-C {lab_pin.sym} -1280 710 0 1 {name=l18 lab=VSS}
-C {lab_pin.sym} -1280 570 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} -1280 670 0 1 {name=l20 lab=LINE_3}
-C {lab_pin.sym} -1280 740 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} -1320 900 0 0 {name=l22 lab=LINE_3}
-C {lab_pin.sym} -1280 900 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} -1320 1010 0 0 {name=l24 lab=LINE_3}
-C {lab_pin.sym} -1280 1010 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} -1280 870 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} -1280 970 0 1 {name=l27 lab=LINE_S}
-C {lab_pin.sym} -1280 1040 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} -1020 0 0 0 {name=l29 lab=REFBD}
 C {lab_pin.sym} -980 0 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} -1020 110 0 0 {name=l31 lab=REFBD}
@@ -825,22 +706,8 @@ C {lab_pin.sym} -980 300 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -1020 410 0 0 {name=l38 lab=REFBD_N}
 C {lab_pin.sym} -980 410 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} -980 270 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} -980 370 0 1 {name=l41 lab=REFBD_2}
+C {lab_pin.sym} -980 370 0 1 {name=l41 lab=REFBD_S}
 C {lab_pin.sym} -980 440 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} -1020 600 0 0 {name=l43 lab=REFBD_2}
-C {lab_pin.sym} -980 600 0 1 {name=l44 lab=VDD}
-C {lab_pin.sym} -1020 710 0 0 {name=l45 lab=REFBD_2}
-C {lab_pin.sym} -980 710 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} -980 570 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} -980 670 0 1 {name=l48 lab=REFBD_3}
-C {lab_pin.sym} -980 740 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} -1020 900 0 0 {name=l50 lab=REFBD_3}
-C {lab_pin.sym} -980 900 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} -1020 1010 0 0 {name=l52 lab=REFBD_3}
-C {lab_pin.sym} -980 1010 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} -980 870 0 1 {name=l54 lab=VDD}
-C {lab_pin.sym} -980 970 0 1 {name=l55 lab=REFBD_S}
-C {lab_pin.sym} -980 1040 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} -720 700 0 0 {name=l57 lab=SEL}
 C {lab_pin.sym} -680 700 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} -680 670 0 1 {name=l59 lab=VDD}
@@ -979,14 +846,6 @@ C {lab_pin.sym} 0 470 0 1 {name=l191 lab=LINE_N}
 C {lab_pin.sym} 0 530 0 1 {name=l192 lab=VSS}
 C {lab_pin.sym} 120 470 0 1 {name=l193 lab=REFBD_N}
 C {lab_pin.sym} 120 530 0 1 {name=l194 lab=VSS}
-C {lab_pin.sym} 240 470 0 1 {name=l195 lab=LINE_2}
-C {lab_pin.sym} 240 530 0 1 {name=l196 lab=VSS}
-C {lab_pin.sym} 360 470 0 1 {name=l197 lab=REFBD_2}
-C {lab_pin.sym} 360 530 0 1 {name=l198 lab=VSS}
-C {lab_pin.sym} 480 470 0 1 {name=l199 lab=LINE_3}
-C {lab_pin.sym} 480 530 0 1 {name=l200 lab=VSS}
-C {lab_pin.sym} 600 470 0 1 {name=l201 lab=REFBD_3}
-C {lab_pin.sym} 600 530 0 1 {name=l202 lab=VSS}
 C {lab_pin.sym} 720 470 0 1 {name=l203 lab=LINE_S}
 C {lab_pin.sym} 720 530 0 1 {name=l204 lab=VSS}
 C {lab_pin.sym} 840 470 0 1 {name=l205 lab=REFBD_S}
