@@ -115,7 +115,8 @@ alter @vselarm[pulse] = [ 0 $&supply $&sel_on 60p 60p $&sel_width 100n ]
 * skew left over from one run is taken out of the next. The first aims at zero. At a corner the
 * sign cases, 2 ps either side, come next and run on to the WCLR pulse at counter state N/2
 * (5 ns later). Then the flip is bracketed, by steps of 4, 16 and 64 ps while EARLY has only
-* been seen one way, and halved down to 0.15 ps.
+* been seen one way, and halved down to 0.15 ps. A sample stops at 0.3 ps, which saves one of
+* its seven search runs and leaves its offset within 0.15 ps.
 let stop_short = t_line + 1.1n
 let stop_long = t_line + 5.9n
 let wclr_at = t_line + 5n
@@ -124,8 +125,10 @@ let t_held = t_line + 4.95n
 let t_cleared = t_line + 5.75n
 let t_armed = t_fall + 150p
 let phase = 0
+let stop_width = 0.15p
 if sample
   let phase = 3
+  let stop_width = 0.3p
 end
 let target_dt = 0
 let bias = 0
@@ -160,7 +163,7 @@ while run lt 24
     end
     if phase = 3
       if have_lo and have_hi
-        if hi_dt - lo_dt le 0.15p
+        if hi_dt - lo_dt le stop_width
           let offset_ps = (lo_dt + hi_dt)/2*1e12
           break
         end

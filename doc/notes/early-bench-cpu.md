@@ -17,3 +17,18 @@ With `signoff sim signoff/annularclock.toml early --corner CORNER --samples 0` o
 | CPU minutes, before and now | 1.87, 0.79 | 2.27, 0.82 | 2.29, 0.71 |
 
 The old search stopped on a bracket of 0.31 ps, so offsets 0.15 ps apart agree. The samples were run from the corner deck of tt_27c_1v80 with ngspice alone (the header's MC_MM_SWITCH set to 1 and seeds 1 to 8, as signoff sets them), two at a time. They gave -1.95 to +2.82 ps in 19 to 30 CPU seconds each. The old deck gave 2.73 and -1.81 ps for seeds 2 and 7 (113 and 115 CPU seconds), against 2.82 and -1.95 ps now.
+
+## Samples over 0.5 minutes
+
+In the whole run of commit 4c5e213 the eight samples took 0.35 to 0.56 CPU minutes each, against 0.5. A sample's search made seven runs after the calibration, and one that had to step past 4 ps (sample 6, at 3.67 ps) made ten. A sample now stops once its bracket is 0.3 ps wide, which is one run fewer and leaves the offset within 0.15 ps of the flip, well inside the 3 ps of its row. The corners still halve down to 0.15 ps. The two-stage input of the detector (note on its offset under mismatch) also made every run cheaper.
+
+Each run folder of `signoff sim signoff/annularclock.toml early` was run again with ngspice under `/usr/bin/time`, two at a time, on 2026-12-23. The machine was shared with other workers (load 6 to 8 on 8 cores), so these are not whole-run figures.
+
+| Deck | Commit 3b1a599 (CPU minutes) | Now (CPU minutes) |
+|---|---|---|
+| tt_27c_1v80 | 0.75 | 0.62 |
+| ss_125c_1v71 | 0.86 | 0.60 |
+| ff_m40c_1v89 | 0.88 | 0.62 |
+| Each of the 8 samples at tt_27c_1v80 | 0.31 to 0.47 | 0.27 to 0.32 |
+
+Every sample now makes six search runs. In the whole run of commit 4c5e213 the samples took about 1.15 times these reruns of the old deck, which would put the new ones at about 0.31 to 0.37 minutes.
