@@ -91,7 +91,7 @@ nrd=0 nrs=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {standard-Vt 2.5 um pull-down and a minimum PMOS: the stage switches near mid-supply on both edges at every corner, and 2.5 um is the most the 5 fF input load allows for matching} -1360 -90 0 0 0.15 0.15 {}
+T {standard-Vt 2.5 um pull-down, minimum PMOS: the higher threshold keeps the slower edge from being read early at ff, Vt matches better than LVT, and each input stays near 4.3 fF} -1360 -90 0 0 0.15 0.15 {}
 T {3 um PMOS drives the arbiter and the window directly, because every stage between input and arbiter adds its own delay mismatch} -1360 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 700 0 0 {name=MPWSEL
 W=0.84
