@@ -7,3 +7,5 @@ The first stage is now an inverter with a 2 um LVT pull-down and a minimum PMOS.
 REFBD now comes from its own output of ac_refbuf, whose stage is built like the regenerator's, and its edge is the slower one (57 ps against LINE's 48 ps at tt_27c_1v80). The flip point stays small with the edges this way round: −0.21 ps at tt_27c_1v80, +0.52 ps at ss_125c_1v71 and −0.83 ps at ff_m40c_1v89.
 
 Note that the mux sees the same edges, and it is more sensitive to them than the detector. The early bench prints the mux's own skew (the REFBD path's delay minus the LINE path's) as mux_skew_ps, which with the present edges is +2.7 ps at tt_27c_1v80, +4.2 ps at ss_125c_1v71 and +1.6 ps at ff_m40c_1v89. The calibration cannot see that skew, so it stays in the injected cycle (offset_injected_ps is the flip point less the skew).
+
+With the sharper REFBD of the widened reference buffer, this LVT stage read LINE early by 2.58 ps at ff_m40c_1v89. The first stage now has a standard-Vt pull-down and the input taper has two stages (note on the sign detector offset at the fast corner and under mismatch).
