@@ -40,3 +40,18 @@ With `signoff sim signoff/annularclock.toml early --corner tt_27c_1v80 --samples
 The input charge is matched within 0.01 fF at every corner, and early_unresolved and early_hold_clear stay at 0. Note that the samples' draws are not comparable before and after, because the detector's device list changed.
 
 The slow corner is now the closest to the 2 ps of early_sign, at 1.38 ps. There REFBD has the slower edge (60.6 ps against LINE's 58.8 ps), so a stage that switches just above mid-supply reads REFBD as late. Other sizings made it worse and were dropped. With a 2 um first stage, a 4 um arbiter pull-down (behind a 4/1 um second stage) gave 2.20 ps there, and so did a 2 um second-stage NMOS. With the present first stage, a 0.3 um long second-stage NMOS or a 4 um second-stage PMOS gave 1.64 ps. A change of LINE's edge from the ring will move these figures, so the corners are worth rerunning after it.
+
+## Load on the ring and the reference path
+
+The wider first stage adds about 0.8 fF to each input. The line bench at ss_125c_1v71 (`signoff sim signoff/annularclock.toml line --corner ss_125c_1v71`) now gives band 7 at V_preset as 952.2 MHz, against 953.4 MHz in the whole run of commit 4c5e213 and the 950 MHz of top_band_preset. The pump bench at ff_m40c_1v89 gave a trim step of 2.33 ps and a range of -34.54 to +29.29 ps, against 2.30 ps and -34.5 to +29.3 ps in that whole run. The divider and buffer benches still stand a kit inv_1 in for the detector's inputs, which is now about 0.8 fF lighter than the detector.
+
+## Crossings
+
+The early bench was also run once at two crossings, with `--at` on a corner of the configuration. Only temperature and supply were changed, so the resistors and capacitors stay at that corner's own setting. Because the bench picks its lock point by supply, the fast crossing ran the ring in band 7 at 0.70 V (1175 MHz).
+
+| Crossing | Command | early_offset_ps | sign_errors | decide_ps |
+|---|---|---|---|---|
+| ss, -40 C, 1.71 V | `--corner ss_125c_1v71 --at temp=-40` | 1.46 | 0 | 406 |
+| ff, 125 C, 1.71 V | `--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71` | 1.28 | 0 | 271 |
+
+Every other row of the early bench was met at both crossings.
