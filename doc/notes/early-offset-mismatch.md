@@ -47,11 +47,11 @@ The wider first stage adds about 0.8 fF to each input. The line bench at ss_125c
 
 ## Crossings
 
-The early bench was also run once at two crossings, with `--at` on a corner of the configuration. Only temperature and supply were changed, so the resistors and capacitors stay at that corner's own setting. Because the bench picks its lock point by supply, the fast crossing ran the ring in band 7 at 0.70 V (1175 MHz).
+The early bench was also run once at two crossings, with `--at` on a corner of the configuration. Only temperature and supply were changed, so the resistors and capacitors stay at that corner's own setting (high at ss, low at ff), which differs from the slow and cold crossing of the design review. Because the bench picks its lock point by supply, the fast crossing ran the ring in band 7 at 0.70 V (1175 MHz).
 
 | Crossing | Command | early_offset_ps | sign_errors | decide_ps |
 |---|---|---|---|---|
-| ss, -40 C, 1.71 V | `--corner ss_125c_1v71 --at temp=-40` | 1.46 | 0 | 406 |
-| ff, 125 C, 1.71 V | `--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71` | 1.28 | 0 | 271 |
+| ss, -40 C, 1.71 V, resistors and capacitors high | `--corner ss_125c_1v71 --at temp=-40` | 1.46 | 0 | 406 |
+| ff, 125 C, 1.71 V, resistors and capacitors low | `--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71` | 1.28 | 0 | 271 |
 
 Every other row of the early bench was met at both crossings.
