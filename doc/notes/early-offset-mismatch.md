@@ -54,4 +54,4 @@ The early bench was also run once at two crossings, with `--at` on a corner of t
 | ss, -40 C, 1.71 V, resistors and capacitors high | `--corner ss_125c_1v71 --at temp=-40` | 1.46 | 0 | 406 |
 | ff, 125 C, 1.71 V, resistors and capacitors low | `--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71` | 1.28 | 0 | 271 |
 
-Every other row of the early bench was met at both crossings.
+The decision, hold, unresolved and load rows were met at both crossings as well.
