@@ -18,7 +18,7 @@ For the mismatch part we took the sample deck with its mismatch off (mismatch_fa
 | Arbiter cross-coupled NMOS | 0.21 / 0.17 | 0.21 / 0.21 |
 | Root sum of squares, every device tried | 1.27 | 0.64 |
 
-The four-stage taper in front of the arbiter held more than half of the variance. Each of its stages adds a delay whose mismatch is its Vt spread over the slope of its input edge, and the small 1 um and 0.84 um devices of the middle stages had the largest spread.
+The four-stage taper in front of the arbiter held more than half of the variance. Each of its stages adds a delay whose mismatch is its Vt spread over the slope of its input edge, and the 1 um devices of the middle stages had the largest spread. The old root sum of squares agrees with the spread of the old samples (about 1.4 ps).
 
 ## Fix
 
