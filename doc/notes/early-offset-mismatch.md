@@ -45,6 +45,18 @@ The slow corner is now the closest to the 2 ps of early_sign, at 1.38 ps. There 
 
 The wider first stage adds about 0.8 fF to each input. The line bench at ss_125c_1v71 (`signoff sim signoff/annularclock.toml line --corner ss_125c_1v71`) now gives band 7 at V_preset as 952.2 MHz, against 953.4 MHz in the whole run of commit 4c5e213 and the 950 MHz of top_band_preset. The pump bench at ff_m40c_1v89 gave a trim step of 2.33 ps and a range of -34.54 to +29.29 ps, against 2.30 ps and -34.5 to +29.3 ps in that whole run. The divider and buffer benches still stand a kit inv_1 in for the detector's inputs, which is now about 0.8 fF lighter than the detector.
 
+The loop bench (`signoff sim signoff/annularclock.toml loop --corner CORNER`) moved more than that load would explain. Run from a copy of commit 3b1a599 at ff_m40c_1v89 it repeats the whole run of commit 4c5e213 exactly, so the change comes with the new detector.
+
+| Loop figure | tt_27c_1v80, old / new | ff_m40c_1v89, old / new |
+|---|---|---|
+| Phase error in lock (ps) | 6.41 / 7.13 | 21.52 / 14.89 |
+| Injected-cycle error after trim (ps) | 6.58 / 7.81 | 20.39 / 14.05 |
+| Injected-cycle error before trim (ps) | 22.86 / 20.72 | 29.53 / 29.80 |
+| Spur (dBc) | -48.97 / -48.60 | -41.50 / -41.57 |
+| Model against transistors (%) | 20.44 / 28.42 | 38.0 / 23.51 |
+
+Band, pump code and trim code stayed at 5, 2 and 24 at tt_27c_1v80 and 4, 2 and 21 at ff_m40c_1v89. By our estimate an extra 0.8 fF on LINE and REFBD moves their edges by about a picosecond, not the 6.6 ps seen in the phase error at ff_m40c_1v89, so we read these shifts as the loop bench's own sensitivity (its locked window still drifts) rather than as a property of the detector. The old tt figures are from the whole run and were not run again.
+
 ## Crossings
 
 The early bench was also run once at two crossings, with `--at` on a corner of the configuration. Only temperature and supply were changed, so the resistors and capacitors stay at that corner's own setting (high at ss, low at ff), which differs from the slow and cold crossing of the design review. Because the bench picks its lock point by supply, the fast crossing ran the ring in band 7 at 0.70 V (1175 MHz).
