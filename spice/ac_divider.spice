@@ -47,10 +47,13 @@ xenr INJ_EN CKEN INJ_EN ENR ENRN VDD VSS ac_divider_dffr
 * REFBD must be low as well, or a REFB that fell just before LINE would leave the mux switching to a high REFBD.
 xreflow REFB REFBD REFLOW VDD VSS ac_divider_nor2
 
-* arming flag, registered so that it is ready long before LINE falls in the last state
+* arming flag, registered on the LINE rise just before the MUX edge that enters the last state
+* LINE leads MUX by the mux and its buffer, so ARM is ready half a ring period before the arming LINE
+* fall. Clocked from MUX, it came through the buffer, the clock driver and a TSPC stage and rose at
+* about that fall at the slow corner, which cut the arming pulse to a runt.
 xarmen Q0 ENR LOSTN ARMEN VDD VSS ac_divider_nand3
 xarmd Q2 Q1 ARMEN ARMD VDD VSS ac_divider_nor3
-xarm CLK ARMD ARM ARMN VDD VSS ac_divider_tspc
+xarm LINEI ARMD ARM ARMN VDD VSS ac_divider_tspc
 
 * SEL set on the LINE fall if the reference is low, cleared by LINE and REFBD high or by the timeout
 xsetn LINEN REFLOW ARM SETN VDD VSS ac_divider_nand3
