@@ -9,6 +9,7 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, ring at 800 MHz
 * ring at 800 MHz, as in lock at N = 8: band 7 at 0.70 V (ss), band 5 at 0.96 V (tt), band 4 at 0.94 V (ff)
 .param vctrl={vdd > 1.85 ? 0.94 : vdd < 1.75 ? 0.70 : 0.96}
 
+
 * reference train from t0 with period pref until tstop, and a second one near lock
 .param t0=3n pref=10n tstop=10p
 .param u0=3n upref=10n ustop=10p
@@ -17,10 +18,10 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, ring at 800 MHz
 .param s0=0.8 s00=0.9 s1=1 s2=1.1 s3=1.2 s4=1.3 s5=1.4
 
 * reference stuck high from th on
-.param th=44n
+.param th=38n
 
 * INJ_EN rises at tg1, falls at tg2, and so on, and drops low from q1 to q2, q3 to q4, and so on
-.param tg1=2n tg2=45n tg3=3 tg4=4
+.param tg1=2n tg2=39n tg3=3 tg4=4
 .param q1=1 q2=1.1 q3=1.2 q4=1.3 q5=1.4 q6=1.5 q7=1.6 q8=1.7
 
 * EARLY events
@@ -118,11 +119,13 @@ set numdgt=12
 
 * Only variables outlive a tran, so every figure that a later run needs is kept as one.
 
-* REFB stuck low after one pulse, injection on at 2 ns and off at 45 ns, REFB high from 44 ns.
+* REFB stuck low after one pulse, injection on at 2 ns and off at 39 ns, REFB high from 38 ns.
 * The watchdog on a reference stuck high is tested in the counter bench.
-tran 2p 56n 0 20p
+tran 2p 50n 0 20p
 wrdata divider_stuck.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(pfdrst) v(wclr) v(div) v(reflost) v(armedq) v(wideq) v(earlyq) v(up) v(dn) v(wide) v(early) v(inj_en) v(xdut.half) v(xdut.armed)
 let vh = v(vdd)[0] / 2
+let slow = v(vdd)[0] lt 1.75
+set slowcase = "$&slow"
 set vhv = "$&vh"
 meas tran tref when v(refb)=$vhv rise=1 td=0.3n
 meas tran tsel when v(sel)=$vhv rise=1 td=0.3n
@@ -141,8 +144,8 @@ set tfinds = "$&tfind"
 meas tran tlinemux trig v(line) val=$vhv rise=1 td=$tfinds targ v(mux) val=$vhv rise=1 td=$tfinds
 
 * REFBD's delay and the free ring's period, both settled, from the reference stuck high
-meas tran refbd_settled trig v(refb) val=$vhv rise=1 td=43n targ v(refbd) val=$vhv rise=1 td=43n
-meas tran tring8 trig v(mux) val=$vhv rise=1 td=44n targ v(mux) val=$vhv rise=9 td=44n
+meas tran refbd_settled trig v(refb) val=$vhv rise=1 td=37n targ v(refbd) val=$vhv rise=1 td=37n
+meas tran tring8 trig v(mux) val=$vhv rise=1 td=38n targ v(mux) val=$vhv rise=9 td=38n
 
 * REFB to the arming LINE fall in lock: REFBD, the mux, then the ring from its injected edge.
 * The ring still speeds up for some 20 ns after the start, so the restart measured then is
@@ -255,6 +258,40 @@ alterparam tg2 = 2
 reset
 tran 2p $tends 0 20p
 wrdata divider_run.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(pfdrst) v(wclr) v(div) v(reflost) v(armedq) v(wideq) v(earlyq) v(up) v(dn) v(wide) v(early) v(inj_en) v(xdut.half) v(xdut.armed)
+
+* Slow corner only: band 7 at the top of the VCTRL window runs the ring near 1 GHz, where ARM
+* registered from MUX once came too late for the arming pulse. REFB runs every 8.5 ns from 3 ns and
+* injection is on from 0.5 ns, so the ring waits at the mux and arms once a reference cycle. The first
+* arming finds the PFD held and the next two are measured.
+if $slowcase > 0
+alterparam vctrl = 1.25
+alterparam t0 = 3n
+alterparam pref = 8.5n
+alterparam tg1 = 0.5n
+alterparam tstop = 1
+alterparam ustop = 10p
+alterparam s1 = 1
+alterparam s2 = 1.1
+alterparam s3 = 1.2
+alterparam s4 = 1.3
+alterparam s5 = 1.4
+alterparam s0 = 0.8
+alterparam s00 = 0.9
+alterparam q1 = 1
+alterparam q2 = 1.1
+alterparam q3 = 1.2
+alterparam q4 = 1.3
+alterparam q5 = 1.4
+alterparam q6 = 1.5
+alterparam q7 = 1.6
+alterparam q8 = 1.7
+alterparam e1 = 1
+alterparam e2 = 1.1
+alterparam e3 = 1.2
+reset
+tran 2p 30n 0 20p
+wrdata divider_fast.txt v(mux) v(line) v(sel) v(pfdrst) v(refb) v(xdut.arm)
+end
 .endc
 
 .end

@@ -17,6 +17,10 @@ PS = 1e-12
 STUCK = "divider_stuck.txt"
 RUN = "divider_run.txt"
 COUNT = "divider_count.txt"
+FAST = "divider_fast.txt"
+
+# The deck runs its near-1 GHz case only below this supply, which is the slow corner's.
+FAST_CASE_VDD = 1.75
 
 # INJ_EN in the main run: the rise at the start, then four drops near lock
 ENABLE_EDGES = 9
@@ -338,6 +342,38 @@ def enable_phases(waves, refs, train):
             for edge in edges[1:]]
 
 
+def fast_ring_figures(waves):
+    """Armings with the ring near 1 GHz: the narrowest arming pulse on PFDRST and the least ARM lead.
+
+    Only armings that find the PFD free count, since a held PFD shows no pulse. An arming whose
+    PFDRST never reaches half the supply gives a pulse of 0. The lead is the LINE fall less the
+    ARM rise before it. Returns the figures and the ring frequency (Hz) from its MUX periods.
+    """
+    pulses, leads = [], []
+    arm_rises = waves.rises("xdut.arm")
+    for fall, _ in armings(waves):
+        if waves.high("pfdrst", fall - 50 * PS):
+            continue
+        rise = first_after(waves.rises("pfdrst"), fall - 50 * PS, 0.5 * NS)
+        end = first_after(waves.falls("pfdrst"), rise, 1 * NS) if rise is not None else None
+        pulses.append(end - rise if end is not None else 0.0)
+        arm = need(last_before(arm_rises, fall, 1.5 * NS), f"ARM rise before the arming LINE fall at {fall:g} s")
+        leads.append(fall - arm)
+    if len(pulses) < 2:
+        raise ValueError(f"{len(pulses)} armings with the PFD free near 1 GHz, 2 or more expected")
+    periods = np.diff(waves.rises("mux"))
+    periods = periods[(periods > 0.5 * np.median(periods)) & (periods < 1.5 * np.median(periods))]
+    return {"fast_arm_pulse_ps": min(pulses) / PS, "fast_arm_lead_ps": min(leads) / PS,
+            "fast_ring_mhz": 1e-6 / float(np.median(periods))}
+
+
+def fast_case(directory, vdd):
+    """Figures of the near-1 GHz case, which the deck runs at the slow corner only."""
+    if vdd >= FAST_CASE_VDD:
+        return {}
+    return fast_ring_figures(Waves(read_wrdata(pathlib.Path(directory) / FAST), vdd))
+
+
 def counter_figures(directory, vdd):
     """The counter at 1.2 GHz, and REFLOST from its watchdog with REFB stuck high from enable."""
     waves = Waves(read_wrdata(pathlib.Path(directory) / COUNT), vdd)
@@ -409,6 +445,8 @@ def figures(directory, vdd):
     result["held_flag_errors"] = sum(errors for errors, _ in held)
     result["held_flag_checks"] = sum(checks for _, checks in held)
     result["mux_min_pulse_ps"] = min(narrowest_pulse(stuck, "mux"), narrowest_pulse(run, "mux")) / PS
+
+    result.update(fast_case(directory, vdd))
     return result
 
 

@@ -469,3 +469,61 @@ def test_longest_div_gap(rises, gap):
     run = stuck_run(div=rises)
 
     assert post.stuck_figures(run)[0]["div_gap_ns"] == pytest.approx(gap, abs=1e-3)
+
+
+# arming near 1 GHz
+
+def fast_run(pulses, leads, pfd_held_first=True):
+    """Three armings at 11, 21 and 31 ns with the given PFDRST pulses (ps, 0 for none) and ARM leads (ps)."""
+    line, sel, pfdrst, arm = [], [], [], []
+    for k, (pulse, lead) in enumerate(zip(pulses, leads)):
+        fall = 11 + 10 * k
+        line += [fall, fall + 0.5]
+        sel += [fall + 0.2, fall + 2.0]
+        arm += [fall - lead / 1000, fall + 0.6]
+        if pulse:
+            pfdrst += [fall + 0.12, fall + 0.12 + pulse / 1000]
+    if pfd_held_first:
+        pfdrst = [2.0, 11.3] + pfdrst[2:]
+    mux = [1 + 0.48 * k for k in range(80)]
+    return waves(42, line=(1, line), sel=(0, sel), pfdrst=(0, pfdrst), **{"xdut.arm": (0, arm)}, mux=(0, mux))
+
+
+@pytest.mark.parametrize("pulses", [(250, 260, 240), (250, 240, 260)])
+def test_fast_ring_narrowest_pulse(pulses):
+    result = post.fast_ring_figures(fast_run(pulses, (150, 140, 160), pfd_held_first=False))
+
+    assert result["fast_arm_pulse_ps"] == pytest.approx(240, abs=0.5)
+    assert result["fast_arm_lead_ps"] == pytest.approx(140, abs=0.5)
+
+
+def test_fast_ring_frequency():
+    result = post.fast_ring_figures(fast_run((250, 260, 240), (150, 140, 160)))
+
+    assert result["fast_ring_mhz"] == pytest.approx(1e3 / 0.96, rel=1e-3)
+
+
+def test_fast_ring_skips_the_held_pfd():
+    result = post.fast_ring_figures(fast_run((100, 260, 240), (150, 140, 160)))
+
+    assert result["fast_arm_pulse_ps"] == pytest.approx(240, abs=0.5)
+
+
+def test_fast_ring_runt_is_zero():
+    result = post.fast_ring_figures(fast_run((250, 0, 240), (150, 140, 160), pfd_held_first=False))
+
+    assert result["fast_arm_pulse_ps"] == 0
+
+
+def test_fast_ring_needs_two_free_armings():
+    with pytest.raises(ValueError):
+        post.fast_ring_figures(fast_run((250, 260), (150, 140)))
+
+
+def test_fast_case_file_missing_at_the_slow_corner(tmp_path):
+    with pytest.raises((OSError, ValueError)):
+        post.fast_case(tmp_path, 1.71)
+
+
+def test_fast_case_not_run_at_the_other_corners(tmp_path):
+    assert post.fast_case(tmp_path, 1.8) == {}
