@@ -44,3 +44,30 @@ The counter deck also runs with KLU and device bypass. Rows and CPU time, before
 The margin rows moved with the ring's frequency and with the reference buffer's new delay (note on the REFBD delay), and the late-reference cases now reach 36 to 64 ps after the LINE fall. The narrowest MUX pulse now comes from an armed late-reference case, where the low half of MUX ends at REFBD, about d after REFB. late_ref_up misses for the reason in the note on the stale UP.
 
 These times are not steady. The same two decks at tt_27c_1v80, rerun about an hour later at the same load average of 5 and with the same figures to the last digit, took 4.14 and 1.02 CPU minutes instead of 2.32 and 0.72. A time from an idle machine is still wanted.
+
+## Near-1 GHz case, shorter stuck run and counter
+
+The near-1 GHz arming case (note on ARM registered on the LINE rise) is a third run of 30 ns, at the slow corner only. To pay for it, the stuck run now drops injection at 39 ns and raises REFB at 38 ns, after REFLOST at 36.3 ns at ss_125c_1v71, and ends at 50 ns instead of 56. The counter bench steps NSEL about 0.45 ns after the DIV rise that ends the first whole period of each N, which leaves exactly one clean period of each and ends the run at 49.5 ns instead of 58.
+
+The step cap of 20 ps is the accuracy of this bench, not a margin. The same deck at tt_27c_1v80 with caps of 10, 20 and 30 ps gave:
+
+| Figure | 10 ps | 20 ps | 30 ps |
+|---|---|---|---|
+| fb_skew (ps) | 0.25 | 1.14 | 2.67 |
+| select_delay (ps) | 169.9 | 171.5 | 172.8 |
+| REFB to REFBD (ns) | 0.3757 | 0.3762 | 0.3822 |
+| CPU seconds | 186.6 | 108.8 | 88.8 |
+
+(The 10 and 30 ps runs ran side by side, the 20 ps run beside the old deck.)
+
+So the cap stays, and the time can only come from fewer simulated nanoseconds. Every count cycle of the main run holds a case, so the gain is small. Run side by side at tt_27c_1v80 on the shared machine (scratch copies of the decks), the old and new divider decks took 110.9 and 108.8 CPU seconds and the old and new counter decks 25.1 and 21.7.
+
+`signoff sim` of each bench at each corner, two at a time with other work on the machine (load 6 to 9), on 2026-12-23:
+
+| CPU minutes | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| divider | 2.02 | 2.06 | 2.05 |
+| counter | 0.39 | 0.38 | 0.41 |
+| both | 2.42 | 2.44 | 2.46 |
+
+The old decks took 1.59 and 0.53 minutes at tt_27c_1v80 in the same way earlier that morning (load about 5), and 2.72 and 0.61 in the whole run of commit 4c5e213, so the whole run will probably still put the two over 3 minutes.
