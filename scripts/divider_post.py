@@ -347,7 +347,7 @@ def fast_ring_figures(waves):
 
     Only armings that find the PFD free count, since a held PFD shows no pulse. An arming whose
     PFDRST never reaches half the supply gives a pulse of 0. The lead is the LINE fall less the
-    ARM rise before it. Returns the figures and the ring frequency (Hz) from its MUX periods.
+    last ARM rise up to 0.5 ns after it, negative for a late ARM. Returns the figures and the ring frequency (Hz) from its MUX periods.
     """
     pulses, leads = [], []
     arm_rises = waves.rises("xdut.arm")
@@ -357,7 +357,7 @@ def fast_ring_figures(waves):
         rise = first_after(waves.rises("pfdrst"), fall - 50 * PS, 0.5 * NS)
         end = first_after(waves.falls("pfdrst"), rise, 1 * NS) if rise is not None else None
         pulses.append(end - rise if end is not None else 0.0)
-        arm = need(last_before(arm_rises, fall, 1.5 * NS), f"ARM rise before the arming LINE fall at {fall:g} s")
+        arm = need(last_before(arm_rises, fall + 0.5 * NS, 2 * NS), f"ARM rise near the arming LINE fall at {fall:g} s")
         leads.append(fall - arm)
     if len(pulses) < 2:
         raise ValueError(f"{len(pulses)} armings with the PFD free near 1 GHz, 2 or more expected")

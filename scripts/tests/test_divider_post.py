@@ -527,3 +527,9 @@ def test_fast_case_file_missing_at_the_slow_corner(tmp_path):
 
 def test_fast_case_not_run_at_the_other_corners(tmp_path):
     assert post.fast_case(tmp_path, 1.8) == {}
+
+
+def test_fast_ring_late_arm_gives_a_negative_lead():
+    result = post.fast_ring_figures(fast_run((250, 260, 240), (150, -40, 160), pfd_held_first=False))
+
+    assert result["fast_arm_lead_ps"] == pytest.approx(-40, abs=0.5)

@@ -12,9 +12,9 @@ The divider bench has a case for it at the slow corner. Band 7 at VCTRL = 1.25 V
 |---|---|---|
 | Arming pulse at 800 MHz (ps) | 134 | 279 |
 | Start of the pulse after the LINE fall at 800 MHz (ps) | 218 | 122 |
-| Arming pulse near 1 GHz (ps) | not run | 264 |
-| ARM before the arming LINE fall near 1 GHz (ps) | not run | 139 |
+| Arming pulse near 1 GHz (ps) | 0 (runt) | 264 |
+| ARM before the arming LINE fall near 1 GHz (ps) | −125 | 139 |
 
-The figures are from the divider bench run in a scratch copy of the deck (`ngspice -b` on the corner's header, then scripts/divider_post.py), the same deck that `signoff sim signoff/annularclock.toml divider --corner ss_125c_1v71` runs. The "before" column is the deck of commit 3b1a599 with the old ac_pfd.
+The figures are from the divider bench run in a scratch copy of the deck (`ngspice -b` on the corner's header, then scripts/divider_post.py), the same deck that `signoff sim signoff/annularclock.toml divider --corner ss_125c_1v71` runs. The "before" column at 800 MHz is the deck of commit 3b1a599 with the old ac_pfd. Near 1 GHz it is the new deck and PFD with the divider of commit 3b1a599, where the arming pulse never reached half the supply, so the row fails on the old ARM.
 
 Two things moved with it. The pulse now ends later at the slow corner (400 ps after the LINE fall against 351 ps), so refbd_margin fell from 96.8 to 47.6 ps there, still above its 40 ps. The clock load on LINEI slows the start of the SEL timeout, which grew from 5.82 to 5.86 ns at ss_125c_1v71 against its 6 ns limit.
