@@ -9,7 +9,6 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, ring at 800 MHz
 * ring at 800 MHz, as in lock at N = 8: band 7 at 0.70 V (ss), band 5 at 0.96 V (tt), band 4 at 0.94 V (ff)
 .param vctrl={vdd > 1.85 ? 0.94 : vdd < 1.75 ? 0.70 : 0.96}
 
-
 * reference train from t0 with period pref until tstop, and a second one near lock
 .param t0=3n pref=10n tstop=10p
 .param u0=3n upref=10n ustop=10p
@@ -259,8 +258,8 @@ reset
 tran 2p $tends 0 20p
 wrdata divider_run.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(pfdrst) v(wclr) v(div) v(reflost) v(armedq) v(wideq) v(earlyq) v(up) v(dn) v(wide) v(early) v(inj_en) v(xdut.half) v(xdut.armed)
 
-* Slow corner only: band 7 at the top of the VCTRL window runs the ring near 1 GHz, where ARM
-* registered from MUX once came too late for the arming pulse. REFB runs every 8.5 ns from 3 ns and
+* Slow corner only: band 7 at the top of the VCTRL window runs the ring near 1 GHz, where ARM has
+* the least time before the arming LINE fall. REFB runs every 8.5 ns from 3 ns and
 * injection is on from 0.5 ns, so the ring waits at the mux and arms once a reference cycle. The first
 * arming finds the PFD held and the next two are measured.
 if $slowcase > 0
