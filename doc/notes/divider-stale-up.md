@@ -39,4 +39,4 @@ The reset delay is the mean width of UP and DN with REF and FB rising together. 
 
 In the divider bench, with ARM now registered on the LINE rise (note on ARM registered on the LINE rise), the stale UP of the armed late-reference case falls 130 and 173 ps after PFDRST rises at tt_27c_1v80 and ss_125c_1v71, 60 and 105 ps before the pulse ends, and late_ref_up is 0 at every corner. The pfd bench's rows still hold, and the fault pfd_weak_reset now puts all four RSTB pull-ups (on each flop's X and on each output NAND) at minimum width, which leaves UP above 1.7 V after the 130 ps pulse at every corner.
 
-The pump bench sees the same reset delay. At ff_m40c_1v89 its corner deck gave 258.86 ps with the old PFD (scratch copy of the deck) and 258.84 ps with the new one (`signoff sim signoff/annularclock.toml pump --corner ff_m40c_1v89`), with trim_step 2.303 and 2.356 ps and trim_range_high 29.30 and 29.38 ps. The trim step grows by about 2 % with the same reset delay, because the NAND changes UQB's edges and so the charge of each UP pulse a little. At ss_125c_1v71 `signoff sim` of the pump bench gave trim_step 3.348 ps, trim_range_high 48.34 ps and trim_range_low −47.60 ps, against 3.27, 47.6 and −47.3 ps in the whole run of commit 4c5e213. The same deck with the slow corner's models and the fast corner's lock point gave a reset delay of 318.7 ps before and 319.9 ps after.
+The pump bench sees the same reset delay. At ff_m40c_1v89 its corner deck gave 258.86 ps with the old PFD (scratch copy of the deck) and 258.84 ps with the new one (`signoff sim signoff/annularclock.toml pump --corner ff_m40c_1v89`), with trim_step 2.303 and 2.356 ps and trim_range_high 29.30 and 29.38 ps. The trim step grows by about 2 % with the same reset delay. The NAND changes the edges of UQB and DQB, which most likely moves the charge of each pulse a little; this was not looked into further. At ss_125c_1v71 `signoff sim` of the pump bench gave trim_step 3.348 ps, trim_range_high 48.34 ps and trim_range_low −47.60 ps, against 3.27, 47.6 and −47.3 ps in the whole run of commit 4c5e213. The same deck with the slow corner's models and the fast corner's lock point gave a reset delay of 318.7 ps before and 319.9 ps after.
