@@ -140,17 +140,32 @@ vctl vctrl 0 0
 * step in the next comparison. Each run holds one comparison, the LINE edge that the injection
 * replaces against one REFBD edge.
 
-* per case: balance and offset of each code, code order of the sweep
+* per case: balance and offset of each code
 let balance = vector(32)
 let injected = vector(32)
 let measured = vector(32)
-let order = vector(32)
-let k = 0
-while k < 16
-  let order[k] = 16 + k
-  let order[k + 16] = 15 - k
-  let k = k + 1
-end
+
+* Codes of the sweep, in the order run. Each side of code 16 is a cubic with the unit steps on it,
+* so scripts/pump_post.py fits it to six codes a side and fills in the codes between them. The
+* ends and the largest carries (7 to 8, 23 to 24) are measured in adjacent pairs, and codes 20 and
+* 11 stay out of the fit to check it. The order keeps the guess from the two nearest codes within
+* the reach of a single run.
+let order = vector(14)
+let order[0] = 16
+let order[1] = 17
+let order[2] = 15
+let order[3] = 14
+let order[4] = 20
+let order[5] = 11
+let order[6] = 23
+let order[7] = 24
+let order[8] = 8
+let order[9] = 7
+let order[10] = 30
+let order[11] = 31
+let order[12] = 1
+let order[13] = 0
+let sweep_count = 14
 
 * one-element registers kept in the constant plot across runs
 let supply = 0
@@ -176,6 +191,8 @@ let have_previous = 0
 let runs = 0
 let low = 0
 let high = 0
+let next_code = 0
+let previous_code = 0
 let best = 0
 let found = 0
 let wave = vector(30)
@@ -324,9 +341,11 @@ while case < cases
   end
   let shift[0] = 0
 
-  * bisection state: codes known below zero (low) and at or above it (high)
+  * search state: codes known below zero (low) and at or above it (high)
   let low[0] = -1
   let high[0] = 32
+  let next_code[0] = 16
+  let previous_code[0] = -1
   let slope[0] = 0
   let step_index = 0
   let searching = 1
@@ -335,7 +354,7 @@ while case < cases
     if sweep > 0
       let code[0] = order[step_index]
     else
-      let code[0] = floor((low + high + 1)/2)
+      let code[0] = next_code
     end
 
     * first guess from the codes measured so far
@@ -364,8 +383,10 @@ while case < cases
       end
       let k = k + 1
     end
+    * With one code known, a step is taken as 0.85 % of the reset pulse, as the units give at
+    * every corner (0.88 and 1.08 units of 110, less the PFD's own gain of about 1.15).
     if nearest >= 0
-      let guess = balance[nearest] - 2.5e-12*(code - nearest)
+      let guess = balance[nearest] - 0.0085*(width_up + width_dn)/2*(code - nearest)
       if second >= 0
         let guess = balance[nearest] + (balance[nearest] - balance[second])*(code - nearest)/(nearest - second)
       end
@@ -495,7 +516,7 @@ while case < cases
     * next code: every code in the sweep, the change of sign in the search
     if sweep > 0
       let step_index = step_index + 1
-      if step_index > 31
+      if step_index >= sweep_count
         let searching = 0
       end
     else
@@ -507,6 +528,24 @@ while case < cases
       if high - low < 2
         let searching = 0
       end
+
+      * The next code is where the line through the last two codes crosses zero, kept inside
+      * the bracket. The offset is nearly linear in the code, so this takes three codes where a
+      * bisection takes five. The first line has the step of the guess above.
+      let crossing = code - injected[code]/(4.25e9*(width_up + width_dn))
+      if previous_code >= 0
+        if abs(injected[code] - injected[previous_code]) > 0.1
+          let crossing = code - injected[code]*(code - previous_code)/(injected[code] - injected[previous_code])
+        end
+      end
+      let next_code[0] = floor(crossing + 0.5)
+      if next_code < low + 1
+        let next_code[0] = low + 1
+      end
+      if next_code > high - 1
+        let next_code[0] = high - 1
+      end
+      let previous_code[0] = code
     end
   end
 
@@ -526,42 +565,20 @@ while case < cases
       end
     end
   end
-  if sweep > 0
-    let best[0] = 0
-    let k = 1
-    while k < 32
-      if abs(injected[k]) < abs(injected[best])
-        let best[0] = k
-      end
-      let k = k + 1
-    end
-  end
   let untrimmed = injected[16]
   let trimmed = abs(injected[best])
   let chosen = best
 
   if case = 0
     echo offset_untrimmed_ps = $&untrimmed
-    echo offset_trimmed_ps = $&trimmed
-    echo trim_code = $&chosen
     echo reset_delay_ps = $&reset_width
     echo pfd_skew_untrimmed_ps = $&skew_untrimmed
     echo mux_skew_ps = $&mux_skew
-    if sweep > 0
-      let lo = injected[0] - untrimmed
-      let hi = injected[31] - untrimmed
-      let largest = 0
-      let k = 1
-      while k < 32
-        let d = abs(injected[k] - injected[k-1])
-        if d > largest
-          let largest = d
-        end
-        let k = k + 1
-      end
-      echo trim_range_lo_ps = $&lo
-      echo trim_range_hi_ps = $&hi
-      echo trim_step_ps = $&largest
+    * the sweep's best code, range and steps come from scripts/pump_post.py
+    echo trim_sweep = $&sweep
+    if sweep = 0
+      echo offset_trimmed_ps = $&trimmed
+      echo trim_code = $&chosen
     end
   else
     * no change of sign within the codes prints -1, as the controller's trim_fail

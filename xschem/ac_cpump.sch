@@ -25,28 +25,28 @@ T {up diode, 110 units} 260 435 0 0 0.2 0.2 {}
 T {always on, matches the trim switches} 560 435 0 0 0.2 0.2 {}
 T {up source, 110 units, saturated down to 0.4 V across it} 860 435 0 0 0.2 0.2 {}
 T {TRIM4 complement} 1160 435 0 0 0.2 0.2 {}
-T {diode trim x1, 0.88/110 of the up current each} 1760 435 0 0 0.2 0.2 {}
+T {diode trim x1, 1.4 um fingers, narrower than the mirror's 2 um} 1760 435 0 0 0.2 0.2 {}
 T {on for TRIM0 and TRIM4 both low} 2060 435 0 0 0.2 0.2 {}
 T {source trim decode} -40 695 0 0 0.2 0.2 {}
-T {source trim x1, 1.08/110 of the up current each} 1160 695 0 0 0.2 0.2 {}
+T {source trim x1, L 1.7 um so its share follows the reset delay} 1160 695 0 0 0.2 0.2 {}
 T {on for TRIM0 with TRIM4} 1460 695 0 0 0.2 0.2 {}
 T {diode trim decode} 1760 695 0 0 0.2 0.2 {}
-T {diode trim x2, 0.88/110 of the up current each} 1160 955 0 0 0.2 0.2 {}
+T {diode trim x2, 1.4 um fingers, narrower than the mirror's 2 um} 1160 955 0 0 0.2 0.2 {}
 T {on for TRIM1 and TRIM4 both low} 1460 955 0 0 0.2 0.2 {}
 T {source trim decode} 1760 955 0 0 0.2 0.2 {}
-T {source trim x2, 1.08/110 of the up current each} 560 1215 0 0 0.2 0.2 {}
+T {source trim x2, L 1.7 um so its share follows the reset delay} 560 1215 0 0 0.2 0.2 {}
 T {on for TRIM1 with TRIM4} 860 1215 0 0 0.2 0.2 {}
 T {diode trim decode} 1160 1215 0 0 0.2 0.2 {}
-T {diode trim x4, 0.88/110 of the up current each} 560 1475 0 0 0.2 0.2 {}
+T {diode trim x4, 1.4 um fingers, narrower than the mirror's 2 um} 560 1475 0 0 0.2 0.2 {}
 T {on for TRIM2 and TRIM4 both low} 860 1475 0 0 0.2 0.2 {}
 T {source trim decode} 1160 1475 0 0 0.2 0.2 {}
-T {source trim x4, 1.08/110 of the up current each} -40 1735 0 0 0.2 0.2 {}
+T {source trim x4, L 1.7 um so its share follows the reset delay} -40 1735 0 0 0.2 0.2 {}
 T {on for TRIM2 with TRIM4} 260 1735 0 0 0.2 0.2 {}
 T {diode trim decode} 560 1735 0 0 0.2 0.2 {}
-T {diode trim x8, 0.88/110 of the up current each} -40 1995 0 0 0.2 0.2 {}
+T {diode trim x8, 1.4 um fingers, narrower than the mirror's 2 um} -40 1995 0 0 0.2 0.2 {}
 T {on for TRIM3 and TRIM4 both low} 260 1995 0 0 0.2 0.2 {}
 T {source trim decode} 560 1995 0 0 0.2 0.2 {}
-T {source trim x8, 1.08/110 of the up current each} 1760 1995 0 0 0.2 0.2 {}
+T {source trim x8, L 1.7 um so its share follows the reset delay} 1760 1995 0 0 0.2 0.2 {}
 T {on for TRIM3 with TRIM4} 2060 1995 0 0 0.2 0.2 {}
 T {diode trim decode} -40 2255 0 0 0.2 0.2 {}
 T {diode trim x1, on for all codes below 16} 1760 2255 0 0 0.2 0.2 {}
@@ -371,11 +371,11 @@ C {lab_pin.sym} 1520 550 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 1480 520 0 0 {name=l87 lab=TRIM4}
 C {lab_pin.sym} 1520 520 0 1 {name=l88 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MPT0
-W=1.76
+W=1.4
 L=2
 nf=1
 mult=1
-ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+ad=0.406 as=0.406 pd=3.38 ps=3.38
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -455,11 +455,11 @@ C {lab_pin.sym} 920 810 0 1 {name=l110 lab=dt0_1}
 C {lab_pin.sym} 880 780 0 0 {name=l111 lab=TRIM0}
 C {lab_pin.sym} 920 780 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=MPU0
-W=2.16
-L=2
+W=0.95
+L=1.7
 nf=1
 mult=1
-ad=0.6264 as=0.6264 pd=4.9 ps=4.9
+ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -567,11 +567,11 @@ C {lab_pin.sym} 920 1070 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 880 1040 0 0 {name=l143 lab=GUN0}
 C {lab_pin.sym} 920 1040 0 1 {name=l144 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MPT1
-W=3.52
+W=2.8
 L=2
 nf=2
 mult=1
-ad=0.5104 as=1.021 pd=4.1 ps=8.2
+ad=0.406 as=0.812 pd=3.38 ps=6.76
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -651,11 +651,11 @@ C {lab_pin.sym} 320 1330 0 1 {name=l166 lab=dt1_1}
 C {lab_pin.sym} 280 1300 0 0 {name=l167 lab=TRIM1}
 C {lab_pin.sym} 320 1300 0 1 {name=l168 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MPU1
-W=4.32
-L=2
+W=1.9
+L=1.7
 nf=2
 mult=1
-ad=0.6264 as=1.253 pd=4.9 ps=9.8
+ad=0.2755 as=0.551 pd=2.48 ps=4.96
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -763,11 +763,11 @@ C {lab_pin.sym} 320 1590 0 1 {name=l198 lab=VSS}
 C {lab_pin.sym} 280 1560 0 0 {name=l199 lab=GUN1}
 C {lab_pin.sym} 320 1560 0 1 {name=l200 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1560 0 0 {name=MPT2
-W=7.04
+W=5.6
 L=2
 nf=4
 mult=1
-ad=1.021 as=1.531 pd=8.2 ps=12.3
+ad=0.812 as=1.218 pd=6.76 ps=10.14
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -847,11 +847,11 @@ C {lab_pin.sym} 2120 1590 0 1 {name=l222 lab=dt2_1}
 C {lab_pin.sym} 2080 1560 0 0 {name=l223 lab=TRIM2}
 C {lab_pin.sym} 2120 1560 0 1 {name=l224 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MPU2
-W=8.64
-L=2
+W=3.8
+L=1.7
 nf=4
 mult=1
-ad=1.253 as=1.879 pd=9.8 ps=14.7
+ad=0.551 as=0.8265 pd=4.96 ps=7.44
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -959,11 +959,11 @@ C {lab_pin.sym} 2120 1850 0 1 {name=l254 lab=VSS}
 C {lab_pin.sym} 2080 1820 0 0 {name=l255 lab=GUN2}
 C {lab_pin.sym} 2120 1820 0 1 {name=l256 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MPT3
-W=14.08
+W=11.2
 L=2
 nf=8
 mult=1
-ad=2.042 as=2.552 pd=16.4 ps=20.5
+ad=1.624 as=2.03 pd=13.52 ps=16.9
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -1043,11 +1043,11 @@ C {lab_pin.sym} 1520 2110 0 1 {name=l278 lab=dt3_1}
 C {lab_pin.sym} 1480 2080 0 0 {name=l279 lab=TRIM3}
 C {lab_pin.sym} 1520 2080 0 1 {name=l280 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2080 0 0 {name=MPU3
-W=17.28
-L=2
+W=7.6
+L=1.7
 nf=8
 mult=1
-ad=2.506 as=3.132 pd=19.6 ps=24.5
+ad=1.102 as=1.3775 pd=9.92 ps=12.4
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X
@@ -1155,11 +1155,11 @@ C {lab_pin.sym} 1520 2370 0 1 {name=l310 lab=VSS}
 C {lab_pin.sym} 1480 2340 0 0 {name=l311 lab=GUN3}
 C {lab_pin.sym} 1520 2340 0 1 {name=l312 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2340 0 0 {name=MPT4
-W=1.76
+W=1.4
 L=2
 nf=1
 mult=1
-ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+ad=0.406 as=0.406 pd=3.38 ps=3.38
 nrd=0 nrs=0
 model=pfet_01v8
 spiceprefix=X

@@ -1,4 +1,4 @@
-# Trim step and range, three attempts
+# Trim step and range, four attempts
 
 The rows trim_step (3 ps or less) and trim_range_high (30 ps or more) are read by the pump bench from all 32 codes at each corner. A diode code m (below 16) adds m up-diode units and cuts the up current to S/(D + m) of the down current, and a source code k (above 16) adds k up-source units for (S + k)/D. While REF leads at the balance (UP is the longer pulse), the offset moves by the DN pulse's effective width over S for each diode unit. While FB leads (DN is the longer pulse), it moves by the UP pulse's effective width over D for each source unit. Where a code sits on the other side, the steps shrink with the square of the current ratio. At code 16 REF leads by 11.9 to 18.7 ps at the three corners, so the first source codes are on the compressed side.
 
@@ -46,4 +46,29 @@ The pump of the third attempt is the one now in xschem/ac_cpump.sch. After these
 | ss_125c_1v71 | 2.82 | 2.89 | 2.97 | −45.04 | 43.41 |
 | ff_m40c_1v89 | 2.17 | 1.92 | 2.33 | −34.74 | 28.82 |
 
-trim_step now holds at every corner, by 0.03 ps at ss. trim_range_high still misses at ff and stays in signoff/pending with these figures.
+trim_step then held at every corner, by 0.03 ps at ss. trim_range_high still missed at ff.
+
+## Fourth attempt: units whose share follows the reset delay
+
+The loop then moved the slow corner's lock point to band 7 at 0.696 V, where the same pump read 3.27 ps (whole run of commit 4c5e213). The steps at ss and the range at ff pull the unit size in opposite directions, so no single unit size can meet both. Instead we made the trim units a little different from the 2 um by 2 um fingers of the up mirror, so that their share of the up current moves over the corners the way the reset delay does.
+
+The up mirror runs at about 0.27 uA a finger, close to weak inversion, where a narrower or shorter finger carries more current at the same gate voltage and the excess grows from ss to ff. We picked the sizes from DC operating points of the pump alone (the up current at every code, with UP held on into the lock voltage), scaling each corner's measured steps by the change in the DC step. This estimate was checked on an earlier try with L = 1.5 um units at ss, where it gave 3.25 ps, −48.5 and +43.2 ps against 3.24, −48.71 and +43.43 ps from the bench. The pump now has:
+
+| Units | Before | Fourth attempt |
+|---|---|---|
+| source trim fingers | 2.16 by 2 um | 0.95 by 1.7 um |
+| diode trim fingers | 1.76 by 2 um | 1.4 by 2 um |
+| source unit, share of the up current at ss / tt / ff (DC) | 0.936 / 0.940 / 0.949 % | 0.784 / 0.915 / 1.059 % |
+| diode unit, the same | 0.825 / 0.854 / 0.888 % | 0.737 / 0.795 / 0.858 % |
+
+The source unit's share now rises by 1.35 from ss to ff, as the reset delay falls (352 to 259 ps). The fingers still come in 1, 2, 4 and 8 for the binary weights.
+
+The figures are from `signoff sim signoff/annularclock.toml pump --corner CORNER` on 2026-12-23 with this pump and the bench as committed (the 14 codes of the note on the pump bench's time):
+
+| Corner | trim_step | trim_range_low | trim_range_high | Before (whole run of commit 4c5e213) |
+|---|---|---|---|---|
+| tt_27c_1v80 | 2.52 | −36.87 | +35.06 | 2.57, −39.52, +35.73 |
+| ss_125c_1v71 | 2.81 | −42.46 | +40.11 | 3.27, −47.28, +47.62 |
+| ff_m40c_1v89 | 2.39 | −33.29 | +32.58 | 2.30, −34.51, +29.30 |
+
+Both rows now hold at every corner. The margins are thin on two sides: the slow corner's largest step (23 to 24) is 0.19 ps under the limit, and the fast corner's low end is 3.3 ps past −30. The shorter and narrower fingers match worse than the mirror's own (1.6 and 2.8 um² a finger against 4), and the pump_offset_mismatch row and its samples are the check on that.
