@@ -383,8 +383,8 @@ while case < cases
       end
       let k = k + 1
     end
-    * With one code known, a step is taken as 0.85 % of the reset pulse, as the units give at
-    * every corner (0.88 and 1.08 units of 110, less the PFD's own gain of about 1.15).
+    * With one code known, a step is taken as 0.85 % of the reset pulse, which is within a sixth
+    * of the steps next to code 16 at every corner.
     if nearest >= 0
       let guess = balance[nearest] - 0.0085*(width_up + width_dn)/2*(code - nearest)
       if second >= 0

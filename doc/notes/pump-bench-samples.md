@@ -6,4 +6,4 @@ The mismatch row needs only the offset after the trim search, not the whole swee
 
 With `signoff sim ... pump --corner tt_27c_1v80 --samples 2`, the corner took 503 s and the two samples 287 and 232 s, all with other benches running. pump_offset_mismatch read 0.06 and 0.33 ps. The loop bench's search at tt_27c_1v80 took 2 minutes 44 seconds (8 codes, code 22 as before) instead of about 7.5 minutes. The pump bench's time-out is now 20 minutes.
 
-The bench was rebuilt later around one comparison a run from each code's own operating point, and its samples bisect over the codes (note on the pump bench time). The figures above belong to the old deck.
+The bench was rebuilt later around one comparison a run from each code's own operating point, and its samples search over the codes by secant steps (note on the pump bench time). The figures above belong to the old deck.

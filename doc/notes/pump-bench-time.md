@@ -38,15 +38,16 @@ A measured code differs from its value in the full sweep only by the single run'
 
 ## CPU time
 
-From `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER` (user plus system time), on 2026-12-23 with the eight cores shared by other work (load average 4 to 8). The pump is that of commit 3c5d85b in every column after the first. With every run at reltol=1e-4 it was run twice with the same figures, and the CPU time of the same run changed by up to 2.4 times between the two. The last column is the bench as committed, with the sweep at reltol=1e-5 (note on the scatter of the pump bench's charge):
+All from `/usr/bin/time -v signoff sim signoff/annularclock.toml pump --corner CORNER --samples 0` (user plus system time) on 2026-12-23, on the eight cores shared with other work. The same run costs more when the machine is busier, so each column gives the load average of its runs.
 
-| Run | Old deck | reltol=1e-4, first run | reltol=1e-4, second run | Sweep at reltol=1e-5 |
+| Corner | All 32 codes, pump of commit 3b1a599 (load 3) | 14 codes, the same pump (load 3 to 4) | 14 codes, pump as committed (load 8 to 9) | Transient runs, 32 codes and 14 |
 |---|---|---|---|---|
-| tt_27c_1v80, full sweep and the lock point of N = 4 | 5.3 min (this machine, same day, without N = 4) | 2.8 min | 5.1 min | 6.1 min |
-| ss_125c_1v71, full sweep | 9.8 min (whole run of be36df6) | 1.6 min | 3.1 min | 4.7 min |
-| ff_m40c_1v89, full sweep | 14.2 min (whole run of be36df6) | 2.3 min | 5.3 min | 5.6 min |
-| one mismatch sample at tt_27c_1v80 | 4.1 to 7.3 min (whole run of be36df6) | 0.5 to 0.7 min | about 0.9 min | about 0.4 min |
+| tt_27c_1v80, with the lock point of N = 4 | 2.81 min | 1.58 min | 2.14 min | 42 and 22 |
+| ss_125c_1v71 | 2.31 min | 1.21 min | 1.48 min | 35 and 18 |
+| ff_m40c_1v89 | 4.26 min | 1.98 min | 2.28 min | 35 and 19 |
 
-The corners ran one after the other or side by side, each with its own `--out` folder. In the runs at reltol=1e-4 the typical corner ran with its 8 samples, which took 465 s of user and system time in all in the first run and 746 s in the second. The corner's own time is read from the times of its command file and its log (165 and 304 s), which is close to CPU time for a single ngspice run, and a sample's time is the rest divided by 8. With the first loop's pump the bench took 155, 118 and 189 s at tt, ss and ff earlier the same day, all at reltol=1e-4. The typical corner with its 8 samples as committed took 497 s in all, 301 s of it the corner, and gave the same figures as the corner's own run (368 s) and as the samples of the runs at 1e-4.
+The 14-code run at ff in the second column used the earlier order. With the pump as committed, ss and ff also took 2.15 and 2.54 min at a load of 5.5 to 7, so the same run can differ by 1.5 times on this machine. Every code of the 14 took one run, except code 16 (three) and one or two whose guess was more than 0.5 ps off, and at tt the lock point of N = 4 took six runs at reltol=1e-4. A run at reltol=1e-5 costs about 2.3 times one at 1e-4, and the fast corner's runs cost about half as much again as the slow corner's.
 
-The typical corner's search at the lock point of N = 4 takes about half a minute of its figure. A sample is within its minute, but the corners are 2.3 to 3 times over the 2 minutes that the architecture gives them, because the sweep needs reltol=1e-5 for a largest step that is not read high by 0.2 ps. Each run costs about 390 time points at 1e-4 and about 2.3 times that at 1e-5, and every code of the sweep already takes a single run unless its guess was more than 0.5 ps off, so the remaining lever is the number of codes that the corner rows need.
+The typical corner with its 8 mismatch samples took 257 s in all (`signoff sim signoff/annularclock.toml pump --corner tt_27c_1v80 -j 2`, load 5 to 8), which leaves about 16 s a sample after the corner's own 128 s. The samples' searches took two to four codes each.
+
+The bench now takes about half the time of the full sweep in the same conditions. In the whole run of commit 4c5e213, with eight benches at once, the full sweep took 1.8, 1.7 and 1.2 times what it took here at load 3, so the corners will most likely still read over 2 minutes there, and signoff/pending keeps the row until a whole run shows them.

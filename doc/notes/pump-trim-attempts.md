@@ -1,6 +1,6 @@
 # Trim step and range, four attempts
 
-The rows trim_step (3 ps or less) and trim_range_high (30 ps or more) are read by the pump bench from all 32 codes at each corner. A diode code m (below 16) adds m up-diode units and cuts the up current to S/(D + m) of the down current, and a source code k (above 16) adds k up-source units for (S + k)/D. While REF leads at the balance (UP is the longer pulse), the offset moves by the DN pulse's effective width over S for each diode unit. While FB leads (DN is the longer pulse), it moves by the UP pulse's effective width over D for each source unit. Where a code sits on the other side, the steps shrink with the square of the current ratio. At code 16 REF leads by 11.9 to 18.7 ps at the three corners, so the first source codes are on the compressed side.
+The rows trim_step (3 ps or less) and trim_range_high (30 ps or more) are read by the pump bench from its codes at each corner (all 32 in the first three attempts, 14 and a cubic between them in the fourth). A diode code m (below 16) adds m up-diode units and cuts the up current to S/(D + m) of the down current, and a source code k (above 16) adds k up-source units for (S + k)/D. While REF leads at the balance (UP is the longer pulse), the offset moves by the DN pulse's effective width over S for each diode unit. While FB leads (DN is the longer pulse), it moves by the UP pulse's effective width over D for each source unit. Where a code sits on the other side, the steps shrink with the square of the current ratio. At code 16 REF leads by 11.9 to 18.7 ps at the three corners, so the first source codes are on the compressed side.
 
 The PFD's reset delay, read as the mean width of UP and DN at code 16's balance, is 307.5, 352.0 and 257.6 ps at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, a spread of 1.37 to 1. That is inside the 1.5 to 1 that the architecture asks for, so the PFD was left alone.
 
