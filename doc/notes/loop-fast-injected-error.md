@@ -12,20 +12,24 @@ We read the waveforms of the loop bench's folder at ff_m40c_1v89 in a clone at c
 | ss_125c_1v71 | 0.2 | 1.1 | |
 | ff_m40c_1v89 | 12.0 | 5.1 | 2.8 to 21.1 |
 
-At tt and ss the loop locks where the pump bench's code puts LINE on REFBD. At ff it sits 12 ps off on average and wanders by 5 ps rms, and the worst of the 16 cycles sets the figure.
+The tt and ss rows come from the same clone's loop folders. At tt and ss the loop locks where the pump bench's code puts LINE on REFBD. At ff it sits 12 ps off on average and wanders by 5 ps rms, and the worst of the 16 cycles sets the figure.
 
 ## Cause
 
-The loop bench integrates at ngspice's default tolerances (reltol=1e-3, trtol=7) with KLU and device bypass. The pump's net charge in one comparison is a small difference of large switching charges, which is why the pump bench holds trtol=1 and reltol=1e-4 or tighter. We ran the pump bench's search at ff_m40c_1v89 outside signoff, on its deck with the loop's options, at the same lock point:
+The loop bench integrates at ngspice's default tolerances (reltol=1e-3, trtol=7) with KLU and device bypass. The pump's net charge in one comparison is a small difference of large switching charges, which is why the pump bench holds trtol=1 and reltol=1e-4 or tighter. We ran the pump bench's search at ff_m40c_1v89 outside signoff, on its deck of commit 3b1a599 with the loop's options (and its maximum step of 20 ps), at the same lock point:
 
 | Options | Charge at one code against LINE | Code 16 | Code found |
 |---|---|---|---|
-| pump bench (trtol=1, reltol=1e-4) | follows LINE | −10.29 ps | 21, −0.43 ps |
-| loop bench (KLU, bypass, defaults) | −30.0 fC at LINE 100 ps apart, no balance | | none |
+| pump bench (trtol=1, reltol=1e-4), the loop bench's own search in that folder | follows LINE | −10.29 ps | 21, −0.43 ps |
+| loop bench (KLU, bypass, defaults) | −30 to −35 fC with LINE anywhere from −19 to +186 ps, no balance | | none |
 | loop bench without bypass | scatters by 3 to 11 ps of LINE | +5.54 ps | 15, +4.70 ps (code 14 read −18.08 ps) |
 
-So at the fast corner the transistor loop balances its pump on its own integration error, which is about 10 ps of skew on average and several picoseconds from one comparison to the next. A charge error of that size, filtered by a first-order loop with a ≈ 0.2, gives the 5 ps rms wander seen above.
+The same deck at tt_27c_1v80 with the loop's options and no bypass read code 16 at −20.96 ps against −20.41 at the bench's tolerance, but codes 24 and 28 at −3.12 and +16.85 ps against −1.02 and +8.33, and code 26 found no balance in 14 runs. The error is there at every corner, and how far it moves the loop's lock depends on where it falls near the loop's own code.
+
+So at the fast corner the transistor loop most likely balances its pump on its own integration error, which is about 10 ps of skew on average and several picoseconds from one comparison to the next. A charge error of that size, filtered by a first-order loop with a ≈ 0.2, gives the 5 ps rms wander seen above.
 
 ## What follows
 
-The pump bench's code stays, because it is the code that the schematic's devices need. The fix is in the loop bench, whose transient must integrate the pump's charge at the pump bench's tolerances (the note on the model's lock voltage and gain puts that at about four times the CPU time). That script is not changed here, so the loop was not rerun, and the row stays in signoff/pending.
+The pump bench's code stays, because it is the code that the schematic's devices need. The fix is in the loop bench, whose transient must integrate the pump's charge at the pump bench's tolerances (the note on the model's lock voltage and gain puts that at about four times the CPU time). That script is not changed here.
+
+With the trim units of the fourth attempt (note on the trim attempts), `signoff sim signoff/annularclock.toml loop --corner ff_m40c_1v89` on commit 8504889 (2026-12-23, 13.8 CPU minutes with the cores shared) chose trim code 20, where the pump bench puts the error at −0.88 ps. The loop read 21.89 ps after the trim write (−15.49 ps mean) and 36.56 ps before it. LINE trailed REFBD at the mux by 14.7 ps on average over the 16 cycles before the phase step (2.8 ps rms, 9.8 to 20.6 ps), and the pump bench's way of reading the error again agreed with the loop's within 0.6 ps. The row stays in signoff/pending.
