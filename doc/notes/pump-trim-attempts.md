@@ -52,7 +52,7 @@ trim_step then held at every corner, by 0.03 ps at ss. trim_range_high still mis
 
 The loop then moved the slow corner's lock point to band 7 at 0.696 V, where the same pump read 3.27 ps (whole run of commit 4c5e213). The steps at ss and the range at ff pull the unit size in opposite directions, so no single unit size can meet both. Instead we made the trim units a little different from the 2 um by 2 um fingers of the up mirror, so that their share of the up current moves over the corners the way the reset delay does.
 
-The up mirror runs at about 0.27 uA a finger, close to weak inversion, where a narrower or shorter finger carries more current at the same gate voltage and the excess grows from ss to ff. We picked the sizes from DC operating points of the pump alone (the up current at every code, with UP held on into the lock voltage), scaling each corner's measured steps by the change in the DC step. This estimate was checked on an earlier try with L = 1.5 um units at ss, where it gave 3.25 ps, −48.5 and +43.2 ps against 3.24, −48.71 and +43.43 ps from the bench. The pump now has:
+The up mirror runs at about 0.27 uA a finger, close to weak inversion, where a narrower or shorter finger carries more current at the same gate voltage and the excess grows from ss to ff. We picked the sizes from DC operating points of the pump alone (the up current at every code, with UP held on into the lock voltage), scaling each corner's measured steps by the change in the DC step. These DC decks were made for this note and are not kept. The estimate was checked on an earlier try with 0.75 and 0.72 um fingers at L = 1.5 um on both sides, where it gave 3.25 ps, −48.5 and +43.2 ps at ss against 3.24, −48.71 and +43.43 ps from the bench. That try took the fast corner's range to +34.29 ps but its diode steps to 3.17 ps, and its carries grew, so the diode side went back to L = 2 um. The pump now has:
 
 | Units | Before | Fourth attempt |
 |---|---|---|
@@ -71,4 +71,4 @@ The figures are from `signoff sim signoff/annularclock.toml pump --corner CORNER
 | ss_125c_1v71 | 2.81 | −42.46 | +40.11 | 3.27, −47.28, +47.62 |
 | ff_m40c_1v89 | 2.39 | −33.29 | +32.58 | 2.30, −34.51, +29.30 |
 
-Both rows now hold at every corner. The margins are thin on two sides: the slow corner's largest step (23 to 24) is 0.19 ps under the limit, and the fast corner's low end is 3.3 ps past −30. The shorter and narrower fingers match worse than the mirror's own (1.6 and 2.8 um² a finger against 4), and the pump_offset_mismatch row and its samples are the check on that.
+Both rows now hold at every corner. The margins are thin on two sides: the slow corner's largest step (23 to 24) is 0.19 ps under the limit, and the fast corner's low end is 3.3 ps past −30. The shorter and narrower fingers match worse than the mirror's own (1.6 and 2.8 um² a finger against 4), and the pump_offset_mismatch row and its samples are the check on that. Its 8 samples at tt_27c_1v80 read 0.0003 to 3.79 ps after the search (`signoff sim signoff/annularclock.toml pump --corner tt_27c_1v80 -j 2`), where the whole run of commit 4c5e213 read up to 3.82 ps. Samples 4 and 5 ran out of codes at 31, with 3.79 and 2.72 ps left.
