@@ -1,29 +1,25 @@
-"""Trim range, step and best code of the pump bench's sweep, from the codes that it measured.
-
-Each side of code 16 (the diode codes 0 to 15 and the source codes 16 to 31) is fitted with a cubic
-in its number of trim units. Measured codes keep their own offsets and the cubic fills in the rest.
-Two codes stay out of the fit and must land on it, or the figures are not printed.
-"""
+"""Trim range, step and best code of the pump bench's sweep."""
 
 import os
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 CODES = 32
 CENTRE = 16
 
-# fitted codes on each side, the adjacent pairs at the ends and at the largest carries
+# Each side of code 16 gets a cubic in its number of trim units, fitted to these codes (adjacent
+# pairs at the ends and at the largest carries). Measured codes keep their own offsets and the cubic
+# fills in the rest. The check codes stay out of the fit and must land on it.
 FIT = {
     "diode": (0, 1, 7, 8, 14, 15),
     "source": (16, 17, 23, 24, 30, 31),
 }
 CHECK = (11, 20)
 
-# A unit's own deviation from the cubic is up to 0.17 ps at the carries (full sweeps of 32 codes at
-# the three corners), and a step is about 2 to 3.3 ps.
+# The carries alone put codes up to 0.17 ps off the cubic in full sweeps of 32 codes, and check code
+# 20 reads 0.21 ps off at ff_m40c_1v89 with the present units. A step is 2 to 3 ps.
 TOLERANCE_PS = 0.3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
