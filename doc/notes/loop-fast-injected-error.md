@@ -33,3 +33,9 @@ So at the fast corner the transistor loop most likely balances its pump on its o
 The pump bench's code stays, because it is the code that the schematic's devices need. The fix is in the loop bench, whose transient must integrate the pump's charge at the pump bench's tolerances (the note on the model's lock voltage and gain puts that at about four times the CPU time). That script is not changed here.
 
 With the trim units of the fourth attempt (note on the trim attempts), `signoff sim signoff/annularclock.toml loop --corner ff_m40c_1v89` on commit 8504889 (2026-12-23, 13.8 CPU minutes with the cores shared) chose trim code 20, where the pump bench puts the error at −0.88 ps. The loop read 21.89 ps after the trim write (−15.49 ps mean) and 36.56 ps before it. LINE trailed REFBD at the mux by 14.7 ps on average over the 16 cycles before the phase step (2.8 ps rms, 9.8 to 20.6 ps), and the pump bench's way of reading the error again agreed with the loop's within 0.6 ps. The row stays in signoff/pending.
+
+## The loop at tight tolerances
+
+To test the cause, the loop deck of that run was rerun by hand with trtol=1 and reltol=1e-4, KLU without device bypass, trim code 20 from the start, and a stop at 380 ns (36 reference cycles). It took 1783 CPU seconds with the cores shared. The deck was made for this note and is not kept. The loop settled by cycle 20 and then held LINE 8.2 ps after REFBD at the mux (0.24 ps rms over cycles 20 to 35, FB 9.5 ps after FBREF), with an injected-cycle error of −8.7 ps on average and 8.9 ps at worst. So the wander and about half of the offset were the integration error, and at these tolerances the fast corner meets 20 ps with the pump bench's code.
+
+About 8 ps remain between where the loop settles and where the pump bench balances the same code (FB 1.5 ps after FBREF). That is about 0.28 fC a reference cycle, or three trim codes. It is not charge after the bench's window: the search with each run stopped 9 ns after REFBD instead of 1 ns found code 20 again, at −0.86 ps against −0.88. Nor is it the arming: the bench holds PFDRST high from the start, while in the loop the PFD sits idle and PFDRST pulses at the arming, and a search with PFDRST released early, pulsed 60 to 280 ps after the arming and integrated from before the pulse found code 20 at −0.94 ps. Both searches took about 20 CPU seconds on the loop folder's pump deck and were not kept. What is left to compare is the edges that reach the PFD (REFB's real loads in the loop, among them the controller's flops) and VCTRL on the loop capacitor instead of a source, and we have not done that yet.
