@@ -32,7 +32,7 @@ So at the fast corner the transistor loop most likely balances its pump on its o
 
 The pump bench's code stays, because it is the code that the schematic's devices need. The fix is in the loop bench, whose transient must integrate the pump's charge at the pump bench's tolerances (the note on the model's lock voltage and gain puts that at about four times the CPU time). That script is not changed here.
 
-With the trim units of the fourth attempt (note on the trim attempts), `signoff sim signoff/annularclock.toml loop --corner ff_m40c_1v89` on commit 8504889 (2026-12-23, 13.8 CPU minutes with the cores shared) chose trim code 20, where the pump bench puts the error at −0.88 ps. The loop read 21.89 ps after the trim write (−15.49 ps mean) and 36.56 ps before it. LINE trailed REFBD at the mux by 14.7 ps on average over the 16 cycles before the phase step (2.8 ps rms, 9.8 to 20.6 ps), and the pump bench's way of reading the error again agreed with the loop's within 0.6 ps. The row stays in signoff/pending.
+With the trim units of the fourth attempt (note on the trim attempts), `signoff sim signoff/annularclock.toml loop --corner ff_m40c_1v89` on commit e564d83 (2026-12-23, 13.8 CPU minutes with the cores shared) chose trim code 20, where the pump bench puts the error at −0.88 ps. The loop read 21.89 ps after the trim write (−15.49 ps mean) and 36.56 ps before it. LINE trailed REFBD at the mux by 14.7 ps on average over the 16 cycles before the phase step (2.8 ps rms, 9.8 to 20.6 ps), and the pump bench's way of reading the error again agreed with the loop's within 0.6 ps. The row stays in signoff/pending.
 
 ## The loop at tight tolerances
 
