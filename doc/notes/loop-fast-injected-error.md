@@ -38,4 +38,10 @@ With the trim units of the fourth attempt (note on the trim attempts), `signoff 
 
 To test the cause, the loop deck of that run was rerun by hand with trtol=1 and reltol=1e-4, KLU without device bypass, trim code 20 from the start, and a stop at 380 ns (36 reference cycles). It took 1783 CPU seconds with the cores shared. The deck was made for this note and is not kept. The loop settled by cycle 20 and then held LINE 8.2 ps after REFBD at the mux (0.24 ps rms over cycles 20 to 35, FB 9.5 ps after FBREF), with an injected-cycle error of −8.7 ps on average and 8.9 ps at worst. So the wander and about half of the offset were the integration error, and at these tolerances the fast corner meets 20 ps with the pump bench's code.
 
-About 8 ps remain between where the loop settles and where the pump bench balances the same code (FB 1.5 ps after FBREF). That is about 0.28 fC a reference cycle, or three trim codes. It is not charge after the bench's window: the search with each run stopped 9 ns after REFBD instead of 1 ns found code 20 again, at −0.86 ps against −0.88. Nor is it the arming: the bench holds PFDRST high from the start, while in the loop the PFD sits idle and PFDRST pulses at the arming, and a search with PFDRST released early, pulsed 60 to 280 ps after the arming and integrated from before the pulse found code 20 at −0.94 ps. Both searches took about 20 CPU seconds on the loop folder's pump deck and were not kept. What is left to compare is the edges that reach the PFD (REFB's real loads in the loop, among them the controller's flops) and VCTRL on the loop capacitor instead of a source, and we have not done that yet.
+About 8 ps remain between where the loop settles and where the pump bench balances the same code (FB 1.5 ps after FBREF). That is about 0.28 fC a reference cycle, or three trim codes. It is not charge after the bench's window: the search with each run stopped 9 ns after REFBD instead of 1 ns found code 20 again, at −0.86 ps against −0.88. Nor is it the arming: the bench holds PFDRST high from the start, while in the loop the PFD sits idle and PFDRST pulses at the arming, and a search with PFDRST released early, pulsed 60 to 280 ps after the arming and integrated from before the pulse found code 20 at −0.94 ps. Both searches took about 20 CPU seconds on the loop folder's pump deck and were not kept. The edges into the PFD are the same in both (FB and FBREF rise in 32.2 ps from 20 to 80 % in the bench and in the loop).
+
+The difference is SEL's fall. FB is LINE gated by SEL, and the divider drops SEL once LINE and REFB are both high, 195 ps after REFBD at ff in the tight run (the model bench's sel_clear_ps reads 182, 254 and 349 ps at ff, tt and ss). The pump bench drops SEL from a source about 0.4 ns after REFBD. At ff the PFD's reset pulse (259 ps) is still running when the divider ends FB, and the PFD is sensitive to that: the same search with SEL's source moved 0.2 ns earlier (SEL falling 245 ps after REFBD) read code 16 at −16.11 ps instead of −9.77 and chose code 23 (+1.07 ps) instead of 20. That accounts for about 6 of the 8 ps, and the rest is likely the last 50 ps of SEL's timing. At tt and ss SEL falls near or after the end of the reset pulse (310 and 352 ps), which fits the loop agreeing with the bench there within 1.5 ps.
+
+## Fix, not yet made
+
+The pump bench must end FB as the divider does, for example by timing SEL's fall from the corner's own divider gates, and its codes then need the loop at all three corners again. This was found too late in this round to change the bench and rerun the loop, so the bench still drops SEL at about 0.4 ns.
