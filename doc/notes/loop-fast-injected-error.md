@@ -14,7 +14,7 @@ We read the waveforms of the loop bench's folder at ff_m40c_1v89 in a clone at c
 
 The tt and ss rows come from the same clone's loop folders. At tt and ss the loop locks where the pump bench's code puts LINE on REFBD. At ff it sits 12 ps off on average and wanders by 5 ps rms, and the worst of the 16 cycles sets the figure.
 
-## Cause
+## Integration error in the loop
 
 The loop bench integrates at ngspice's default tolerances (reltol=1e-3, trtol=7) with KLU and device bypass. The pump's net charge in one comparison is a small difference of large switching charges, which is why the pump bench holds trtol=1 and reltol=1e-4 or tighter. We ran the pump bench's search at ff_m40c_1v89 outside signoff, on its deck of commit 3b1a599 with the loop's options (and its maximum step of 20 ps), at the same lock point:
 
@@ -26,11 +26,11 @@ The loop bench integrates at ngspice's default tolerances (reltol=1e-3, trtol=7)
 
 The same deck at tt_27c_1v80 with the loop's options and no bypass read code 16 at −20.96 ps against −20.41 at the bench's tolerance, but codes 24 and 28 at −3.12 and +16.85 ps against −1.02 and +8.33, and code 26 found no balance in 14 runs. The error is there at every corner, and how far it moves the loop's lock depends on where it falls near the loop's own code.
 
-So at the fast corner the transistor loop most likely balances its pump on its own integration error, which is about 10 ps of skew on average and several picoseconds from one comparison to the next. A charge error of that size, filtered by a first-order loop with a ≈ 0.2, gives the 5 ps rms wander seen above.
+So at the fast corner the transistor loop balances its pump partly on its own integration error, which moves each comparison by several picoseconds. A charge error of that size, filtered by a first-order loop with a ≈ 0.2, gives the 5 ps rms wander seen above.
 
-## What follows
+## The loop with the resized trim units
 
-The pump bench's code stays, because it is the code that the schematic's devices need. The fix is in the loop bench, whose transient must integrate the pump's charge at the pump bench's tolerances (the note on the model's lock voltage and gain puts that at about four times the CPU time). That script is not changed here.
+Integrating the pump's charge at the pump bench's tolerances in the loop bench would cost about four times its CPU time (note on the model's lock voltage and gain), and that script is not changed here.
 
 With the trim units of the fourth attempt (note on the trim attempts), `signoff sim signoff/annularclock.toml loop --corner ff_m40c_1v89` on commit e564d83 (2026-12-23, 13.8 CPU minutes with the cores shared) chose trim code 20, where the pump bench puts the error at −0.88 ps. The loop read 21.89 ps after the trim write (−15.49 ps mean) and 36.56 ps before it. LINE trailed REFBD at the mux by 14.7 ps on average over the 16 cycles before the phase step (2.8 ps rms, 9.8 to 20.6 ps), and the pump bench's way of reading the error again agreed with the loop's within 0.6 ps. The row stays in signoff/pending.
 
@@ -38,7 +38,7 @@ With the trim units of the fourth attempt (note on the trim attempts), `signoff 
 
 To test the cause, the loop deck of that run was rerun by hand with trtol=1 and reltol=1e-4, KLU without device bypass, trim code 20 from the start, and a stop at 380 ns (36 reference cycles). It took 1783 CPU seconds with the cores shared. The deck was made for this note and is not kept. The loop settled by cycle 20 and then held LINE 8.2 ps after REFBD at the mux (0.24 ps rms over cycles 20 to 35, FB 9.5 ps after FBREF), with an injected-cycle error of −8.7 ps on average and 8.9 ps at worst. So the wander and about half of the offset were the integration error, and at these tolerances the fast corner meets 20 ps with the pump bench's code.
 
-About 8 ps remain between where the loop settles and where the pump bench balances the same code (FB 1.5 ps after FBREF). That is about 0.28 fC a reference cycle, or three trim codes. It is not charge after the bench's window: the search with each run stopped 9 ns after REFBD instead of 1 ns found code 20 again, at −0.86 ps against −0.88. Nor is it the arming: the bench holds PFDRST high from the start, while in the loop the PFD sits idle and PFDRST pulses at the arming, and a search with PFDRST released early, pulsed 60 to 280 ps after the arming and integrated from before the pulse found code 20 at −0.94 ps. Both searches took about 20 CPU seconds on the loop folder's pump deck and were not kept. The edges into the PFD are the same in both (FB and FBREF rise in 32.2 ps from 20 to 80 % in the bench and in the loop).
+About 8 ps remain between where the loop settles and where the pump bench balances the same code (FB 1.5 ps after FBREF). That is about 0.28 fC a reference cycle, or three trim codes. It is not charge after the bench's window: the search with each run stopped 9 ns after REFBD instead of 1 ns found code 20 again, at −0.86 ps against −0.88. Nor is it the arming: the bench holds PFDRST high from the start, while in the loop the PFD sits idle and PFDRST pulses at the arming, and a search with PFDRST released early, pulsed 60 to 280 ps after the arming and integrated from before the pulse found code 20 at −0.94 ps. These searches, and the one below, took about 20 CPU seconds each on the loop folder's pump deck and were not kept. The edges into the PFD are the same in both (FB and FBREF rise in 32.2 ps from 20 to 80 % in the bench and in the loop).
 
 The difference is SEL's fall. FB is LINE gated by SEL, and the divider drops SEL once LINE and REFB are both high, 195 ps after REFBD at ff in the tight run (the model bench's sel_clear_ps reads 182, 254 and 349 ps at ff, tt and ss). The pump bench drops SEL from a source about 0.4 ns after REFBD. At ff the PFD's reset pulse (259 ps) is still running when the divider ends FB, and the PFD is sensitive to that: the same search with SEL's source moved 0.2 ns earlier (SEL falling 245 ps after REFBD) read code 16 at −16.11 ps instead of −9.77 and chose code 23 (+1.07 ps) instead of 20. That accounts for about 6 of the 8 ps, and the rest is likely the last 50 ps of SEL's timing. At tt and ss SEL falls near or after the end of the reset pulse (310 and 352 ps), which fits the loop agreeing with the bench there within 1.5 ps.
 
