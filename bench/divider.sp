@@ -6,8 +6,9 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, ring at 800 MHz
 * KLU and device bypass halve the CPU time of the two runs.
 .option klu bypass=1
 
-* ring at 800 MHz, as in lock at N = 8: band 7 at 0.70 V (ss), band 5 at 0.96 V (tt), band 4 at 0.94 V (ff)
-.param vctrl={vdd > 1.85 ? 0.94 : vdd < 1.75 ? 0.70 : 0.96}
+* ring at 800 MHz, as in lock at N = 8: band 6 at 0.92 V (ss), band 5 at 0.88 V (tt), band 4 at 0.84 V (ff)
+.param vctrl={vdd > 1.85 ? 0.84 : vdd < 1.75 ? 0.92 : 0.88}
+.param bit1={vdd < 1.75 ? 1 : 0} bit0={vdd < 1.75 ? 0 : vdd > 1.85 ? 0 : 1}
 
 * reference train from t0 with period pref until tstop, and a second one near lock
 .param t0=3n pref=10n tstop=10p
@@ -57,8 +58,8 @@ xinj injgated 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 
 * ring and divider at N = 8
 vband2 band2 0 {vdd}
-vband1 band1 0 {vdd < 1.75 ? vdd : 0}
-vband0 band0 0 {vdd < 1.85 ? vdd : 0}
+vband1 band1 0 {bit1 * vdd}
+vband0 band0 0 {bit0 * vdd}
 xring mux line vctrl band2 band1 band0 refbd sel vdd 0 ac_ring
 xdut mux line refb refbd vdd 0 0 inj_en wide early sel fb fbref pfdrst wclr div reflost armedq wideq earlyq
 + vdd 0 ac_divider
@@ -264,6 +265,7 @@ wrdata divider_run.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(p
 * arming finds the PFD held and the next two are measured.
 if $slowcase > 0
 alterparam vctrl = 1.25
+alterparam bit0 = 1
 alterparam t0 = 3n
 alterparam pref = 8.5n
 alterparam tg1 = 0.5n

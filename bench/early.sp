@@ -3,11 +3,11 @@ early: ac_early offset, sign at 2 ps either side, decision time and input load
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ring where the loop locked: band 7 at 0.70 V (ss), band 5 at 0.96 V (tt), band 4 at 0.94 V (ff)
-vctrl vctrl 0 {vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.94 : 0.96)}
+* ring where the loop locked: band 6 at 0.92 V (ss), band 5 at 0.88 V (tt), band 4 at 0.84 V (ff)
+vctrl vctrl 0 {vdd < 1.75 ? 0.92 : (vdd > 1.85 ? 0.84 : 0.88)}
 vband2 band2 0 {vdd}
 vband1 band1 0 {vdd < 1.75 ? vdd : 0}
-vband0 band0 0 {vdd < 1.85 ? vdd : 0}
+vband0 band0 0 {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : vdd)}
 xring mux line vctrl band2 band1 band0 refbd sel vdd vss ac_ring
 
 * REFB and REFBD from the reference buffer, each with its 120 um of wire
