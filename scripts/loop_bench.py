@@ -13,7 +13,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from edges import crossings, injected_error_ps, lock_error_ps, worst_abs  # noqa: E402
-from model_bench import MAX_STEP  # noqa: E402
+from model_bench import MAX_STEP, OPTRAN  # noqa: E402
 from power import mean_power_mw  # noqa: E402
 from spectrum import spur_dbc  # noqa: E402
 from waveforms import read_wrdata  # noqa: E402
@@ -162,6 +162,7 @@ def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, 
               ".option klu bypass=1",
               f".save {probes}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              OPTRAN,
               f"tran {step} {stop:.6g} 0 {MAX_STEP}",
               f"wrdata {name}.txt {probes}",
               ".endc", ".end"]

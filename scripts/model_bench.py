@@ -43,6 +43,11 @@ FIT_CYCLES = 30
 TRAN_STEP = "5p"
 MAX_STEP = "20p"
 RING_PERIODS = 6
+# When Newton, gmin and source stepping all fail on a deck's operating point, ngspice falls back to a
+# transient of its own, by default 10 us long. With the ring running in it that took over 30 CPU
+# minutes (the inject deck at ss, -40 C, 1.71 V, resistors and capacitors low), so it is cut to
+# 10 ns, which still lets the branch's mirrors settle.
+OPTRAN = "optran 1 1 1 10p 10n 0"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
              "sky130_fd_sc_hd__and2_1"]
 
@@ -146,7 +151,7 @@ class Deck:
     def run(self, control):
         deck = self.folder / f"{self.name}.sp"
         deck.write_text("\n".join(self.lines + [".control", "set noaskquit", "set wr_singlescale",
-                                                "set wr_vecnames", "option numdgt=10", *control,
+                                                "set wr_vecnames", "option numdgt=10", OPTRAN, *control,
                                                 ".endc", ".end"]) + "\n")
         return run_ngspice(deck, self.folder / f"{self.name}.log")
 
