@@ -89,11 +89,26 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+# CPU seconds of each deck and of the Icarus runs, written to cpu.txt at the end
+CPU_SECONDS = {}
+
+
+def children_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def timed_run(name, argv, **options):
+    start = children_seconds()
+    done = subprocess.run(argv, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, **options)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + children_seconds() - start
+    return done
+
+
 def run_ngspice(deck, log):
     # A gmin or source stepping that fails on the way to the operating point is only a warning
     # when a later method completes; a point that is never found ends in an error or an abort.
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    done = timed_run(deck.stem, ["ngspice", "-b", str(deck)], cwd=deck.parent)
     log.write_text(done.stdout)
     bad = [line for line in done.stdout.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
@@ -392,10 +407,21 @@ def timeout_ns(waves, vdd, refbd):
     return (t_fall - t_line) * 1e9
 
 
+INJECT_PULSES = 4
+PRE_PULSE = (1e-9, 3e-9)
+EDGE = 50e-12
+
+
+def pwl_text(points):
+    return " ".join(f"{time} {level}" for time, level in points)
+
+
 def measure_injection(folder, header, netlist, vdd, table):
-    """Ring and divider at N = 8 in the band that the search keeps at V_preset: first running free,
-    which gives the ring's period under its whole load, then with injection on and the reference
-    0.3 ns longer than eight of those periods, and last with the reference stopped."""
+    """Ring and divider at N = 8 in the band that the search keeps at V_preset. The first run has the
+    reference held low after one pre-pulse, which gives the ring's period under its whole load and,
+    once injection is on, the first arming. The second run repeats that start and places the
+    reference 0.3 ns behind the ring's LINE rise at that arming, then keeps it 0.3 ns longer than
+    eight loaded periods for INJECT_PULSES edges before it stops."""
     deck = Deck(folder, "inject", "model bench: loaded ring, injection paths and SEL timeout", header, netlist, vdd)
     refbd = ring_and_divider(deck)
     n = 8
@@ -403,45 +429,68 @@ def measure_injection(folder, header, netlist, vdd, table):
     f_ring = table[band, PRESET_INDEX]
     deck.code("band", band, 3)
     deck.code("nsel", n - 4, 3)
+
+    # INJ_EN is retimed in count state 0 and arms in state N - 1, so the first arming comes 6.5 to
+    # 15 periods after it, clear of the free periods read before it
+    tinj = PRE_PULSE[1] + 2 / f_ring
+    first_stop = tinj + 17 / f_ring + 1.5e-9
+    pre = [(0, 0), (PRE_PULSE[0], 0), (PRE_PULSE[0] + EDGE, vdd), (PRE_PULSE[1], vdd), (PRE_PULSE[1] + EDGE, 0)]
     deck.lines += [
-        f".param pref={n / f_ring + RING_LEAD:.6g} tstop=1 tinj=1",
         f"vforce vctrl 0 dc {TUNE_VOLTS[PRESET_INDEX]}",
-        "vtrain train 0 pulse(0 {vdd} 1n 50p 50p {pref/2} {pref})",
-        "vwindow window 0 pwl(0 {vdd} {tstop} {vdd} {tstop+50p} 0)",
+        f"vtrain train 0 pwl({pwl_text(pre)})",
+        "vwindow window 0 dc {vdd}",
         "xgate train window vss vss vdd vdd ref_in sky130_fd_sc_hd__and2_1",
-        "vinjsrc injsrc 0 pwl(0 0 {tinj} 0 {tinj+50p} {vdd})",
+        f"vinjsrc injsrc 0 pwl(0 0 {tinj:.6g} 0 {tinj + EDGE:.6g} {{vdd}})",
         "xinj injsrc vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2",
         ".ic v(mux)=0",
     ]
     probes = f"v(ref_in) v(refb) v({refbd}) v(line) v(mux) v(sel) v(fb) v(fbref) v(pfdrst) v(clk_out)"
     if refbd == "refb":
         probes = probes.replace("v(refb) v(refb)", "v(refb)")
+
+    # the reference edges of the second run, in the control language
+    train = [f"let edge{k} = tfirst + {k} * pref" for k in range(INJECT_PULSES)]
+    points = [f"{time:.6g} {level:g}" for time, level in pre]
+    for k in range(INJECT_PULSES):
+        train += [f"let rise{k} = edge{k} + {EDGE}", f"let fall{k} = edge{k} + pref / 2",
+                  f"let down{k} = edge{k} + pref / 2 + {EDGE}"]
+        train += [f'set edge{k}s = "$&edge{k}"', f'set rise{k}s = "$&rise{k}"', f'set fall{k}s = "$&fall{k}"',
+                  f'set down{k}s = "$&down{k}"']
+        points += [f"$edge{k}s 0", f"$rise{k}s {vdd:g}", f"$fall{k}s {vdd:g}", f"$down{k}s 0"]
     control = [
-        f"tran {TRAN_STEP} {0.5e-9 + 8 / f_ring:.5g} 0 {MAX_STEP}", "wrdata free.txt v(mux)",
+        f"tran {TRAN_STEP} {first_stop:.5g} 0 {MAX_STEP}", "wrdata free.txt v(mux) v(sel) v(line)",
         "let vhalf = v(vdd)[0] / 2",
         "meas tran ta when v(mux)=$&vhalf rise=3",
         "meas tran tb when v(mux)=$&vhalf rise=7",
+        f"meas tran tsel when v(sel)=$&vhalf rise=1 td={tinj:.6g}",
+        "meas tran tline when v(line)=$&vhalf rise=1 td=$&tsel",
+        f"meas tran trefbd when v({refbd})=$&vhalf rise=1",
         f"let pref = {n} * (tb - ta) / 4 + {RING_LEAD}",
-        "let tinj = 1.3n + pref",
-        # the first arming may time out and hold the PFD, so two more follow it before the
-        # reference stops and the next arming times out
-        "let tstop = 1n + 6.6 * pref",
-        "let tend = tstop + pref + 8n",
-        # kept as strings, which outlive the plot
-        "set prefs = \"$&pref\"", "set tinjs = \"$&tinj\"", "set tends = \"$&tend\"", "set tstops = \"$&tstop\"",
+        f"let tfirst = tline + {RING_LEAD} - (trefbd - {PRE_PULSE[0]})",
+        f"let tend = tfirst + {INJECT_PULSES} * pref + 8n",
+        "echo inject_tsel = $&tsel", "echo inject_tline = $&tline",
+        *train, 'set tends = "$&tend"',
         "destroy all",
-        "alterparam pref = $prefs", "alterparam tinj = $tinjs", "alterparam tstop = $tstops", "reset",
+        # alter, not alterparam and reset, which would parse the whole circuit a second time
+        f"alter @vtrain[pwl] = [ {' '.join(points)} ]",
         f"tran {TRAN_STEP} $tends 0 {MAX_STEP}", f"wrdata inject.txt {probes}",
     ]
-    deck.run(control)
+    values = echoed(deck.run(control), r"inject_tsel|inject_tline")
 
-    mux = rises(read_wrdata(folder / "free.txt"), "v(mux)", vdd)
-    if mux.size < 7:
+    free = read_wrdata(folder / "free.txt")
+    t_sel = first_after(rises(free, "v(sel)", vdd), tinj, "SEL rise after INJ_EN")
+    t_line = first_after(rises(free, "v(line)", vdd), t_sel, "LINE rise after the first arming")
+    if abs(values.get("inject_tsel", 0) - t_sel) > 5e-12 or abs(values.get("inject_tline", 0) - t_line) > 5e-12:
+        raise SimulationError(f"the deck placed the reference from SEL at {values.get('inject_tsel')} s and "
+                              f"LINE at {values.get('inject_tline')} s, not {t_sel} and {t_line} s")
+    mux = rises(free, "v(mux)", vdd)
+    mux = mux[mux < t_sel]
+    if mux.size < 8:
         raise SimulationError(f"the loaded ring gave {mux.size} MUX edges running free")
     waves = read_wrdata(folder / "inject.txt")
     result = injection_delays(waves, vdd, refbd)
     result["sel_timeout_ns"] = timeout_ns(waves, vdd, refbd)
-    result["ring_load_ps"] = ((mux[-1] - mux[-4]) / 3 - 1 / f_ring) * 1e12
+    result["ring_load_ps"] = ((mux[7] - mux[4]) / 3 - 1 / f_ring) * 1e12
     return result
 
 
@@ -496,14 +545,12 @@ def measure_offsets(folder, header, netlist, vdd):
     pump_blocks(deck, pfd=True)
     deck.code("icp", 3, 3)
     deck.lines += [
-        ".param b4=1 b3=0 b2=0 b1=0 b0=0",
         "vrsrc rsrc 0 pulse({vdd} 0 3n 60p 60p 4.94n 10n)",
         # FB 40 ps before REF in the first cycle and 40 ps after it in the second
         "vfsrc fsrc 0 pwl(0 {vdd} 2.96n {vdd} 3.02n 0 7.96n 0 8.02n {vdd} 13.04n {vdd} 13.10n 0 18.04n 0 18.10n {vdd})",
         kit("refdrv", "sky130_fd_sc_hd__inv_2", "rsrc", "ref"),
         kit("fbdrv", "sky130_fd_sc_hd__inv_2", "fsrc", "fb"),
-        "vt4 trim4 0 {vdd*b4}", "vt3 trim3 0 {vdd*b3}", "vt2 trim2 0 {vdd*b2}", "vt1 trim1 0 {vdd*b1}",
-        "vt0 trim0 0 {vdd*b0}",
+        "vt4 trim4 0 dc {vdd}", "vt3 trim3 0 dc 0", "vt2 trim2 0 dc 0", "vt1 trim1 0 dc 0", "vt0 trim0 0 dc 0",
         "vrst rst 0 pulse({vdd} 0 1n 60p 60p 1 2)", "vwclr wclr 0 dc 0",
         "vctl vctrl 0 dc 1.0",
         # the net charge is a small difference of large switching charges, so truncation is held tight
@@ -512,8 +559,8 @@ def measure_offsets(folder, header, netlist, vdd):
     control = []
     for code in TRIM_CODES:
         for bit, level in zip((4, 3, 2, 1, 0), bits(code, 5)):
-            control.append(f"alterparam b{bit} = {level}")
-        control += ["reset", "tran 20p 22n",
+            control.append(f"alter vt{bit} dc = {level * vdd}")
+        control += ["tran 20p 22n",
                     "meas tran q1 integ i(vctl) from=2n to=12n", "meas tran q2 integ i(vctl) from=12n to=22n",
                     "let offset = -40 - q1 * 80 / (q2 - q1)", f"echo offset_trim{code}_ps = $&offset"]
         if code == 16:
@@ -1017,17 +1064,15 @@ def compile_model(folder, top):
     sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
     sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     binary = Path(folder) / f"{top}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-I", str(ROOT / "rtl"),
-                           "-s", top, "-o", str(binary), *sources],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    done = timed_run("icarus", ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-I", str(ROOT / "rtl"),
+                                "-s", top, "-o", str(binary), *sources])
     if done.returncode != 0:
         raise SimulationError(f"iverilog failed on {top}: {done.stdout[-2000:]}")
     return binary
 
 
 def run_model(binary, params_file, arguments, log):
-    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", *arguments],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    done = timed_run("icarus", ["vvp", "-n", str(binary), f"+params={params_file}", *arguments])
     Path(log).write_text(done.stdout)
     lines = done.stdout.splitlines()
     if done.returncode != 0 or any(line.startswith(("FATAL", "SORRY")) for line in lines) or "end" not in lines:
@@ -1167,8 +1212,8 @@ def main():
         print(f"{name} = {params[name]:.4g}")
     run_cases(folder, (folder / "params.txt").resolve(), params)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    (folder / "cpu.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in CPU_SECONDS.items()))
+    print(f"cpu_minutes = {children_seconds() / 60:.2f}")
 
 
 def run_cases(folder, params_file, params):
