@@ -417,11 +417,11 @@ def pwl_text(points):
 
 
 def measure_injection(folder, header, netlist, vdd, table):
-    """Ring and divider at N = 8 in the band that the search keeps at V_preset. The first run has the
-    reference held low after one pre-pulse, which gives the ring's period under its whole load and,
-    once injection is on, the first arming. The second run repeats that start and places the
-    reference 0.3 ns behind the ring's LINE rise at that arming, then keeps it 0.3 ns longer than
-    eight loaded periods for INJECT_PULSES edges before it stops."""
+    """Ring and divider at N = 8 in the band that the search keeps at V_preset, in one transient.
+    The reference is held low after a pre-pulse, so the ring runs free, which gives its period under
+    the whole load, until injection comes on and SEL first arms. The run is paused there, and the
+    reference starts at once, 0.3 ns longer than eight of those periods, for INJECT_PULSES edges
+    before it stops for the SEL timeout."""
     deck = Deck(folder, "inject", "model bench: loaded ring, injection paths and SEL timeout", header, netlist, vdd)
     refbd = ring_and_divider(deck)
     n = 8
@@ -433,7 +433,7 @@ def measure_injection(folder, header, netlist, vdd, table):
     # INJ_EN is retimed in count state 0 and arms in state N - 1, so the first arming comes 6.5 to
     # 15 periods after it, clear of the free periods read before it
     tinj = PRE_PULSE[1] + 2 / f_ring
-    first_stop = tinj + 17 / f_ring + 1.5e-9
+    longest = tinj + 17 / f_ring + INJECT_PULSES * (8.8 / f_ring + RING_LEAD) + 10e-9
     pre = [(0, 0), (PRE_PULSE[0], 0), (PRE_PULSE[0] + EDGE, vdd), (PRE_PULSE[1], vdd), (PRE_PULSE[1] + EDGE, 0)]
     deck.lines += [
         f"vforce vctrl 0 dc {TUNE_VOLTS[PRESET_INDEX]}",
@@ -448,7 +448,7 @@ def measure_injection(folder, header, netlist, vdd, table):
     if refbd == "refb":
         probes = probes.replace("v(refb) v(refb)", "v(refb)")
 
-    # the reference edges of the second run, in the control language
+    # the reference edges after the pause, in the control language
     train = [f"let edge{k} = tfirst + {k} * pref" for k in range(INJECT_PULSES)]
     points = [f"{time:.6g} {level:g}" for time, level in pre]
     for k in range(INJECT_PULSES):
@@ -458,36 +458,34 @@ def measure_injection(folder, header, netlist, vdd, table):
                   f'set down{k}s = "$&down{k}"']
         points += [f"$edge{k}s 0", f"$rise{k}s {vdd:g}", f"$fall{k}s {vdd:g}", f"$down{k}s 0"]
     control = [
-        f"tran {TRAN_STEP} {first_stop:.5g} 0 {MAX_STEP}", "wrdata free.txt v(mux) v(sel) v(line)",
+        f"stop when time > {tinj:.6g} when v(sel) > {vdd / 2:g}",
+        f"tran {TRAN_STEP} {longest:.5g} 0 {MAX_STEP}",
         "let vhalf = v(vdd)[0] / 2",
         "meas tran ta when v(mux)=$&vhalf rise=3",
         "meas tran tb when v(mux)=$&vhalf rise=7",
         f"meas tran tsel when v(sel)=$&vhalf rise=1 td={tinj:.6g}",
-        "meas tran tline when v(line)=$&vhalf rise=1 td=$&tsel",
-        f"meas tran trefbd when v({refbd})=$&vhalf rise=1",
         f"let pref = {n} * (tb - ta) / 4 + {RING_LEAD}",
-        f"let tfirst = tline + {RING_LEAD} - (trefbd - {PRE_PULSE[0]})",
+        # SEL has armed with the reference low, and the ring's LINE rise is still a few stage
+        # delays away, so a reference edge started now arrives while SEL waits for it
+        f"let tfirst = time[length(time) - 1] + {EDGE}",
         f"let tend = tfirst + {INJECT_PULSES} * pref + 8n",
-        "echo inject_tsel = $&tsel", "echo inject_tline = $&tline",
         *train, 'set tends = "$&tend"',
-        "destroy all",
-        # alter, not alterparam and reset, which would parse the whole circuit a second time
+        "delete all",
         f"alter @vtrain[pwl] = [ {' '.join(points)} ]",
-        f"tran {TRAN_STEP} $tends 0 {MAX_STEP}", f"wrdata inject.txt {probes}",
+        "stop when time > $tends",
+        "resume",
+        f"wrdata inject.txt {probes}",
     ]
-    values = echoed(deck.run(control), r"inject_tsel|inject_tline")
+    deck.run(control)
 
-    free = read_wrdata(folder / "free.txt")
-    t_sel = first_after(rises(free, "v(sel)", vdd), tinj, "SEL rise after INJ_EN")
-    t_line = first_after(rises(free, "v(line)", vdd), t_sel, "LINE rise after the first arming")
-    if abs(values.get("inject_tsel", 0) - t_sel) > 5e-12 or abs(values.get("inject_tline", 0) - t_line) > 5e-12:
-        raise SimulationError(f"the deck placed the reference from SEL at {values.get('inject_tsel')} s and "
-                              f"LINE at {values.get('inject_tline')} s, not {t_sel} and {t_line} s")
-    mux = rises(free, "v(mux)", vdd)
+    waves = read_wrdata(folder / "inject.txt")
+    t_sel = first_after(rises(waves, "v(sel)", vdd), tinj, "SEL rise after INJ_EN")
+    mux = rises(waves, "v(mux)", vdd)
     mux = mux[mux < t_sel]
     if mux.size < 8:
         raise SimulationError(f"the loaded ring gave {mux.size} MUX edges running free")
-    waves = read_wrdata(folder / "inject.txt")
+    if waves["time"][-1] < t_sel + INJECT_PULSES * 8 / f_ring:
+        raise SimulationError(f"the inject run ended at {waves['time'][-1] * 1e9:.2f} ns, before its reference stopped")
     result = injection_delays(waves, vdd, refbd)
     result["sel_timeout_ns"] = timeout_ns(waves, vdd, refbd)
     result["ring_load_ps"] = ((mux[7] - mux[4]) / 3 - 1 / f_ring) * 1e12
