@@ -238,8 +238,9 @@ def measure_ring(folder, header, netlist, vdd):
                    # the PFD's FB input and its wire
                    "cl_fb fb vss 5f", "cw_fb fb vss 4.5f"]
 
-    # Each band is swept down from its fast end, and each run's length follows the last period.
-    control = ["let period = 1n"]
+    # Each band is swept down from its fast end, and each run's length follows the last period. A
+    # band starts from the band above at the same VCTRL, one band step (under 1.25) faster.
+    control = ["let period = 1n", "let top = 1n"]
     for band in reversed(range(8)):
         for bit, level in zip((2, 1, 0), bits(band, 3)):
             control.append(f"alter vband{bit} dc = {level * vdd}")
@@ -259,7 +260,9 @@ def measure_ring(folder, header, netlist, vdd):
                 "end",
                 "destroy all",
             ]
-        control.append("let period = period * 1.25 / 1.3")
+            if k == len(TUNE_VOLTS) - 1:
+                control.append("let top = period")
+        control.append("let period = top * 1.25")
     deck.run(control)
 
     table, line_mux, line_fb = {}, {}, {}
@@ -480,16 +483,22 @@ def measure_injection(folder, header, netlist, vdd, table):
 
     waves = read_wrdata(folder / "inject.txt")
     t_sel = first_after(rises(waves, "v(sel)", vdd), tinj, "SEL rise after INJ_EN")
-    mux = rises(waves, "v(mux)", vdd)
-    mux = mux[mux < t_sel]
-    if mux.size < 8:
-        raise SimulationError(f"the loaded ring gave {mux.size} MUX edges running free")
     if waves["time"][-1] < t_sel + INJECT_PULSES * 8 / f_ring:
         raise SimulationError(f"the inject run ended at {waves['time'][-1] * 1e9:.2f} ns, before its reference stopped")
     result = injection_delays(waves, vdd, refbd)
     result["sel_timeout_ns"] = timeout_ns(waves, vdd, refbd)
-    result["ring_load_ps"] = ((mux[7] - mux[4]) / 3 - 1 / f_ring) * 1e12
+    result["ring_load_ps"] = free_period(waves, vdd, tinj) * 1e12 - 1e12 / f_ring
     return result
+
+
+def free_period(waves, vdd, tinj):
+    """Period (s) of the ring running free, from MUX rises 5 to 8, all before SEL first arms after tinj."""
+    t_sel = first_after(rises(waves, "v(sel)", vdd), tinj, "SEL rise after INJ_EN")
+    mux = rises(waves, "v(mux)", vdd)
+    mux = mux[mux < t_sel]
+    if mux.size < 8:
+        raise SimulationError(f"the loaded ring gave {mux.size} MUX edges running free before SEL armed")
+    return float(mux[7] - mux[4]) / 3
 
 
 def pump_blocks(deck, pfd):

@@ -102,6 +102,26 @@ def test_ring_that_did_not_wait_fails():
         bench.injection_delays(injection_waves([10.2 * NS, 20.2 * NS], [10 * NS, 20 * NS]), 1.8, "refbd")
 
 
+def free_waves(period, sel_at):
+    time = np.arange(0, 20 * NS, 2 * PS)
+    rises = [0.3 * NS + k * period for k in range(int((sel_at - 0.3 * NS) / period) + 1)]
+    return {"time": time, "v(mux)": pulses(time, rises, period / 2), "v(sel)": pulses(time, [1 * NS, sel_at], 1 * NS)}
+
+
+def test_free_period_known_answer():
+    waves = free_waves(1.2 * NS, 15 * NS)
+
+    assert bench.free_period(waves, 1.8, 3 * NS) == pytest.approx(1.2 * NS, abs=0.5 * PS)
+    assert bench.free_period(free_waves(0.6 * NS, 15 * NS), 1.8, 3 * NS) == pytest.approx(0.6 * NS, abs=0.5 * PS)
+
+
+def test_free_period_needs_the_arming_and_eight_edges():
+    with pytest.raises(bench.SimulationError):
+        bench.free_period(free_waves(1.2 * NS, 15 * NS), 1.8, 16 * NS)
+    with pytest.raises(bench.SimulationError):
+        bench.free_period(free_waves(1.2 * NS, 8 * NS), 1.8, 3 * NS)
+
+
 def test_timeout_known_answer():
     time = np.arange(0, 40 * NS, 5 * PS)
     waves = {"time": time, "v(refbd)": pulses(time, [5 * NS], 5 * NS),

@@ -9,13 +9,15 @@ Nine short ngspice decks give every parameter. Each block is driven by kit cells
 | Deck | Circuit | What it gives |
 |---|---|---|
 | ring | ac_refbuf, ac_ring and ac_outbuf, the divider's inputs as kit inverters plus its own FB gate cell, VCTRL forced | frequency of every band at eight VCTRL points from 0.55 to 1.25 V, and LINE to MUX and LINE to FB at V_preset |
-| inject | every block but the pump and bias, N = 8, the band that the search keeps at V_preset | the ring's period under its whole load (running free), then in one run with injection on and the reference 0.3 ns longer than eight of those periods the select, PFDRST, FBREF, mux and buffer delays, and once the reference stops the SEL timeout |
+| inject | every block but the pump and bias, N = 8, the band that the search keeps at V_preset | in one transient: the ring's period under its whole load (running free, the reference held low), then from the first arming after INJ_EN four reference edges 0.3 ns longer than eight of those periods, which give the select, PFDRST, FBREF, mux and buffer delays, and once the reference stops the SEL timeout |
 | pump_dc, offset, wide | ac_pfd, ac_cpump, ac_loopcap and ac_bias, VCTRL held at 1.0 V | DN current of each ICP code, the static offset at TRIM 0, 8, 16, 24 and 31 and the reset pulse (as the pump testbench measures them), the WIDE window |
 | bias | ac_bias into the pump's IREF and PRESET switch, and a second ac_loopcap charged by 10 uA for 10 ns | IREF, V_preset, the start-up time, VCTRL's settling time constant, the loop capacitor |
 | ring_lag | the ring deck's circuit in the band and at the VCTRL of lock at N = 8, VCTRL stepped by 20 mV | the lag of the ring's period behind VCTRL |
 | vctrl_cap | ac_ring, ac_cpump with its switches off, ac_loopcap and ac_bias, VCTRL held at the lock VCTRL through 1 Gohm | the whole node's capacitance from a 1 MHz AC current |
 | pump_gain | ac_pfd, ac_cpump, ac_loopcap and ac_bias at the lock VCTRL, TRIM 16, ICP 3; FB and FBREF through the divider's gate cells, FB ended sel_clear_ps after the later edge as SEL ends it | the net charge of ten comparisons at FB minus FBREF from -120 to +50 ps, and from it the zero-charge skew and the charge per ps of UP and DN |
 | early_cal, early | ac_refbuf, ac_ring and ac_early, the ring at the lock VCTRL with SEL arming its mux as the divider does | the sign detector's offset from nine trials of LINE minus REFBD from -10 to +10 ps |
+
+The inject deck holds the reference low after one pre-pulse until SEL first arms, so that arming is never refused. The transient is paused there (`stop when`), the reference source is altered to start its edges at once, and the run is resumed. A reference running from the start left the arming inside REFB's high half for every cycle at the slow and cold crossing, because the ring drifts against it by only 0.3 ns a cycle (note on the loop bench at the slow and cold crossing). Every deck also cuts ngspice's fallback transient for the operating point from 10 us to 10 ns, for the same crossing.
 
 The ring deck reads the last three of six periods, after the start from the operating point. The whole divider as the ring's load tripled the ring deck's run time, so only its FB gate is kept there. The lighter load runs the ring faster, so the bench takes the period of the fully loaded ring in one band from the inject deck and adds the difference (ring_load_ps, printed, 37.6 ps at tt_27c_1v80) to every period of the table. A comparison at 0.862 and 1.05 V in band 6 at tt_27c_1v80 found that difference the same at both within 1 ps.
 
