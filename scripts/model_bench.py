@@ -446,6 +446,9 @@ def measure_injection(folder, header, netlist, vdd, table):
         f"vinjsrc injsrc 0 pwl(0 0 {tinj:.6g} 0 {tinj + EDGE:.6g} {{vdd}})",
         "xinj injsrc vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2",
         ".ic v(mux)=0",
+        # KLU and device bypass, as in the loop bench, halve this deck's time. At tt_27c_1v80 they
+        # moved its delays by 0.3 ps or less, REFBD's by 2.3 ps and the load's delay by 1.0 ps.
+        ".option klu bypass=1",
     ]
     probes = f"v(ref_in) v(refb) v({refbd}) v(line) v(mux) v(sel) v(fb) v(fbref) v(pfdrst) v(clk_out)"
     if refbd == "refb":
