@@ -21,6 +21,6 @@ Each ngspice run is single-threaded (`set num_threads=1`). For the decks, the ta
 | loop | 16.1 | 15.1 | 17.9 | 20 |
 | logic (no corner) | 0.44 | | | 8 with the flow |
 
-All times are in minutes. The spec part took 1114 s and the faults 590 s of wall time. Over budget are the pump bench at every corner, the divider and counter at every corner (3.13 to 3.53), the model bench at tt_27c_1v80 (4.05) and three of the early bench's samples (up to 0.56). signoff/pending lists each of them.
+All times are in minutes. The spec part took 1114 s and the faults 590 s of wall time. Over budget are the pump bench at every corner, the divider and counter at every corner (3.13 to 3.53), the model bench at tt_27c_1v80 (4.05) and three of the early bench's samples (up to 0.56). signoff/pending lists each of them. The model bench was cut by about a fifth after this run (note on the CPU time of the model bench).
 
 The whole .ci/run took 122.9 CPU minutes (7323.4 s user and 50.3 s system) and 30.5 minutes of wall time, within the 170 CPU minutes that CI on a machine of 2 cores allows. For the last 7 minutes one loop bench outside the run shared the machine with the faults. The run before it (commit a16e643, before the lock points of the divider, early and pump benches moved) took 122.7 CPU minutes and 28 minutes of wall time with the machine otherwise idle.
