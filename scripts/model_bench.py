@@ -469,7 +469,6 @@ def measure_injection(folder, header, netlist, vdd, table):
         "let vhalf = v(vdd)[0] / 2",
         "meas tran ta when v(mux)=$&vhalf rise=3",
         "meas tran tb when v(mux)=$&vhalf rise=7",
-        f"meas tran tsel when v(sel)=$&vhalf rise=1 td={tinj:.6g}",
         f"let pref = {n} * (tb - ta) / 4 + {RING_LEAD}",
         # SEL has armed with the reference low, and the ring's LINE rise is still a few stage
         # delays away, so a reference edge started now arrives while SEL waits for it

@@ -8,11 +8,11 @@ The first run, on commit 4c5e213, chose band 6 for the model's inject deck and t
 
 Run alone at the crossing, the deck never reached its transient. With MUX held at 0 V by its `.ic`, the operating point failed in every method that ngspice tries: dynamic gmin stepping stopped near 6e-5 S, true gmin stepping near 1.4e-5 S, and source stepping at 20 % of the supply, where the cold slow devices carry almost no current. ngspice then falls back to a transient of its own to find the operating point, and that transient is 10 us long by default. With the ring running inside it, the time step stays at a few picoseconds, so the deck would have needed on the order of a million steps. The circuit itself does nothing wrong here. Without the `.ic` the same circuit finds its (metastable) operating point by true gmin stepping in 8 s, and the ring runs normally once started.
 
-The benches now set that fallback to 10 ns at a 10 ps step (`optran 1 1 1 10p 10n 0` in every deck of the model and loop benches). It is used only when the three usual methods have failed, so the signoff corners, where source stepping or gmin stepping succeeds, take the same path as before. At the crossing the fallback finished, and the branch's mirrors had settled by its end: the loaded ring in band 6 at 1.05 V ran at 1171 ps from its first period on, against 1138 ps for the lighter ring deck.
+The benches now set that fallback to 10 ns at a 10 ps step (`optran 1 1 1 10p 10n 0` in every deck of the model and loop benches). It is used only when the three usual methods have failed, so the signoff corners, where source stepping or gmin stepping succeeds, take the same path as before. At the crossing the fallback finished, and the branch's mirrors had settled by its end: the loaded ring in band 6 at 1.05 V ran at 1165 ps in its first period and 1171 ps from then on, against 1138 ps for the lighter ring deck. The inject deck now also runs with KLU (note on the CPU time of the model bench), and with KLU its operating point at the crossing is found by true gmin stepping, as the loop bench's own decks found theirs throughout, so the fallback is no longer reached there.
 
 ## The inject deck's first arming
 
-With the operating point found, the inject deck ran to its end at the crossing in 2.3 CPU minutes but found no armed injection. The reference was then running from 1 ns, 0.3 ns longer than eight ring periods, and injection came on 1.3 ns after one reference period. SEL arms only if REFB is low at the arming LINE fall, and the ring drifts against the reference by only 0.3 ns a cycle, so a ring whose arming fell inside REFB's high half stays refused for up to 16 cycles. At the crossing every arming until the reference stopped was refused. The signoff corners passed only because their ring happened to start at another phase.
+With the operating point found, the bench got through the inject deck at the crossing (2.3 CPU minutes for the whole `signoff sim` up to there, on commit c9275df) but found no armed injection in it. The reference was then running from 1 ns, 0.3 ns longer than eight ring periods, and injection came on 1.3 ns after one reference period. SEL arms only if REFB is low at the arming LINE fall, and the ring drifts against the reference by only 0.3 ns a cycle, so a ring whose arming fell inside REFB's high half stays refused for up to 16 cycles. At the crossing every arming until the reference stopped was refused. The signoff corners passed only because their ring happened to start at another phase.
 
 The deck now holds the reference low after a pre-pulse, so the first arming after INJ_EN is always accepted, pauses the transient there (`stop when`), and starts the reference train at once, 0.3 ns longer than eight loaded periods, for four edges before it stops. Each later injection restarts the ring from REFBD, so the injections that are measured (the last one) see the same 0.3 ns wait as before. The whole deck is now one transient with one operating point, which also made it cheaper (note on the model bench's CPU time).
 
