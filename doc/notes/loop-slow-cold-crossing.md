@@ -18,3 +18,19 @@ The deck now holds the reference low after a pre-pulse, so the first arming afte
 
 ## The loop at the crossing
 
+The loop bench ran to its end at the crossing twice, once on commit 5c996cc (the inject deck in two transients, without KLU) and once on commit a005240 (the deck as it is now). Both ran `signoff sim signoff/crossings/crossings.toml loop --corner ss_m40c_1v71_rclow` on a machine shared with other work. The circuits were those of 4c5e213 in both, and they will still change after these runs.
+
+| Figure | 5c996cc | a005240 |
+|---|---|---|
+| Band at N = 8 (as the search keeps it at V_preset, 0.992 V) | 7 | 7 |
+| ICP from the reset table; trim code from the pump bench's search | 3; 23 | 3; 23 |
+| Lock VCTRL of the transistors, of the model (V) | 0.7578, 0.7548 | 0.7577, 0.7549 |
+| VCTRL, lowest to highest over the run (V) | 0.7544 to 0.7867 | 0.7542 to 0.7870 |
+| Start error; armed injections | −211.3 ps; 71 | −211.4 ps; 71 |
+| Phase error in lock, last 16 cycles (ps) | 3.20 | 2.52 |
+| Injected-cycle error after trim, before trim (ps) | 2.04, 23.16 | 2.27, 22.68 |
+| Reference spur (dBc); power (mW) | −47.87; 3.418 | −48.02; 3.418 |
+| Model against transistors after the 100 ps step (%) | 69.42 | 55.13 |
+| CPU minutes (the bench's own figure; user plus system from `/usr/bin/time -v`) | 14.8; 14.9 | 13.1; 13.1 |
+
+So the loop finds its band at N = 8 and locks at this crossing, with every row of the loop met except model_agreement. The first correction after the phase step is where the two differ: in the run of a005240 the transistors gave 14.7, 25.2, 22.8, 11.3 and 3.6 ps in the five cycles after the stepped edge, and the model 28.6, 25.2, 16.3, 10.2 and 6.3 ps. We have not traced this. One figure of the inject deck stands out at this crossing: the arming pulse on PFDRST is 39.9 ps wide (pfdrst_width_ps), against 204.7 ps at tt_27c_1v80. That is a property of the divider's PFDRST pulse generator in the cold slow corner (ac_divider), and the model takes it as measured.

@@ -44,6 +44,8 @@ The decks of those runs of a005240, from cpu.txt (seconds):
 
 In the run of 3b1a599 the inject deck took 80 s of wall time (27 s free, 53 s injected) on one thread, the ring deck 49 s and the Icarus runs 26 s, from the times of their files. The ss_125c_1v71 and ff_m40c_1v89 runs came while the slow and cold crossing's loop bench ran beside them, the latter at a load average of 9.5 to 12.5, and the ss_125c_1v71 run's ring_lag, pump_gain and Icarus times are a third above those of an earlier run of the same decks (9.2, 14.7 and 25.1 s). Every corner stayed under the budget of 4 CPU minutes even so.
 
+A last run at tt_27c_1v80 on commit 30862d6, which only drops a measure that nothing read, gave every figure of a005240 unchanged and took 185.4 CPU s.
+
 ## Figures before and after
 
 Before is the whole run of 4c5e213 (the README's results, which the run of 3b1a599 at tt_27c_1v80 repeated exactly); after is the runs of a005240 above.
