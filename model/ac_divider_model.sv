@@ -32,8 +32,9 @@ module ac_divider_model (
   real sel_delay_ps, sel_clear_ps, timeout_ps, pfdrst_start_ps, pfdrst_width_ps, fbref_ps;
   real fb_ps[8];
 
-  int count, modulus, timeouts, arming;
+  int count, modulus, timeouts, arming, falls;
   logic enabled, armed, hold, pulse, stuck_high, timed_out;
+  logic phased, refb_seen, compare, reload, counting;
 
   initial begin
     sel_delay_ps = ac_param("sel_delay_ps");
@@ -55,6 +56,12 @@ module ac_divider_model (
     pulse = 1'b0;
     stuck_high = 1'b0;
     timed_out = 1'b0;
+    phased = 1'b0;
+    refb_seen = 1'b0;
+    compare = 1'b0;
+    reload = 1'b0;
+    counting = 1'b0;
+    falls = 0;
     sel = 1'b0;
     wclr = 1'b0;
     div = 1'b0;
@@ -66,7 +73,8 @@ module ac_divider_model (
 
   // counter, divided output and held flags
   always @(posedge mux) begin
-    if (count >= modulus - 1) begin
+    if (reload || count >= modulus - 1) begin
+      reload = 1'b0;
       count = 0;
       modulus = nsel + 4;
       div <= 1'b1;
@@ -86,33 +94,91 @@ module ac_divider_model (
 
   always @(posedge wclr) armed = 1'b0;
 
-  // INJ_EN retimed in state 0; REFLOST is latched until it falls
+  // Every LINE fall, in this order: the end of a compare-only gate, INJ_EN retimed in state 0
+  // (REFLOST is latched until it falls), the arming check in the last state of a phased cycle,
+  // and the re-phase arming of an unphased cycle.
   always @(negedge line) begin
+    if (compare) begin
+      compare = 1'b0;
+      hold = 1'b1;
+    end
+
     if (count == 0 && !sel) begin
       if (enabled && !inj_en)
         reflost = 1'b0;
+      if (inj_en && !enabled)
+        phased = 1'b0;
       enabled = inj_en;
       if (!enabled)
         hold = 1'b1;
     end
-  end
 
-  // arming in the last state, only with both reference taps low at LINE's fall, so that the
-  // mux never switches to a REFBD that is still high
-  always @(negedge line) begin
-    if (count == modulus - 1 && enabled && !reflost && !refb && !refbd) begin
-      arming++;
-      armed = 1'b1;
-      timed_out = 1'b0;
-      sel <= #(sel_delay_ps) 1'b1;
-      pulse <= #(pfdrst_start_ps) 1'b1;
-      pulse <= #(pfdrst_start_ps + pfdrst_width_ps) 1'b0;
+    if (!enabled || reflost)
+      phased = 1'b0;
+
+    // A normal arming needs both reference taps low, so that the mux never switches to a REFBD
+    // that is still high. A REFB already high means the ring is late: its own next edge is
+    // compared and the mux is left alone. A REFB that rose and fell since the injection means
+    // the ring is over half a period late, and that is never compared.
+    if (count == modulus - 1 && phased && !sel && !compare) begin
+      if (refb) begin
+        compare = 1'b1;
+        phased = 1'b0;
+      end else if (refb_seen || refbd) begin
+        hold = 1'b1;
+        phased = 1'b0;
+      end else begin
+        arming++;
+        armed = 1'b1;
+        timed_out = 1'b0;
+        sel <= #(sel_delay_ps) 1'b1;
+        pulse <= #(pfdrst_start_ps) 1'b1;
+        pulse <= #(pfdrst_start_ps + pfdrst_width_ps) 1'b0;
+      end
+    end
+
+    // The re-phase arming is counted in LINE falls from REFB's fall, so that the wait for REFBD
+    // stays under the shortest timeout at every corner. A timeout restarts the count as well,
+    // because a reference stopped low has no fall left, and its second timeout is what raises
+    // REFLOST.
+    if (counting) begin
+      falls++;
+      if (falls == rephase_fall(modulus)) begin
+        counting = 1'b0;
+        if (enabled && !reflost && !phased && !compare && !sel && !refb && !refbd) begin
+          arming++;
+          reload = 1'b1;
+          timed_out = 1'b0;
+          hold = 1'b1;
+          sel <= #(sel_delay_ps) 1'b1;
+        end
+      end
     end
   end
 
-  // The PFD leaves reset when an armed injection ends without a timeout. The first injection after
-  // a hold comes at a random phase of the ring, so its own comparison would pump the ring's wait.
-  always @(negedge sel) if (!timed_out) hold = !enabled || reflost;
+  function automatic int rephase_fall(input int n);
+    return n >= 7 ? 3 : 2;
+  endfunction
+
+  always @(negedge refb) begin
+    falls = 0;
+    counting = 1'b1;
+  end
+
+  always @(posedge refb) begin
+    counting = 1'b0;
+    refb_seen = 1'b1;
+  end
+
+  // An injection that ends on REFBD starts a phased cycle and releases the PFD. One that timed
+  // out leaves it held, because its ring resumes at an arbitrary phase.
+  always @(negedge sel) begin
+    if (!timed_out) begin
+      hold = !enabled || reflost;
+      phased = enabled && !reflost;
+      refb_seen = 1'b0;
+    end
+  end
   assign pfdrst = hold | pulse;
 
   // SEL ends once LINE and the mux's reference input are both high
@@ -132,6 +198,9 @@ module ac_divider_model (
           if (sel && arming == started && !(line && refbd)) begin
             timed_out = 1'b1;
             hold = 1'b1;
+            phased = 1'b0;
+            falls = 0;
+            counting = 1'b1;
             sel = 1'b0;
             timeouts++;
             if (timeouts >= 2)
@@ -162,6 +231,6 @@ module ac_divider_model (
   always @(posedge reflost) hold = 1'b1;
 
   // matched gates into the PFD
-  always @(line or sel) fb <= #(fb_ps[band]) line & sel;
+  always @(line or sel or compare) fb <= #(fb_ps[band]) line & (sel | compare);
   always @(refbd) fbref <= #(fbref_ps) refbd;
 endmodule

@@ -19,8 +19,8 @@ module ac_model_bench;
     .reg_rdata(reg_rdata), .clk_out(clk_out), .status(status), .vctrl(vctrl)
   );
 
-  int n, other_n, edge_index, lock_edge, event_edge, locks;
-  real phase_ps, stop_us, start_v, vctrl_min, vctrl_max;
+  int n, other_n, edge_index, lock_edge, event_edge, locks, icp_band, icp_code;
+  real phase_ps, stop_us, start_v, vctrl_min, vctrl_max, run_min, run_max;
   string disturbance;
   logic started, relocked, lost_seen;
   realtime locked_at, event_at;
@@ -32,6 +32,10 @@ module ac_model_bench;
     if (!$value$plusargs("case=%s", disturbance)) disturbance = "lock";
     if (!$value$plusargs("start_v=%f", start_v)) start_v = 0.0;
     if (!$value$plusargs("other_n=%d", other_n)) other_n = n;
+    if (!$value$plusargs("icp_band=%d", icp_band)) icp_band = -1;
+    if (!$value$plusargs("icp_code=%d", icp_code)) icp_code = -1;
+    if ((icp_band >= 0) != (icp_code >= 0) || icp_band > 7 || icp_code > 7)
+      $fatal(1, "+icp_band and +icp_code go together, each 0 to 7");
     lock_edge = -1;
     event_edge = 1 << 30;
     locks = 0;
@@ -40,6 +44,8 @@ module ac_model_bench;
     lost_seen = 1'b0;
     vctrl_min = 1.0e9;
     vctrl_max = -1.0e9;
+    run_min = 1.0e9;
+    run_max = -1.0e9;
   end
 
   // reference: period T_REF_PS from phase_ps, one pulse left out for a drop, 100 ns for a stop
@@ -78,6 +84,11 @@ module ac_model_bench;
     rst_n = 1'b1;
     if (n != 8)
       write_register(4'd0, n[7:0]);
+    // pump code of one band, written long before the search ends
+    if (icp_band >= 0) begin
+      write_register({1'b1, 3'(icp_band)}, icp_code[7:0]);
+      $display("icp_written %0d", icp_code);
+    end
   end
 
   // a start away from the lock point: VCTRL set when injection first comes on
@@ -121,8 +132,12 @@ module ac_model_bench;
     end
   end
 
-  // VCTRL's extremes from the disturbance on
+  // VCTRL's extremes from the start of injection on, and from the disturbance on
   always @(vctrl) begin
+    if (started) begin
+      if (vctrl < run_min) run_min = vctrl;
+      if (vctrl > run_max) run_max = vctrl;
+    end
     if (locks > 0 && edge_index >= event_edge) begin
       if (vctrl < vctrl_min) vctrl_min = vctrl;
       if (vctrl > vctrl_max) vctrl_max = vctrl;
@@ -143,6 +158,8 @@ module ac_model_bench;
     $display("vctrl_min %0.4f", vctrl_min);
     $display("vctrl_max %0.4f", vctrl_max);
     $display("vctrl_end %0.4f", vctrl);
+    $display("vctrl_run_min %0.4f", run_min);
+    $display("vctrl_run_max %0.4f", run_max);
     $display("excursions %0d", dut.u_core.vctrl_excursions);
     $display("end");
     $finish;

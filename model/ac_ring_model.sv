@@ -23,7 +23,7 @@ module ac_ring_model (
   // v_stage' = (vctrl - v_stage) / lag, exact for VCTRL held between updates.
   real lag_ps, v_stage, v_held;
   realtime v_time;
-  logic line_at_mux, ref_at_mux, sel_at_mux;
+  logic line_at_mux, ref_at_mux, sel_at_mux, started;
   realtime last_edge;
   int short_pulses;
 
@@ -52,7 +52,10 @@ module ac_ring_model (
     last_edge = 0;
     short_pulses = 0;
     // one edge to start the ring
-    #1 line = 1'b1;
+    started = 1'b0;
+    #1;
+    started = 1'b1;
+    line = 1'b1;
   end
 
   // ring frequency, interpolated in the band's tuning table and extrapolated past its ends
@@ -83,8 +86,9 @@ module ac_ring_model (
   always @(sel) sel_at_mux <= #(ref_mux_ps) sel;
   assign mux = sel_at_mux ? ref_at_mux : line_at_mux;
 
-  // stages and regenerator: the half period less the mux's own delay
-  always @(mux) begin
+  // Stages and regenerator: the half period less the mux's own delay. MUX settling from X at
+  // time 0 is no edge, because a second edge in the ring would make runts once both circulate.
+  always @(mux) if (started) begin
     real stages_ps;
     stages_ps = 1.0e6 / (2.0 * frequency_mhz(band, stage_volts())) - line_mux_ps[band];
     line <= #(stages_ps) ~mux;

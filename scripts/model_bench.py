@@ -37,6 +37,8 @@ BANDWIDTH_STEP_PS = 50.0
 # settle until that has decayed to well under a picosecond
 SETTLE_CYCLES = 100
 START_OFFSET_V = 0.030
+SLOW_START_PCT = [3, 16]
+SLOW_START_GAINS = [0.07, 0.25]
 FIT_CYCLES = 30
 # Every transient that times the ring runs at the loop bench's largest step. A coarser step reads a
 # ring slow (by 24 ps a period at 53 ps, tt_27c_1v80), and that moved the model's lock VCTRL.
@@ -1048,6 +1050,13 @@ def loop_gain(params, sensitivity, icp):
     return T_REF * sensitivity * params[f"icp{icp}_ua"] * 1e-6 / (params["c_loop_pf"] * 1e-12)
 
 
+def icp_for_gain(params, band, n, target):
+    """Pump code whose loop gain at the lock point of band at N = n is closest to target, and that gain."""
+    _, sensitivity = slope_point(params, band, n * F_REF)
+    code = min(range(8), key=lambda code: abs(loop_gain(params, sensitivity, code) - target))
+    return code, loop_gain(params, sensitivity, code)
+
+
 def icp_for_band(params, band):
     """Pump code closest to the centre loop gain at the lock point the band would have.
     A band no N selects is taken at the middle of the targets for which the search keeps it."""
@@ -1267,8 +1276,19 @@ def run_cases(folder, params_file, params):
     band = locked[n][0]
     fast = start_voltage(params, band, n * F_REF * 1.19)
     slow = start_voltage(params, band, n * F_REF / 1.19)
-    cases = [("fast", ["+case=lock", f"+start_v={fast:.4f}"]), ("slow", ["+case=lock", f"+start_v={slow:.4f}"]),
-             ("drop", ["+case=drop"]), ("stop", ["+case=stop"]), ("nchange", ["+case=nchange", f"+other_n={5 if n != 5 else 6}"])]
+    cases = [("fast", ["+case=lock", f"+start_v={fast:.4f}"]), ("slow", ["+case=lock", f"+start_v={slow:.4f}"])]
+
+    # slow starts with the band's pump code set for a low and a high loop gain
+    for percent in SLOW_START_PCT:
+        start = start_voltage(params, band, n * F_REF * (1 - percent / 100))
+        for gain in SLOW_START_GAINS:
+            code, reached = icp_for_gain(params, band, n, gain)
+            name = f"slow{percent}_a{round(gain * 100):02d}"
+            print(f"{name}_loop_gain = {reached:.3f}")
+            cases.append((name, ["+case=lock", f"+start_v={start:.4f}", f"+icp_band={band}", f"+icp_code={code}"]))
+
+    cases += [("drop", ["+case=drop"]), ("stop", ["+case=stop"]),
+              ("nchange", ["+case=nchange", f"+other_n={5 if n != 5 else 6}"])]
     failures = 0
     for name, extra in cases:
         run = run_model(binary, params_file, [f"+n={n}", f"+stop_us={DISTURBANCE_STOP_US}", *extra],
@@ -1277,13 +1297,20 @@ def run_cases(folder, params_file, params):
         values = run["values"]
         ok = values.get("locked_at_end") == 1 and values.get("locks", 0) >= 1
         failures += not ok
-        if name in ("fast", "slow"):
-            start = frequency_at(params, band, values.get("start_v", math.nan)) / (n * F_REF) - 1
+        if "start_v" in values:
+            start = frequency_at(params, band, values["start_v"]) / (n * F_REF) - 1
             print(f"start_{name}_pct = {start * 100:.1f}")
         if name in ("drop", "stop", "nchange"):
             print(f"{name}_vctrl_min_v = {values.get('vctrl_min', math.nan):.4f}")
             print(f"{name}_vctrl_max_v = {values.get('vctrl_max', math.nan):.4f}")
+        else:
+            print(f"{name}_vctrl_min_v = {values.get('vctrl_run_min', math.nan):.4f}")
+            print(f"{name}_vctrl_max_v = {values.get('vctrl_run_max', math.nan):.4f}")
         print(f"{name}_locked_at_end = {int(ok)}")
+        if name == "drop":
+            if "lost_seen" not in values:
+                raise SimulationError("the drop case printed no lost_seen")
+            print(f"drop_lock_lost = {int(values['lost_seen'])}")
     print(f"relock_failures = {failures}")
     print(f"assertion_failures = {len(assertions)}")
     for line in assertions[:10]:

@@ -175,6 +175,20 @@ def test_icp_for_the_centre_gain():
     assert bench.icp_for_band(linear_params(icp_ua=20.0), 5) == 1
 
 
+def test_icp_for_a_low_and_a_high_gain():
+    params = linear_params()
+    # S = 0.5 * 955 / 800 at the lock point of band 5, so each 10 uA gives a = 0.0373
+    code, gain = bench.icp_for_gain(params, 5, 8, 0.07)
+    assert code == 1 and gain == pytest.approx(0.0746, abs=1e-3)
+    code, gain = bench.icp_for_gain(params, 5, 8, 0.25)
+    assert code == 6 and gain == pytest.approx(0.261, abs=1e-3)
+
+
+def test_icp_for_a_gain_outside_the_band_fails():
+    with pytest.raises(ValueError):
+        bench.icp_for_gain(linear_params(), 1, 8, 0.07)
+
+
 def test_params_file_round_trip_and_garbled(tmp_path):
     path = tmp_path / "params.txt"
     bench.write_params(path, {"a_ps": 1.5, "b_v": -2e-3}, "test")
