@@ -564,3 +564,134 @@ def test_pump_model_refuses_a_missing_gain(tmp_path):
     done = run_pump_model(tmp_path, PUMP_PARAMS.replace("pump_dn_gain 1.1\n", ""))
 
     assert done.returncode != 0 and "FATAL" in done.stdout
+
+
+# the divider model's arming rule, on the ring model at a fixed frequency
+
+DIVIDER_BENCH = """`timescale 1ps / 1fs
+module top;
+  real stop_ns, slow_ns;
+  int nsel_value;
+  logic refb, refbd, inj_en, mux, line, sel, fb, fbref, pfdrst, wclr, div, reflost, armedq, wideq, earlyq;
+  logic [2:0] nsel;
+  real vctrl;
+  ac_ring_model ring (.mux(mux), .line(line), .vctrl(vctrl), .band(3'd0), .refb(refbd), .sel(sel));
+  ac_divider_model divider (
+    .mux(mux), .line(line), .refb(refb), .refbd(refbd), .nsel(nsel), .inj_en(inj_en), .wide(1'b0),
+    .early(1'b0), .band(3'd0), .sel(sel), .fb(fb), .fbref(fbref), .pfdrst(pfdrst), .wclr(wclr), .div(div),
+    .reflost(reflost), .armedq(armedq), .wideq(wideq), .earlyq(earlyq));
+  initial begin
+    if (!$value$plusargs("nsel=%d", nsel_value)) $fatal(1, "no +nsel");
+    if (!$value$plusargs("stop_ns=%f", stop_ns)) stop_ns = 1.0e9;
+    if (!$value$plusargs("slow_ns=%f", slow_ns)) slow_ns = 1.0e9;
+    nsel = nsel_value;
+    vctrl = 1.0;
+    fork
+      #(slow_ns * 1.0e3) vctrl = 0.55;
+    join_none
+    inj_en = 0;
+    #20000 inj_en = 1;
+    #980000 $display("end");
+    $finish;
+  end
+  always @(refb) refbd <= #400 refb;
+  initial begin
+    refb = 0;
+    #5000;
+    forever begin
+      if ($realtime < stop_ns * 1.0e3) refb = 1;
+      #5000 refb = 0;
+      #5000;
+    end
+  end
+  always @(posedge sel) $display("sel %0.1f %0s", $realtime, divider.armed ? "normal" : "rephase");
+  always @(posedge divider.compare) $display("compare %0.1f", $realtime);
+  always @(negedge refb) $display("refb_fall %0.1f", $realtime);
+  always @(posedge divider.timed_out) $display("timeout %0.1f", $realtime);
+  always @(posedge reflost) $display("reflost %0.1f", $realtime);
+  always @(posedge divider.hold) if (!refb) $display("held %0.1f", $realtime);
+endmodule
+"""
+
+
+def divider_params(ring_mhz):
+    """The ring at ring_mhz at 1.0 V and 0.55 times that at 0.55 V."""
+    lines = [f"tune_v{k} {volts}" for k, volts in enumerate(bench.TUNE_VOLTS)]
+    lines += [f"tune_b{band}_v{k}_mhz {ring_mhz * volts:.3f}"
+              for band in range(8) for k, volts in enumerate(bench.TUNE_VOLTS)]
+    lines += [f"line_mux_b{band}_ps 100" for band in range(8)] + [f"fb_delay_b{band}_ps 50" for band in range(8)]
+    lines += ["ref_mux_ps 100", "ring_lag_ns 1", "sel_delay_ps 200", "sel_clear_ps 150", "sel_timeout_ns 3.5",
+              "pfdrst_start_ps 100", "pfdrst_width_ps 200", "fbref_delay_ps 50"]
+    return "\n".join(lines) + "\n"
+
+
+def run_divider(tmp_path, ring_mhz, nsel, stop_ns=None, slow_ns=None):
+    source = tmp_path / "top.sv"
+    source.write_text(DIVIDER_BENCH)
+    (tmp_path / "params.txt").write_text(divider_params(ring_mhz))
+    binary = tmp_path / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "top", "-o", str(binary), str(source),
+                    str(ROOT / "model" / "ac_ring_model.sv"), str(ROOT / "model" / "ac_divider_model.sv")], check=True)
+    arguments = [f"+params={tmp_path / 'params.txt'}", f"+nsel={nsel}"]
+    if stop_ns is not None:
+        arguments.append(f"+stop_ns={stop_ns}")
+    if slow_ns is not None:
+        arguments.append(f"+slow_ns={slow_ns}")
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, check=True)
+    assert "end" in done.stdout.split()
+    events = {"normal": [], "rephase": [], "compare": [], "refb_fall": [], "timeout": [], "reflost": [], "held": []}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if fields[0] == "sel":
+            events[fields[2]].append(float(fields[1]))
+        elif fields[0] in events:
+            events[fields[0]].append(float(fields[1]))
+    return events
+
+
+def test_ring_fast_arms_every_cycle_after_one_rephase(tmp_path):
+    # 8 periods at 810 MHz end 123 ps before the reference, so every phased cycle is a normal arming
+    events = run_divider(tmp_path, 810.0, 4)
+
+    assert len(events["rephase"]) == 1 and events["rephase"][0] < events["normal"][0]
+    assert len(events["normal"]) >= 95 and not events["compare"] and not events["timeout"]
+
+
+def test_ring_late_is_compared_then_rephased(tmp_path):
+    # 3 % slow: 0.33 ns late, past the 0.24 ns at which REFB is already high at the check
+    events = run_divider(tmp_path, 776.0, 4)
+
+    assert not events["normal"] and not events["timeout"]
+    assert len(events["compare"]) >= 45
+    # each compare-only cycle is followed by one re-phase before the next
+    for first, second in zip(events["compare"], events["compare"][1:]):
+        assert sum(first < when < second for when in events["rephase"]) == 1
+
+
+def test_ring_over_half_a_period_late_is_never_compared(tmp_path):
+    # The ring drops from 810 to 446 MHz just after the injection at 505.4 ns, so that cycle ends about
+    # 8 ns late and its check comes after REFB has risen at 515 ns and fallen at 520 ns.
+    events = run_divider(tmp_path, 810.0, 4, slow_ns=505.5)
+
+    assert events["normal"][-1] < 506e3 < events["held"][-1]
+    assert not events["compare"]
+
+
+@pytest.mark.parametrize("nsel, ring_mhz, falls", [(4, 776.0, 3), (0, 350.0, 2)])
+def test_rephase_at_the_counted_fall(tmp_path, nsel, ring_mhz, falls):
+    events = run_divider(tmp_path, ring_mhz, nsel)
+    period_ps = 1e6 / ring_mhz
+    delays = []
+    for when in events["rephase"][1:]:
+        fall = max(edge for edge in events["refb_fall"] if edge < when)
+        delays.append(when - fall - 200)
+
+    # the k-th LINE fall after REFB's fall lies between k - 1 and k ring periods after it
+    assert delays and all((falls - 1) * period_ps <= delay <= falls * period_ps for delay in delays)
+
+
+def test_reference_stopped_low_raises_reflost(tmp_path):
+    events = run_divider(tmp_path, 810.0, 4, stop_ns=500)
+
+    assert len(events["timeout"]) == 2 and len(events["reflost"]) == 1
+    assert 500e3 < events["timeout"][0] < events["timeout"][1] == events["reflost"][0]

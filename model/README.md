@@ -1,6 +1,6 @@
 # Real-number model
 
-The model holds one SystemVerilog module for each block of annularclock (ac_refbuf_model to ac_early_model). Edges are events and the analog quantities are reals: the ring's half period comes from its tuning table at the band and at the stages' bias voltage, which follows VCTRL through the branch's first-order lag, and VCTRL integrates the pump current on the loop capacitor, or relaxes towards V_preset through the PRESET switch. ac_model_core wires the blocks as the top level does, and ac_model_top adds ac_controller around it. Two testbenches drive them: ac_model_bench runs ac_model_top from reset, with a dropped reference pulse, a stopped reference or a new n after lock, and ac_model_step runs ac_model_core at a given band and pump code, started near its lock point, with a reference phase step. The model runs in Icarus Verilog 13 (`iverilog -g2012`).
+The model holds one SystemVerilog module for each block of annularclock (ac_refbuf_model to ac_early_model). Edges are events and the analog quantities are reals: the ring's half period comes from its tuning table at the band and at the stages' bias voltage, which follows VCTRL through the branch's first-order lag, and VCTRL integrates the pump current on the loop capacitor, or relaxes towards V_preset through the PRESET switch. ac_model_core wires the blocks as the top level does, and ac_model_top adds ac_controller around it. Two testbenches drive them: ac_model_bench runs ac_model_top from reset, optionally with a start away from lock and one band's pump code written (`+start_v`, `+icp_band`, `+icp_code`), or with a dropped reference pulse, a stopped reference or a new n after lock, and ac_model_step runs ac_model_core at a given band and pump code, started near its lock point, with a reference phase step. The model runs in Icarus Verilog 13 (`iverilog -g2012`).
 
 ```
 iverilog -g2012 -I model -I rtl -s ac_model_bench -o build/model.vvp model/*.sv rtl/*.sv
@@ -8,6 +8,8 @@ vvp -n build/model.vvp +params=tests/cases/model_first_typical.txt +n=8 +stop_us
 ```
 
 scripts/model_bench.py measures the blocks at a corner, writes the parameter file and runs the model (bench model). tests/cases/model_first_typical.txt is a first typical set written by hand, with ring_lag_ns, c_vctrl_pf and the pump's charge per comparison added from model bench runs at tt_27c_1v80.
+
+The divider model compares only in a phased cycle, one that an injection ending on REFBD started. In such a cycle a ring found late at the arming check (REFB already high) has its own next edge compared with the mux left alone, and a ring over half a reference period late is not compared at all. Every other cycle holds the PFD and re-phases the ring to REFBD at a counted LINE fall in REFB's low half. ARMED is set only by an arming that compares. The note on compare-only and re-phase armings describes the rule and its results.
 
 ## Parameters
 

@@ -31,16 +31,17 @@ The model is compiled once with Icarus and run from reset at N = 4 to 8, each fr
 
 bandwidth_mhz comes from a run of the loop without the controller (model/ac_model_step.sv), in that band with that code and TRIM = 16. It starts 30 mV on the fast side of the lock VCTRL, settles for 104 cycles and then takes a 50 ps reference phase step. The loop gain a is fitted to the next 12 cycles, leaving out the stepped edge, and f_bw = -ln(1 - a) f_ref / (2 pi).
 
-Five disturbances are run at N = 8, or at the highest N that locked if 8 did not (printed as disturbance_n):
+Nine cases are run at N = 8, or at the highest N that locked if 8 did not (printed as disturbance_n):
 
 | Case | What is done |
 |---|---|
 | fast, slow | VCTRL is set when injection first comes on so that the ring runs 19 % fast or slow (one band step), clamped to the VCTRL window; the start it got is printed |
+| slow3_a07, slow3_a25, slow16_a07, slow16_a25 | the same start 3 % or 16 % slow, with the searched band's entry of icp_table written after reset to the code whose loop gain at the lock point is closest to 0.07 or 0.25; the gain it gives is printed |
 | drop | one reference pulse is left out 50 cycles after lock |
 | stop | the reference is stopped for 100 ns, 50 cycles after lock |
 | nchange | n is written to 5 (6 when N is 5) 50 cycles after lock |
 
-A case fails if the locked flag is not set at the end of its 20 us run. relock_failures counts the failed cases, and assertion_failures counts every assertion of the model that failed in any run.
+A case fails if the locked flag is not set at the end of its 20 us run. relock_failures counts the failed cases, and assertion_failures counts every assertion of the model that failed in any run. drop_lock_lost is 1 when the locked flag fell at any time in the drop case. Each case prints its lowest and highest VCTRL, from the start of injection for the starts and from the disturbance on for the others.
 
 ## Interface for the loop bench
 
