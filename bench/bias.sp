@@ -68,7 +68,7 @@ let t_settled = vecmax(window_end*outside)
 let startup_ns = (t_settled - t_en)*1e9
 print startup_ns
 
-* power of the bias, preset divider and start-up together
+* power of the bias, the preset replica and start-up together
 meas tran ibias avg i(vbias) from=600n to=650n
 let power_mw = -ibias*supply*1e3
 print power_mw
