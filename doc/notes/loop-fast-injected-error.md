@@ -45,3 +45,7 @@ The difference is SEL's fall. FB is LINE gated by SEL, and the divider drops SEL
 ## Fix, not yet made
 
 The pump bench must end FB as the divider does, for example by timing SEL's fall from the corner's own divider gates, and its codes then need the loop at all three corners again. This was found too late in this round to change the bench and rerun the loop, so the bench still drops SEL at about 0.4 ns.
+
+## A trial with the divider's own SEL latch
+
+On 2026-12-23 the pump bench's SEL source was replaced in a working copy by the divider's own latch (ac_divider_latch), set by a pulse on SETN at the arming and cleared by the bench's AOI of LINE and REFBD, with the AOI's third input clearing it at the start, as the timeout does in the divider. `signoff sim signoff/annularclock.toml pump --corner ff_m40c_1v89` on that copy of commit f6eff31 read a trim step of 2.07 ps, but a trim range of only −22.1 to +25.8 ps (offsets of −27.0 ps at code 0, −4.9 ps at code 16 and +20.8 ps at code 31), against −34.1 to +34.3 ps with the source in the whole run of commit f6eff31. So a SEL that falls as the divider's does leaves less of the trim's charge in the comparison at the fast corner, and trim_range_high and trim_range_low may be flattered there by the bench. The change was not kept, because it needs the trim units and the loop at all three corners again, and the SEL fall of the copy was not measured against the divider's (the deck saves neither SEL nor SETN). It stays in signoff/pending as pump_sel_timing.
