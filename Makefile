@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all netlists pytest signoff test lock-tt behavioural clean
+.PHONY: all netlists pytest signoff test lock-tt behavioural clean layout
 
 all: netlists
 
@@ -48,3 +48,13 @@ behavioural:
 
 clean:
 	rm -rf build
+
+# Drawn delay line: GDS from the Magic script, and the ring's netlist without its estimated
+# wire loads, which is what the drawing is compared with
+layout: netlists
+	@mkdir -p build/layout
+	rm -f build/layout/ac_ring.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ac_ring.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/ac_ring.gds || { grep -i error build/layout/magic.log; exit 1; }
+	sed '/^cw_/d' spice/ac_ring.spice > build/layout/ac_ring.spice
+	for leaf in stage mux regen branch decode; do sed '/^CW/d' build/xschem/ac_ring_$$leaf.spice > build/layout/ac_ring_$$leaf.spice; done
