@@ -52,8 +52,8 @@ clean:
 # Drawn delay line: GDS from the Magic script, and the ring's netlist without its estimated
 # wire loads, which is what the drawing is compared with
 layout: netlists
+	rm -rf build/layout
 	@mkdir -p build/layout
-	rm -f build/layout/ac_ring.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ac_ring.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/ac_ring.gds || { grep -i error build/layout/magic.log; exit 1; }
 	sed '/^cw_/d' spice/ac_ring.spice > build/layout/ac_ring.spice

@@ -414,13 +414,16 @@ proc rail_drop {band_name side net x} {
     dict lappend track_points $band_name,$net $x
 }
 
-# Metal3 from one band's track to another's, left or right of the rows
+# Metal4 from one band's track to another's, left of the rows, so that it crosses the other tracks
 proc link {net band_a band_b x} {
     global track_of track_points track_width
     set ya [track_y $band_a [dict get $track_of $band_a $net]]
     set yb [track_y $band_b [dict get $track_of $band_b $net]]
     set half [expr {$track_width / 2}]
-    rect metal3 [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
+    rect metal4 [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
+    foreach y [list $ya $yb] {
+        square via3 $x $y 64
+    }
     dict lappend track_points $band_a,$net $x
     dict lappend track_points $band_b,$net $x
 }
