@@ -26,11 +26,11 @@ xlined line vdd 0 0 vdd vdd lined sky130_fd_sc_hd__and2_1
 
 .control
 set noaskquit
-tran 5p 12n 0 5p
+tran 5p 20n 0 5p
 let vhalf = v(vdd)[0] / 2
 set vhalfv = "$&vhalf"
-meas tran tper trig v(mux) val=$vhalfv td=4n rise=1 targ v(mux) val=$vhalfv td=4n rise=9
-let f_high_mhz = 8e-6 / tper
+meas tran tper trig v(mux) val=$vhalfv td=4n rise=1 targ v(mux) val=$vhalfv td=4n rise=5
+let f_high_mhz = 4e-6 / tper
 echo "f_high_mhz = $&f_high_mhz"
 .endc
 
