@@ -164,6 +164,46 @@ proc tracks {band_name args} {
     }
 }
 
+# Nets carried on tracks between a row and its rail, so they stay out of the channel
+set far_of [dict create]
+set far_drops {}
+set far_points [dict create]
+proc far_tracks {band_name side args} {
+    global far_of
+    set index 0
+    foreach group $args {
+        foreach net $group {
+            dict set far_of $band_name,$side $net $index
+        }
+        incr index
+    }
+}
+
+proc is_far {band_name side net} {
+    global far_of
+    return [expr {[dict exists $far_of $band_name,$side] && [dict exists [dict get $far_of $band_name,$side] $net]}]
+}
+
+proc far_count {band_name side} {
+    global far_of
+    if {![dict exists $far_of $band_name,$side]} {return 0}
+    return [expr {[tcl::mathfunc::max {*}[dict values [dict get $far_of $band_name,$side]]] + 1}]
+}
+
+proc far_y {band_name side net} {
+    global bands far_of track_pitch
+    set out [expr {$side eq "above" ? 1 : -1}]
+    set index [dict get $far_of $band_name,$side $net]
+    return [expr {[dict get $bands $band_name reach_$side] + $out * (170 + $index * $track_pitch)}]
+}
+
+# Via at a far end, its metal2 drawn once the row's reach is known
+proc far_drop {band_name side net x y {along v}} {
+    global far_drops
+    via1 $x $y $along
+    lappend far_drops [list $band_name $side $net $x $y]
+}
+
 proc rail_net {band_name side} {
     global bands
     return [dict get $bands $band_name $side]
@@ -196,7 +236,7 @@ proc tie {band_name side x y} {
 # even and odd source/drain strips. Dummies and the resistors use the same drops and ties.
 set wells [dict create]
 proc device {name model size_name band_name side nets {width_scale 1.0}} {
-    global sizes bands device_gap wells
+    global sizes bands device_gap wells far_drops
     set size [dict get $sizes $size_name]
     set x [dict get $bands $band_name x_$side]
     set is_res [string match *res_high_po* $model]
@@ -209,15 +249,15 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
         set params [dict merge [sky130::${model}_defaults] \
             [list w $finger l [dict get $size L] nf $nf]]
     }
-    if {$side eq "above"} {
+    set gate_far [expr {!$is_res && [is_far $band_name $side [lindex $nets 0]]}]
+    if {($side eq "above") != $gate_far} {
         dict set params topc 0
         dict set params botc 1
-        dict set params viagt 100
     } else {
         dict set params topc 1
         dict set params botc 0
-        dict set params viagb 100
     }
+    dict set params [expr {$side eq "above" ? "viagt" : "viagb"}] 100
 
     box values [to_um $x] 0 [to_um $x] 0
     magic::gencell sky130::$model $name {*}$params
@@ -262,8 +302,7 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
     set gx1 [tcl::mathfunc::min {*}[lmap r $guard {lindex $r 0}]]
     set gx2 [tcl::mathfunc::max {*}[lmap r $guard {lindex $r 2}]]
     set gy [expr {$reach - $toward * 23}]
-    tie $band_name $side [expr {$gx1 + 40}] $gy
-    tie $band_name $side [expr {$gx2 - 40}] $gy
+    set far_count [llength $far_drops]
     if {$side eq "above"} {
         dict set bands $band_name reach_above [expr {max([dict get $bands $band_name reach_above], $reach)}]
     } else {
@@ -283,6 +322,7 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
             set end [expr {$pad eq $channel_pad ? ($side eq "above" ? $y1 + 26 : $y2 - 26) : ($side eq "above" ? $y2 - 26 : $y1 + 26)}]
             if {$net eq $rail} {tie $band_name $side $cx $end} else {drop $band_name $net $cx $end}
         }
+        guard_ties $band_name $side $gx1 $gx2 $gy {}
         return
     }
 
@@ -298,7 +338,13 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
         set net [expr {$index % 2 == 0 ? $even : $odd}]
         set near_end [expr {$side eq "above" ? $y1 + 20 : $y2 - 20}]
         set far_end [expr {$side eq "above" ? $y2 - 20 : $y1 + 20}]
-        if {$net eq $rail} {tie $band_name $side $cx $far_end} else {drop $band_name $net $cx $near_end}
+        if {$net eq $rail} {
+            tie $band_name $side $cx $far_end
+        } elseif {[is_far $band_name $side $net]} {
+            far_drop $band_name $side $net $cx $far_end
+        } else {
+            drop $band_name $net $cx $near_end
+        }
         incr index
     }
 
@@ -322,14 +368,36 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
         }
         rect metal1 $left [expr {$py - 23}] [expr {$gate_x + 23}] [expr {$py + 23}]
     }
-    if {$far_y ne ""} {
+    if {$far_y ne "" && $near_y ne ""} {
         rect metal1 [expr {$gate_x - 23}] [expr {min($near_y, $far_y) - 23}] \
             [expr {$gate_x + 23}] [expr {max($near_y, $far_y) + 23}]
     }
     if {$gate eq $rail} {
         error "$name: a gate on its own row's rail needs a track"
     }
-    drop $band_name $gate $gate_x $near_y h
+    if {$gate_far} {
+        far_drop $band_name $side $gate $gate_x $far_y h
+    } else {
+        drop $band_name $gate $gate_x $near_y h
+    }
+    guard_ties $band_name $side $gx1 $gx2 $gy [lrange $far_drops $far_count end]
+}
+
+# Guard ring to the rail at its two ends, moved inward clear of the device's far drops
+proc guard_ties {band_name side gx1 gx2 gy device_far_drops} {
+    set xs [lmap d $device_far_drops {lindex $d 3}]
+    foreach {start step} [list [expr {$gx1 + 40}] 20 [expr {$gx2 - 40}] -20] {
+        for {set x $start} {$x >= $gx1 + 40 && $x <= $gx2 - 40} {incr x $step} {
+            set clear 1
+            foreach fx $xs {
+                if {abs($fx - $x) < 100} {set clear 0}
+            }
+            if {$clear} {
+                tie $band_name $side $x $gy
+                break
+            }
+        }
+    }
 }
 
 proc align {band_name} {
@@ -348,16 +416,19 @@ proc rail_box {band_name side} {
     } else {
         set x2 [expr {max([dict get $bands $band_name x_above], [dict get $bands $band_name x_below]) + 300}]
     }
+    global track_pitch
+    set count [far_count $band_name $side]
+    set clearance [expr {$count > 0 ? 170 + ($count - 1) * $track_pitch + 40 + $rail_gap : $rail_gap}]
     if {$side eq "above"} {
-        set y1 [expr {[dict get $bands $band_name reach_above] + $rail_gap}]
+        set y1 [expr {[dict get $bands $band_name reach_above] + $clearance}]
         return [list $x1 $y1 $x2 [expr {$y1 + $rail_width}]]
     }
-    set y2 [expr {[dict get $bands $band_name reach_below] - $rail_gap}]
+    set y2 [expr {[dict get $bands $band_name reach_below] - $clearance}]
     return [list $x1 [expr {$y2 - $rail_width}] $x2 $y2]
 }
 
 proc finish_band {band_name} {
-    global bands track_points track_of track_width via_size rails wells
+    global bands track_points track_of track_width via_size rails wells far_drops far_points drops
     foreach side {above below} {
         # one well under the whole PMOS row
         if {[dict exists $wells $band_name,$side]} {
@@ -377,6 +448,8 @@ proc finish_band {band_name} {
             if {$tie_band ne $band_name || $tie_side ne $side} continue
             rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $rail_y
             lappend row [list $x $y]
+            lappend drops [list [rail_net $band_name $side] [expr {$x - $half}] [expr {min($y, $rail_y) - 32}] \
+                [expr {$x + $half}] [expr {max($y, $rail_y) + 32}]]
         }
 
         # ties closer than the metal2 spacing become one block
@@ -390,6 +463,25 @@ proc finish_band {band_name} {
             }
         }
     }
+    # far drops and their tracks
+    foreach far $far_drops {
+        lassign $far far_band side net x y
+        if {$far_band ne $band_name} continue
+        set ty [far_y $band_name $side $net]
+        rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] $ty
+        via2 $x $ty
+        lappend drops [list $net [expr {$x - 26}] [expr {min($y, $ty) - 32}] [expr {$x + 26}] [expr {max($y, $ty) + 40}]]
+        dict lappend far_points $band_name,$side,$net $x
+    }
+    foreach key [dict keys $far_points $band_name,*] {
+        lassign [split $key ,] far_band side net
+        set xs [dict get $far_points $key]
+        set ty [far_y $band_name $side $net]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $track_width / 2}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + $track_width / 2, $left + 160)}]
+        rect metal3 $left [expr {$ty - $track_width / 2}] $right [expr {$ty + $track_width / 2}]
+    }
+
     foreach key [dict keys $track_points $band_name,*] {
         set net [lindex [split $key ,] 1]
         set xs [dict get $track_points $key]
@@ -425,6 +517,20 @@ proc link {net band_a band_b x} {
         square via3 $x $y 64
     }
     dict lappend track_points $band_a,$net $x
+    dict lappend track_points $band_b,$net $x
+}
+
+# The same from a far track
+proc link_far {net band_a side_a band_b x} {
+    global track_of far_points track_points track_width
+    set ya [far_y $band_a $side_a $net]
+    set yb [track_y $band_b [dict get $track_of $band_b $net]]
+    set half [expr {$track_width / 2}]
+    rect metal4 [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
+    foreach y [list $ya $yb] {
+        square via3 $x $y 64
+    }
+    dict lappend far_points $band_a,$side_a,$net $x
     dict lappend track_points $band_b,$net $x
 }
 
@@ -487,8 +593,12 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 
 proc draw_line {} {
     global nfet nlvt pfet plvt
-    band line 0 15 VDD VSS
-    tracks line {NS1 NS2 NS3 NS4 NS5} {NL NR} VN {S1 S3 S5} {S2 S4} MUXB SELB SELD SEL REFB LINE MUX VP {PL PR} {PS1 PS2 PS3 PS4 PS5}
+    band line 0 7 VDD VSS
+    tracks line {S1 S3 S5 SEL} {S2 S4 SELB} SELD REFB MUX MUXB LINE
+
+    # bias and the stack nodes between row and rail, so the channel holds only what switches
+    far_tracks line above {PS1 PS2 PS3 PS4 PS5 PL PR} VP
+    far_tracks line below {NS1 NS2 NS3 NS4 NS5 NL NR} VN
 
     # select inverters, then the LINE and REFB tristates with their data devices at the rails
     device mux_sel_p_1 $pfet mux_sel_p line above {SEL VDD SELB}
@@ -610,12 +720,12 @@ if {$part eq "ac_ring"} {
         [dict get $bands branch x_above], [dict get $bands branch x_below]) + 300}]
 
     # VP and VN down the left side, VDD tied across on the right, the two VSS rails merged
-    link VP line branch -640
-    link VN line branch -500
+    link_far VP line above branch -640
+    link_far VN line below branch -500
     rail_drop branch below VDD [expr {$rail_right - 150}]
-    check_drops
     finish_band line
     finish_band branch
+    check_drops
     lassign [rail_box branch above] x1 y1 x2 branch_vss_top
     rect metal2 -400 $branch_vss_top $rail_right $line_vss_bottom
     lassign [rail_box line above] x1 top_vdd_low x2 top_vdd_high
@@ -641,10 +751,15 @@ if {$part eq "line"} {
     set top_cell ac_ring_line
     load $top_cell -force
     draw_line
-    check_drops
     finish_band line
-    foreach net {SEL REFB LINE MUX VP VN MUXB S1 S2 S3 S4 S5} {
+    check_drops
+    foreach net {SEL REFB LINE MUX MUXB S1 S2 S3 S4 S5} {
         track_label line $net [lindex [lsort -integer [dict get $track_points line,$net]] 0]
+    }
+    foreach {net side} {VP above VN below} {
+        set x [lindex [lsort -integer [dict get $far_points line,$side,$net]] 0]
+        set y [far_y line $side $net]
+        port_label $net metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
     }
     rail_label line above VDD
     rail_label line below VSS

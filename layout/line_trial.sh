@@ -45,7 +45,8 @@ for line in cells[start:end].splitlines():
         continue
     kept.append(line)
 if mode == "extracted":
-    kept.append("xline SEL REFB LINE MUX VP VN MUXB S1 S2 S3 S4 S5 VDD VSS ac_ring_line")
+    header = re.search(r"(?m)^\.subckt ac_ring_line (.*)$", pathlib.Path(extracted).read_text())
+    kept.append("xline " + header[1] + " ac_ring_line")
 cells = cells[:start] + "\n".join(kept) + "\n" + cells[end:]
 if mode == "bare":
     cells = re.sub(r"(?m)^CWVA .*$", "", cells)
