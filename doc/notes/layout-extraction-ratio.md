@@ -49,6 +49,6 @@ Resizing trials on the drawing now, all on copies under build/resize/ with the s
 Doubling the stages alone gains 17 %, because the wider stages load the mux (its delay grows from 137 to 157 ps), and the fixed delay of mux and regenerator does not scale. With stage sources and switches at 2.5 times today's width and the mux tristates and regenerator at twice, band 7 reaches 839 MHz at ss and band 0 stays at 453 MHz at ff, so both limits hold, with 14 MHz and 47 MHz to spare. Each further step gains less, and the margin at ss is thin, so we would take a tighter drawing as well:
 
 - The five stages drawn with source and switch in one diffusion stack (no stack node to route), stages abutting with shared taps instead of each device's own guard ring, and each stage output on a short metal2 strap to the next stage's gates rather than through a channel. The target is 2 fF or less of wire on each stage output and on MUXB, which the estimated schematic already assumes. The ring should be folded so that the regenerator sits next to the mux and LINE stays short.
-- The resize of the last trial. The band ladder keeps its ratios, because the legs set the branch current and the stage sources mirror it, and V_preset can stay where it is. The VP and VN mirror gates then carry 2.5 times the source area, so the branch bench's settling time (1.59 ns at ss already, against 1.5) must be rerun, and the VP and VN diodes may need to grow with the stages. The mux tristates load REFBD as well, so the divider bench's FB against FBREF skew must be rerun too. Power grows less than the current, from 2.38 to 3.11 mW at ss in band 7.
+- The resize of the last trial. The band ladder keeps its ratios, because the legs set the branch current and the stage sources mirror it, and V_preset can stay where it is. The VP and VN mirror gates then carry 2.5 times the source area, so the branch bench's settling time (1.59 ns at ss in the whole run of commit 4c5e213, against 1.5) must be rerun, and the VP and VN diodes may need to grow with the stages. The mux tristates load REFBD as well, so the divider bench's FB against FBREF skew must be rerun too. Power grows less than the current, from 2.38 to 3.11 mW at ss in band 7.
 
 None of these resizes is in the schematics. They belong to the loop's next sizing, once the loop closes at all three corners on today's ring. The sizes are the table at the top of layout/ac_ring.tcl, so the drawing follows by editing that table.
