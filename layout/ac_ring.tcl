@@ -168,6 +168,7 @@ proc tracks {band_name args} {
 set far_of [dict create]
 set far_drops {}
 set far_points [dict create]
+set via2_at [dict create]
 proc far_tracks {band_name side args} {
     global far_of
     set index 0
@@ -219,7 +220,21 @@ proc drop {band_name net x y {along v}} {
     set half [expr {$via_size / 2}]
     via1 $x $y $along
     rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
-    via2 $x $ty
+
+    # a drop beside another of its net shares that one's via2, too close for a second
+    global via2_at
+    set shared ""
+    if {[dict exists $via2_at $band_name,$net,$ty]} {
+        foreach other [dict get $via2_at $band_name,$net,$ty] {
+            if {abs($other - $x) < 120} {set shared $other}
+        }
+    }
+    if {$shared eq ""} {
+        via2 $x $ty
+        dict lappend via2_at $band_name,$net,$ty $x
+    } else {
+        rect metal2 [expr {min($x, $shared) - 30}] [expr {$ty - 40}] [expr {max($x, $shared) + 30}] [expr {$ty + 40}]
+    }
     lappend drops [list $net [expr {$x - $half}] [expr {min($y, $ty) - $half}] \
         [expr {$x + $half}] [expr {max($y, $ty) + $half}] $x $y]
     dict lappend track_points $band_name,$net $x
@@ -233,7 +248,7 @@ proc tie {band_name side x y} {
 }
 
 # One kit device on a row: model, size name, row side, and the nets of its gate and of its
-# even and odd source/drain strips. Dummies and the resistors use the same drops and ties.
+# even and odd source/drain strips. A dummy has every net on its row's rail.
 set wells [dict create]
 proc device {name model size_name band_name side nets {width_scale 1.0}} {
     global sizes bands device_gap wells far_drops
@@ -249,7 +264,8 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
         set params [dict merge [sky130::${model}_defaults] \
             [list w $finger l [dict get $size L] nf $nf]]
     }
-    set gate_far [expr {!$is_res && [is_far $band_name $side [lindex $nets 0]]}]
+    set rail [rail_net $band_name $side]
+    set gate_far [expr {!$is_res && ([is_far $band_name $side [lindex $nets 0]] || [lindex $nets 0] eq $rail)}]
     if {($side eq "above") != $gate_far} {
         dict set params topc 0
         dict set params botc 1
@@ -373,9 +389,8 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
             [expr {$gate_x + 23}] [expr {max($near_y, $far_y) + 23}]
     }
     if {$gate eq $rail} {
-        error "$name: a gate on its own row's rail needs a track"
-    }
-    if {$gate_far} {
+        tie $band_name $side $gate_x $far_y
+    } elseif {$gate_far} {
         far_drop $band_name $side $gate $gate_x $far_y h
     } else {
         drop $band_name $gate $gate_x $near_y h
@@ -457,7 +472,7 @@ proc finish_band {band_name} {
         for {set i 1} {$i < [llength $row]} {incr i} {
             lassign [lindex $row [expr {$i - 1}]] xa ya
             lassign [lindex $row $i] xb yb
-            if {$xb - $xa < 2 * $half + 28 && $xb > $xa} {
+            if {$xb - $xa < 2 * $half + 60 && $xb > $xa} {
                 set from [expr {$side eq "above" ? max($ya, $yb) - 32 : min($ya, $yb) + 32}]
                 rect metal2 $xa $from $xb $rail_y
             }
@@ -600,6 +615,11 @@ proc draw_line {} {
     far_tracks line above {PS1 PS2 PS3 PS4 PS5 PL PR} VP
     far_tracks line below {NS1 NS2 NS3 NS4 NS5 NL NR} VN
 
+    # dummies at the row ends, so the mux and regenerator see the same neighbours as the stages
+    device dummy_line_p_left $pfet stage_switch_p line above {VDD VDD VDD}
+    device dummy_line_n_left $nlvt stage_switch_n line below {VSS VSS VSS}
+    align line
+
     # select inverters, then the LINE and REFB tristates with their data devices at the rails
     device mux_sel_p_1 $pfet mux_sel_p line above {SEL VDD SELB}
     device mux_sel_n_1 $nlvt mux_sel_n line below {SEL VSS SELB}
@@ -633,6 +653,9 @@ proc draw_line {} {
     align line
     device regen_p $pfet regen_p line above {S5 VDD LINE}
     device regen_n $nlvt regen_n line below {S5 VSS LINE}
+    align line
+    device dummy_line_p_right $pfet stage_switch_p line above {VDD VDD VDD}
+    device dummy_line_n_right $nlvt stage_switch_n line below {VSS VSS VSS}
 }
 
 # VCTRL branch with its band legs and their decode, NMOS above the channel and PMOS below
@@ -654,6 +677,7 @@ proc draw_branch {y_channel} {
 
     # Band legs in halves mirrored about the diode, so that every leg shares its centroid
     set order {7 6 5 4 3 2 1 0}
+    device dummy_leg_left $plvt leg7 branch below {VDD VDD VDD} 0.5
     foreach half {a b} {
         if {$half eq "b"} {set order [lreverse $order]}
         if {$half eq "b"} {
@@ -667,6 +691,7 @@ proc draw_branch {y_channel} {
             device branch_diode_a $plvt branch_diode branch below {VA VDD VA} 0.5
         }
     }
+    device dummy_leg_right $plvt leg7 branch below {VDD VDD VDD} 0.5
     device branch_vp_diode $plvt branch_vp_diode branch below {VP VDD VP}
 
     # leg switches: pass device, pull-up and the bit inverter of each segment
