@@ -55,6 +55,6 @@ layout: netlists
 	rm -rf build/layout
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ac_ring.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/ac_ring.gds || { grep -i error build/layout/magic.log; exit 1; }
+	@test -s build/layout/ac_ring.gds || { grep 'Error parsing' build/layout/magic.log; exit 1; }
 	sed '/^cw_/d' spice/ac_ring.spice > build/layout/ac_ring.spice
 	for leaf in stage mux regen branch decode; do sed '/^CW/d' build/xschem/ac_ring_$$leaf.spice > build/layout/ac_ring_$$leaf.spice; done

@@ -17,7 +17,7 @@ set sizes {
     branch_vctrl     {W 17    L 1    nf 10}
     branch_diode     {W 21.25 L 1    nf 5}
     branch_degen     {W 0.69  L 9.03}
-    branch_fixed     {W 0.69  L 50.3}
+    branch_fixed     {W 0.69  L 50.3  nx 5 fold 0.36}
     branch_vn_diode  {W 5.1   L 0.3  nf 3}
     branch_vn_mirror {W 10.2  L 0.3  nf 6}
     branch_vp_diode  {W 25.5  L 0.5  nf 10}
@@ -247,6 +247,16 @@ proc tie {band_name side x y} {
     lappend rails [list $band_name $side $x $y]
 }
 
+# A long resistor is folded by the kit's cell into nx segments in series. Magic extracts the
+# folded body longer than the segments add up to (fold, in um, measured by LVS), so the
+# segments are shortened by that much.
+proc resistor_segment {size_name} {
+    global sizes
+    set size [dict get $sizes $size_name]
+    if {![dict exists $size nx]} {return [dict get $size L]}
+    return [expr {round(([dict get $size L] - [dict get $size fold]) / [dict get $size nx] * 200) / 200.0}]
+}
+
 # One kit device on a row: model, size name, row side, and the nets of its gate and of its
 # even and odd source/drain strips. A dummy has every net on its row's rail.
 set wells [dict create]
@@ -257,7 +267,11 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
     set is_res [string match *res_high_po* $model]
 
     if {$is_res} {
-        set params [dict merge [sky130::${model}_defaults] [list l [dict get $size L]]]
+        set params [dict merge [sky130::${model}_defaults] [list l [resistor_segment $size_name]]]
+        if {[dict exists $size nx]} {
+            dict set params nx [dict get $size nx]
+            dict set params snake 1
+        }
     } else {
         set nf [dict get $size nf]
         set finger [expr {round([dict get $size W] * $width_scale / $nf * 200) / 200.0}]
@@ -334,6 +348,13 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
         if {$side eq "above"} {set channel_pad $low; set rail_pad $high} else {set channel_pad $high; set rail_pad $low}
         foreach {pad net} [list $channel_pad $near $rail_pad $far] {
             lassign $pad x1 y1 x2 y2
+
+            # the folded cell leaves its end contacts bare, so they get the straight cell's stack
+            if {[dict exists $size nx]} {
+                rect locali $x1 $y1 $x2 $y2
+                rect viali [expr {$x1 + 16}] [expr {$y1 + 17}] [expr {$x2 - 16}] [expr {$y2 - 17}]
+                rect metal1 [expr {$x1 + 10}] [expr {$y1 + 5}] [expr {$x2 - 10}] [expr {$y2 - 5}]
+            }
             set cx [expr {($x1 + $x2) / 2}]
             set end [expr {$pad eq $channel_pad ? ($side eq "above" ? $y1 + 26 : $y2 - 26) : ($side eq "above" ? $y2 - 26 : $y1 + 26)}]
             if {$net eq $rail} {tie $band_name $side $cx $end} else {drop $band_name $net $cx $end}
@@ -671,6 +692,7 @@ proc draw_branch {y_channel} {
     device branch_fixed_2 sky130_fd_pr__res_high_po_0p69 branch_fixed branch above {VA VSS}
     device branch_degen_1 sky130_fd_pr__res_high_po_0p69 branch_degen branch above {SC VSS}
     device branch_degen_2 sky130_fd_pr__res_high_po_0p69 branch_degen branch above {SC VSS}
+    skip branch above 300
     device branch_vctrl $nfet branch_vctrl branch above {VCTRL SC VA}
     device branch_vn_diode $nfet branch_vn_diode branch above {VN VN VSS}
     device branch_vn_mirror $nfet branch_vn_mirror branch above {VN VSS VP}
@@ -736,8 +758,8 @@ if {$part eq "ac_ring"} {
     load $top_cell -force
     draw_line
     lassign [rail_box line below] x1 line_vss_bottom x2 y2
-    set fixed_height [expr {round(([dict get [dict get $sizes branch_fixed] L] + 5.6) * $um)}]
-    draw_branch [expr {$line_vss_bottom - 3 * $rail_gap - $rail_width - $fixed_height - 30 * $track_pitch}]
+    set resistor_height [expr {round((max([resistor_segment branch_fixed], [resistor_segment branch_degen]) + 7) * $um)}]
+    draw_branch [expr {$line_vss_bottom - 3 * $rail_gap - $rail_width - $resistor_height - 30 * $track_pitch}]
     if {[dict get $bands branch reach_above] > $line_vss_bottom - $rail_gap - $rail_width - $rail_gap} {
         error "the branch rows reach into the delay line's rail"
     }
