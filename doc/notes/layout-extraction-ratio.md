@@ -27,7 +27,7 @@ Band 0 at V_preset, ff_m40c_1v89 (V_preset 0.974 V).
 | First drawing | 315.1 | 0.650 |
 | Drawing now | 353.6 | 0.729 |
 
-So the drawn line runs at 0.68 of the schematic with estimated loads in the top band at the slow corner, and 0.73 in the bottom band at the fast corner. Band 7 reaches 657 MHz where the search needs 825, and band 0 is well inside its limit.
+The dummies that now stand at the ends of the line's rows (commit 9e423b6) take band 7 at ss to 656.5 MHz. So the drawn line runs at 0.68 of the schematic with estimated loads in the top band at the slow corner, and 0.73 in the bottom band at the fast corner. Band 7 reaches 657 MHz where the search needs 825, and band 0 is well inside its limit.
 
 ## Where the time goes
 
