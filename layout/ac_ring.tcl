@@ -2,7 +2,7 @@
 
 # Sizes in um, as in the ring's leaves (W is the whole width, split over nf fingers)
 set sizes {
-    stage_source_p   {W 13    L 0.5  nf 5}
+    stage_source_p   {W 13    L 0.5  nf 3}
     stage_switch_p   {W 6     L 0.15 nf 2}
     stage_switch_n   {W 3     L 0.15 nf 2}
     stage_source_n   {W 5.2   L 0.3  nf 2}
@@ -46,8 +46,8 @@ set sizes {
 set um 200
 set via_size 52
 set via2_size 56
-set track_width 80
-set track_pitch 140
+set track_width 68
+set track_pitch 128
 set device_gap 100
 set rail_width 200
 set rail_gap 100
@@ -551,6 +551,7 @@ proc link {net band_a band_b x} {
     rect metal4 [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
     foreach y [list $ya $yb] {
         square via3 $x $y 64
+        rect metal3 [expr {$x - 50}] [expr {$y - $half}] [expr {$x + 50}] [expr {$y + $half}]
     }
     dict lappend track_points $band_a,$net $x
     dict lappend track_points $band_b,$net $x
@@ -565,6 +566,7 @@ proc link_far {net band_a side_a band_b x} {
     rect metal4 [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
     foreach y [list $ya $yb] {
         square via3 $x $y 64
+        rect metal3 [expr {$x - 50}] [expr {$y - $half}] [expr {$x + 50}] [expr {$y + $half}]
     }
     dict lappend far_points $band_a,$side_a,$net $x
     dict lappend track_points $band_b,$net $x
