@@ -4,7 +4,7 @@ The band search counts at V_preset, so the drawn line must keep band 7 at V_pres
 
 ## How the figures were made
 
-`layout/line_trial.sh CORNER MODE` copies the line bench's own deck and netlist from `signoff sim signoff/annularclock.toml line --corner CORNER` into build/layout_trial/ and runs ngspice there with signoff's .spiceinit. Mode `estimated` is the schematic as signoff simulates it, `bare` drops every wire load of the ring, and `extracted` draws the line part in Magic, extracts it with layout/extract_line.tcl and puts it in place of the mux, stages and regenerator. A resized drawing is a copy of layout/ac_ring.tcl under build/resize/ with the sizes table scaled, run with `RING_SCRIPT=build/resize/NAME.tcl TAG=NAME layout/line_trial.sh CORNER extracted`. The first drawing is that of commit dff6852 and the drawing now that of commit 3ec2130, both over the schematics of commit f6eff31. The row with the wiring capacitance removed is the first drawing's extracted netlist with every capacitor of its top cell deleted by hand, which leaves the devices and the capacitance inside the kit's cells. Each run took 27 to 69 CPU seconds, on a machine shared with other work.
+`layout/line_trial.sh CORNER MODE` copies the line bench's own deck and netlist from `signoff sim signoff/annularclock.toml line --corner CORNER` into build/layout_trial/ and runs ngspice there with signoff's .spiceinit. Mode `estimated` is the schematic as signoff simulates it, `bare` drops every wire load of the ring, and `extracted` draws the line part in Magic, extracts it with layout/extract_line.tcl and puts it in place of the mux, stages and regenerator. A resized drawing is a copy of layout/ac_ring.tcl under build/resize/ with the sizes table scaled, run with `RING_SCRIPT=build/resize/NAME.tcl TAG=NAME layout/line_trial.sh CORNER extracted`. The first drawing is that of commit dff6852, the one with bias and stack nodes beside the rails that of commit 3ec2130, and the drawing now that of commit 0887e13, all over the schematics of commit f6eff31. The row with the wiring capacitance removed is the first drawing's extracted netlist with every capacitor of its top cell deleted by hand, which leaves the devices and the capacitance inside the kit's cells. Each run took 27 to 71 CPU seconds, on a machine shared with other work.
 
 ## Results
 
@@ -16,7 +16,8 @@ Band 7 at V_preset, ss_125c_1v71 (V_preset 1.058 V from the bias block). The hal
 | Schematic, no wire loads | 1060.6 | 1.090 | 1 | 326.8 | 60.5 | 84.9 |
 | First drawing, every net in the channel | 609.8 | 0.627 | 0.575 | 597.0 | 85.8 | 137.2 |
 | First drawing, its wiring capacitance removed | 884.8 | 0.909 | 0.834 | 392.1 | 69.2 | 104.0 |
-| Drawing now, bias and stack nodes beside the rails | 657.3 | 0.676 | 0.620 | 539.5 | 83.4 | 137.5 |
+| Bias and stack nodes beside the rails | 657.3 | 0.676 | 0.620 | 539.5 | 83.4 | 137.5 |
+| Drawing now, with dummies, three-finger PMOS sources and narrower tracks | 673.3 | 0.692 | 0.635 | 524.1 | 82.3 | 135.8 |
 
 Band 0 at V_preset, ff_m40c_1v89 (V_preset 0.974 V).
 
@@ -25,9 +26,10 @@ Band 0 at V_preset, ff_m40c_1v89 (V_preset 0.974 V).
 | Schematic, estimated wire loads | 485.1 | 1 |
 | Schematic, no wire loads | 533.5 | 1.100 |
 | First drawing | 315.1 | 0.650 |
-| Drawing now | 353.6 | 0.729 |
+| Bias and stack nodes beside the rails | 353.6 | 0.729 |
+| Drawing now | 353.3 | 0.728 |
 
-The dummies that now stand at the ends of the line's rows (commit 9e423b6) take band 7 at ss to 656.5 MHz. So the drawn line runs at 0.68 of the schematic with estimated loads in the top band at the slow corner, and 0.73 in the bottom band at the fast corner. Band 7 reaches 657 MHz where the search needs 825, and band 0 is well inside its limit.
+The dummies at the ends of the line's rows cost 0.8 MHz, and the PMOS sources in three fingers instead of five, with metal3 tracks at their minimum pitch, gained 17 MHz. So the drawn line runs at 0.69 of the schematic with estimated loads in the top band at the slow corner, and 0.73 in the bottom band at the fast corner. Band 7 reaches 673 MHz where the search needs 825, and band 0 is well inside its limit.
 
 ## Where the time goes
 
@@ -37,11 +39,11 @@ The per-device guard rings keep the devices 0.5 µm apart. Abutting them merges 
 
 ## What the line needs
 
-Resizing trials on the drawing now, all on copies under build/resize/ with the sizes table scaled. Power is the ring and branch in band 7 at V_preset at ss, as the line bench prints it (p_b7_preset_mw).
+Resizing trials on the drawing of commit 3ec2130, all on copies under build/resize/ with the sizes table scaled. Power is the ring and branch in band 7 at V_preset at ss, as the line bench prints it (p_b7_preset_mw).
 
 | Trial | Band 7 at V_preset, ss (MHz) | Band 0 at V_preset, ff (MHz) | Stages, mux at ss (ps) | Power at ss (mW) |
 |---|---|---|---|---|
-| Drawing now | 657.3 | 353.6 | 539.5, 137.5 | 2.38 |
+| Commit 3ec2130 as drawn | 657.3 | 353.6 | 539.5, 137.5 | 2.38 |
 | Stage devices ×2 | 766.8 | 444.7 | 426.6, 156.6 | 2.71 |
 | Stage devices ×2, mux tristates and regenerator ×1.5 | 798.0 | 436.9 | 434.3, 129.2 | 2.84 |
 | Stage devices ×2.5, mux tristates and regenerator ×2 | 839.1 | 453.1 | 417.2, 120.8 | 3.11 |
