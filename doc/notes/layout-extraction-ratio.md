@@ -39,7 +39,7 @@ The per-device guard rings keep the devices 0.5 µm apart. Abutting them merges 
 
 ## What the line needs
 
-Resizing trials on the drawing of commit 3ec2130, all on copies under build/resize/ with the sizes table scaled. Power is the ring and branch in band 7 at V_preset at ss, as the line bench prints it (p_b7_preset_mw).
+Resizing trials on the drawing of commit 3ec2130 and, in the last row, on the drawing now, all on copies under build/resize/ with the sizes table scaled. Power is the ring and branch in band 7 at V_preset at ss, as the line bench prints it (p_b7_preset_mw).
 
 | Trial | Band 7 at V_preset, ss (MHz) | Band 0 at V_preset, ff (MHz) | Stages, mux at ss (ps) | Power at ss (mW) |
 |---|---|---|---|---|
@@ -47,8 +47,9 @@ Resizing trials on the drawing of commit 3ec2130, all on copies under build/resi
 | Stage devices ×2 | 766.8 | 444.7 | 426.6, 156.6 | 2.71 |
 | Stage devices ×2, mux tristates and regenerator ×1.5 | 798.0 | 436.9 | 434.3, 129.2 | 2.84 |
 | Stage devices ×2.5, mux tristates and regenerator ×2 | 839.1 | 453.1 | 417.2, 120.8 | 3.11 |
+| Drawing now (commit 0887e13), stage devices ×2.5, mux tristates and regenerator ×2 | 848.7 | 456.4 | 411.7, 120.1 | 3.11 |
 
-Doubling the stages alone gains 17 %, because the wider stages load the mux (its delay grows from 137 to 157 ps), and the fixed delay of mux and regenerator does not scale. With stage sources and switches at 2.5 times today's width and the mux tristates and regenerator at twice, band 7 reaches 839 MHz at ss and band 0 stays at 453 MHz at ff, so both limits hold, with 14 MHz and 47 MHz to spare. Each further step gains less, and the margin at ss is thin, so we would take a tighter drawing as well:
+Doubling the stages alone gains 17 %, because the wider stages load the mux (its delay grows from 137 to 157 ps), and the fixed delay of mux and regenerator does not scale. With stage sources and switches at 2.5 times today's width and the mux tristates and regenerator at twice, band 7 reaches 839 MHz at ss and band 0 stays at 453 MHz at ff, so both limits hold, with 14 MHz and 47 MHz to spare. The same resize of the drawing now gives 848.7 and 456.4 MHz. Each further step gains less, and the margin at ss is thin, so we would take a tighter drawing as well:
 
 - The five stages drawn with source and switch in one diffusion stack (no stack node to route), stages abutting with shared taps instead of each device's own guard ring, and each stage output on a short metal2 strap to the next stage's gates rather than through a channel. The target is 2 fF or less of wire on each stage output and on MUXB, which the estimated schematic already assumes. The ring should be folded so that the regenerator sits next to the mux and LINE stays short.
 - The resize of the last trial. The band ladder keeps its ratios, because the legs set the branch current and the stage sources mirror it, and V_preset can stay where it is. The VP and VN mirror gates then carry 2.5 times the source area, so the branch bench's settling time (1.59 ns at ss in the whole run of commit 4c5e213, against 1.5) must be rerun, and the VP and VN diodes may need to grow with the stages. The mux tristates load REFBD as well, so the divider bench's FB against FBREF skew must be rerun too. Power grows less than the current, from 2.38 to 3.11 mW at ss in band 7.
