@@ -488,7 +488,7 @@ proc finish_band {band_name} {
                 [expr {$x + $half}] [expr {max($y, $rail_y) + 32}]]
         }
 
-        # ties closer than the metal2 spacing become one block
+        # ties closer than the wide-metal spacing become one block
         set row [lsort -integer -index 0 $row]
         for {set i 1} {$i < [llength $row]} {incr i} {
             lassign [lindex $row [expr {$i - 1}]] xa ya
@@ -618,6 +618,7 @@ proc check_drops {} {
     }
 }
 
+# Offset of one row against the other, where their drops would meet
 proc skip {band_name side amount} {
     global bands
     dict set bands $band_name x_$side [expr {[dict get $bands $band_name x_$side] + $amount}]
