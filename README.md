@@ -20,7 +20,7 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-23, through .ci/run on a clean clone of commit f6eff31 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. No layout is drawn or extracted yet. Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
+The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-23, through .ci/run on a clean clone of commit f6eff31 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. The drawn delay line is not yet in these benches (see Layout below). Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Source |
 |---|---|---|---|---|---|
@@ -78,6 +78,12 @@ The lock transient at the typical corner below, and the tuning curves in doc/plo
 
 ![Lock at the typical corner](doc/plots/lock.png)
 
+## Layout
+
+The delay line (ac_ring) is drawn by layout/ac_ring.tcl in batch Magic from the kit's own device cells, with the wires drawn by hand, and `make layout` builds it into build/layout/. Its analog configuration, signoff/ac_ring.toml, runs DRC, LVS and extraction and the ring bench on the extracted line. On commit 732bda5 DRC and LVS pass, and the top of band 7 at VCTRL = 1.25 V reads 964.7, 738.6 and 1261.4 MHz at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 against 800 (`signoff run signoff/ac_ring.toml`), so the slow corner misses. The drawn line runs at 0.69 of the schematic with estimated wire loads, and it needs a resize before ac_ring gets its layout key in the loop's configuration, which still simulates the schematic (doc/notes/layout-extraction-ratio.md).
+
+![ac_ring layout](doc/plots/ac_ring_layout.png)
+
 What has not been run or built is listed in signoff/pending, which CI prints on every run. The design review and the cases it covers are in doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
 
 ## Blocks
@@ -97,7 +103,7 @@ The top level with its wire loads is spice/annularclock.spice. Benches are bench
 
 ## Tools
 
-The project needs the machine's `signoff` command, which is its sign-off. Only a `SIGNOFF PASS` verdict is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem and the sky130A PDK under `$PDK_ROOT`.
+The project needs the machine's `signoff` command, which is its sign-off. Only a `SIGNOFF PASS` verdict is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`.
 
 ## Commands
 
