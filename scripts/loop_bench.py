@@ -32,9 +32,9 @@ PRE_STOP = 28e-9
 REGISTER_LAG = 0.3e-9
 
 # reference cycles from the first injection
-TRIM_CYCLE = 28
+TRIM_CYCLE = 24
 UNTRIMMED_CYCLES = 10
-STEP_CYCLE = 60
+STEP_CYCLE = 48
 LOCK_CYCLES = 16
 AFTER_STEP = 10
 
@@ -157,9 +157,10 @@ def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, 
               reference(ref_edges, vdd),
               "xrefdrv refsrc vss vss vddref vddref ref_in sky130_fd_sc_hd__buf_2",
               f".ic v(vctrl)={v_start:.4f} v(xtop.mux)=0",
-              "* KLU and device bypass take a third off the run. In a four-cycle comparison at tt_27c_1v80 they",
-              "* moved the 200 ps start error by 3 ps and the errors after it by 0.5 ps or less.",
-              ".option klu bypass=1",
+              "* The pump's charge in one comparison is a small difference of large switching charges. Device",
+              "* bypass and the default trtol left it several picoseconds wrong in each cycle, which the loop",
+              "* integrated into a wander of 5 ps rms at ff_m40c_1v89.",
+              ".option klu bypass=0 trtol=1",
               f".save {probes}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               OPTRAN,

@@ -7,7 +7,7 @@ The bench works in four steps, all at the corner's own models and supply:
 1. The model bench's block decks run on the same netlist (note on the model bench). The model's tables give the band that the search keeps at V_preset for N = 8, the lock VCTRL and S there, and ICP is the controller's reset code for that band (rtl/ac_icp_reset.svh).
 2. The pump bench's own trim search (bench/pump.sp, search only) runs at that band, code and lock voltage, and its code is kept.
 3. A short run with the reference held low after a pre-pulse finds the first armed LINE rise. The reference train is then placed so that the first armed comparison sees the ring 200 ps early.
-4. The closed loop runs for 70 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 28, and the reference steps 100 ps later at cycle 60. The model runs the same step from its own lock, and both loops' lock voltages are printed.
+4. The closed loop runs for 58 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 24, and the reference steps 100 ps later at cycle 48. The model runs the same step from its own lock, and both loops' lock voltages are printed. The start and loop decks run with KLU, without device bypass and at trtol=1 (see below).
 
 The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. inj_error_untrimmed_ps is the worst injected-cycle period error over the 10 cycles before the trim write. lock_error_ps is the largest |FB − FBREF| over the 16 cycles before the step, and inj_error_ps, spur_dbc, power_mw and vctrl_lock_v come from the same 16 cycles. The bench fails if any of these windows has an injection missing. vctrl_lock_diff_mv is the model's lock VCTRL less the transistors', held within 10 mV by the row model_lock_vctrl.
 
@@ -42,3 +42,27 @@ The trim search, about 1.5 minutes, is the pump bench's and was left as it is. W
 - The bench prints VCTRL's extremes over the whole run, held by the rows loop_vctrl_max (at most 1.25 V) and loop_vctrl_min (at least 0.55 V). At tt_27c_1v80 they read 0.860 to 0.925 V (`signoff sim` on 2026-12-22).
 - The trim search is the pump bench's deck with search_only set, so it stops at the change of sign (note on the pump bench under mismatch).
 - The step comparison and the model's ring lag are in the note on the ring's lag.
+
+## Tolerances
+
+Until commit 1bbd61b the loop ran at ngspice's default trtol with device bypass. The pump's net charge in one comparison is a small difference of large switching charges, and at those tolerances it came out several picoseconds wrong in each cycle, so the loop wandered by about 5 ps rms at ff_m40c_1v89 and the step comparison read the integration error (note on the injected-cycle error at the fast corner). In the whole run of commit f6eff31 the step comparison read 18.86, 60.17 and 54.40 % at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89.
+
+The decks now run without bypass at trtol=1, and the schedule was cut from 70 to 58 cycles to pay for it. The trim write moved from cycle 28 to 24 and the step from 60 to 48, so the locked window starts 8 cycles after the write. `signoff sim signoff/annularclock.toml loop --corner X` on the tree of commit 1bbd61b with this change, three corners at once with one other ngspice run on 8 cores (2026-12-23):
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| step_error_pct | 12.12 | 24.31 | 7.37 |
+| inj_error_ps | 8.26 | 4.05 | 10.32 |
+| inj_error_untrimmed_ps | 21.20 | 19.57 | 19.60 |
+| lock_error_ps | 7.37 | 4.46 | 11.35 |
+| spur_dbc | −46.29 | −44.02 | −43.72 |
+| vctrl_lock_diff_mv | 0.60 | −0.75 | 0.74 |
+| cpu_minutes | 22.4 | 18.2 | 24.7 |
+
+The closed-loop deck alone took 17.9 CPU minutes at tt_27c_1v80, and the model's decks, the trim search and the start run the other 4.5. So the bench is 2 to 5 minutes over its budget of 20 at tt and ff. Three ways to cut it were tried:
+
+- The trim code preset from the start and the untrimmed error taken from the pump search, with 46 cycles. At ss_125c_1v71 the loop had not settled from its 30 mV start by cycle 20 (−21.6 ps there, −6.1 ps at cycle 35), because a ≈ 0.12 there needs about 30 cycles, so the locked window needs the same 48 cycles as before. The start run at bypass with this also moved the first error from −200 ps to +69.8 ps, so both decks keep the same options.
+- The settling at default options and only the last cycles at trtol=1, switching the options at a `stop when` and `resume` in one run. A 120 ns test switched at 60 ns took 6413 time points against 6410 with the default options throughout and 12637 at trtol=1, so ngspice keeps a running transient's tolerances.
+- A maximum step of 60 ps instead of 20 ps in a 120 ns test: 206 s against 194 s of CPU time, so the step is set by the truncation error, not by the cap.
+
+The bench stands in signoff/pending as loop_cpu_time.
