@@ -48,4 +48,4 @@ The pump bench must end FB as the divider does, for example by timing SEL's fall
 
 ## A trial with the divider's own SEL latch
 
-On 2026-12-23 the pump bench's SEL source was replaced in a working copy by the divider's own latch (ac_divider_latch), set by a pulse on SETN at the arming and cleared by the bench's AOI of LINE and REFBD, with the AOI's third input clearing it at the start, as the timeout does in the divider. `signoff sim signoff/annularclock.toml pump --corner ff_m40c_1v89` on that copy of commit f6eff31 read a trim step of 2.07 ps, but a trim range of only −22.1 to +25.8 ps (offsets of −27.0 ps at code 0, −4.9 ps at code 16 and +20.8 ps at code 31), against −34.1 to +34.3 ps with the source in the whole run of commit f6eff31. So a SEL that falls as the divider's does leaves less of the trim's charge in the comparison at the fast corner, and trim_range_high and trim_range_low may be flattered there by the bench. The change was not kept, because it needs the trim units and the loop at all three corners again, and the SEL fall of the copy was not measured against the divider's (the deck saves neither SEL nor SETN). It stays in signoff/pending as pump_sel_timing.
+On 2026-12-23 the pump bench's SEL source was replaced in a working copy by the divider's own latch (ac_divider_latch), set by a pulse on SETN at the arming and cleared by the bench's AOI of LINE and REFBD, with the AOI's third input clearing it at the start, as the timeout does in the divider. `signoff sim signoff/annularclock.toml pump --corner ff_m40c_1v89` on that copy of commit f6eff31 read a trim step of 2.07 ps, but a trim range of only −22.1 to +25.8 ps (offsets of −27.0 ps at code 0, −4.9 ps at code 16 and +20.8 ps at code 31), against −34.1 to +34.3 ps with the source in the whole run of commit f6eff31. So a SEL that falls as the divider's does leaves less of the trim's charge in the comparison at the fast corner, and trim_range_high and trim_range_low may be flattered there by the bench. A rerun of that copy's deck with SEL's fall measured (ngspice by hand in a scratch folder, the same day) put it 131 to 146 ps after REFBD over the searched codes, while the divider in the loop dropped SEL about 195 ps after REFBD at ff_m40c_1v89 (the tight run above). The copy leaves SELN and the timeout gate off the latch and the divider's wire loads off SEL, CLRN and SELN, so its SEL falls about 50 ps early, and the loop's real trim range at ff lies between the two readings. The change was not kept, because the bench must first drop SEL within a few picoseconds of the divider and then needs the trim units and the loop at all three corners again. It stays in signoff/pending as pump_sel_timing.
