@@ -40,6 +40,8 @@ START_OFFSET_V = 0.030
 SLOW_START_PCT = [3, 16]
 SLOW_START_GAINS = [0.07, 0.25]
 FIT_CYCLES = 30
+# cycles after the stepped edge in which the correction may still be growing behind the ring's lag
+PEAK_CYCLES = 5
 # Every transient that times the ring runs at the loop bench's largest step. A coarser step reads a
 # ring slow (by 24 ps a period at 53 ps, tt_27c_1v80), and that moved the model's lock VCTRL.
 TRAN_STEP = "5p"
@@ -1175,16 +1177,19 @@ def from_peak(errors, before):
     errors = numpy.asarray(errors, dtype=float)
     if errors.size < before + 4 or not numpy.all(numpy.isfinite(errors)):
         raise SimulationError("the model's step response is too short or has a skipped injection")
+    # The peak is looked for over the lag's first cycles only. A loop with almost no gain has no peak,
+    # and a drift at the end of its run would otherwise leave nothing to fit.
     response = errors[before + 1:] - numpy.mean(errors[:before])
-    peak = int(numpy.argmax(numpy.abs(response)))
+    peak = int(numpy.argmax(numpy.abs(response[:PEAK_CYCLES])))
     return errors[before + peak:]
 
 
 def bandwidth_mhz(gain):
     """Closed-loop bandwidth of a loop that keeps (1 - a) of its error each reference cycle."""
-    if not 0 <= gain < 1:
-        raise ValueError(f"loop gain {gain} is outside 0 to 1")
-    return 0.0 if gain == 0 else -math.log(1 - gain) * F_REF / (2 * math.pi) / 1e6
+    if gain >= 1:
+        raise ValueError(f"loop gain {gain} is 1 or more")
+    # an error that does not shrink after the step: the loop has no bandwidth, and the row fails
+    return 0.0 if gain <= 0 else -math.log(1 - gain) * F_REF / (2 * math.pi) / 1e6
 
 
 def worst_lock_us(times):

@@ -695,3 +695,12 @@ def test_reference_stopped_low_raises_reflost(tmp_path):
 
     assert len(events["timeout"]) == 2 and len(events["reflost"]) == 1
     assert 500e3 < events["timeout"][0] < events["timeout"][1] == events["reflost"][0]
+
+
+def test_a_step_that_is_not_corrected_gives_no_bandwidth():
+    # locked, the stepped edge, then an error that creeps up instead of decaying
+    errors = [20.8e-12, 21.0e-12, 21.1e-12, 21.3e-12, -28.6e-12] + [23.3e-12 + 0.03e-12 * k for k in range(30)]
+    assert bench.bandwidth_mhz(bench.fit_loop_gain(bench.from_peak(errors, 4))) == 0.0
+    assert bench.bandwidth_mhz(0.17) == pytest.approx(2.96, abs=0.01)
+    with pytest.raises(ValueError):
+        bench.bandwidth_mhz(1.2)
