@@ -24,3 +24,7 @@ Each ngspice run is single-threaded (`set num_threads=1`). For the decks, the ta
 All times are in minutes. The faults took 380 s of wall time. Over budget are the pump bench at tt_27c_1v80 and ff_m40c_1v89 and the divider with the counter at every corner (3.02 to 3.06). signoff/pending lists both.
 
 The whole .ci/run took 85.7 CPU minutes (5100.0 s user and 42.2 s system) and 23.2 minutes of wall time, within the 170 CPU minutes that CI on a machine of 2 cores allows. The whole run of commit 4c5e213, before the model bench was cut and the pump bench went to 14 codes, took 122.9 CPU minutes.
+
+## After the loop went to trtol=1
+
+The whole run of commit b41b88a (same conditions, 2026-12-23), with the loop bench at trtol=1 without device bypass and the analog configuration of the drawn line added, took 137.5 CPU minutes (8185.8 s user and 61.5 s system), still within the 170. Its spec part took 1931 s of wall time and the faults 365 s. That run's folders were not kept, so the per-bench times above stay those of commit f6eff31. signoff sim of the loop bench alone gave 22.4, 18.2 and 24.7 CPU minutes at the three corners (note on the loop bench, tolerances).
