@@ -42,6 +42,8 @@ The figures below come from one whole run of `signoff run signoff/annularclock.t
 
 The loop locks on transistors at all three corners. The band search chose band 5 at the typical corner, band 6 at the slow one and band 4 at the fast one, all with pump code 2, and the loop locked at VCTRL of 0.877, 0.919 and 0.841 V with trim codes 24, 28 and 20 from the pump bench's search. The model locks within 1.8 mV of the transistors at every corner. Its step response still differs from theirs by more than 20 % at the slow and fast corners, and signoff/pending gives the reason.
 
+Since that run the loop bench integrates at trtol=1 without device bypass, because the pump's charge in one comparison was several picoseconds wrong at the default tolerances. `signoff sim` of the loop bench on the tree of commit 1bbd61b with that change read a step comparison of 12.12, 24.31 and 7.37 %, injected-cycle errors of 8.26, 4.05 and 10.32 ps and spurs of −46.29, −44.02 and −43.72 dBc at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, for 22.4, 18.2 and 24.7 CPU minutes against a budget of 20 (doc/notes/loop-bench.md).
+
 Rows of our own, from the architecture's budgets and the design review (the whole run):
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
