@@ -3,7 +3,7 @@ pump: injected-cycle error at the pump's balance point against the trim code
 * Lock points, told apart by the supply: band, pump code, lock voltage and N of the loop at each
 * signoff corner, then the lock point of N = 4 at the typical corner (the n4_ names), which the
 * typical corner searches as well. The loop bench rewrites band, icp, vlock and n on this line.
-.param band={vdd < 1.75 ? 6 : vdd > 1.85 ? 4 : 5} icp={vdd < 1.75 ? 2 : vdd > 1.85 ? 2 : 2} vlock={vdd < 1.75 ? 0.919 : vdd > 1.85 ? 0.840 : 0.877} n=8 n4_band=0 n4_icp=1 n4_vlock=0.957
+.param band={vdd < 1.75 ? 6 : vdd > 1.85 ? 4 : 5} icp={vdd < 1.75 ? 4 : vdd > 1.85 ? 2 : 2} vlock={vdd < 1.75 ? 0.919 : vdd > 1.85 ? 0.840 : 0.877} n=8 n4_band=0 n4_icp=1 n4_vlock=0.957
 
 * leaf cells of the ring and the divider that this testbench places on their own
 .include "$ROOT/build/xschem/ac_ring_decode.spice"

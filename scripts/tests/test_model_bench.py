@@ -184,6 +184,38 @@ def test_icp_for_a_low_and_a_high_gain():
     assert code == 6 and gain == pytest.approx(0.261, abs=1e-3)
 
 
+def slower(params, factor):
+    return {name: value * factor if name.startswith("tune_b") else value for name, value in params.items()}
+
+
+def test_band_kept_only_at_the_slow_corner():
+    typical = linear_params()
+    slow = slower(typical, 0.85)
+    # typical keeps bands 1 to 5 over N = 4 to 8; at 0.85 of its speed N = 8 needs band 6 (965 MHz at
+    # V_preset), where S = 0.5 * 965 / 800 gives a = 0.0377 for each 10 uA, so a = 0.22 is code 5
+    assert bench.slow_only_codes(typical, slow) == {6: 5}
+    assert bench.slow_only_codes(typical, typical) == {}
+
+
+def test_icp_table_takes_the_slow_band_from_the_slow_corner(tmp_path):
+    typical = linear_params()
+    bench.write_params(tmp_path / "tt.txt", typical, "test")
+    bench.write_params(tmp_path / "ss.txt", slower(typical, 0.85), "test")
+    table = tmp_path / "icp.svh"
+    bench.write_icp_table(tmp_path / "tt.txt", "run tt", table, tmp_path / "ss.txt", "run ss")
+    text = table.read_text()
+    assert "ICP_RESET_BAND6 = 3'd5;" in text
+    assert f"ICP_RESET_BAND5 = 3'd{bench.icp_for_band(typical, 5)};" in text
+    assert "run ss" in text
+
+
+def test_icp_table_with_a_garbled_slow_file_fails(tmp_path):
+    bench.write_params(tmp_path / "tt.txt", linear_params(), "test")
+    (tmp_path / "ss.txt").write_text("tune_b0_v0_mhz\n")
+    with pytest.raises(ValueError):
+        bench.write_icp_table(tmp_path / "tt.txt", "run tt", tmp_path / "icp.svh", tmp_path / "ss.txt", "run ss")
+
+
 def test_icp_for_a_gain_outside_the_band_fails():
     with pytest.raises(ValueError):
         bench.icp_for_gain(linear_params(), 1, 8, 0.07)
