@@ -15,12 +15,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from edges import crossings, injected_error_ps, lock_error_ps, worst_abs  # noqa: E402
 from model_bench import MAX_STEP, OPTRAN  # noqa: E402
 from power import mean_power_mw  # noqa: E402
+from settling import window_settling  # noqa: E402
 from spectrum import spur_dbc  # noqa: E402
 from waveforms import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 T_REF = 10e-9
-N = 8
+# N = 4 is run outside CI with LOOP_N=4; CI runs N = 8 only
+N = int(os.environ.get("LOOP_N", "8"))
 F_TARGET = N / T_REF
 TRIM_CENTRE = 16
 START_OFFSET_V = 0.030
@@ -30,13 +32,19 @@ INJ_EN_AT = 4e-9
 PRE_PULSE = (1e-9, 3e-9)
 PRE_STOP = 28e-9
 REGISTER_LAG = 0.3e-9
+HOLD_END = 0.5e-9
 
-# reference cycles from the first injection
-TRIM_CYCLE = 24
+# Reference cycles from the first injection. Each window is read once the loop has settled into
+# it: at a = 0.19 the start's 200 ps falls under 1 ps of drift in about 24 cycles, and the trim
+# write's move of up to 30 ps in about 16.
+TRIM_CYCLE = 34
 UNTRIMMED_CYCLES = 10
-STEP_CYCLE = 48
+STEP_CYCLE = 66
 LOCK_CYCLES = 16
 AFTER_STEP = 10
+# large-signal cycles of a segment left out of its settling fit
+FIT_SKIP = 3
+START_TOLERANCE = 5e-3
 
 TOP_PORTS = ("ref_in clk_out en inj_en preset band2 band1 band0 nsel2 nsel1 nsel0 "
              "icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 refb div reflost armedq wideq earlyq vctrl vdd vss")
@@ -156,7 +164,14 @@ def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, 
               "xinjdrv injsrc vss vss vddref vddref inj_en sky130_fd_sc_hd__buf_2",
               reference(ref_edges, vdd),
               "xrefdrv refsrc vss vss vddref vddref ref_in sky130_fd_sc_hd__buf_2",
-              f".ic v(vctrl)={v_start:.4f} v(xtop.mux)=0",
+              "* VCTRL held at its start through a switch that opens before the pre-pulse. An .ic on VCTRL is lost",
+              "* where the deck's operating point fails and ngspice falls back on its transient operating point",
+              "* (ss, -40 C, 1.71 V, resistors and capacitors low).",
+              f"vstart vstart 0 dc {v_start:.4f}",
+              f"vhold hold 0 pwl(0 1 {HOLD_END:.6g} 1 {HOLD_END + 100e-12:.6g} 0)",
+              "shold vctrl vstart hold 0 swhold",
+              ".model swhold sw vt=0.5 vh=0 ron=1 roff=1e12",
+              ".ic v(xtop.mux)=0",
               "* The pump's charge in one comparison is a small difference of large switching charges. Device",
               "* bypass and the default trtol left it several picoseconds wrong in each cycle, which the loop",
               "* integrated into a wander of 5 ps rms at ff_m40c_1v89.",
@@ -204,6 +219,27 @@ def armed_errors(waves, vdd):
     return fb, fbref, armed, errors
 
 
+def settled_run(times, first, start, stop):
+    """Indices into times (FBREF edges) of the consecutive cycles, one edge each, that end at cycle stop - 1,
+    going back no further than cycle start."""
+    cycles = numpy.round((numpy.asarray(times) - first) / T_REF).astype(int)
+    picked = []
+    for cycle in range(stop - 1, start - 1, -1):
+        hits = numpy.flatnonzero(cycles == cycle)
+        if len(hits) != 1:
+            break
+        picked.append(int(hits[0]))
+    return numpy.array(picked[::-1], dtype=int)
+
+
+def report_settling(name, values, window):
+    """Drift and scatter of the last window values of a segment, printed as name_drift_ps and name_scatter_ps."""
+    settling = window_settling(values, len(values) - window, len(values))
+    print(f"{name}_drift_ps = {settling['drift']:.2f}")
+    print(f"{name}_scatter_ps = {settling['scatter']:.2f}")
+    print(f"{name}_fit_a = {settling['a']:.3f}")
+
+
 def in_cycles(times, first, start, stop):
     """Those of times (FBREF edges) that fall in reference cycles start to stop - 1 counted from first."""
     cycle = numpy.round((numpy.asarray(times) - first) / T_REF)
@@ -249,6 +285,11 @@ def main():
     waves = read_wrdata(folder / "loop.txt")
 
     time = waves["time"]
+    vctrl_start = float(waves["v(vctrl)"][0])
+    print(f"vctrl_start_v = {vctrl_start:.4f}")
+    print(f"vctrl_start_error_mv = {(vctrl_start - v_start) * 1e3:.2f}")
+    if abs(vctrl_start - v_start) > START_TOLERANCE:
+        raise SimulationError(f"VCTRL started at {vctrl_start:.4f} V, not at {v_start:.4f} V")
     fb, fbref, armed, errors = armed_errors(waves, vdd)
     mux = crossings(time, waves["v(xtop.mux)"], vdd / 2, "rise")
     first_fbref = first + source_to_refbd  # close enough to sort FBREF edges into cycles
@@ -267,19 +308,27 @@ def main():
     print(f"vctrl_max_v = {float(numpy.max(waves['v(vctrl)'])):.4f}")
     print(f"vctrl_min_v = {float(numpy.min(waves['v(vctrl)'])):.4f}")
 
-    # untrimmed and trimmed windows
-    before = armed[in_cycles(armed, first_fbref, TRIM_CYCLE - UNTRIMMED_CYCLES, TRIM_CYCLE)]
-    if len(before) < UNTRIMMED_CYCLES:
-        raise SimulationError(f"{len(before)} armed injections in the {UNTRIMMED_CYCLES} cycles before the trim write")
-    untrimmed = injected_error_ps(mux, before, N)
+    # untrimmed and trimmed windows, each with its drift over the consecutive armed cycles before it
+    segment = settled_run(armed, first_fbref, FIT_SKIP, TRIM_CYCLE)
+    if len(segment) < UNTRIMMED_CYCLES:
+        raise SimulationError(f"{len(segment)} consecutive armed injections before the trim write, "
+                              f"{UNTRIMMED_CYCLES} needed")
+    untrimmed_run = injected_error_ps(mux, armed[segment], N)
+    report_settling("untrimmed", untrimmed_run, UNTRIMMED_CYCLES)
+    untrimmed = untrimmed_run[-UNTRIMMED_CYCLES:]
     print(f"inj_error_untrimmed_ps = {worst_abs(untrimmed):.2f}")
     print(f"inj_error_untrimmed_mean_ps = {float(numpy.mean(untrimmed)):.2f}")
 
     lock_start, lock_end = STEP_CYCLE - LOCK_CYCLES, STEP_CYCLE
-    window = armed[in_cycles(armed, first_fbref, lock_start, lock_end)]
-    if len(window) < LOCK_CYCLES:
-        raise SimulationError(f"{len(window)} armed injections in the {LOCK_CYCLES} cycles before the phase step")
-    trimmed = injected_error_ps(mux, window, N)
+    segment = settled_run(armed, first_fbref, TRIM_CYCLE + 1, lock_end)
+    if len(segment) < LOCK_CYCLES:
+        raise SimulationError(f"{len(segment)} consecutive armed injections before the phase step, "
+                              f"{LOCK_CYCLES} needed")
+    trimmed_run = injected_error_ps(mux, armed[segment], N)
+    report_settling("lock", trimmed_run, LOCK_CYCLES)
+    # the phase errors that the step comparison takes its zero from
+    report_settling("step_base", errors[segment] * 1e12, LOCK_CYCLES)
+    trimmed = trimmed_run[-LOCK_CYCLES:]
     print(f"inj_error_ps = {worst_abs(trimmed):.2f}")
     print(f"inj_error_mean_ps = {float(numpy.mean(trimmed)):.2f}")
     t_lock_end = first_fbref + (lock_end - 0.5) * T_REF
