@@ -7,9 +7,9 @@ The bench works in four steps, all at the corner's own models and supply:
 1. The model bench's block decks run on the same netlist (note on the model bench). The model's tables give the band that the search keeps at V_preset for N = 8, the lock VCTRL and S there, and ICP is the controller's reset code for that band (rtl/ac_icp_reset.svh).
 2. The pump bench's own trim search (bench/pump.sp, search only) runs at that band, code and lock voltage, and its code is kept.
 3. A short run with the reference held low after a pre-pulse finds the first armed LINE rise. The reference train is then placed so that the first armed comparison sees the ring 200 ps early.
-4. The closed loop runs for 58 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 24, and the reference steps 100 ps later at cycle 48. The model runs the same step from its own lock, and both loops' lock voltages are printed. The start and loop decks run with KLU, without device bypass and at trtol=1 (see below).
+4. The closed loop runs for 76 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. VCTRL is held at that start by a source behind a switch (`shold`), which opens 0.5 ns into the run, so the start does not depend on how the operating point was found. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 34, and the reference steps 100 ps later at cycle 66. The model runs the same step from its own lock, and both loops' lock voltages are printed. The start and loop decks run with KLU, without device bypass and at trtol=1 (see below).
 
-The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. inj_error_untrimmed_ps is the worst injected-cycle period error over the 10 cycles before the trim write. lock_error_ps is the largest |FB − FBREF| over the 16 cycles before the step, and inj_error_ps, spur_dbc, power_mw and vctrl_lock_v come from the same 16 cycles. The bench fails if any of these windows has an injection missing. vctrl_lock_diff_mv is the model's lock VCTRL less the transistors', held within 10 mV by the row model_lock_vctrl.
+The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. inj_error_untrimmed_ps is the worst injected-cycle period error over the 10 cycles before the trim write. lock_error_ps is the largest |FB − FBREF| over the 16 cycles before the step, and inj_error_ps, inj_error_mean_ps, spur_dbc, power_mw and vctrl_lock_v come from the same 16 cycles. The bench fails if any of these windows has an injection missing. vctrl_lock_diff_mv is the model's lock VCTRL less the transistors', held within 10 mV by the row model_lock_vctrl. vctrl_start_v is VCTRL at the first time point, and the bench stops when it lies more than 5 mV from the intended start.
 
 Only the probed vectors are saved. With every node of the top level saved, the bench peaked at 2.4 GB against 1.0 GB now, and a 15 ns test of the start run took 6 % longer.
 
@@ -66,3 +66,31 @@ The closed-loop deck alone took 17.9 CPU minutes at tt_27c_1v80, and the model's
 - A maximum step of 60 ps instead of 20 ps in a 120 ns test: 206 s against 194 s of CPU time, so the step is set by the truncation error, not by the cap.
 
 The bench stands in signoff/pending as loop_cpu_time.
+
+## Settled windows
+
+With 58 cycles the windows were read before the loop had settled into them. In the run of commit 1bbd61b at ss_125c_1v71 the untrimmed window rose from −6.8 to 13.7 ps (means of its first and last four cycles) and the locked window drifted from −0.3 to −4.4 ps. The step comparison takes its zero from that window, so the slow corner read 24.31 %.
+
+Two things changed. The slow corner's band 6 now takes ICP code 4, which brings its loop gain a from about 0.12 to 0.23 in the model (the pump code table in rtl/ac_icp_reset.svh). The schedule grew from 58 to 76 cycles, with the trim write after cycle 34 and the step at cycle 66, so the untrimmed window holds cycles 24 to 33 and the locked window cycles 50 to 65, 16 cycles after the write.
+
+For each window the bench fits e[k] = b + A·(1 − a)^k (scripts/settling.py) to the run of consecutive armed cycles that leads into it, from the fourth cycle after the start or the first after the trim write. It prints the window's drift (mean of its first four cycles less that of its last four), the rms scatter of the window about the fit, and the fit's a. The rows loop_untrimmed_drift, loop_lock_drift and loop_step_base_drift hold each drift within ±1 ps. step_base is the window of FB − FBREF errors from which the step comparison takes its zero. A difference of two four-cycle means spreads by 0.71 times the scatter, so the scatter is printed beside the drift to show a rise in the loop's noise before a drift row flips.
+
+`signoff sim signoff/annularclock.toml loop --corner X` on commit b49874e, the three corners and the slow and cold crossing at once, beside three pump-bench runs and the model bench on 8 cores (2026-12-24):
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| Band; ICP; trim code | 5; 2; 24 | 6; 4; 26 | 4; 2; 20 |
+| vctrl_start_error_mv | 0.02 | 0.00 | 0.01 |
+| untrimmed_drift_ps (scatter, a) | −0.02 (0.99, 0.197) | −0.50 (1.00, 0.216) | −0.16 (0.87, 0.262) |
+| lock_drift_ps (scatter, a) | −0.07 (0.37, 0.255) | −0.26 (0.33, 0.252) | −0.42 (0.70, 0.256) |
+| step_base_drift_ps (scatter, a) | 0.12 (0.28, 0.262) | 0.53 (0.38, 0.252) | 0.39 (0.63, 0.269) |
+| inj_error_untrimmed_ps (window mean) | 22.77 (−22.14) | 21.71 (−20.75) | 19.43 (−18.54) |
+| inj_error_ps (window mean) | 4.78 (−4.12) | 3.43 (2.65) | 9.91 (−9.10) |
+| lock_error_ps | 4.42 | 7.08 | 11.02 |
+| spur_dbc | −47.06 | −49.69 | −43.60 |
+| power_mw | 3.968 | 3.943 | 4.226 |
+| vctrl_lock_diff_mv | 0.56 | −1.95 | 0.76 |
+| step_error_pct | 8.74 | 2.90 | 8.20 |
+| cpu_minutes | 25.6 | 20.8 | 27.5 |
+
+Every window has settled to within 0.6 ps, and the step comparison is met at every corner. The mean injected-cycle error after the trim write is what the pump bench's code leaves, and it misses its ±3 ps at tt and ff in this run (the row loop_inj_error_mean, listed in signoff/pending). The 76 cycles cost about 0.3 CPU minutes each, as the budget of L7 in the design review planned.

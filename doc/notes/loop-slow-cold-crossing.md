@@ -34,3 +34,29 @@ The loop bench ran to its end at the crossing twice, once on commit 5c996cc (the
 | CPU minutes (the bench's own figure; user plus system from `/usr/bin/time -v`) | 14.8; 14.9 | 13.1; 13.1 |
 
 So the loop finds its band at N = 8 and locks at this crossing, with every row of the loop met except model_agreement. The first correction after the phase step is where the two differ: in the run of a005240 the transistors gave 14.7, 25.2, 22.8, 11.3 and 3.6 ps in the five cycles after the stepped edge, and the model 28.6, 25.2, 16.3, 10.2 and 6.3 ps. We have not traced this. One figure of the inject deck stands out at this crossing: the arming pulse on PFDRST is 39.9 ps wide (pfdrst_width_ps), against 204.7 ps at tt_27c_1v80. That is a property of the divider's PFDRST pulse generator in the cold slow corner (ac_divider), and the model takes it as measured.
+
+## The start lost at the crossing
+
+On a later tree the loop deck's DC operating point failed at this crossing in gmin and source stepping, ngspice's transient operating point dropped the `.ic` on VCTRL, and VCTRL started at 0.24 V instead of 0.95 V. The ring then ran about 3.2 ns late, VCTRL swung from 0.08 to 1.41 V, and the bench stopped with 3 armed injections in the 10 cycles before the trim write.
+
+VCTRL is now held at its start by a source behind a switch that opens 0.5 ns into the run, so the operating point is found with VCTRL pinned whichever method succeeds. The bench prints VCTRL at the first time point and stops when it lies more than 5 mV from the intended start (row loop_start_vctrl at the signoff corners).
+
+`signoff sim signoff/crossings/crossings.toml loop --corner ss_m40c_1v71_rclow` on commit b49874e (2026-12-24, on 8 cores beside the three signoff corners of the same bench, three pump-bench runs and the model bench):
+
+| Figure | b49874e |
+|---|---|
+| Band at N = 8; ICP; trim code | 6; 4; 28 |
+| VCTRL at the start, error (V; mV) | 0.9516; −0.02 |
+| Lock VCTRL of the transistors, of the model (V) | 0.9205, 0.9225 |
+| VCTRL, lowest to highest over the run (V) | 0.9160 to 0.9530 |
+| Start error; armed injections | −212.5 ps; 77 |
+| Phase error in lock, last 16 cycles (ps) | 6.64 |
+| Injected-cycle error after trim (window mean), before trim (ps) | 3.90 (1.92), 27.47 |
+| Drift of the untrimmed, locked and step-base windows (ps) | 0.98, −1.96, 1.67 |
+| Scatter about the fit, same windows (ps) | 2.50, 1.48, 1.29 |
+| Fitted a, same windows | 0.472, 1.077, 1.089 |
+| Reference spur (dBc); power (mW) | −54.94; 3.861 |
+| Model against transistors after the 100 ps step (%) | 30.75 |
+| CPU minutes (the bench's own figure) | 26.4 |
+
+So the start holds and the loop finds band 6 at N = 8 and locks here. Band 6 takes ICP code 4 from the controller's table, chosen for a ≈ 0.2 at ss_125c_1v71, but the cold ring's gain is 1.03 per volt against 0.69 there and IREF is higher at this crossing (iref_spread in signoff/pending), so the fits give a of about 1 after the trim write. Such a loop follows each cycle's error instead of averaging it, and its scatter is 1.3 to 2.5 ps against 0.3 to 1.0 at the signoff corners. The locked and step-base windows then drift by −1.96 and 1.67 ps, outside the ±1 ps that their rows hold at the signoff corners, and the step comparison reads 30.75 % against 20. These rows are not judged at the crossings in CI. They stand with the crossing in signoff/pending until the crossings are run for every block.
