@@ -11,6 +11,7 @@ module ac_divider_model (
   input  logic       inj_en,
   input  logic       wide,
   input  logic       early,
+  input  logic       locked,
   input  logic [2:0] band,    // model only: the FB gate's delay follows LINE's edge, which follows the band
   output logic       sel,
   output logic       fb,
@@ -29,7 +30,7 @@ module ac_divider_model (
   localparam real WCLR_DELAY_PS = 100.0;
   localparam real WCLR_WIDTH_PS = 200.0;
 
-  real sel_delay_ps, sel_clear_ps, timeout_ps, pfdrst_start_ps, pfdrst_width_ps, fbref_ps;
+  real sel_delay_ps, sel_clear_ps, timeout_ps, pfdrst_start_ps, pfdrst_width_ps, fbref_ps, bound_ps;
   real fb_ps[8];
 
   int count, modulus, timeouts, arming, falls;
@@ -43,6 +44,7 @@ module ac_divider_model (
     pfdrst_start_ps = ac_param("pfdrst_start_ps");
     pfdrst_width_ps = ac_param("pfdrst_width_ps");
     fbref_ps = ac_param("fbref_delay_ps");
+    bound_ps = ac_param("dn_bound_ps");
     for (int b = 0; b < 8; b++)
       fb_ps[b] = ac_param(ac_indexed("fb_delay_b", b, "_ps"));
 
@@ -206,6 +208,23 @@ module ac_divider_model (
             if (timeouts >= 2)
               reflost = 1'b1;
           end
+        end
+      join_none
+    end
+  end
+
+  // Once locked, a comparison whose REFBD has not come a short bound after FB is ended by holding
+  // the PFD. A dropped reference pulse then costs one short DN instead of a whole timeout of it.
+  // The hold is released at SEL's fall as usual, or kept by the timeout.
+  always @(posedge fb) begin
+    if (sel && locked && !refbd) begin
+      fork
+        begin : bound
+          int started;
+          started = arming;
+          #(bound_ps);
+          if (sel && arming == started && !refbd)
+            hold = 1'b1;
         end
       join_none
     end

@@ -11,6 +11,7 @@ module ac_model_core (
   input  logic [2:0] nsel,
   input  logic [2:0] icp,
   input  logic [4:0] trim,
+  input  logic       locked,
   output logic       clk_out,
   output logic       refb,
   output logic       div,
@@ -33,7 +34,7 @@ module ac_model_core (
 
   ac_divider_model u_divider (
     .mux(mux), .line(line), .refb(refb), .refbd(refbd), .nsel(nsel), .inj_en(inj_en),
-    .wide(wide), .early(early), .band(band), .sel(sel), .fb(fb), .fbref(fbref), .pfdrst(pfdrst),
+    .wide(wide), .early(early), .locked(locked), .band(band), .sel(sel), .fb(fb), .fbref(fbref), .pfdrst(pfdrst),
     .wclr(wclr), .div(div), .reflost(reflost), .armedq(armedq), .wideq(wideq), .earlyq(earlyq)
   );
 

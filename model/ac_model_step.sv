@@ -13,7 +13,7 @@ module ac_model_step;
 
   ac_model_core dut (
     .ref_in(ref_in), .en(en), .preset(preset), .inj_en(inj_en), .band(band), .nsel(nsel), .icp(icp),
-    .trim(trim), .clk_out(clk_out), .refb(refb), .div(div), .reflost(reflost), .armedq(armedq),
+    .trim(trim), .locked(1'b0), .clk_out(clk_out), .refb(refb), .div(div), .reflost(reflost), .armedq(armedq),
     .wideq(wideq), .earlyq(earlyq), .vctrl(vctrl)
   );
 

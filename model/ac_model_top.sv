@@ -19,7 +19,7 @@ module ac_model_top (
 
   ac_model_core u_core (
     .ref_in(ref_in), .en(en), .preset(preset), .inj_en(inj_en), .band(band), .nsel(nsel),
-    .icp(icp), .trim(trim), .clk_out(clk_out), .refb(refb), .div(div), .reflost(reflost),
+    .icp(icp), .trim(trim), .locked(status[0]), .clk_out(clk_out), .refb(refb), .div(div), .reflost(reflost),
     .armedq(armedq), .wideq(wideq), .earlyq(earlyq), .vctrl(vctrl)
   );
 

@@ -46,7 +46,7 @@ AFTER_STEP = 10
 FIT_SKIP = 3
 START_TOLERANCE = 5e-3
 
-TOP_PORTS = ("ref_in clk_out en inj_en preset band2 band1 band0 nsel2 nsel1 nsel0 "
+TOP_PORTS = ("ref_in clk_out en inj_en locked preset band2 band1 band0 nsel2 nsel1 nsel0 "
              "icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 refb div reflost armedq wideq earlyq vctrl vdd vss")
 PROBES = ("v(xtop.fb) v(xtop.fbref) v(xtop.mux) v(vctrl) v(clk_out) v(xtop.sel) v(refb) v(xtop.refbd) "
           "v(xtop.line) v(xtop.pfdrst) v(reflost) i(vdd)")
@@ -162,6 +162,9 @@ def loop_deck(name, header, netlist, vdd, band, v_start, icp, trims, ref_edges, 
     lines += ["ven en 0 dc {vdd}", "vpreset preset 0 dc 0",
               f"vinjsrc injsrc 0 pwl(0 0 {INJ_EN_AT:.6g} 0 {INJ_EN_AT + 100e-12:.6g} {{vdd}})",
               "xinjdrv injsrc vss vss vddref vddref inj_en sky130_fd_sc_hd__buf_2",
+              "* the controller's locked flag, low from a start away from lock",
+              "vlockedsrc lockedsrc 0 dc 0",
+              "xlockeddrv lockedsrc vss vss vddref vddref locked sky130_fd_sc_hd__buf_2",
               reference(ref_edges, vdd),
               "xrefdrv refsrc vss vss vddref vddref ref_in sky130_fd_sc_hd__buf_2",
               "* VCTRL held at its start through a switch that opens before the pre-pulse. An .ic on VCTRL is lost",

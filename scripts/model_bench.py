@@ -188,7 +188,7 @@ def ring_and_divider(deck):
     deck.block("ring", "ac_ring", {"mux": "mux", "line": "line", "vctrl": "vctrl", "band2": "band2",
                                    "band1": "band1", "band0": "band0", "refb": refbd, "sel": "sel"})
     deck.block("divider", "ac_divider", {name: name for name in (
-        "mux", "line", "refb", "nsel2", "nsel1", "nsel0", "inj_en", "wide", "early", "sel", "fb",
+        "mux", "line", "refb", "nsel2", "nsel1", "nsel0", "inj_en", "locked", "wide", "early", "sel", "fb",
         "fbref", "pfdrst", "wclr", "div", "reflost", "armedq", "wideq", "earlyq")} | {"refbd": refbd})
     deck.block("pfd", "ac_pfd", {"ref": "fbref", "fb": "fb", "rst": "pfdrst", "up": "up", "upb": "upb",
                                  "dn": "dn", "dnb": "dnb", "wide": "wide", "wclr": "wclr"})
@@ -418,6 +418,17 @@ def timeout_ns(waves, vdd, refbd):
     return (t_fall - t_line) * 1e9
 
 
+def dn_bound_ps(waves, vdd, refbd):
+    """Width of the lone DN at the first arming after the reference stopped, with LOCKED high."""
+    last_ref = rises(waves, f"v({refbd})", vdd)[-1]
+    t_sel = first_after(rises(waves, "v(sel)", vdd), last_ref, "SEL rise after the reference stopped")
+    t_dn = first_after(rises(waves, "v(dn)", vdd), t_sel, "DN rise after the last arming")
+    width = first_after(falls(waves, "v(dn)", vdd), t_dn, "DN fall") - t_dn
+    if not 0 < width < 1e-9:
+        raise SimulationError(f"the lone DN lasted {width * 1e12:.1f} ps, so it was not bounded")
+    return width * 1e12
+
+
 INJECT_PULSES = 4
 PRE_PULSE = (1e-9, 3e-9)
 EDGE = 50e-12
@@ -453,12 +464,16 @@ def measure_injection(folder, header, netlist, vdd, table):
         "xgate train window vss vss vdd vdd ref_in sky130_fd_sc_hd__and2_1",
         f"vinjsrc injsrc 0 pwl(0 0 {tinj:.6g} 0 {tinj + EDGE:.6g} {{vdd}})",
         "xinj injsrc vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2",
+        # LOCKED rises after the last reference edge, so that the arming that finds the reference
+        # stopped shows the bounded DN and the armings measured before it are not bounded
+        f"vlockedsrc lockedsrc 0 pwl(0 0 {longest:.6g} 0)",
+        "xlocked lockedsrc vss vss vdd vdd locked sky130_fd_sc_hd__buf_2",
         ".ic v(mux)=0",
         # KLU and device bypass, as in the loop bench, halve this deck's time. At tt_27c_1v80 they
         # moved its delays by 0.3 ps or less, REFBD's by 2.3 ps and the load's delay by 1.0 ps.
         ".option klu bypass=1",
     ]
-    probes = f"v(ref_in) v(refb) v({refbd}) v(line) v(mux) v(sel) v(fb) v(fbref) v(pfdrst) v(clk_out)"
+    probes = f"v(ref_in) v(refb) v({refbd}) v(line) v(mux) v(sel) v(fb) v(fbref) v(pfdrst) v(dn) v(clk_out)"
     if refbd == "refb":
         probes = probes.replace("v(refb) v(refb)", "v(refb)")
 
@@ -485,6 +500,11 @@ def measure_injection(folder, header, netlist, vdd, table):
         *train, 'set tends = "$&tend"',
         "delete all",
         f"alter @vtrain[pwl] = [ {' '.join(points)} ]",
+        f"let lock_at = edge{INJECT_PULSES - 1} + 2n",
+        "let lock_up = lock_at + 50p",
+        'set lock_ats = "$&lock_at"',
+        'set lock_ups = "$&lock_up"',
+        f"alter @vlockedsrc[pwl] = [ 0 0 $lock_ats 0 $lock_ups {vdd:g} ]",
         "stop when time > $tends",
         "resume",
         f"wrdata inject.txt {probes}",
@@ -497,6 +517,7 @@ def measure_injection(folder, header, netlist, vdd, table):
         raise SimulationError(f"the inject run ended at {waves['time'][-1] * 1e9:.2f} ns, before its reference stopped")
     result = injection_delays(waves, vdd, refbd)
     result["sel_timeout_ns"] = timeout_ns(waves, vdd, refbd)
+    result["dn_bound_ps"] = dn_bound_ps(waves, vdd, refbd)
     result["ring_load_ps"] = free_period(waves, vdd, tinj) * 1e12 - 1e12 / f_ring
     return result
 

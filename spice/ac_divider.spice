@@ -1,13 +1,15 @@
 * ac_divider: TSPC modulo-N counter of MUX, injection select, PFD reset, loss of reference and held flags
 
-.subckt ac_divider MUX LINE REFB REFBD NSEL2 NSEL1 NSEL0 INJ_EN WIDE EARLY SEL FB FBREF PFDRST WCLR
-+ DIV REFLOST ARMEDQ WIDEQ EARLYQ VDD VSS
+.subckt ac_divider MUX LINE REFB REFBD NSEL2 NSEL1 NSEL0 INJ_EN LOCKED WIDE EARLY SEL FB FBREF PFDRST
++ WCLR DIV REFLOST ARMEDQ WIDEQ EARLYQ VDD VSS
 
 * input buffers
 xmuxn MUX MUXN VDD VSS ac_divider_inv
 xclk MUXN CLK VDD VSS ac_divider_invx4
 xlinen LINE LINEN VDD VSS ac_divider_invx2
 xlinei LINEN LINEI VDD VSS ac_divider_inv
+* its own inverter, so that the flops of the check sample REFB about when SEL's set gate does
+xlinef LINE LINEF VDD VSS ac_divider_inv
 
 * terminal count K = N - 1 = NSEL + 3, held as its complement KN
 * KN0 is NSEL0 itself
@@ -25,17 +27,23 @@ xq1 CLK D1 Q1 Q1N VDD VSS ac_divider_tspc
 xq2 CLK D2 Q2 Q2N VDD VSS ac_divider_tspc
 xtc Q2 Q1 Q0 TC VDD VSS ac_divider_nor3
 xtcn TC TCN VDD VSS ac_divider_inv
+
+* A re-phase arming comes in any state, so while its SEL is high the injected edge loads K as the
+* wrap does, with the count's own terms masked. A normal arming is in state 0 already.
+xreloadn SELB FREEN RELOADN VDD VSS ac_divider_nand2
+xtcl TCN RELOADN TCL VDD VSS ac_divider_nand2
+xtcln TCL TCLN VDD VSS ac_divider_inv
 xdec1 Q1 Q0 Q1N Q0N DEC1N VDD VSS ac_divider_aoi22
 xany Q1N Q0N ANY10 VDD VSS ac_divider_nand2
 xnone Q1 Q0 NONE10 VDD VSS ac_divider_nor2
 xdec2 Q2 ANY10 Q2N NONE10 DEC2N VDD VSS ac_divider_aoi22
-xd0 TC NSEL0 Q0 D0 VDD VSS ac_divider_aoi21
-xd1 TC KN1 DEC1N D1 VDD VSS ac_divider_aoi21
-xd2 TC KN2 DEC2N D2 VDD VSS ac_divider_aoi21
+xd0 TCL NSEL0 Q0 RELOADN D0 VDD VSS ac_divider_aoi22
+xd1 TCL KN1 DEC1N RELOADN D1 VDD VSS ac_divider_aoi22
+xd2 TCL KN2 DEC2N RELOADN D2 VDD VSS ac_divider_aoi22
 
 * wrap flag and divided output, high in the two states after the wrap
-xwrap CLK TC WRAP WRAPN VDD VSS ac_divider_tspc
-xdivd TCN WRAPN DIVD VDD VSS ac_divider_nand2
+xwrap CLK TCL WRAP WRAPN VDD VSS ac_divider_tspc
+xdivd TCLN WRAPN DIVD VDD VSS ac_divider_nand2
 xdiv CLK DIVD DIVQ DIVQN VDD VSS ac_divider_tspc
 xdivo DIVQN DIV VDD VSS ac_divider_invx4
 
@@ -47,42 +55,89 @@ xenr INJ_EN CKEN INJ_EN ENR ENRN VDD VSS ac_divider_dffr
 * REFBD must be low as well, or a REFB that fell just before LINE would leave the mux switching to a high REFBD.
 xreflow REFB REFBD REFLOW VDD VSS ac_divider_nor2
 
-* arming flag, registered on the LINE rise just before the MUX edge that enters the last state
+* check flag, registered on the LINE rise just before the MUX edge that enters the last state
 * LINE leads MUX by the mux and its buffer, so ARM is ready half a ring period before the arming LINE
 * fall. Clocked from MUX, it came through the buffer, the clock driver and a TSPC stage and rose at
 * about that fall at the slow corner, which cut the arming pulse to a runt.
-xarmen Q0 ENR LOSTN ARMEN VDD VSS ac_divider_nand3
+* Only a phased cycle (FREE set, the PFD released by an injection that ended on REFBD) is checked.
+xarmen Q0 FREE VDD ARMEN VDD VSS ac_divider_nand3
 xarmd Q2 Q1 ARMEN ARMD VDD VSS ac_divider_nor3
 xarm LINEI ARMD ARM ARMN VDD VSS ac_divider_tspc
 
-* SEL set on the LINE fall if the reference is low, cleared by LINE and REFBD high or by the timeout
-xsetn LINEN REFLOW ARM SETN VDD VSS ac_divider_nand3
+* REFB seen since the last injection, held clear while SEL is high
+xseen VDD REFB SELI SEEN SEENN VDD VSS ac_divider_dffr
+
+* outcome of the check at the LINE fall: normal arming with both taps low and no REFB rise since the
+* injection, compare only with REFB high, and otherwise the ring is over half a period late
+xnormn REFLOW SEENN NORMN VDD VSS ac_divider_nand2
+xrefbn REFB REFBN VDD VSS ac_divider_inv
+xcmpd ARM REFB CMPD VDD VSS ac_divider_and2
+xlatechk ARM REFBN NORMN LATECHKN VDD VSS ac_divider_nand3
+
+* Compare only: FB passes the ring's own next LINE rise and closes at the LINE fall after it, where
+* the PFD is held and the cycle becomes unphased. A late check holds it at its own fall.
+xcompare CMPD LINEF HOLDN COMPARE COMPAREN VDD VSS ac_divider_dffr
+xunphd LATECHKN COMPAREN UNPHD VDD VSS ac_divider_nand2
+xunph UNPHD LINEF HOLDN UNPH UNPHN VDD VSS ac_divider_dffr
+xselc SELI COMPAREN SELC VDD VSS ac_divider_nand2
+
+* re-phase: LINE falls counted from REFB's fall (or a timeout), armed at the second for N = 4 to 6
+* and the third for N = 7 and 8 in an unphased cycle, so that the wait for REFBD stays under the
+* shortest timeout
+xk3n NSEL1 NSEL0 NSEL2 K3N VDD VSS ac_divider_aoi21
+xk3 K3N K3 VDD VSS ac_divider_inv
+xfallrn REFB TIMEOUT FALLRN VDD VSS ac_divider_nor2
+xfall1 VDD LINEF FALLRN FALL1 FALL1N VDD VSS ac_divider_dffr
+xfall2 FALL1 LINEF FALLRN FALL2 FALL2N VDD VSS ac_divider_dffr
+xgsel FALL1 K3N FALL2 K3 GSELN VDD VSS ac_divider_aoi22
+xrarmd GSELN FREE HOLD RARMD VDD VSS ac_divider_nor3
+xrarm LINEI RARMD RARM RARMN VDD VSS ac_divider_tspc
+
+* SEL set on the LINE fall by a normal or a re-phase arming, cleared by LINE and REFBD high or by the
+* timeout
+xarmokn ARM SEENN RARM ARMOKN VDD VSS ac_divider_aoi21
+xarmok ARMOKN ARMOK VDD VSS ac_divider_inv
+xsetn LINEN REFLOW ARMOK SETN VDD VSS ac_divider_nand3
 xclrn LINE REFBD TIMEOUT CLRN VDD VSS ac_divider_aoi21
 xsel SETN CLRN SEL SELN VDD VSS ac_divider_latch
 xseli SEL SELI VDD VSS ac_divider_inv
+* a copy of SEL for the select and re-phase gates, so that they do not load the latch
+xselb SELI SELB VDD VSS ac_divider_inv
 
 * SEL timeout, started by LINE rising while SEL is high
 xtimen SEL LINEI TIMEN VDD VSS ac_divider_nand2
 xtimea TIMEN TIMEA VDD VSS ac_divider_inv
 xtimeout TIMEA TIMEOUT VDD VSS ac_divider_timeout
 
-* arming pulse on PFDRST, from the LINE fall to the fall of the delayed LINE
+* arming pulse on PFDRST, from the LINE fall to the fall of the delayed LINE, at normal armings only
 * Once SEL is set the pulse ignores REFB, so a reference edge just after the arming cannot cut it short.
 xlined LINE LINED VDD VSS ac_divider_delay
-xreflown REFLOW REFLOWN VDD VSS ac_divider_inv
-xpulsex REFLOWN SELI PULSEX VDD VSS ac_divider_nand2
+xpulsex NORMN SELI PULSEX VDD VSS ac_divider_nand2
 xpulsen ARM PULSEX LINED PULSEN VDD VSS ac_divider_nand3
 xpulse LINE PULSEN PULSE VDD VSS ac_divider_nor2
 
-* PFD held in reset while disabled or lost and from a timeout on, and released by the fall of SEL at
-* the end of an armed injection that did not time out. The first injection after a hold comes at a
-* random phase of the ring and may wait up to half a reference period for REFB: comparing it would pump
-* that wait into VCTRL. Released after it, the first comparison is of a ring that started on REFB.
-* A timeout resets the flop before SEL falls and holds it until SELN has risen, so it stays held.
+* Once locked, a compared cycle whose REFBD has not come by the time LINEW rises is ended by holding
+* the PFD, so a dropped reference pulse costs one short DN rather than a whole timeout of it. The hold
+* reaches PFDRST through FREEG at once and is kept by the release flop. LINEW trails LINE by two
+* inverters of its own, which leaves about 100 ps of lead in lock before a comparison is bounded.
+* Taken from LINEN they would load the select path.
+xlinewn LINE LINEWN VDD VSS ac_divider_inv
+xlinew LINEWN LINEW VDD VSS ac_divider_inv
+xboundn LINEW SELB LOCKED BOUNDN VDD VSS ac_divider_nand3
+xbound BOUNDN REFBD BOUND VDD VSS ac_divider_nor2
+xendn UNPH BOUND ENDN VDD VSS ac_divider_nor2
+xend ENDN PHASEEND VDD VSS ac_divider_inv
+
+* PFD held in reset while disabled or lost, from a timeout on, and in every unphased cycle. It is
+* released by the fall of SEL at the end of an injection that did not time out, so the next cycle is
+* phased and compared. A timeout resets the flop before SEL falls and holds it until SELN has risen,
+* so it stays held.
 xhold ENR LOSTN HOLD VDD VSS ac_divider_nand2
-xfreern HOLD TIMEOUT FREERN VDD VSS ac_divider_nor2
+xholdn HOLD HOLDN VDD VSS ac_divider_inv
+xfreern HOLD TIMEOUT PHASEEND FREERN VDD VSS ac_divider_nor3
 xfree VDD SELN FREERN FREE FREEN VDD VSS ac_divider_dffr
-xpfdrst LINE PULSEN FREE PFDRST VDD VSS ac_divider_oai21
+xfreeg FREEN BOUND FREEG VDD VSS ac_divider_nor2
+xpfdrst LINE PULSEN FREEG PFDRST VDD VSS ac_divider_oai21
 
 * timeout count, cleared while REFB is high, two timeouts raise REFLOST
 xt1rn REFB HOLD T1RN VDD VSS ac_divider_nor2
@@ -100,8 +155,9 @@ xlost LOSTD DIVQN ENR LOST LOSTQN VDD VSS ac_divider_dffr
 xlostn LOST T2 LOSTN VDD VSS ac_divider_nor2
 xlosto LOSTN REFLOST VDD VSS ac_divider_invx4
 
-* armed flag, set by SEL and cleared by WCLR
-xarmed SELI ARMEDB ARMED VDD VSS ac_divider_nand2
+* armed flag, set by a normal arming's SEL (the PFD free) and cleared by WCLR
+xarmset SELB FREE ARMSETN VDD VSS ac_divider_nand2
+xarmed ARMSETN ARMEDB ARMED VDD VSS ac_divider_nand2
 xarmedb ARMED WCLRN ARMEDB VDD VSS ac_divider_nand2
 
 * half count: HALF is high floor(N / 2) states after the wrap, taken from a shift register on WRAP
@@ -126,7 +182,7 @@ xwclrn HALF HALFDLY WCLRN VDD VSS ac_divider_nand2
 xwclr WCLRN WCLR VDD VSS ac_divider_invx2
 
 * matched gates into the PFD
-xfb LINE SEL FB VDD VSS ac_divider_and2
+xfb LINE SELC FB VDD VSS ac_divider_and2
 xfbref REFBD VDD FBREF VDD VSS ac_divider_and2
 
 * wire loads, 0.15 fF/um
@@ -200,8 +256,6 @@ cw_enr ENR VSS 4.5f
 cw_enrn ENRN VSS 1.5f
 * 30 um
 cw_reflow REFLOW VSS 4.5f
-* 10 um
-cw_reflown REFLOWN VSS 1.5f
 * 10 um
 cw_armen ARMEN VSS 1.5f
 * 10 um
@@ -298,4 +352,45 @@ cw_armedqn ARMEDQN VSS 1.5f
 cw_wideqn WIDEQN VSS 1.5f
 * 10 um
 cw_earlyqn EARLYQN VSS 1.5f
+* 30 um, to the fall-clocked flops
+cw_linef LINEF VSS 4.5f
+* 10 um each, select and re-phase logic
+cw_reloadn RELOADN VSS 1.5f
+cw_tcl TCL VSS 1.5f
+cw_tcln TCLN VSS 1.5f
+cw_seen SEEN VSS 1.5f
+cw_seenn SEENN VSS 1.5f
+cw_normn NORMN VSS 1.5f
+cw_refbn REFBN VSS 1.5f
+cw_cmpd CMPD VSS 1.5f
+cw_latechkn LATECHKN VSS 1.5f
+cw_compare COMPARE VSS 1.5f
+cw_comparen COMPAREN VSS 1.5f
+cw_unphd UNPHD VSS 1.5f
+cw_unph UNPH VSS 1.5f
+cw_unphn UNPHN VSS 1.5f
+cw_selc SELC VSS 1.5f
+cw_k3n K3N VSS 1.5f
+cw_k3 K3 VSS 1.5f
+cw_fallrn FALLRN VSS 1.5f
+cw_fall1 FALL1 VSS 1.5f
+cw_fall1n FALL1N VSS 1.5f
+cw_fall2 FALL2 VSS 1.5f
+cw_fall2n FALL2N VSS 1.5f
+cw_gseln GSELN VSS 1.5f
+cw_rarmd RARMD VSS 1.5f
+cw_rarm RARM VSS 1.5f
+cw_rarmn RARMN VSS 1.5f
+cw_armokn ARMOKN VSS 1.5f
+cw_armok ARMOK VSS 1.5f
+cw_boundn BOUNDN VSS 1.5f
+cw_bound BOUND VSS 1.5f
+cw_endn ENDN VSS 1.5f
+cw_phaseend PHASEEND VSS 1.5f
+cw_holdn HOLDN VSS 1.5f
+cw_armsetn ARMSETN VSS 1.5f
+cw_freeg FREEG VSS 3f
+cw_linewn LINEWN VSS 1.5f
+cw_linew LINEW VSS 1.5f
+cw_selb SELB VSS 3f
 .ends

@@ -1,13 +1,13 @@
 * annularclock top level, transistor blocks with estimated wire loads
 
-.subckt annularclock REF_IN CLK_OUT EN INJ_EN PRESET BAND2 BAND1 BAND0 NSEL2 NSEL1 NSEL0
+.subckt annularclock REF_IN CLK_OUT EN INJ_EN LOCKED PRESET BAND2 BAND1 BAND0 NSEL2 NSEL1 NSEL0
 + ICP2 ICP1 ICP0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 REFB DIV REFLOST ARMEDQ WIDEQ EARLYQ VCTRL VDD VSS
 
 xrefbuf REF_IN REFB REFBD VDD VSS ac_refbuf
 xring MUX LINE VCTRL BAND2 BAND1 BAND0 REFBD SEL VDD VSS ac_ring
 xearly LINE REFBD SEL WCLR EARLY VDD VSS ac_early
-xdivider MUX LINE REFB REFBD NSEL2 NSEL1 NSEL0 INJ_EN WIDE EARLY SEL FB FBREF PFDRST WCLR DIV REFLOST
-+ ARMEDQ WIDEQ EARLYQ VDD VSS ac_divider
+xdivider MUX LINE REFB REFBD NSEL2 NSEL1 NSEL0 INJ_EN LOCKED WIDE EARLY SEL FB FBREF PFDRST WCLR DIV
++ REFLOST ARMEDQ WIDEQ EARLYQ VDD VSS ac_divider
 xpfd FBREF FB PFDRST UP UPB DN DNB WIDE WCLR VDD VSS ac_pfd
 xcpump UP UPB DN DNB ICP2 ICP1 ICP0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRESET IREF VPRESET VCTRL VDD VSS ac_cpump
 xloopcap VCTRL VSS ac_loopcap

@@ -97,6 +97,34 @@ def test_arming_after_the_reference_stopped_is_not_read():
     assert bench.timeout_ns(waves, 1.8, "refbd") == pytest.approx(4.4, abs=0.01)
 
 
+def stopped_reference_waves(dn_width):
+    waves = injection_waves([9.7 * NS, 19.7 * NS], [10 * NS, 20 * NS], until=40 * NS)
+    time = waves["time"]
+    # the arming at 29.26 ns finds no reference, and its lone DN starts 300 ps after LINE rises
+    waves["v(line)"] += pulses(time, [29.7 * NS], 600 * PS)
+    waves["v(sel)"] += pulses(time, [29.26 * NS], 4.84 * NS)
+    # a DN at each comparison before it, which must not be read
+    waves["v(dn)"] = pulses(time, [10.3 * NS, 20.3 * NS], 400 * PS) + pulses(time, [30.0 * NS], dn_width)
+    return waves
+
+
+@pytest.mark.parametrize("width", [120 * PS, 240 * PS])
+def test_dn_bound_known_answer(width):
+    assert bench.dn_bound_ps(stopped_reference_waves(width), 1.8, "refbd") == pytest.approx(width / PS, abs=1.0)
+
+
+def test_dn_bound_fails_when_dn_lasts_to_the_timeout():
+    with pytest.raises(bench.SimulationError):
+        bench.dn_bound_ps(stopped_reference_waves(4.4 * NS), 1.8, "refbd")
+
+
+def test_dn_bound_fails_without_dn():
+    waves = stopped_reference_waves(120 * PS)
+    waves["v(dn)"] = np.zeros_like(waves["time"])
+    with pytest.raises(bench.SimulationError):
+        bench.dn_bound_ps(waves, 1.8, "refbd")
+
+
 def test_ring_that_did_not_wait_fails():
     with pytest.raises(bench.SimulationError):
         bench.injection_delays(injection_waves([10.2 * NS, 20.2 * NS], [10 * NS, 20 * NS]), 1.8, "refbd")
@@ -602,21 +630,27 @@ def test_pump_model_refuses_a_missing_gain(tmp_path):
 
 DIVIDER_BENCH = """`timescale 1ps / 1fs
 module top;
-  real stop_ns, slow_ns;
+  real stop_ns, slow_ns, locked_ns;
   int nsel_value;
+  logic locked;
   logic refb, refbd, inj_en, mux, line, sel, fb, fbref, pfdrst, wclr, div, reflost, armedq, wideq, earlyq;
   logic [2:0] nsel;
   real vctrl;
   ac_ring_model ring (.mux(mux), .line(line), .vctrl(vctrl), .band(3'd0), .refb(refbd), .sel(sel));
   ac_divider_model divider (
     .mux(mux), .line(line), .refb(refb), .refbd(refbd), .nsel(nsel), .inj_en(inj_en), .wide(1'b0),
-    .early(1'b0), .band(3'd0), .sel(sel), .fb(fb), .fbref(fbref), .pfdrst(pfdrst), .wclr(wclr), .div(div),
+    .early(1'b0), .locked(locked), .band(3'd0), .sel(sel), .fb(fb), .fbref(fbref), .pfdrst(pfdrst), .wclr(wclr), .div(div),
     .reflost(reflost), .armedq(armedq), .wideq(wideq), .earlyq(earlyq));
   initial begin
     if (!$value$plusargs("nsel=%d", nsel_value)) $fatal(1, "no +nsel");
     if (!$value$plusargs("stop_ns=%f", stop_ns)) stop_ns = 1.0e9;
     if (!$value$plusargs("slow_ns=%f", slow_ns)) slow_ns = 1.0e9;
+    if (!$value$plusargs("locked_ns=%f", locked_ns)) locked_ns = 1.0e9;
     nsel = nsel_value;
+    locked = 1'b0;
+    fork
+      #(locked_ns * 1.0e3) locked = 1'b1;
+    join_none
     vctrl = 1.0;
     fork
       #(slow_ns * 1.0e3) vctrl = 0.55;
@@ -638,6 +672,7 @@ module top;
   end
   always @(posedge sel) $display("sel %0.1f %0s", $realtime, divider.armed ? "normal" : "rephase");
   always @(posedge divider.compare) $display("compare %0.1f", $realtime);
+  always @(posedge fb) $display("fb %0.1f", $realtime);
   always @(negedge refb) $display("refb_fall %0.1f", $realtime);
   always @(posedge divider.timed_out) $display("timeout %0.1f", $realtime);
   always @(posedge reflost) $display("reflost %0.1f", $realtime);
@@ -653,11 +688,11 @@ def divider_params(ring_mhz):
               for band in range(8) for k, volts in enumerate(bench.TUNE_VOLTS)]
     lines += [f"line_mux_b{band}_ps 100" for band in range(8)] + [f"fb_delay_b{band}_ps 50" for band in range(8)]
     lines += ["ref_mux_ps 100", "ring_lag_ns 1", "sel_delay_ps 200", "sel_clear_ps 150", "sel_timeout_ns 3.5",
-              "pfdrst_start_ps 100", "pfdrst_width_ps 200", "fbref_delay_ps 50"]
+              "pfdrst_start_ps 100", "pfdrst_width_ps 200", "fbref_delay_ps 50", "dn_bound_ps 150"]
     return "\n".join(lines) + "\n"
 
 
-def run_divider(tmp_path, ring_mhz, nsel, stop_ns=None, slow_ns=None):
+def run_divider(tmp_path, ring_mhz, nsel, stop_ns=None, slow_ns=None, locked_ns=None):
     source = tmp_path / "top.sv"
     source.write_text(DIVIDER_BENCH)
     (tmp_path / "params.txt").write_text(divider_params(ring_mhz))
@@ -669,9 +704,12 @@ def run_divider(tmp_path, ring_mhz, nsel, stop_ns=None, slow_ns=None):
         arguments.append(f"+stop_ns={stop_ns}")
     if slow_ns is not None:
         arguments.append(f"+slow_ns={slow_ns}")
+    if locked_ns is not None:
+        arguments.append(f"+locked_ns={locked_ns}")
     done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, check=True)
     assert "end" in done.stdout.split()
-    events = {"normal": [], "rephase": [], "compare": [], "refb_fall": [], "timeout": [], "reflost": [], "held": []}
+    events = {"normal": [], "rephase": [], "compare": [], "refb_fall": [], "timeout": [], "reflost": [], "held": [],
+              "fb": []}
     for line in done.stdout.splitlines():
         fields = line.split()
         if fields[0] == "sel":
@@ -727,6 +765,26 @@ def test_reference_stopped_low_raises_reflost(tmp_path):
 
     assert len(events["timeout"]) == 2 and len(events["reflost"]) == 1
     assert 500e3 < events["timeout"][0] < events["timeout"][1] == events["reflost"][0]
+
+
+def first_hold_after(events, when):
+    held = min(t for t in events["held"] if t > when)
+    fb = max(t for t in events["fb"] if t < held)
+    return held - fb
+
+
+def test_locked_bounds_a_comparison_whose_reference_stopped(tmp_path):
+    # the reference stops at 500 ns, so the next normal arming's FB finds no REFBD
+    events = run_divider(tmp_path, 810.0, 4, stop_ns=500, locked_ns=100)
+
+    assert first_hold_after(events, 500e3) == pytest.approx(150.0, abs=1.0)
+    assert len(events["reflost"]) == 1
+
+
+def test_unlocked_holds_only_at_the_timeout(tmp_path):
+    events = run_divider(tmp_path, 810.0, 4, stop_ns=500)
+
+    assert first_hold_after(events, 500e3) > 3000.0
 
 
 def test_a_step_that_is_not_corrected_gives_no_bandwidth():
