@@ -32,7 +32,7 @@ xrefbd refsrc 0 0 vdd vdd refbdc sky130_fd_sc_hd__buf_2
 vinj injsrc 0 pwl(0 0 1n 0 1.05n {vdd})
 xinj injsrc 0 0 vdd vdd injc sky130_fd_sc_hd__buf_2
 
-xcount muxc linec refbc refbdc nc2 nc1 nc0 injc 0 0 selc fbc fbrefc rstc wclrc divc lostc armedqc wideqc earlyqc
+xcount muxc linec refbc refbdc nc2 nc1 nc0 injc 0 0 0 selc fbc fbrefc rstc wclrc divc lostc armedqc wideqc earlyqc
 + vdd 0 ac_divider
 xcountload divc 0 0 vdd vdd nc_divc sky130_fd_sc_hd__inv_1
 xlostload lostc 0 0 vdd vdd nc_lostc sky130_fd_sc_hd__inv_1

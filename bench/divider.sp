@@ -61,7 +61,7 @@ vband2 band2 0 {vdd}
 vband1 band1 0 {bit1 * vdd}
 vband0 band0 0 {bit0 * vdd}
 xring mux line vctrl band2 band1 band0 refbd sel vdd 0 ac_ring
-xdut mux line refb refbd vdd 0 0 inj_en wide early sel fb fbref pfdrst wclr div reflost armedq wideq earlyq
+xdut mux line refb refbd vdd 0 0 inj_en locked wide early sel fb fbref pfdrst wclr div reflost armedq wideq earlyq
 + vdd 0 ac_divider
 xpfd fbref fb pfdrst up upb dn dnb wide wclr vdd 0 ac_pfd
 
