@@ -27,6 +27,11 @@ divider: ac_divider on ac_ring, ac_refbuf and ac_pfd at N = 8, ring at 800 MHz
 * EARLY events
 .param e1=1 e2=1.1 e3=1.2
 
+* the reference after the stop that ends the second train: two pulses, then a jump of -6.5 ns, one
+* more, and one after a dropped pulse, with LOCKED high from tl on. The two pulses around the jump
+* are 2 ns wide, so that the early one rises and falls before the arming check.
+.param p6=1.5 p7=1.6 p8=1.7 p9=1.75 p11=1.8 tl=1
+
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vctrl}
 
@@ -45,7 +50,12 @@ xgate2 train2 window2 0 0 vdd vdd refgated2 sky130_fd_sc_hd__and2_1
 xgatesingle single vdd 0 0 vdd vdd singlegated sky130_fd_sc_hd__and2_1
 vhigh high 0 pwl(0 0 {th} 0 {th+50p} {vdd})
 xgatehigh high vdd 0 0 vdd vdd highgated sky130_fd_sc_hd__and2_1
-xmerge refgated singlegated highgated refgated2 0 0 vdd vdd ref_in sky130_fd_sc_hd__or4_1
+vextra extra 0 pwl(0 0 {p6} 0 {p6+50p} {vdd} {p6+5n} {vdd} {p6+5.05n} 0 {p7} 0 {p7+50p} {vdd} {p7+2n} {vdd}
++ {p7+2.05n} 0 {p8} 0 {p8+50p} {vdd} {p8+2n} {vdd} {p8+2.05n} 0 {p9} 0 {p9+50p} {vdd} {p9+5n} {vdd} {p9+5.05n} 0
++ {p11} 0 {p11+50p} {vdd} {p11+5n} {vdd} {p11+5.05n} 0)
+xgateextra extra vdd 0 0 vdd vdd extragated sky130_fd_sc_hd__and2_1
+xmerge refgated singlegated highgated refgated2 0 0 vdd vdd ref_first sky130_fd_sc_hd__or4_1
+xmerge2 ref_first extragated 0 0 vdd vdd ref_in sky130_fd_sc_hd__or2_1
 xrefbuf ref_in refb refbd vdd 0 ac_refbuf
 
 * enable from the controller
@@ -55,6 +65,10 @@ vdrop dropsrc 0 pwl(0 {vdd} {q1} {vdd} {q1+50p} 0 {q2} 0 {q2+50p} {vdd} {q3} {vd
 + {q5} {vdd} {q5+50p} 0 {q6} 0 {q6+50p} {vdd} {q7} {vdd} {q7+50p} 0 {q8} 0 {q8+50p} {vdd})
 xinjgate injsrc dropsrc 0 0 vdd vdd injgated sky130_fd_sc_hd__and2_1
 xinj injgated 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
+
+* the controller's locked flag
+vlocked lockedsrc 0 pwl(0 0 {tl} 0 {tl+50p} {vdd})
+xlocked lockedsrc 0 0 vdd vdd locked sky130_fd_sc_hd__buf_2
 
 * ring and divider at N = 8
 vband2 band2 0 {vdd}
@@ -132,27 +146,23 @@ meas tran tsel when v(sel)=$vhv rise=1 td=0.3n
 let tfind = tsel - 0.6e-9
 set tfinds = "$&tfind"
 meas tran tfall when v(line)=$vhv fall=1 td=$tfinds
-meas tran ttimeout when v(sel)=$vhv fall=1 td=$&tsel
-meas tran tresume when v(mux)=$vhv rise=1 td=$&ttimeout
-meas tran tseven when v(mux)=$vhv rise=7 td=$&tresume
-meas tran tsel2 when v(sel)=$vhv rise=1 td=$&tresume
-let tfind = tsel2 - 0.6e-9
-set tfinds = "$&tfind"
-meas tran tfall2 when v(line)=$vhv fall=1 td=$tfinds
-let tfind = tresume + 0.1e-9
-set tfinds = "$&tfind"
-meas tran tlinemux trig v(line) val=$vhv rise=1 td=$tfinds targ v(mux) val=$vhv rise=1 td=$tfinds
+
+* LINE to MUX and MUX's rise to LINE's fall, both with the ring free once injection is off
+meas tran tlinerise when v(line)=$vhv rise=1 td=40n
+meas tran tmuxrise when v(mux)=$vhv rise=1 td=$&tlinerise
+meas tran tlinefall when v(line)=$vhv fall=1 td=$&tmuxrise
+let tlinemux = tmuxrise - tlinerise
+let tmuxfall = tlinefall - tmuxrise
 
 * REFBD's delay and the free ring's period, both settled, from the reference stuck high
 meas tran refbd_settled trig v(refb) val=$vhv rise=1 td=37n targ v(refbd) val=$vhv rise=1 td=37n
 meas tran tring8 trig v(mux) val=$vhv rise=1 td=38n targ v(mux) val=$vhv rise=9 td=38n
 
-* REFB to the arming LINE fall in lock: REFBD, the mux, then the ring from its injected edge.
-* The ring still speeds up for some 20 ns after the start, so the restart measured then is
-* scaled to the settled period. It restarts 40 to 100 ps later from REFBD than from the timeout,
-* so 70 ps is added.
+* REFB to the arming LINE fall in lock: REFBD, the mux, then the ring from its injected edge,
+* seven settled periods and MUX's rise to LINE's fall. The ring restarts 40 to 100 ps later from
+* REFBD than when running free, so 70 ps is added.
 let period = tring8 / 8
-let restart = (tfall2 - tresume) * 7 * period / (tseven - tresume)
+let restart = 7 * period + tmuxfall
 let lead = refbd_settled + tlinemux + restart + 70e-12
 let delta = tref - 0.5e-9
 let pfast = floor(8 * 1.19 * period / 1e-12) * 1e-12
@@ -169,10 +179,11 @@ set t0s = "$&t0v"
 * that rate, then two with the ring 3 % fast, the second of them a normal arming with the PFD free
 * at every corner (at ff_m40c_1v89 the first two wait nearly a timeout, which holds the PFD), then
 * REFB just after the arming LINE fall
-* twice, 0.5 ns before it (skipped), and just after it twice more one count cycle on. The lead
-* moves by some tens of ps from cycle to cycle, and the injected ring runs some 50 ps later than
-* this estimate, so the offsets are aimed at 0.25, 0.1, 0.1 and 0 ns and the post script prints
-* what they came to. The third comes after the skipped one, with UP still set from it.
+* twice, then 0.5 ns before it, where the cycle is compared only and the mux left alone. The next
+* edge, one count cycle on, ends the re-phase that follows, and the one after it comes just after
+* the arming LINE fall again. The lead moves by some tens of ps from cycle to cycle, and the
+* injected ring runs some 50 ps later than this estimate, so the offsets are aimed at 0.25, 0.1
+* and 0 ns and the post script prints what they came to.
 let tref2 = t0v + pfast
 let tref3 = tref2 + plock
 let tref4 = tref3 + plock
@@ -193,14 +204,20 @@ set tns = "$&tn"
 let tn = tref4
 set tn2s = "$&tn"
 
-* Five more edges with the ring 3 % fast, close to lock, and INJ_EN dropped in the cycle after the
+* Six more edges with the ring 3 % fast, close to lock, and INJ_EN dropped in the cycle after the
 * last late edge and the three after it. It falls at 0.14, 0.39, 0.64 and 0.93 of the reference
 * period after REFB and rises at 0.27, 0.52, 0.77 and 1.07, which puts its eight edges across the
-* period. The last two edges arm again and release the PFD, and the arming after them finds no
-* REFB and times out with the PFD free (the longest timeout is 6 ns).
+* period. The last edges re-phase and release the PFD (at ss_125c_1v71 the re-phase after the last
+* enable misses the fifth edge and takes the sixth), and the arming after them finds no REFB and
+* times out with the PFD free (the longest timeout is 6 ns).
+* The next two edges (p6 and p7) end the re-phase that follows, at the first or, where the count
+* after the timeout runs past p6 (ss_125c_1v71), at the second. The one after them (p8) jumps 6.5 ns
+* early and rises and falls before the arming check (a ring over half a period late), and the ring is
+* re-phased to the next (p9). LOCKED then rises, the edge after p9 is dropped, and p11 ends the
+* re-phase after the timeout where the count allows.
 let u0v = ts + plock
 set u0s = "$&u0v"
-let uw = u0v + 4 * plock + 6e-9
+let uw = u0v + 5 * plock + 6e-9
 set uws = "$&uw"
 let tq = ts + 0.14 * plock
 set q1s = "$&tq"
@@ -218,7 +235,19 @@ let tq = u0v + 2.93 * plock
 set q7s = "$&tq"
 let tq = u0v + 3.07 * plock
 set q8s = "$&tq"
-let tend = u0v + 4 * plock + 8 * period + 7e-9
+let tp = u0v + 7 * plock
+set p6s = "$&tp"
+let tp = u0v + 8 * plock
+set p7s = "$&tp"
+let tp = u0v + 9 * plock - 6.5e-9
+set p8s = "$&tp"
+let tp = u0v + 10 * plock - 6.5e-9
+set p9s = "$&tp"
+let tp = u0v + 10.5 * plock - 6.5e-9
+set tls = "$&tp"
+let tp = u0v + 12 * plock - 6.5e-9
+set p11s = "$&tp"
+let tend = tp + 3e-9
 set tends = "$&tend"
 
 * EARLY sources 0.15 ns before, 0.35 and 0.75 ns after the second REFB and the first two late ones,
@@ -253,16 +282,23 @@ alterparam q8 = $q8s
 alterparam e1 = $e1s
 alterparam e2 = $e2s
 alterparam e3 = $e3s
+alterparam p6 = $p6s
+alterparam p7 = $p7s
+alterparam p8 = $p8s
+alterparam p9 = $p9s
+alterparam p11 = $p11s
+alterparam tl = $tls
 alterparam th = 1
 alterparam tg2 = 2
 reset
 tran 2p $tends 0 20p
-wrdata divider_run.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(pfdrst) v(wclr) v(div) v(reflost) v(armedq) v(wideq) v(earlyq) v(up) v(dn) v(wide) v(early) v(inj_en) v(xdut.half) v(xdut.armed)
+wrdata divider_run.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(pfdrst) v(wclr) v(div) v(reflost) v(armedq) v(wideq) v(earlyq) v(up) v(dn) v(wide) v(early) v(inj_en) v(xdut.half) v(xdut.armed) v(xdut.free) v(locked)
 
 * Slow corner only: band 7 at the top of the VCTRL window runs the ring near 1 GHz, where ARM has
 * the least time before the arming LINE fall. REFB runs every 8.5 ns from 3 ns and
 * injection is on from 0.5 ns, so the ring waits at the mux and arms once a reference cycle. The first
-* arming finds the PFD held and the next two are measured.
+* arming is a re-phase, which may miss the first short low phase of REFB, and the normal armings after
+* it are measured.
 if $slowcase > 0
 alterparam vctrl = 1.25
 alterparam bit0 = 1
@@ -289,8 +325,14 @@ alterparam q8 = 1.7
 alterparam e1 = 1
 alterparam e2 = 1.1
 alterparam e3 = 1.2
+alterparam p6 = 1.5
+alterparam p7 = 1.6
+alterparam p8 = 1.7
+alterparam p9 = 1.75
+alterparam p11 = 1.8
+alterparam tl = 1
 reset
-tran 2p 30n 0 20p
+tran 2p 38.5n 0 20p
 wrdata divider_fast.txt v(mux) v(line) v(sel) v(pfdrst) v(refb) v(xdut.arm)
 end
 .endc

@@ -35,7 +35,7 @@ module ac_divider_model (
 
   int count, modulus, timeouts, arming, falls;
   logic enabled, armed, hold, pulse, stuck_high, timed_out;
-  logic phased, refb_seen, compare, reload, counting;
+  logic phased, refb_seen, compare, reload, counting, after_timeout;
 
   initial begin
     sel_delay_ps = ac_param("sel_delay_ps");
@@ -63,6 +63,7 @@ module ac_divider_model (
     compare = 1'b0;
     reload = 1'b0;
     counting = 1'b0;
+    after_timeout = 1'b0;
     falls = 0;
     sel = 1'b0;
     wclr = 1'b0;
@@ -142,10 +143,12 @@ module ac_divider_model (
     // The re-phase arming is counted in LINE falls from REFB's fall, so that the wait for REFBD
     // stays under the shortest timeout at every corner. A timeout restarts the count as well,
     // because a reference stopped low has no fall left, and its second timeout is what raises
-    // REFLOST.
+    // REFLOST. The count after a timeout is one fall longer, because at the usual fall the wait
+    // after a dropped pulse came within a few tenths of a nanosecond of the timeout at the fast
+    // corner.
     if (counting) begin
       falls++;
-      if (falls == rephase_fall(modulus)) begin
+      if (falls == rephase_fall(modulus) + after_timeout) begin
         counting = 1'b0;
         if (enabled && !reflost && !phased && !compare && !sel && !refb && !refbd) begin
           arming++;
@@ -165,6 +168,7 @@ module ac_divider_model (
   always @(negedge refb) begin
     falls = 0;
     counting = 1'b1;
+    after_timeout = 1'b0;
   end
 
   always @(posedge refb) begin
@@ -203,6 +207,7 @@ module ac_divider_model (
             phased = 1'b0;
             falls = 0;
             counting = 1'b1;
+            after_timeout = 1'b1;
             sel = 1'b0;
             timeouts++;
             if (timeouts >= 2)

@@ -116,6 +116,14 @@ def armings(waves):
     return pairs
 
 
+def is_normal(waves, fall):
+    """Whether the arming at this LINE fall compared: the PFD was free (PFDRST low) just before it.
+
+    A re-phase arming finds the PFD held.
+    """
+    return not waves.high("pfdrst", fall - 50 * PS)
+
+
 def arming_before(waves, t, within=3 * NS):
     """The arming whose LINE fall is the last one before t, or None."""
     found = [pair for pair in armings(waves) if t - within <= pair[0] < t]
@@ -221,11 +229,18 @@ def held_flag_errors(waves):
     captures = waves.rises("xdut.half")
     wclr_falls = waves.falls("wclr")
     sources = {"armedq": "xdut.armed", "wideq": "wide", "earlyq": "early"}
-    arms, runts = sel_pulses(waves)
+    runts = sel_pulses(waves)[1]
+    arms = np.array([sel for fall, sel in armings(waves) if is_normal(waves, fall)])
     errors, checks = 0, 0
     ends = []
+    sel_rises, sel_falls = waves.rises("sel"), waves.falls("sel")
     for capture in captures:
         end = first_after(wclr_falls, capture, 3 * NS)
+        # A re-phase may arm right after a capture and stop the ring at the mux with HALF still high,
+        # so WCLR then lasts until the injected edge.
+        waiting = first_after(sel_rises, capture, 1 * NS)
+        if end is None and waiting is not None:
+            end = first_after(wclr_falls, first_after(sel_falls, waiting) or np.inf, 1 * NS)
         if end is None:
             if capture < waves.time[-1] - 3 * NS:
                 errors += 1
@@ -342,6 +357,79 @@ def enable_phases(waves, refs, train):
             for edge in edges[1:]]
 
 
+def pulse_width(waves, name, start, within=1 * NS):
+    """Width (s) of the first pulse of name rising in (start, start + within], or None."""
+    rise = first_after(waves.rises(name), start, within)
+    if rise is None:
+        return None
+    return need(first_after(waves.falls(name), rise), f"{name} fall after {rise:g} s") - rise
+
+
+def up_excess(waves, ref, before=0.6 * NS):
+    """UP's width less DN's less FB's lateness after FBREF (s), at the comparison of the REFB rise ref."""
+    fbref = need(first_after(waves.rises("fbref"), ref, 1 * NS), f"FBREF rise after {ref:g} s")
+    fb = need(first_after(waves.rises("fb"), fbref - before, 5 * NS), f"FB rise near {fbref:g} s")
+    up = need(pulse_width(waves, "up", fbref - 50 * PS, 1 * NS), f"UP after FBREF at {fbref:g} s")
+    dn = need(pulse_width(waves, "dn", fb - 50 * PS, 1 * NS), f"DN after FB at {fb:g} s")
+    return (up - dn) - (fb - fbref), fb - fbref
+
+
+def compare_figures(waves, ref, next_ref, late_ref):
+    """A compared cycle whose arming was refused (REFB high at the check) and the re-phase after it.
+
+    The ring's lateness is FB less FBREF, and UP must outlast DN by that as much as it does in the
+    normal comparison of a late ring (late_ref), which holds the PFD's own offset. In the re-phase
+    that follows, neither UP nor DN may rise, and the next arming must come after the injected edge
+    and the seven MUX edges of a whole count at N = 8.
+    """
+    if any(ref - 0.1 * NS < sel < ref + 1.5 * NS for _, sel in armings(waves)):
+        raise ValueError(f"SEL armed at the REFB rise of the compare case at {ref:g} s")
+    excess, lateness = up_excess(waves, ref, 0)
+    normal, normal_lateness = up_excess(waves, late_ref)
+    if lateness <= 0 or normal_lateness <= 0:
+        raise ValueError("the ring was not late in the compare case or in its normal reference")
+    fbref = need(first_after(waves.rises("fbref"), ref, 1 * NS), "FBREF rise of the compare case")
+    reset = need(first_after(waves.falls("up"), fbref), "end of the comparison")
+    rephase = [(fall, sel) for fall, sel in armings(waves) if reset < fall < next_ref]
+    if len(rephase) != 1 or is_normal(waves, rephase[0][0]):
+        raise ValueError(f"{len(rephase)} armings after the compare case, one re-phase expected")
+    end = need(first_after(waves.falls("sel"), rephase[0][1]), "SEL fall of the re-phase")
+    pumped = sum(int(np.count_nonzero((waves.rises(name) > reset) & (waves.rises(name) < end + 0.5 * NS)))
+                 for name in ("up", "dn"))
+    refbd = need(first_after(waves.rises("refbd"), next_ref, 1 * NS), "REFBD rise of the re-phase")
+    following = need(first_after(np.array([fall for fall, _ in armings(waves)]), refbd), "arming after the re-phase")
+    mux = waves.rises("mux")
+    return {"compare_lateness_ps": lateness / PS,
+            "compare_up_error_ps": (excess - normal) / PS,
+            "rephase_pump": pumped,
+            "rephase_count": int(np.count_nonzero((mux > refbd) & (mux < following)))}
+
+
+def late_figures(waves, early_ref, next_ref):
+    """A reference edge that rose and fell before the arming check: the check holds the PFD, no DN
+    is made, and one re-phase arming injects the next edge."""
+    ref_fall = need(first_after(waves.falls("refb"), early_ref), "fall of the early REFB")
+    armed = [(fall, sel) for fall, sel in armings(waves) if early_ref < fall < next_ref]
+    end = need(first_after(waves.falls("sel"), armed[-1][1]) if armed else None, "SEL fall after the early REFB")
+    dn = waves.rises("dn")
+    return {"late_dn": int(np.count_nonzero((dn > early_ref) & (dn < end))),
+            "late_rephased": int(len(armed) == 1 and armed[0][0] > ref_fall and not is_normal(waves, armed[0][0])
+                                 and waves.high("refbd", end - 20 * PS))}
+
+
+def drop_figures(waves, start, next_ref):
+    """The compared arming, LOCKED high, whose reference pulse is missing: the width of its lone DN."""
+    armed = [(fall, sel) for fall, sel in armings(waves)
+             if start < fall < next_ref - 3 * NS and is_normal(waves, fall)]
+    if len(armed) != 1:
+        raise ValueError(f"{len(armed)} compared armings before the dropped reference pulse, one expected")
+    fall, sel = armed[0]
+    if not waves.high("locked", sel):
+        raise ValueError("LOCKED was low at the arming of the dropped pulse")
+    width = need(pulse_width(waves, "dn", sel, 3 * NS), "DN at the dropped pulse")
+    return {"drop_dn_ps": width / PS}
+
+
 def fast_ring_figures(waves):
     """Armings with the ring near 1 GHz: the narrowest arming pulse on PFDRST and the least ARM lead.
 
@@ -405,11 +493,11 @@ def figures(directory, vdd):
     result["pfdrst_timeout_ps"] = max(resets) / PS
 
     # REFB pulses of the main run: one alone, two of the fast train, two near lock, five placed,
-    # five more near lock
+    # six more near lock, then two, one 6.5 ns early, one and one after a dropped pulse
     refs = run.rises("refb")
     refs = refs[refs > 0.3 * NS]
-    if refs.size != 15:
-        raise ValueError(f"{refs.size} REFB rises in the main run, 15 expected")
+    if refs.size != 21:
+        raise ValueError(f"{refs.size} REFB rises in the main run, 21 expected")
     first = need(arming_before(run, refs[1], 6 * NS), "first arming before the train")
     result["first_wait_ns"] = (refs[1] - first[0]) / NS
     result.update(normal_arming(run, refs[4]))
@@ -424,8 +512,15 @@ def figures(directory, vdd):
     skipped = not any(refs[7] - 0.1 * NS < sel < refs[7] + 1.5 * NS for _, sel in armings(run))
     result["early_ref_skipped"] = int(skipped)
 
+    # the compared cycle with REFB already high at the check, and the re-phase after it
+    result.update(compare_figures(run, refs[7], refs[8], refs[6]))
+
+    # an edge 6.5 ns early, then one dropped with LOCKED high
+    result.update(late_figures(run, refs[18], refs[19]))
+    result.update(drop_figures(run, refs[19], refs[20]))
+
     # INJ_EN dropped near lock, at phases across the reference period
-    phases = enable_phases(run, refs, refs[10:])
+    phases = enable_phases(run, refs, refs[10:16])
     result["enable_phase_min"] = min(phases)
     result["enable_phase_max"] = max(phases)
 

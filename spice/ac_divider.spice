@@ -83,15 +83,23 @@ xselc SELI COMPAREN SELC VDD VSS ac_divider_nand2
 
 * re-phase: LINE falls counted from REFB's fall (or a timeout), armed at the second for N = 4 to 6
 * and the third for N = 7 and 8 in an unphased cycle, so that the wait for REFBD stays under the
-* shortest timeout
+* shortest timeout. After a timeout it arms one fall later. At the third fall after a dropped pulse
+* the wait at ff_m40c_1v89 was 3.47 ns against a timeout of 3.26 ns, which raised REFLOST.
 xk3n NSEL1 NSEL0 NSEL2 K3N VDD VSS ac_divider_aoi21
 xk3 K3N K3 VDD VSS ac_divider_inv
 xfallrn REFB TIMEOUT FALLRN VDD VSS ac_divider_nor2
 xfall1 VDD LINEF FALLRN FALL1 FALL1N VDD VSS ac_divider_dffr
 xfall2 FALL1 LINEF FALLRN FALL2 FALL2N VDD VSS ac_divider_dffr
+xfall3 FALL2 LINEF FALLRN FALL3 FALL3N VDD VSS ac_divider_dffr
+xafter VDD TIMEOUT REFBN AFTER AFTERN VDD VSS ac_divider_dffr
 xgsel FALL1 K3N FALL2 K3 GSELN VDD VSS ac_divider_aoi22
-xrarmd GSELN FREE HOLD RARMD VDD VSS ac_divider_nor3
-xrarm LINEI RARMD RARM RARMN VDD VSS ac_divider_tspc
+xgsel3 FALL2 K3N FALL3 K3 GSEL3N VDD VSS ac_divider_aoi22
+xgselt GSELN AFTERN GSEL3N AFTER GSELT VDD VSS ac_divider_aoi22
+xgseltn GSELT GSELTN VDD VSS ac_divider_inv
+xrarmd GSELTN FREE HOLD RARMD VDD VSS ac_divider_nor3
+* Cleared with the count of falls, or a flag left set while the ring waited at the mux would arm
+* again at the first LINE fall after a timeout.
+xrarm RARMD LINEI FALLRN RARM RARMN VDD VSS ac_divider_dffr
 
 * SEL set on the LINE fall by a normal or a re-phase arming, cleared by LINE and REFBD high or by the
 * timeout
@@ -378,6 +386,13 @@ cw_fall1n FALL1N VSS 1.5f
 cw_fall2 FALL2 VSS 1.5f
 cw_fall2n FALL2N VSS 1.5f
 cw_gseln GSELN VSS 1.5f
+cw_fall3 FALL3 VSS 1.5f
+cw_fall3n FALL3N VSS 1.5f
+cw_after AFTER VSS 1.5f
+cw_aftern AFTERN VSS 1.5f
+cw_gsel3n GSEL3N VSS 1.5f
+cw_gselt GSELT VSS 1.5f
+cw_gseltn GSELTN VSS 1.5f
 cw_rarmd RARMD VSS 1.5f
 cw_rarm RARM VSS 1.5f
 cw_rarmn RARMN VSS 1.5f

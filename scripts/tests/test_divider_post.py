@@ -209,19 +209,24 @@ def test_release_after_a_timeout_is_early():
 
 # held flags
 
-def flag_run(early_events, earlyq_toggles):
+def flag_run(early_events, earlyq_toggles, rephase=False, armedq=None):
     # captures (HALF rising) at 15, 25 and 35 ns, WCLR from 0.3 to 1 ns after
-    # each; armed every cycle at 8 + 10k ns; WIDE never set
+    # each; armed every cycle at 8 + 10k ns from a LINE fall 0.15 ns before; WIDE never set.
+    # With rephase, the second arming finds the PFD held and sets no ARMED.
     half, wclr = [], []
     for capture in (15, 25, 35):
         half += [capture, capture + 1.25]
         wclr += [capture + 0.3, capture + 1.0]
     sel = [t for k in range(3) for t in (8 + 10 * k, 9 + 10 * k)]
-    armed = [t for k in range(3) for t in (8.1 + 10 * k, 15.4 + 10 * k)]
+    line = [t for k in range(3) for t in (7.85 + 10 * k, 8.5 + 10 * k)]
+    cycles = (0, 2) if rephase else (0, 1, 2)
+    armed = [t for k in cycles for t in (8.1 + 10 * k, 15.4 + 10 * k)]
     early = [t for event in early_events for t in (event, 15.4 + 10 * ((event - 5) // 10))]
-    armedq = [15.2]
-    return waves(40, **{"xdut.half": (0, half), "wclr": (0, wclr), "sel": (0, sel),
-                        "xdut.armed": (0, armed), "wide": (0, []), "early": (0, early),
+    if armedq is None:
+        armedq = [15.2, 25.2, 35.2] if rephase else [15.2]
+    pfdrst = [17, 19.5] if rephase else []
+    return waves(40, **{"xdut.half": (0, half), "wclr": (0, wclr), "sel": (0, sel), "line": (1, line),
+                        "pfdrst": (0, pfdrst), "xdut.armed": (0, armed), "wide": (0, []), "early": (0, early),
                         "armedq": (0, armedq), "wideq": (0, []), "earlyq": (0, earlyq_toggles)})
 
 
@@ -231,6 +236,18 @@ def test_held_flags_caught():
     errors, checks = post.held_flag_errors(run)
 
     assert (errors, checks) == (0, 6)
+
+
+def test_held_armed_not_expected_after_a_rephase():
+    run = flag_run([20.1], [25.2, 35.2], rephase=True)
+
+    assert post.held_flag_errors(run) == (0, 6)
+
+
+def test_held_armed_kept_through_a_rephase_is_an_error():
+    run = flag_run([20.1], [25.2, 35.2], rephase=True, armedq=[15.2])
+
+    assert post.held_flag_errors(run)[0] == 1
 
 
 def test_held_flag_missed():
@@ -533,3 +550,99 @@ def test_fast_ring_late_arm_gives_a_negative_lead():
     result = post.fast_ring_figures(fast_run((250, 260, 240), (150, -40, 160), pfd_held_first=False))
 
     assert result["fast_arm_lead_ps"] == pytest.approx(-40, abs=0.5)
+
+
+# compare only, re-phase, a check after an uncompared REFB rise, and a dropped pulse in lock
+
+def recovery_run(compare_up_end=21.77, mux_edges=8, pump_at=None, sel_at_compare=False, late_dn_at=None,
+                 late_held=True, locked=True, drop_dn=(70.9, 71.09)):
+    # A normal comparison of a ring 100 ps late at 5 ns (UP 10 ps over), the compare-only cycle of
+    # REFB at 20 ns with the ring 700 ps late, its re-phase injected by REFB at 30 ns and a normal
+    # arming after eight MUX edges; an early REFB at 50 ns and the re-phase to the one at 60 ns; and
+    # a normal arming at 70 ns with LOCKED high whose reference does not come.
+    mux = [t for k in range(mux_edges) for t in (30.5 + 1.25 * k, 31.1 + 1.25 * k)]
+    sel = [27.15, 30.8, 40.05, 40.9, 53.15, 61.0, 70.15, 74.6]
+    if sel_at_compare:
+        sel = [20.1, 20.9] + sel
+    up = [5.7, 6.11, 20.75, compare_up_end]
+    dn = [5.8, 6.1, 21.45, 21.76]
+    if pump_at is not None:
+        dn += [pump_at, pump_at + 0.2]
+    if late_dn_at is not None:
+        dn += [late_dn_at, late_dn_at + 0.2]
+    dn += list(drop_dn)
+    pfdrst = [22.0, 30.9] + ([52.5, 61.2] if late_held else [])
+    return waves(
+        80,
+        refb=(0, [5.0, 10.0, 20.0, 25.0, 30.0, 35.0, 50.0, 52.0, 60.0, 65.0]),
+        refbd=(0, [5.4, 10.4, 20.4, 25.4, 30.4, 35.4, 50.4, 52.4, 60.4, 65.4]),
+        fbref=(0, [5.4, 10.4, 20.45, 25.45]),
+        fb=(0, [5.5, 5.9, 21.15, 21.6]),
+        up=(0, sorted(up)), dn=(0, sorted(dn)),
+        line=(1, [27.0, 27.6, 39.9, 40.5, 53.0, 53.6, 70.0, 70.6]),
+        sel=(0, sel), mux=(0, mux), pfdrst=(0, pfdrst),
+        locked=(1 if locked else 0, []),
+    )
+
+
+def test_compare_known_answer():
+    result = post.compare_figures(recovery_run(), 20 * NS, 30 * NS, 5 * NS)
+
+    assert result["compare_lateness_ps"] == pytest.approx(700, abs=1)
+    assert result["compare_up_error_ps"] == pytest.approx(0, abs=1)
+    assert result["rephase_pump"] == 0
+    assert result["rephase_count"] == 8
+
+
+@pytest.mark.parametrize("end, error", [(21.79, 20), (21.75, -20)])
+def test_compare_up_error_sign(end, error):
+    result = post.compare_figures(recovery_run(compare_up_end=end), 20 * NS, 30 * NS, 5 * NS)
+
+    assert result["compare_up_error_ps"] == pytest.approx(error, abs=1)
+
+
+def test_compare_counts_a_short_count():
+    assert post.compare_figures(recovery_run(mux_edges=7), 20 * NS, 30 * NS, 5 * NS)["rephase_count"] == 7
+
+
+def test_compare_sees_a_pump_in_the_rephase():
+    assert post.compare_figures(recovery_run(pump_at=28.0), 20 * NS, 30 * NS, 5 * NS)["rephase_pump"] == 1
+
+
+def test_compare_with_sel_armed_fails():
+    with pytest.raises(ValueError):
+        post.compare_figures(recovery_run(sel_at_compare=True), 20 * NS, 30 * NS, 5 * NS)
+
+
+def test_compare_without_a_rephase_fails():
+    run = recovery_run()
+    run.data["v(pfdrst)"] = np.zeros_like(run.time)
+    with pytest.raises(ValueError):
+        post.compare_figures(run, 20 * NS, 30 * NS, 5 * NS)
+
+
+def test_late_known_answer():
+    assert post.late_figures(recovery_run(), 50 * NS, 60 * NS) == {"late_dn": 0, "late_rephased": 1}
+
+
+def test_late_sees_a_dn():
+    assert post.late_figures(recovery_run(late_dn_at=54.0), 50 * NS, 60 * NS)["late_dn"] == 1
+
+
+def test_late_normal_arming_is_not_a_rephase():
+    assert post.late_figures(recovery_run(late_held=False), 50 * NS, 60 * NS)["late_rephased"] == 0
+
+
+@pytest.mark.parametrize("dn, width", [((70.9, 71.09), 190), ((70.9, 71.28), 380)])
+def test_drop_known_answer(dn, width):
+    assert post.drop_figures(recovery_run(drop_dn=dn), 65 * NS, 80 * NS)["drop_dn_ps"] == pytest.approx(width, abs=1)
+
+
+def test_drop_unlocked_fails():
+    with pytest.raises(ValueError):
+        post.drop_figures(recovery_run(locked=False), 65 * NS, 80 * NS)
+
+
+def test_drop_without_dn_fails():
+    with pytest.raises(ValueError):
+        post.drop_figures(recovery_run(drop_dn=()), 65 * NS, 80 * NS)
