@@ -9,9 +9,12 @@ counter: ac_divider's TSPC counter clocked at 1.2 GHz, N stepped from 4 to 8, an
 vdd vdd 0 {vdd}
 
 * 1.2 GHz clock on MUX, and LINE from it
+* LINE comes from a kit inv_4, nearer the ring's 10/5 um regenerator than an inv_1. From an inv_1 it
+* reached only 1.2 V at ss_125c_1v71 under the divider's LINE loads, so SEL never left its initial
+* high state and its re-phase reload held the counter.
 vcount countsrc 0 pulse(0 {vdd} 1n 40p 40p 376.7p 833.3p)
 xcountclk countsrc 0 0 vdd vdd muxc sky130_fd_sc_hd__inv_2
-xcountline muxc 0 0 vdd vdd linec sky130_fd_sc_hd__inv_1
+xcountline muxc 0 0 vdd vdd linec sky130_fd_sc_hd__inv_4
 
 * NSEL steps through N = 4, 5, 6, 7 and 8 at t5 to t8
 * Each step comes about 0.45 ns after the DIV rise that ends the first whole period of the old N (0.3 ns

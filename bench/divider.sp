@@ -295,15 +295,15 @@ tran 2p $tends 0 20p
 wrdata divider_run.txt v(mux) v(line) v(sel) v(refb) v(refbd) v(fb) v(fbref) v(pfdrst) v(wclr) v(div) v(reflost) v(armedq) v(wideq) v(earlyq) v(up) v(dn) v(wide) v(early) v(inj_en) v(xdut.half) v(xdut.armed) v(xdut.free) v(locked)
 
 * Slow corner only: band 7 at the top of the VCTRL window runs the ring near 1 GHz, where ARM has
-* the least time before the arming LINE fall. REFB runs every 8.5 ns from 3 ns and
-* injection is on from 0.5 ns, so the ring waits at the mux and arms once a reference cycle. The first
-* arming is a re-phase, which may miss the first short low phase of REFB, and the normal armings after
-* it are measured.
+* the least time before the arming LINE fall. REFB runs every 10 ns from 3 ns and injection is on
+* from 0.5 ns, so the ring waits at the mux and arms once a reference cycle. The first arming is a
+* re-phase and the normal armings after it are measured. With REFB every 8.5 ns its low phase was
+* too short for the re-phase's count of falls near 1 GHz, and the ring never armed.
 if $slowcase > 0
 alterparam vctrl = 1.25
 alterparam bit0 = 1
 alterparam t0 = 3n
-alterparam pref = 8.5n
+alterparam pref = 10n
 alterparam tg1 = 0.5n
 alterparam tstop = 1
 alterparam ustop = 10p

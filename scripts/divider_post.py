@@ -162,7 +162,8 @@ def late_reference(waves, refs, latest=0.35 * NS):
     Returns the offsets (s) of REFB after the LINE fall, the least time (s)
     from the end of PFDRST to REFBD's rise over the armed cycles, and the
     number of cycles in which UP was not set by REFBD after PFDRST. An armed
-    cycle must also have UP low when PFDRST ends. REFB inside the arming
+    cycle must also have UP low when PFDRST ends. Re-phase armings are left
+    out. REFB inside the arming
     decision may leave the injection skipped, which is allowed, but UP must
     then be set all the same.
     """
@@ -176,6 +177,9 @@ def late_reference(waves, refs, latest=0.35 * NS):
         offsets.append(ref - fall)
         refbd = need(first_after(waves.rises("refbd"), ref, 1 * NS), "REFBD rise after REFB")
         armed = any(abs(fall - arm) < 1 * PS for arm in arms)
+        # a re-phase arming holds the PFD, so it has no arming pulse and sets no UP
+        if armed and not is_normal(waves, fall):
+            continue
         up_set = first_after(waves.rises("up"), refbd - 50 * PS, 0.8 * NS) is not None
         if not armed:
             up_set = up_set or waves.high("up", refbd + 0.6 * NS)
@@ -335,12 +339,13 @@ def timeout_resets(waves):
     """SEL's fall to PFDRST's rise (s) at every SEL timeout that found the PFD free.
 
     A timeout is a SEL fall after an arming with REFBD still low. Once the PFD is held it stays in
-    reset across a timeout, so only those with PFDRST low just before count.
+    reset across a timeout, so only those with PFDRST low 0.5 ns before count. The timeout holds the
+    PFD through its own gate, so PFDRST may rise before SEL falls, which gives a negative delay.
     """
     delays = []
     for _, rise in armings(waves):
         fall = first_after(waves.falls("sel"), rise)
-        if fall is None or waves.high("refbd", fall - 20 * PS) or waves.high("pfdrst", fall - 50 * PS):
+        if fall is None or waves.high("refbd", fall - 20 * PS) or waves.high("pfdrst", fall - 0.5 * NS):
             continue
         delays.append(need(first_after(waves.rises("pfdrst"), fall - 0.5 * NS, 1 * NS),
                            f"PFDRST rise at the timeout at {fall:g} s") - fall)
@@ -379,8 +384,9 @@ def compare_figures(waves, ref, next_ref, late_ref):
 
     The ring's lateness is FB less FBREF, and UP must outlast DN by that as much as it does in the
     normal comparison of a late ring (late_ref), which holds the PFD's own offset. In the re-phase
-    that follows, neither UP nor DN may rise, and the next arming must come after the injected edge
-    and the seven MUX edges of a whole count at N = 8.
+    that follows, neither UP nor DN may rise, and DIV must rise just after the injected edge and again
+    N MUX edges later, so the count restarted there. Without a DIV rise at the injected edge the count
+    reads 0.
     """
     if any(ref - 0.1 * NS < sel < ref + 1.5 * NS for _, sel in armings(waves)):
         raise ValueError(f"SEL armed at the REFB rise of the compare case at {ref:g} s")
@@ -397,12 +403,18 @@ def compare_figures(waves, ref, next_ref, late_ref):
     pumped = sum(int(np.count_nonzero((waves.rises(name) > reset) & (waves.rises(name) < end + 0.5 * NS)))
                  for name in ("up", "dn"))
     refbd = need(first_after(waves.rises("refbd"), next_ref, 1 * NS), "REFBD rise of the re-phase")
-    following = need(first_after(np.array([fall for fall, _ in armings(waves)]), refbd), "arming after the re-phase")
+    injected = need(first_after(waves.rises("mux"), refbd, 1 * NS), "injected MUX edge of the re-phase")
+    div = waves.rises("div")
+    wrap = first_after(div, injected, 0.6 * NS)
+    if wrap is None:
+        wrap = following = injected
+    else:
+        following = need(first_after(div, wrap), "DIV rise after the re-phase")
     mux = waves.rises("mux")
     return {"compare_lateness_ps": lateness / PS,
             "compare_up_error_ps": (excess - normal) / PS,
             "rephase_pump": pumped,
-            "rephase_count": int(np.count_nonzero((mux > refbd) & (mux < following)))}
+            "rephase_count": int(np.count_nonzero((mux > wrap) & (mux <= following)))}
 
 
 def late_figures(waves, early_ref, next_ref):

@@ -25,13 +25,13 @@ xkn2 NSEL2 CARRYN NSEL2N CARRY KN2 VDD VSS ac_divider_aoi22
 xq0 CLK D0 Q0 Q0N VDD VSS ac_divider_tspc
 xq1 CLK D1 Q1 Q1N VDD VSS ac_divider_tspc
 xq2 CLK D2 Q2 Q2N VDD VSS ac_divider_tspc
-xtc Q2 Q1 Q0 TC VDD VSS ac_divider_nor3
-xtcn TC TCN VDD VSS ac_divider_inv
 
-* A re-phase arming comes in any state, so while its SEL is high the injected edge loads K as the
-* wrap does, with the count's own terms masked. A normal arming is in state 0 already.
+* TCL is the terminal count, or a re-phase arming: that comes in any state, so while its SEL is high
+* the injected edge loads K as the wrap does, with the count's own terms masked. A normal arming is in
+* state 0 already. The reload is a fourth input of the terminal-count gate, because an inverter and a
+* NAND2 after it stopped the counter at 1.2 GHz at ss_125c_1v71.
 xreloadn SELB FREEN RELOADN VDD VSS ac_divider_nand2
-xtcl TCN RELOADN TCL VDD VSS ac_divider_nand2
+xtcl Q2 Q1 Q0 RELOADN TCL VDD VSS ac_divider_oai31
 xtcln TCL TCLN VDD VSS ac_divider_inv
 xdec1 Q1 Q0 Q1N Q0N DEC1N VDD VSS ac_divider_aoi22
 xany Q1N Q0N ANY10 VDD VSS ac_divider_nand2
@@ -126,7 +126,9 @@ xpulse LINE PULSEN PULSE VDD VSS ac_divider_nor2
 
 * Once locked, a compared cycle whose REFBD has not come by the time LINEW rises is ended by holding
 * the PFD, so a dropped reference pulse costs one short DN rather than a whole timeout of it. The hold
-* reaches PFDRST through FREEG at once and is kept by the release flop. LINEW trails LINE by two
+* reaches PFDRST through its own input of the PFDRST gate at once and is kept by the release flop.
+* Through a NOR2 on FREEN in front of the old gate it slowed the release and the timeout's reset by
+* 80 to 170 ps at ss_125c_1v71. LINEW trails LINE by two
 * inverters of its own, which leaves about 100 ps of lead in lock before a comparison is bounded.
 * Taken from LINEN they would load the select path.
 xlinewn LINE LINEWN VDD VSS ac_divider_inv
@@ -144,8 +146,10 @@ xhold ENR LOSTN HOLD VDD VSS ac_divider_nand2
 xholdn HOLD HOLDN VDD VSS ac_divider_inv
 xfreern HOLD TIMEOUT PHASEEND FREERN VDD VSS ac_divider_nor3
 xfree VDD SELN FREERN FREE FREEN VDD VSS ac_divider_dffr
-xfreeg FREEN BOUND FREEG VDD VSS ac_divider_nor2
-xpfdrst LINE PULSEN FREEG PFDRST VDD VSS ac_divider_oai21
+* The timeout holds the PFD through the same input, ahead of the release flop. Through the flop alone
+* PFDRST followed the timeout's SEL fall by 389 ps at ss_125c_1v71, against 300.
+xboundi BOUND TIMEOUT BOUNDI VDD VSS ac_divider_nor2
+xpfdrst LINE PULSEN FREE BOUNDI PFDRST VDD VSS ac_divider_oai211
 
 * timeout count, cleared while REFB is high, two timeouts raise REFLOST
 xt1rn REFB HOLD T1RN VDD VSS ac_divider_nor2
@@ -235,9 +239,9 @@ cw_q2 Q2 VSS 3f
 * 20 um
 cw_q2n Q2N VSS 3f
 * 30 um
-cw_tc TC VSS 4.5f
+cw_tcl TCL VSS 4.5f
 * 30 um
-cw_tcn TCN VSS 4.5f
+cw_tcln TCLN VSS 4.5f
 * 10 um
 cw_dec1n DEC1N VSS 1.5f
 * 10 um
@@ -364,8 +368,6 @@ cw_earlyqn EARLYQN VSS 1.5f
 cw_linef LINEF VSS 4.5f
 * 10 um each, select and re-phase logic
 cw_reloadn RELOADN VSS 1.5f
-cw_tcl TCL VSS 1.5f
-cw_tcln TCLN VSS 1.5f
 cw_seen SEEN VSS 1.5f
 cw_seenn SEENN VSS 1.5f
 cw_normn NORMN VSS 1.5f
@@ -404,7 +406,7 @@ cw_endn ENDN VSS 1.5f
 cw_phaseend PHASEEND VSS 1.5f
 cw_holdn HOLDN VSS 1.5f
 cw_armsetn ARMSETN VSS 1.5f
-cw_freeg FREEG VSS 3f
+cw_boundi BOUNDI VSS 1.5f
 cw_linewn LINEWN VSS 1.5f
 cw_linew LINEW VSS 1.5f
 cw_selb SELB VSS 3f

@@ -457,6 +457,10 @@ def test_timeout_resets_keeps_each(delays):
     assert max(post.timeout_resets(run)) == pytest.approx(150 * PS, abs=0.5 * PS)
 
 
+def test_timeout_reset_ahead_of_sel_is_negative():
+    assert post.timeout_resets(timeout_run((1, [10.8, 25.04]))) == pytest.approx([-60 * PS], abs=0.5 * PS)
+
+
 def test_timeout_on_a_held_pfd_is_not_measured():
     # never released: the PFD is already in reset at the timeout
     assert post.timeout_resets(timeout_run((1, []))) == []
@@ -555,12 +559,13 @@ def test_fast_ring_late_arm_gives_a_negative_lead():
 # compare only, re-phase, a check after an uncompared REFB rise, and a dropped pulse in lock
 
 def recovery_run(compare_up_end=21.77, mux_edges=8, pump_at=None, sel_at_compare=False, late_dn_at=None,
-                 late_held=True, locked=True, drop_dn=(70.9, 71.09)):
+                 late_held=True, locked=True, drop_dn=(70.9, 71.09), wrap=True):
     # A normal comparison of a ring 100 ps late at 5 ns (UP 10 ps over), the compare-only cycle of
     # REFB at 20 ns with the ring 700 ps late, its re-phase injected by REFB at 30 ns and a normal
     # arming after eight MUX edges; an early REFB at 50 ns and the re-phase to the one at 60 ns; and
     # a normal arming at 70 ns with LOCKED high whose reference does not come.
-    mux = [t for k in range(mux_edges) for t in (30.5 + 1.25 * k, 31.1 + 1.25 * k)]
+    mux = [t for k in range(mux_edges + 1) for t in (30.5 + 1.25 * k, 31.1 + 1.25 * k)]
+    div = [30.7, 33.2, 30.7 + 1.25 * mux_edges, 33.2 + 1.25 * mux_edges] if wrap else [34.5, 37.0]
     sel = [27.15, 30.8, 40.05, 40.9, 53.15, 61.0, 70.15, 74.6]
     if sel_at_compare:
         sel = [20.1, 20.9] + sel
@@ -580,7 +585,7 @@ def recovery_run(compare_up_end=21.77, mux_edges=8, pump_at=None, sel_at_compare
         fb=(0, [5.5, 5.9, 21.15, 21.6]),
         up=(0, sorted(up)), dn=(0, sorted(dn)),
         line=(1, [27.0, 27.6, 39.9, 40.5, 53.0, 53.6, 70.0, 70.6]),
-        sel=(0, sel), mux=(0, mux), pfdrst=(0, pfdrst),
+        sel=(0, sel), mux=(0, mux), pfdrst=(0, pfdrst), div=(0, div),
         locked=(1 if locked else 0, []),
     )
 
@@ -603,6 +608,10 @@ def test_compare_up_error_sign(end, error):
 
 def test_compare_counts_a_short_count():
     assert post.compare_figures(recovery_run(mux_edges=7), 20 * NS, 30 * NS, 5 * NS)["rephase_count"] == 7
+
+
+def test_compare_count_not_restarted_reads_zero():
+    assert post.compare_figures(recovery_run(wrap=False), 20 * NS, 30 * NS, 5 * NS)["rephase_count"] == 0
 
 
 def test_compare_sees_a_pump_in_the_rephase():
