@@ -17,10 +17,10 @@ xcountclk countsrc 0 0 vdd vdd muxc sky130_fd_sc_hd__inv_2
 xcountline muxc 0 0 vdd vdd linec sky130_fd_sc_hd__inv_4
 
 * NSEL steps through N = 4, 5, 6, 7 and 8 at t5 to t8
-* Each step comes about 0.45 ns after the DIV rise that ends the first whole period of the old N (0.3 ns
-* at the slow corner, where DIV is 0.16 ns later). The new N is loaded at the next wrap, more than 1 ns
-* later, and its first period is the one that the post script checks.
-.param t5=9.05n t6=16.55n t7=25.72n t8=36.55n
+* Each N is held for two of its periods and 1 ns more, so that at any phase of DIV one whole period
+* starts 1 ns or more after the step, which the post script checks. Steps placed against the DIV edges
+* of one operating point missed N = 5 at ff_m40c_1v89 once the terminal-count gate changed.
+.param t5=9.05n t6=19.0n t7=30.5n t8=43.5n
 vnc2 nc2src 0 pwl(0 0 {t8} 0 {t8+50p} {vdd})
 vnc1 nc1src 0 pwl(0 0 {t6} 0 {t6+50p} {vdd} {t8} {vdd} {t8+50p} 0)
 vnc0 nc0src 0 pwl(0 0 {t5} 0 {t5+50p} {vdd} {t6} {vdd} {t6+50p} 0 {t7} 0 {t7+50p} {vdd} {t8} {vdd} {t8+50p} 0)
@@ -49,7 +49,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2p 49.5n 0 20p
+tran 2p 58.5n 0 20p
 wrdata divider_count.txt v(muxc) v(divc) v(nc2) v(nc1) v(nc0) v(lostc) v(injc)
 .endc
 
