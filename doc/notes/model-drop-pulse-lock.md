@@ -1,6 +1,6 @@
 # Lock lost after one dropped reference pulse
 
-With the compare-only and re-phase armings in the divider model (note on compare-only and re-phase armings), VCTRL stays inside 0.55 to 1.25 V after one dropped reference pulse at every corner, and the loop relocks. But the locked flag is still cleared every time, so the model bench's row drop_lock reads 1 at all three corners (`signoff sim signoff/annularclock.toml model --corner CORNER` on commit 112b02b).
+The row drop_lock stood open until the bound below was built. With the compare-only and re-phase armings in the divider model (note on compare-only and re-phase armings), VCTRL stays inside 0.55 to 1.25 V after one dropped reference pulse at every corner, and the loop relocks. But the locked flag is still cleared every time, so the model bench's row drop_lock reads 1 at all three corners (`signoff sim signoff/annularclock.toml model --corner CORNER` on commit 112b02b).
 
 ## Cause
 
@@ -18,4 +18,20 @@ The timeout's charge is the whole difference. In a model run at each corner in w
 
 ## Fix
 
-None in the model. The model follows the transistor divider, whose timeout holds the PFD only when it fires, and the divider is outside the model's scope. The options are in the divider and the PFD: keep DN from running past the longest legitimate wait at the mux (1.6 ns for a ring one band step fast, which alone still leaves 0.25 ns of error and WIDE for about ten cycles), or undo the timeout's charge. Counting fewer misses in the controller would also hide a ring that really is 6 % off frequency for 15 to 20 reference cycles, so the controller was left alone. The row stays pending with these figures.
+Once the controller's locked flag is set, a compared arming whose REFBD has not come shortly after the ring's own edge now holds the PFD. The divider gets LOCKED from status bit 0 of the controller, in the model and at the transistor top level. In the transistors the hold is LINE after two inverters, SEL and LOCKED with REFBD still low, and it reaches PFDRST through one NOR2 (note on compare-only and re-phase armings in the transistor divider). The model holds the PFD dn_bound_ps after FB, which the model bench measures as the width of the lone DN at the arming that finds the reference stopped, with LOCKED high. The hold stays until SEL falls, so the SEL timeout and the re-phase follow as before.
+
+Before the transistors were built, the model was run with the bound set by hand on the parameter files of commit 112b02b. A dropped pulse kept lock with 150 and 250 ps at tt_27c_1v80 but not with 400 ps, with 200 to 350 ps at ss_125c_1v71, and with 200 ps but not 300 ps at ff_m40c_1v89. The cells now give 164, 251 and 103 ps at tt, ss and ff (model bench on commit 9daac6c). The acquisition runs with locked low, so the fast and slow starts still have the whole window.
+
+The bound also limits an early ring while locked. Its DN is cut at the same point, so a ring more than about 100 ps early in lock gets a correction of that DN each cycle rather than one of its whole lead. The loop sits within a few picoseconds in lock, so this only acts after a disturbance, and lock is then lost by WIDE as before if the ring stays out of the window.
+
+## Results
+
+| | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| dn_bound_ps | 164.4 | 251.5 | 103.3 |
+| VCTRL before and lowest after the dropped pulse (V) | 0.882 and 0.877 | 0.926 and 0.915 | 0.846 and 0.843 |
+| drop_lock | 0 | 0 | 0 |
+| relock_failures, model_assertions | 0, 0 | 0, 0 | 0, 0 |
+| model bench CPU minutes | 3.66 | 3.22 | 3.34 |
+
+From `signoff sim signoff/annularclock.toml model --corner CORNER` on commit 9daac6c, one corner at a time with other work sharing the machine. The drop in VCTRL went from 77, 96 and 64 mV to 5, 11 and 4 mV. Every start of the model bench (one band step fast and slow, 3 and 16 % slow at a of about 0.07 and 0.24) stayed inside 0.55 to 1.25 V and ended locked, the lowest VCTRL being 0.703, 0.693 and 0.677 V in the 16 % slow starts.

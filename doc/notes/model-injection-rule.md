@@ -16,7 +16,7 @@ In a phased cycle the check at LINE's fall in state N−1 does one of three thin
 
 In an unphased cycle the PFD is held and there is no arming in state N−1. Instead the divider counts LINE falls from REFB's fall and makes a re-phase arming at the k-th fall if REFB and REFBD are still low there, with k = 2 for N = 4 to 6 and k = 3 for N = 7 and 8. The mux switches to REFBD, the injected edge reloads the counter to state 0, and the PFD stays held until SEL falls. If SEL ended on REFBD the PFD is released and the next cycle is phased. If REFB rises before the k-th fall, no arming is made in that reference cycle and the count starts again at REFB's next fall. The wait for REFBD stays under the shortest timeout because the fall comes at least k − 1 ring periods after REFB's fall, so the wait from LINE's rise is at most 5.4 ns less (k − 0.5) ring periods.
 
-A timeout also restarts the count of falls, and the re-phase then comes one fall later (k + 1), because at the usual fall the wait after a dropped pulse at ff_m40c_1v89 came within a few tenths of a nanosecond of the timeout and raised REFLOST in the transistor divider (note on the transistor divider's recovery rule). A reference stopped low has no fall left to count from, and without a second arming it never makes the second timeout that raises REFLOST (see the note on REFLOST with the reference stopped low). While the reference runs, the restart never arms, because a timeout with REFB running can only end within about 1.1 ns of REFB's rise, well before the k-th fall.
+A timeout also restarts the count of falls, and the re-phase then comes one fall later (k + 1), because at the usual fall the wait after a dropped pulse at ff_m40c_1v89 came within a few tenths of a nanosecond of the timeout and raised REFLOST in the transistor divider (note on compare-only and re-phase armings in the transistor divider). A reference stopped low has no fall left to count from, and without a second arming it never makes the second timeout that raises REFLOST (see the note on REFLOST with the reference stopped low). While the reference runs, the restart never arms, because a timeout with REFB running can only end within about 1.1 ns of REFB's rise, well before the k-th fall.
 
 The held flags are as before (ARMEDQ, WIDEQ and EARLYQ copied at state N/2, then WCLR), with ARMED now set only by a normal arming. The controller reads them exactly as before: lock counts cycles with ARMED and no WIDE, loss counts cycles with WIDE or without ARMED, and the trim counts EARLY only in cycles with ARMED. So rtl/ac_controller.sv was not changed, and `signoff sim signoff/annularclock.toml logic` gave 0 failures with the rule in place (see the note on REFLOST for the run before the timeout restart).
 
