@@ -76,7 +76,11 @@ xlatechk ARM REFBN NORMN LATECHKN VDD VSS ac_divider_nand3
 
 * Compare only: FB passes the ring's own next LINE rise and closes at the LINE fall after it, where
 * the PFD is held and the cycle becomes unphased. A late check holds it at its own fall.
-xcompare CMPD LINEF HOLDN COMPARE COMPAREN VDD VSS ac_divider_dffr
+* A REFB edge just after the check's LINE fall can reach this flop and still let SETN through, so
+* an arming that SEL has taken clears it. In the loop at tt_27c_1v80 both acted together and every
+* cycle of a ring about 0.2 ns late pumped down.
+xcmprn HOLD SELB CMPRN VDD VSS ac_divider_nor2
+xcompare CMPD LINEF CMPRN COMPARE COMPAREN VDD VSS ac_divider_dffr
 xunphd LATECHKN COMPAREN UNPHD VDD VSS ac_divider_nand2
 xunph UNPHD LINEF HOLDN UNPH UNPHN VDD VSS ac_divider_dffr
 xselc SELI COMPAREN SELC VDD VSS ac_divider_nand2
@@ -374,6 +378,7 @@ cw_normn NORMN VSS 1.5f
 cw_refbn REFBN VSS 1.5f
 cw_cmpd CMPD VSS 1.5f
 cw_latechkn LATECHKN VSS 1.5f
+cw_cmprn CMPRN VSS 1.5f
 cw_compare COMPARE VSS 1.5f
 cw_comparen COMPAREN VSS 1.5f
 cw_unphd UNPHD VSS 1.5f
