@@ -14,29 +14,31 @@ pump: injected-cycle error at the pump's balance point against the trim code
 .include "$ROOT/build/xschem/ac_divider_and2.spice"
 .include "$ROOT/build/xschem/ac_divider_inv.spice"
 .include "$ROOT/build/xschem/ac_divider_invx2.spice"
+.include "$ROOT/build/xschem/ac_divider_invx4.spice"
 .include "$ROOT/build/xschem/ac_divider_delay.spice"
+.include "$ROOT/build/xschem/ac_divider_nand2.spice"
+.include "$ROOT/build/xschem/ac_divider_nand3.spice"
 .include "$ROOT/build/xschem/ac_divider_nor2.spice"
 .include "$ROOT/build/xschem/ac_divider_oai21.spice"
 .include "$ROOT/build/xschem/ac_divider_aoi21.spice"
+.include "$ROOT/build/xschem/ac_divider_latch.spice"
+.include "$ROOT/build/xschem/ac_divider_tspc.spice"
+.include "$ROOT/build/xschem/ac_divider_dffr.spice"
+.include "$ROOT/build/xschem/ac_divider_timeout.spice"
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference: REF_IN from a kit buffer, one rising edge a run; the search may move it later
+* reference: REF_IN from a kit buffer, one rising edge a run
 vref rsrc 0 pulse(0 {vdd} 1.65n 60p 60p 4.94n 10n)
 xrefdrv rsrc vss vss vdd vdd refin sky130_fd_sc_hd__buf_2
 xrefbuf refin refb refbd vdd vss ac_refbuf
-* REFB to the divider's arming check and the controller
 xrefbload refb vss vss vdd vdd nc_refb sky130_fd_sc_hd__inv_2
-cw_refb refb vss 18f
-* sign detector on both mux inputs
 xearly line refbd sel vss early vdd vss ac_early
 
-* ring side: the band's starved stages at the lock voltage and the regenerator, so LINE has the
-* ring's own edge. The search rewrites the source for each run with the one edge that the
-* injection replaces.
-vline lsrc 0 pwl(0 {vdd} 1 {vdd})
-* an inverter ahead of the five stages and the one-inverter regenerator, so LINE is the source inverted
+* ring side: the band's starved stages at the lock voltage and the regenerator. The source
+* gives LINE the arming fall and the compared rise half a ring period later.
+vline lsrc 0 pwl(0 0 1 0)
 xlinedrv lsrc vss vss vdd vdd s0 sky130_fd_sc_hd__inv_2
 vband2 band2 0 0
 vband1 band1 0 0
@@ -50,30 +52,54 @@ xstage4 s3 s4 vp vn vdd vss ac_ring_stage
 xstage5 s4 s5 vp vn vdd vss ac_ring_stage
 xregen s5 line vdd vss ac_ring_regen
 
-* SEL and PFDRST as the divider gives them, rewritten for each run. PFDRST holds the PFD in
-* reset from the start and ends as the arming pulse does, after LINE's fall before the compared
-* edge. SEL rises after it and falls after REFBD.
-vsel selsrc 0 pwl(0 0 1 0)
-xseldrv selsrc vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
-vrst rstsrc 0 pwl(0 {vdd} 1 {vdd})
-xrstdrv rstsrc vss vss vdd vdd pfdrst sky130_fd_sc_hd__buf_2
-
 * mux with its loads: first stage, divider clock, output buffer
 xmux line refbd sel muxb mux vdd vss ac_ring_mux
 xmuxload muxb mux1 vp vn vdd vss ac_ring_stage
 xmuxn mux muxn vdd vss ac_divider_inv
+xclk muxn clk vdd vss ac_divider_invx4
 xoutbuf mux clk_out vdd vss ac_outbuf
 cphy clk_out vss 200f
 
-* matched gates into the PFD, and the divider's other gates on LINE and REFBD
+* Divider cells from LINE and REFB to SEL, FB, FBREF and PFDRST, wired as in ac_divider. The
+* counter is left out. ARMD is held low, as in the state before the compared edge, and ARM starts
+* high from its flop's initial condition, so it arms at the LINE fall and falls on the compared rise.
+varmd armdsrc 0 0
+xarmddrv armdsrc vss vss vdd vdd armd sky130_fd_sc_hd__buf_2
+xlinen line linen vdd vss ac_divider_invx2
+xlinei linen linei vdd vss ac_divider_inv
+xreflow refb refbd reflow vdd vss ac_divider_nor2
+xarm linei armd arm armn vdd vss ac_divider_tspc
+xsetn linen reflow arm setn vdd vss ac_divider_nand3
+xclrn line refbd timeout clrn vdd vss ac_divider_aoi21
+xsel setn clrn sel seln vdd vss ac_divider_latch
+xseli sel seli vdd vss ac_divider_inv
+xtimen sel linei timen vdd vss ac_divider_nand2
+xtimea timen timea vdd vss ac_divider_inv
+xtimeout timea timeout vdd vss ac_divider_timeout
+xlined line lined vdd vss ac_divider_delay
+xreflown reflow reflown vdd vss ac_divider_inv
+xpulsex reflown seli pulsex vdd vss ac_divider_nand2
+xpulsen arm pulsex lined pulsen vdd vss ac_divider_nand3
+xpulse line pulsen pulse vdd vss ac_divider_nor2
+xhold vdd vdd hold vdd vss ac_divider_nand2
+xfreern hold timeout freern vdd vss ac_divider_nor2
+xfree vdd seln freern free freen vdd vss ac_divider_dffr
+xpfdrst line pulsen free pfdrst vdd vss ac_divider_oai21
 xfb line sel fb vdd vss ac_divider_and2
 xfbref refbd vdd fbref vdd vss ac_divider_and2
-xlinen line linen vdd vss ac_divider_invx2
-xlined line lined vdd vss ac_divider_delay
-xpulse line vss pulse vdd vss ac_divider_nor2
-xfree line vdd vdd free vdd vss ac_divider_oai21
-xclrn line refbd vss clrn vdd vss ac_divider_aoi21
-xreflow vss refbd reflow vdd vss ac_divider_nor2
+
+* the divider's other gates on LINEI, REFB, REFLOW and SELI
+xcken linei vdd cken vdd vss ac_divider_nor2
+xt1rn refb hold t1rn vdd vss ac_divider_nor2
+xw1rn reflow hold w1rn vdd vss ac_divider_nor2
+xarmed seli armedb armed vdd vss ac_divider_nand2
+xarmedb armed vdd armedb vdd vss ac_divider_nand2
+
+* A released PFD and FREE set, as after the previous armed comparison in lock. FREE's flop needs
+* its inner nodes set too, or it can settle low and hold the PFD in reset (N = 4 at tt did). SEL
+* needs no initial condition, because its timeout clears it at the operating point.
+.ic v(free)={vdd} v(xfree.n1)={vdd} v(xfree.n2)=0 v(xfree.n3)={vdd} v(xfree.n4)=0
+.ic v(xpfd.yu)=0 v(xpfd.yd)=0 v(xarm.yp)={vdd} v(xarm.x)=0
 
 * codes: ICP and TRIM, set by the search; injection on
 vicp2 icp2 0 0
@@ -93,11 +119,14 @@ xcpump up upb dn dnb icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 preset iref vp
 xloopcap vctrl vss ac_loopcap
 xbias en iref vpreset vdd vss ac_bias
 
-* wire loads as at the top level and in the ring
+* wire loads as at the top level, in the ring and in the divider
+cw_refb refb vss 18f
 cw_refbd refbd vss 18f
 cw_line line vss 9f
 cw_mux mux vss 12f
 cw_muxb muxb vss 3f
+cw_muxn muxn vss 3f
+cw_clk clk vss 13.5f
 cw_sel sel vss 6f
 cw_fb fb vss 4.5f
 cw_fbref fbref vss 4.5f
@@ -115,6 +144,29 @@ cw_s2 s2 vss 1.5f
 cw_s3 s3 vss 1.5f
 cw_s4 s4 vss 1.5f
 cw_s5 s5 vss 1.5f
+cw_linen linen vss 3f
+cw_linei linei vss 4.5f
+cw_reflow reflow vss 4.5f
+cw_reflown reflown vss 1.5f
+cw_arm arm vss 3f
+cw_armn armn vss 1.5f
+cw_setn setn vss 1.5f
+cw_clrn clrn vss 3f
+cw_seln seln vss 3f
+cw_seli seli vss 3f
+cw_timen timen vss 1.5f
+cw_timea timea vss 1.5f
+cw_timeout timeout vss 6f
+cw_lined lined vss 3f
+cw_pulsex pulsex vss 1.5f
+cw_pulsen pulsen vss 3f
+cw_pulse pulse vss 1.5f
+cw_hold hold vss 1.5f
+cw_freern freern vss 1.5f
+cw_free free vss 3f
+cw_freen freen vss 1.5f
+cw_armed armed vss 3f
+cw_armedb armedb vss 1.5f
 
 * VCTRL held at the lock voltage; the charge through this source is the measurement
 vctl vctrl 0 0
@@ -172,6 +224,7 @@ let supply = 0
 let period = 0
 let refdelay = 0
 let refbd_at = 0
+let refbd_delay = 0
 let line_delay = 0
 let fall_delay = 0
 let slope = 0
@@ -196,8 +249,16 @@ let previous_code = 0
 let best = 0
 let found = 0
 let wave = vector(30)
-let selwave = vector(10)
-let rstwave = vector(6)
+let sel_clear = 0
+let arming_pulse = 0
+let idle_current = 0
+
+* A measure that fails leaves the value below, which stops the run.
+let free_min = -1
+let arm_min = -1
+let start_up = 10
+let start_dn = 10
+let t_set = 1
 
 op
 let supply[0] = v(vdd)
@@ -261,76 +322,50 @@ while case < cases
     option reltol=1e-4
   end
 
-  * calibration with SEL low: REFBD's edge, the delays from the LINE source to LINE, and from
-  * LINE through the mux
-  let refdelay[0] = 1.65e-9
+  * Calibration, with REFBD high before LINE falls so that nothing arms: REFBD's delay from its
+  * source, the delays from the LINE source to LINE's fall and rise, and LINE through the mux.
   let wave[0] = 0
-  let wave[1] = supply
+  let wave[1] = 0
   let wave[2] = 0.6e-9
-  let wave[3] = supply
+  let wave[3] = 0
   let wave[4] = 0.66e-9
-  let wave[5] = 0
+  let wave[5] = supply
   let wave[6] = 0.6e-9 + period/2
-  let wave[7] = 0
+  let wave[7] = supply
   let wave[8] = 0.66e-9 + period/2
-  let wave[9] = supply
+  let wave[9] = 0
   let cal = wave[0,9]
   alter @vline[pwl] = [ $&cal ]
-  alter @vsel[pwl] = [ 0 0 1 0 ]
-  alter @vrst[pwl] = [ 0 $&supply 1 $&supply ]
-  let rise = refdelay
-  alter @vref[pulse] = [ 0 $&supply $&rise 60e-12 60e-12 4.94e-9 10e-9 ]
+  alter @vref[pulse] = [ 0 $&supply 0.1e-9 60e-12 60e-12 4.94e-9 10e-9 ]
   tran 20p 6n 0 100p
   let half = supply/2
   meas tran cal_ref when v(refbd)=$&half rise=1
-  meas tran cal_line when v(line)=$&half rise=1
   meas tran cal_fall when v(line)=$&half fall=1
+  meas tran cal_line when v(line)=$&half rise=1
   meas tran cal_mux when v(mux)=$&half rise=1
-  let refbd_at[0] = cal_ref
-  let line_delay[0] = cal_line - 0.63e-9
-  let fall_delay[0] = cal_fall - 0.63e-9 - period/2
+  meas tran cal_sel max v(sel)
+  let refbd_delay[0] = cal_ref - 0.1e-9
+  let fall_delay[0] = cal_fall - 0.63e-9
+  let line_delay[0] = cal_line - 0.63e-9 - period/2
   let mux_line[0] = cal_mux - cal_line
+  if cal_sel > supply/2
+    echo pump bench: SEL armed in the calibration run
+    quit 1
+  end
   destroy all
   setplot const
 
-  * The source's edge and the arming below must come after the start, so a slow band moves the
-  * reference later. A ring cycle before the compared edge moved the balance by 0.05 to 0.1 ps
-  * at tt_27c_1v80, the same at every code, so the runs leave it out.
-  let arm = refbd_at - period/2 + fall_delay - line_delay
-  let late = 0.4e-9 - (refbd_at - line_delay - 100e-12)
-  if 0.3e-9 - arm > late
-    let late = 0.3e-9 - arm
-  end
+  * The arming fall must come after ARMD has fallen, so a slow band moves the reference later.
+  let refdelay[0] = 1.65e-9
+  let refbd_at[0] = refdelay + refbd_delay
+  let late = 0.5e-9 + period/2 - (refbd_at - line_delay)
   if late > 0
     let refdelay[0] = refdelay + late
     let refbd_at[0] = refbd_at + late
-    let arm = arm + late
   end
   let stop = refbd_at + 1.0e-9
   let rise = refdelay
   alter @vref[pulse] = [ 0 $&supply $&rise 60e-12 60e-12 4.94e-9 10e-9 ]
-
-  * arming at LINE's fall half a ring period before the edge
-  let rstwave[0] = 0
-  let rstwave[1] = supply
-  let rstwave[2] = arm + 0.22e-9
-  let rstwave[3] = supply
-  let rstwave[4] = arm + 0.28e-9
-  let rstwave[5] = 0
-  let rst = rstwave[0,5]
-  alter @vrst[pwl] = [ $&rst ]
-  let selwave[0] = 0
-  let selwave[1] = 0
-  let selwave[2] = arm + 0.17e-9
-  let selwave[3] = 0
-  let selwave[4] = arm + 0.23e-9
-  let selwave[5] = supply
-  let selwave[6] = refbd_at + 0.32e-9
-  let selwave[7] = supply
-  let selwave[8] = refbd_at + 0.38e-9
-  let selwave[9] = 0
-  let sw = selwave[0,9]
-  alter @vsel[pwl] = [ $&sw ]
 
   let k = 0
   while k < 32
@@ -427,35 +462,75 @@ while case < cases
     while converged = 0
       let f = refbd_at + target - shift - line_delay - 30e-12
       let wave[0] = 0
-      let wave[1] = supply
-      let wave[2] = f
-      let wave[3] = supply
-      let wave[4] = f + 60e-12
-      let wave[5] = 0
-      let edge = wave[0,5]
+      let wave[1] = 0
+      let wave[2] = f - period/2
+      let wave[3] = 0
+      let wave[4] = f - period/2 + 60e-12
+      let wave[5] = supply
+      let wave[6] = f
+      let wave[7] = supply
+      let wave[8] = f + 60e-12
+      let wave[9] = 0
+      let edge = wave[0,9]
       alter @vline[pwl] = [ $&edge ]
       tran 20p $&stop 0 100p
 
+      * The whole reference cycle: the run from the operating point, arming pulse included, and
+      * the idle current of the operating point over the rest of the 10 ns. meas integ differed
+      * from the trapezoid over the time points by up to about 15 aC (0.3 ps), so the charge is
+      * integrated over the simulator's own time points.
       let half = supply/2
-      let window_start = arm + 0.4e-9
-      * meas integ differed from the trapezoid over the time points by up to about 15 aC (0.3 ps),
-      * so the charge is integrated over the simulator's own time points
-      let charge_wave = integ(i(vctl))
-      meas tran q_start find charge_wave at=$&window_start
-      let q = charge_wave[length(charge_wave) - 1] - q_start
+      let current = i(vctl)
+      let charge_wave = integ(current)
+      let q = charge_wave[length(charge_wave) - 1] + current[0]*(10e-9 - stop)
       meas tran t_ref when v(refbd)=$&half rise=1
       meas tran t_line when v(line)=$&half rise=1
+      meas tran t_arm when v(line)=$&half fall=1
       meas tran t_fb when v(fb)=$&half rise=1
       meas tran t_fbref when v(fbref)=$&half rise=1
       meas tran t_mux_ref when v(mux)=$&half rise=1
+      meas tran t_set when v(sel)=$&half rise=1
+      meas tran t_clear when v(sel)=$&half fall=1
+      meas tran t_rst_end when v(pfdrst)=$&half fall=1
       meas tran w_up trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
       meas tran w_dn trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1
+      meas tran start_up find v(up) at=0
+      meas tran start_dn find v(dn) at=0
+      let line_rise = t_line
+      meas tran free_min min v(free)
+      meas tran arm_min min v(arm) from=0 to=$&line_rise
+      if free_min < half
+        echo pump bench: FREE fell, which holds the PFD in reset
+        quit 1
+      end
+      if arm_min < half
+        echo pump bench: ARM fell before the compared LINE edge
+        quit 1
+      end
+      if start_up > half
+        echo pump bench: UP high at the start
+        quit 1
+      end
+      if start_dn > half
+        echo pump bench: DN high at the start
+        quit 1
+      end
+      if t_set > t_line
+        echo pump bench: SEL did not rise before the compared LINE edge
+        quit 1
+      end
       let charge[0] = q
       let line_at[0] = t_line - t_ref
       let fb_skew[0] = t_fb - t_fbref
       let mux_ref[0] = t_mux_ref - t_ref
       let width_up[0] = w_up
       let width_dn[0] = w_dn
+      let sel_clear[0] = t_clear - t_ref
+      if t_line > t_ref
+        let sel_clear[0] = t_clear - t_line
+      end
+      let arming_pulse[0] = t_rst_end - t_arm
+      let idle_current[0] = current[0]
       destroy all
       setplot const
       let runs[0] = runs + 1
@@ -489,6 +564,9 @@ while case < cases
             let skew_untrimmed = (fb_skew + correction)*1e12
             let reset_width = (width_up + width_dn)*0.5e12
             let mux_skew = (mux_ref - mux_line)*1e12
+            let sel_clear_ps = sel_clear*1e12
+            let arming_ps = arming_pulse*1e12
+            let idle_aC = idle_current*(10e-9 - stop)*1e18
           end
         end
         if abs(correction) > 100e-12
@@ -574,6 +652,9 @@ while case < cases
     echo reset_delay_ps = $&reset_width
     echo pfd_skew_untrimmed_ps = $&skew_untrimmed
     echo mux_skew_ps = $&mux_skew
+    echo sel_clear_ps = $&sel_clear_ps
+    echo arming_pulse_ps = $&arming_ps
+    echo idle_charge_ac = $&idle_aC
     * the sweep's best code, range and steps come from scripts/pump_post.py
     echo trim_sweep = $&sweep
     if sweep = 0
