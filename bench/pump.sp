@@ -306,9 +306,11 @@ while case < cases
   alter vt1 dc = 0
   alter vt0 dc = 0
 
-  * Every code of the sweep at the corners runs with reltol=1e-5. With 1e-4 the Newton tolerance
+  * Every code of the sweep at the corners runs with reltol=3e-5. With 1e-4 the Newton tolerance
   * scatters each code's balance by about 0.1 ps, which reads the largest of 31 steps 0.2 ps high.
-  * The searches keep 1e-4, which takes less than half the time.
+  * Against 1e-5 it moved no code by more than 0.13 ps and no step between measured neighbours by
+  * more than 0.07 ps, in three quarters of the time. The searches keep 1e-4, which takes less than
+  * half the time.
   let sweep = 1
   if search_only > 0
     let sweep = 0
@@ -317,7 +319,7 @@ while case < cases
     let sweep = 0
   end
   if sweep > 0
-    option reltol=1e-5
+    option reltol=3e-5
   else
     option reltol=1e-4
   end
