@@ -95,11 +95,15 @@ xw1rn reflow hold w1rn vdd vss ac_divider_nor2
 xarmed seli armedb armed vdd vss ac_divider_nand2
 xarmedb armed vdd armedb vdd vss ac_divider_nand2
 
-* A released PFD and FREE set, as after the previous armed comparison in lock. FREE's flop needs
-* its inner nodes set too, or it can settle low and hold the PFD in reset (N = 4 at tt did). SEL
-* needs no initial condition, because its timeout clears it at the operating point.
+* A released PFD and FREE set, as after the previous armed comparison in lock, and the flags that
+* WCLR cleared at the half count (ARMED, EARLY's held latch, WIDE's latch) low. FREE's flop needs
+* its inner nodes set too, or it can settle low and hold the PFD in reset (N = 4 at tt did). The
+* flags' latches have no other defined state, and at ff_m40c_1v89 gmin and source stepping left
+* them in different ones. SEL needs no initial condition, because its timeout clears it at the
+* operating point.
 .ic v(free)={vdd} v(xfree.n1)={vdd} v(xfree.n2)=0 v(xfree.n3)={vdd} v(xfree.n4)=0
 .ic v(xpfd.yu)=0 v(xpfd.yd)=0 v(xarm.yp)={vdd} v(xarm.x)=0
+.ic v(armed)=0 v(armedb)={vdd} v(xearly.held)=0 v(xearly.held_n)={vdd} v(xpfd.wq)=0 v(xpfd.wqb)={vdd}
 
 * codes: ICP and TRIM, set by the search; injection on
 vicp2 icp2 0 0
@@ -174,6 +178,11 @@ vctl vctrl 0 0
 * The net charge is a small difference of large switching charges, so the truncation
 * error is held tight: with default settings the offsets moved by 5 ps at ff.
 .options trtol=1 reltol=1e-4
+
+* At ff_m40c_1v89 Newton alone does not reach the operating point, and gmin stepping took about
+* 2170 iterations, half the time of a run. Source stepping takes about 530 and lands within a
+* microvolt of the same point. At tt Newton alone converged in all but one run.
+.options gminsteps=0
 
 * Under mismatch only the trim search is wanted (the offset after it): 1 in the samples' header.
 * The loop bench sets it to 1 as well, since it needs only the searched code.
