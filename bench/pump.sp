@@ -239,7 +239,10 @@ let fall_delay = 0
 let slope = 0
 let code = 0
 let target = 0
-let shift = 0
+let placed = 0
+let last_source = 0
+let last_line = 0
+let gain = 1
 let charge = 0
 let line_at = 0
 let fb_skew = 0
@@ -385,7 +388,8 @@ while case < cases
     let injected[k] = 0
     let k = k + 1
   end
-  let shift[0] = 0
+  let placed[0] = 0
+  let gain[0] = 1
 
   * search state: codes known below zero (low) and at or above it (high)
   let low[0] = -1
@@ -471,7 +475,15 @@ while case < cases
     let runs[0] = 0
     let converged = 0
     while converged = 0
-      let f = refbd_at + target - shift - line_delay - 30e-12
+      * LINE's source is placed from the last run, through the slope of LINE against its source
+      * over the last two runs (1.008 to 1.009 at the corners). Placed at unit slope, the first run
+      * missed by more than the limit at 5 or 6 of the 14 codes at ss and ff, and each took a
+      * second run. Now 2 or 3 do.
+      if placed > 0
+        let f = last_source + (target - last_line)/gain
+      else
+        let f = refbd_at + target - line_delay - 30e-12
+      end
       let wave[0] = 0
       let wave[1] = 0
       let wave[2] = f - period/2
@@ -546,8 +558,18 @@ while case < cases
       setplot const
       let runs[0] = runs + 1
 
-      * LINE lands a little off the calibrated placement, by the same amount at every code
-      let shift[0] = line_at - target + shift
+      * placement slope
+      if placed > 0
+        if abs(f - last_source) > 5e-12
+          let placement = (line_at - last_line)/(f - last_source)
+          if abs(placement - 1) < 0.2
+            let gain[0] = placement
+          end
+        end
+      end
+      let last_source[0] = f
+      let last_line[0] = line_at
+      let placed[0] = 1
 
       * charge slope: the global one, or a secant at this code when the runs are far enough
       * apart for the charge scatter (about 0.1 ps) not to matter
@@ -666,6 +688,7 @@ while case < cases
     echo sel_clear_ps = $&sel_clear_ps
     echo arming_pulse_ps = $&arming_ps
     echo idle_charge_ac = $&idle_aC
+    echo line_placement_slope = $&gain
     * the sweep's best code, range and steps come from scripts/pump_post.py
     echo trim_sweep = $&sweep
     if sweep = 0
