@@ -478,7 +478,7 @@ while case < cases
       * LINE's source is placed from the last run, through the slope of LINE against its source
       * over the last two runs (1.008 to 1.009 at the corners). Placed at unit slope, the first run
       * missed by more than the limit at 5 or 6 of the 14 codes at ss and ff, and each took a
-      * second run. Now 2 or 3 do.
+      * second run. Now 0 to 3 do.
       if placed > 0
         let f = last_source + (target - last_line)/gain
       else

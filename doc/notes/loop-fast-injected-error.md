@@ -42,10 +42,10 @@ About 8 ps remain between where the loop settles and where the pump bench balanc
 
 The difference is SEL's fall. FB is LINE gated by SEL, and the divider drops SEL once LINE and REFB are both high, 195 ps after REFBD at ff in the tight run (the model bench's sel_clear_ps reads 182, 254 and 349 ps at ff, tt and ss). The pump bench drops SEL from a source about 0.4 ns after REFBD. At ff the PFD's reset pulse (259 ps) is still running when the divider ends FB, and the PFD is sensitive to that: the same search with SEL's source moved 0.2 ns earlier (SEL falling 245 ps after REFBD) read code 16 at −16.11 ps instead of −9.77 and chose code 23 (+1.07 ps) instead of 20. That accounts for about 6 of the 8 ps, and the rest is likely the last 50 ps of SEL's timing. At tt and ss SEL falls near or after the end of the reset pulse (310 and 352 ps), which fits the loop agreeing with the bench there within 1.5 ps.
 
-## Fix, not yet made
+## Fix
 
-The pump bench must end FB as the divider does, for example by timing SEL's fall from the corner's own divider gates, and its codes then need the loop at all three corners again. This was found too late in this round to change the bench and rerun the loop, so the bench still drops SEL at about 0.4 ns.
+The pump bench must end FB as the divider does, and its codes then need the loop at all three corners again. It now takes SEL, FB, FBREF and PFDRST from the divider's own cells, and its SEL falls 185 ps after REFBD at ff. That moved the fast corner's balance at code 16 by 7.5 ps and its code from 19 to 23 (note on the pump bench on the divider's cells, which also has the loop's figures with the new codes).
 
 ## A trial with the divider's own SEL latch
 
-On 2026-12-23 the pump bench's SEL source was replaced in a working copy by the divider's own latch (ac_divider_latch), set by a pulse on SETN at the arming and cleared by the bench's AOI of LINE and REFBD, with the AOI's third input clearing it at the start, as the timeout does in the divider. `signoff sim signoff/annularclock.toml pump --corner ff_m40c_1v89` on that copy of commit f6eff31 read a trim step of 2.07 ps, but a trim range of only −22.1 to +25.8 ps (offsets of −27.0 ps at code 0, −4.9 ps at code 16 and +20.8 ps at code 31), against −34.1 to +34.3 ps with the source in the whole run of commit f6eff31. So a SEL that falls as the divider's does leaves less of the trim's charge in the comparison at the fast corner, and trim_range_high and trim_range_low may be flattered there by the bench. A rerun of that copy's deck with SEL's fall measured (ngspice by hand in a scratch folder, the same day) put it 131 to 146 ps after REFBD over the searched codes, while the divider in the loop dropped SEL about 195 ps after REFBD at ff_m40c_1v89 (the tight run above). The copy leaves SELN and the timeout gate off the latch and the divider's wire loads off SEL, CLRN and SELN, so its SEL falls about 50 ps early, and the loop's real trim range at ff lies between the two readings. The change was not kept, because the bench must first drop SEL within a few picoseconds of the divider and then needs the trim units and the loop at all three corners again. It stays in signoff/pending as pump_sel_timing.
+On 2026-12-23 the pump bench's SEL source was replaced in a working copy by the divider's own latch (ac_divider_latch), set by a pulse on SETN at the arming and cleared by the bench's AOI of LINE and REFBD, with the AOI's third input clearing it at the start, as the timeout does in the divider. `signoff sim signoff/annularclock.toml pump --corner ff_m40c_1v89` on that copy of commit f6eff31 read a trim step of 2.07 ps, but a trim range of only −22.1 to +25.8 ps (offsets of −27.0 ps at code 0, −4.9 ps at code 16 and +20.8 ps at code 31), against −34.1 to +34.3 ps with the source in the whole run of commit f6eff31. So a SEL that falls as the divider's does leaves less of the trim's charge in the comparison at the fast corner, and trim_range_high and trim_range_low may be flattered there by the bench. A rerun of that copy's deck with SEL's fall measured (ngspice by hand in a scratch folder, the same day) put it 131 to 146 ps after REFBD over the searched codes, while the divider in the loop dropped SEL about 195 ps after REFBD at ff_m40c_1v89 (the tight run above). The copy leaves SELN and the timeout gate off the latch and the divider's wire loads off SEL, CLRN and SELN, so its SEL falls about 50 ps early, and the loop's real trim range at ff lies between the two readings. The change was not kept, because the bench had to drop SEL within a few picoseconds of the divider first. With the divider's whole select path the fast corner reads −36.7 to +34.4 ps, so the range that the trial read was the trial's own.

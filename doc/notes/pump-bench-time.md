@@ -4,7 +4,7 @@ The pump bench finds, for each trim code, where LINE must sit against REFBD for 
 
 ## How a code is measured
 
-Every code starts from its own operating point and runs one comparison: REFBD's edge, the LINE edge that the injection replaces through the band's stages at the lock voltage, the arming pulse on PFDRST and SEL before it, and the PFD and pump after them. The run stops 1 ns after REFBD. The first run at code 16 sits where LINE and REFBD coincide, the second 20 ps later, and their secant gives the charge slope. Every other code starts at the balance extrapolated from the two nearest measured codes (from one code, a step of 0.85 % of the reset pulse is assumed), and one run is enough when its Newton correction is under 0.5 ps (0.2 ps at code 16). The sweep at the corners runs at reltol=1e-5 and the searches at 1e-4 (note on the scatter of the pump bench's charge). Otherwise the code gets a secant of its own. A calibration run before each lock point measures REFBD's edge and the LINE delays, so the first guess needs no assumed delay (note on the pump search at the lock point of N = 4).
+Every code starts from its own operating point and runs one comparison: REFBD's edge, the LINE edge that the injection replaces through the band's stages at the lock voltage, the arming pulse on PFDRST and SEL before it from the divider's own cells (note on the pump bench on the divider's cells), and the PFD and pump after them. The run stops 1 ns after REFBD. The first run at code 16 sits where LINE and REFBD coincide, the second 20 ps later, and their secant gives the charge slope. Every other code starts at the balance extrapolated from the two nearest measured codes (from one code, a step of 0.85 % of the reset pulse is assumed), and one run is enough when its Newton correction is under 0.5 ps (0.2 ps at code 16). The sweep at the corners runs at reltol=3e-5 and the searches at 1e-4 (note on the scatter of the pump bench's charge, note on the pump bench on the divider's cells). Otherwise the code gets a secant of its own. A calibration run before each lock point measures REFBD's edge and the LINE delays, so the first guess needs no assumed delay (note on the pump search at the lock point of N = 4).
 
 We tried one transient with the code changed between reference cycles first. The up mirror's gate settles with a time constant of about 9 ns, so the first comparison after a change still carried a fifth of the step and the second 7 % of it (tt_27c_1v80, code 16 to 17, charge 1.52, 1.40, 1.33 and 1.34 × 10⁻¹⁶ C in the four cycles after the change). Three cycles a code would have cost more than a fresh operating point, which costs 0.1 s.
 

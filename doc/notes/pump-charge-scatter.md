@@ -8,4 +8,4 @@ The bench now integrates with `let charge_wave = integ(i(vctl))` and takes the d
 
 What is left comes from the Newton tolerance. The same grid gave 46.6, 46.3, 46.9, 47.2, 45.8 and 46.0 aC/ps with reltol=1e-5, and was no smoother with 3e-5. These grids were run outside signoff on the deck of the run folder, one ngspice run each.
 
-With reltol=1e-4 the balance of each code scatters by about 0.1 ps, which reads the largest of 31 steps 0.2 to 0.3 ps high. The full sweep at ss_125c_1v71, run outside signoff on the deck of the run folder of commit 42154c1 with only reltol changed, gave a largest step of 2.97 ps at 1e-5 against 3.11 ps at 1e-4, with smooth steps of 2.72 to 2.97 ps, and trim_range_high at ff_m40c_1v89 moved only from 28.76 to 28.82 ps. reltol=1e-5 takes about 2.3 times the time points, so the sweep at the corners runs at 1e-5 and the searches (mismatch samples, the lock point of N = 4 and the loop bench's own search) keep 1e-4, where the 20 ps limit of pump_offset_mismatch leaves room.
+With reltol=1e-4 the balance of each code scatters by about 0.1 ps, which reads the largest of 31 steps 0.2 to 0.3 ps high. The full sweep at ss_125c_1v71, run outside signoff on the deck of the run folder of commit 42154c1 with only reltol changed, gave a largest step of 2.97 ps at 1e-5 against 3.11 ps at 1e-4, with smooth steps of 2.72 to 2.97 ps, and trim_range_high at ff_m40c_1v89 moved only from 28.76 to 28.82 ps. reltol=1e-5 takes about 2.3 times the time points, so the sweep at the corners runs at 1e-5 and the searches (mismatch samples, the lock point of N = 4 and the loop bench's own search) keep 1e-4, where the 20 ps limit of pump_offset_mismatch leaves room. When the bench moved onto the divider's cells, the sweep went to 3e-5, which reads every step within 0.07 ps of 1e-5 (note on the pump bench on the divider's cells).
