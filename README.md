@@ -20,29 +20,29 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-23, through .ci/run on a clean clone of commit f6eff31 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. The drawn delay line is not yet in these benches (see Layout below). Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
+The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-24, through .ci/run on a clean clone of commit 8c62400 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. The drawn delay line is not yet in these benches (see Layout below). Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Source |
 |---|---|---|---|---|---|
 | Lowest frequency of band 0 (MHz) | at most 400 | 254.7 | 220.2 | 311.8 | line bench |
 | Highest frequency of band 7 (MHz) | at least 800 | 1353.4 | 1028.1 | 1771.5 | line bench |
 | Least overlap of adjacent bands (%) | at least 10 | 33.3 | 27.6 | 34.9 | line bench |
-| Lock from reset, N = 4 to 8 (us) | at most 8 | 4.28 at most | 4.31 at most | 4.25 at most | model bench |
-| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.41 at least | 2.32 at least | 3.45 at least | model bench |
-| Phase error in lock, last 16 cycles (ps) | at most 50 | 12.49 | 8.66 | 11.69 | loop bench |
-| Injected-cycle error after trim (ps) | at most 20 | 12.65 | 11.31 | 10.34 | loop bench |
-| Injected-cycle error before trim (ps) | reported | 19.79 | 28.85 | 16.41 | loop bench |
-| Reference spur (dBc) | at most −35 | −42.19 | −39.37 | −46.85 | loop bench |
-| Power in lock (mW) | at most 8 at typical | 3.973 | | | loop bench |
-| Model against transistors after a 100 ps phase step (%) | at most 20 | 18.86 | 60.17 (missed) | 54.40 (missed) | loop bench |
-| Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 1.14 worst | | | pump bench |
+| Lock from reset, N = 4 to 8 (us) | at most 8 | 4.28 at most | 4.33 at most | 4.26 at most | model bench |
+| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.41 to 2.96 | 2.23 to 4.14 | 2.27 to 3.62 | model bench |
+| Phase error in lock, last 16 cycles (ps) | at most 50 | 0.66 | 5.60 | 3.40 | loop bench |
+| Injected-cycle error after trim (ps) | at most 20 | 1.28 | 1.87 | 2.14 | loop bench |
+| Injected-cycle error before trim (ps) | reported | 22.77 | 21.71 | 19.43 | loop bench |
+| Reference spur (dBc) | at most −35 | −55.28 | −46.38 | −56.91 | loop bench |
+| Power in lock (mW) | at most 8 at typical | 3.969 | | | loop bench |
+| Model against transistors after a 100 ps phase step (%) | at most 20 | 6.90 | 6.95 | 6.23 | loop bench |
+| Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 1.21 worst | | | pump bench |
 | Output duty cycle, 10 mismatch samples (%) | 45 to 55 (stretch) | 51.75 worst | | | buffer bench |
 | Logic bench failures; outputs unknown after reset | 0; 0 | 0; 0 | | | logic bench (RTL and model, no corner) |
 | Random jitter; ripple jitter; flow rows | | not run | not run | not run | no jitter budget, ripple bench or flow yet |
 
-The loop locks on transistors at all three corners. The band search chose band 5 at the typical corner, band 6 at the slow one and band 4 at the fast one, all with pump code 2, and the loop locked at VCTRL of 0.877, 0.919 and 0.841 V with trim codes 24, 28 and 20 from the pump bench's search. The model locks within 1.8 mV of the transistors at every corner. Its step response still differs from theirs by more than 20 % at the slow and fast corners, and signoff/pending gives the reason.
+The loop locks on transistors at all three corners. The band search chose band 5 at the typical corner, band 6 at the slow one and band 4 at the fast one, with pump codes 2, 4 and 2 from the controller's table, and the loop locked at VCTRL of 0.876, 0.919 and 0.840 V with trim codes 25, 25 and 23 from the pump bench's search. The model locks within 2.1 mV of the transistors at every corner and follows their step response within 7 %.
 
-Since that run the loop bench integrates at trtol=1 without device bypass, because the pump's charge in one comparison was several picoseconds wrong at the default tolerances. `signoff sim` of the loop bench on the tree of commit 1bbd61b with that change read a step comparison of 12.12, 24.31 and 7.37 %, injected-cycle errors of 8.26, 4.05 and 10.32 ps and spurs of −46.29, −44.02 and −43.72 dBc at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, for 22.4, 18.2 and 24.7 CPU minutes against a budget of 20 (doc/notes/loop-bench.md).
+The loop bench starts from the preset codes with VCTRL 30 mV fast (held there by a switch until 0.5 ns into the run) and a 200 ps phase error. It runs 76 reference cycles, writes the searched trim code after cycle 34 and takes a 100 ps reference phase step at cycle 66. Each window that it reads has settled, shown by a drift of its first four cycles against its last four of 0.5 ps or less, and the settled injected-cycle error after trim averages −0.80, +0.83 and −1.08 ps at the three corners (doc/notes/loop-bench.md). It took 22.4, 18.3 and 25.4 CPU minutes at the three corners with the other benches sharing the cores, and the whole run took 116.4 CPU minutes. The time of every bench is in doc/notes/bench-cpu-time.md.
 
 Rows of our own, from the architecture's budgets and the design review (the whole run):
 
@@ -55,12 +55,15 @@ Rows of our own, from the architecture's budgets and the design review (the whol
 | Branch headroom at 0.55 and 1.25 V (mV) | at least 0 | 145.8 | 11.7 | 258.1 | branch |
 | Band step sigma, 8 mismatch samples (%) | at most 0.62 | 0.414 | | | branch |
 | Ring lag behind VCTRL (ns) | at most 1.5 | 1.064 | 1.423 | 0.858 | model |
-| Model lock VCTRL less the transistors' (mV) | −10 to 10 | −1.30 | −1.43 | −1.78 | loop |
-| Loop VCTRL, lowest to highest (V) | 0.55 to 1.25 | 0.875 to 0.914 | 0.916 to 0.957 | 0.839 to 0.877 | loop |
+| Model lock VCTRL less the transistors' (mV) | −10 to 10 | 0.46 | −2.04 | 0.72 | loop |
+| Loop VCTRL, lowest to highest (V) | 0.55 to 1.25 | 0.873 to 0.906 | 0.915 to 0.947 | 0.837 to 0.870 | loop |
+| VCTRL at the start less the intended start (mV) | ±5 | 0.02 | 0.00 | 0.01 | loop |
+| Drift of the untrimmed, locked and step-base windows (ps) | ±1 each | −0.02, −0.17, 0.09 | −0.50, 0.06, −0.26 | −0.16, −0.05, 0.14 | loop |
+| Settled mean injected-cycle error after trim (ps) | ±3 | −0.80 | 0.83 | −1.08 | loop |
 | REFB to REFBD (ns) | at most 0.5 | 0.384 | 0.458 | 0.328 | buffer |
-| Largest trim step (ps) | at most 3 | 2.50 | 2.62 | 2.50 | pump |
-| Trim range (ps) | −30 and +30 | −36.2 to +35.0 | −40.0 to +37.0 | −34.1 to +34.3 | pump |
-| Trim code found at the lock point of N = 4 | 0 to 31 | 25 | | | pump |
+| Largest trim step (ps) | at most 3 | 2.64 | 2.89 | 2.61 | pump |
+| Trim range (ps) | −30 and +30 | −39.7 to +36.2 | −44.5 to +37.0 | −36.7 to +34.4 | pump |
+| Trim code found at the lock point of N = 4 | 0 to 31 | 26 | | | pump |
 | Select delay, LINE falling to SEL (ps) | at most 250 | 171.7 | 222.9 | 137.5 | divider |
 | FB against FBREF skew (ps) | at most 5 | 1.20 | −2.15 | 1.12 | divider |
 | Narrowest MUX pulse (ps) | at least 300 | 418.8 | 563.0 | 382.2 | divider |
@@ -70,13 +73,14 @@ Rows of our own, from the architecture's budgets and the design review (the whol
 | Sign detector offset (ps) | ±3 | −0.93 | 1.34 | −0.80 | early |
 | Sign detector offset, 8 mismatch samples (ps) | ±3 | −2.26 to +0.50 | | | early |
 | Wrong signs at ±2 ps | 0 | 0 | 0 | 0 | early |
-| Model cases not relocked; model assertions | 0; 0 | 0; 3 (missed) | 0; 4 (missed) | 0; 1 (missed) | model |
+| Model cases not relocked; model assertions | 0; 0 | 0; 0 | 0; 0 | 0; 0 | model |
+| Lock kept through one dropped reference pulse | 0 losses | 1 (missed) | 1 (missed) | 1 (missed) | model |
 
-The model's assertions in that run came from a slow ring's refused armings, which left UP on for whole reference periods (design review K3). The model's divider now makes the compare-only and re-phase armings of the architecture, and signoff sim of the model bench on commit 112b02b reads 0 assertions and 0 relock failures at all three corners. The transistor divider does not make them yet, and a dropped reference pulse in lock still clears locked (signoff/pending).
+The model's divider makes the compare-only and re-phase armings of the architecture. The transistor divider does not make them yet, and a dropped reference pulse in lock still clears locked (signoff/pending).
 
-The loop bench starts from the preset codes with VCTRL 30 mV fast and a 200 ps phase error, settles, measures the untrimmed and trimmed injected-cycle errors around the trim write, and then takes a 100 ps reference phase step. It took 13.4, 12.5 and 14.4 CPU minutes at the three corners with the other benches sharing the cores, and the whole run took 85.7 CPU minutes. The time of every bench is in doc/notes/bench-cpu-time.md.
+Outside CI, the loop bench was also run at N = 4 at typical, where it locks with 8.22 ps of phase error but settles at −3.41 ps of mean injected-cycle error (doc/notes/loop-n4-trim.md), and at the slow and cold crossing, where it starts on its VCTRL, finds band 6 at N = 8 and locks (doc/notes/loop-slow-cold-crossing.md).
 
-The lock transient at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 15 reference cycles, and the trim write and the phase step show as small steps.
+The lock transient at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 20 reference cycles, and the trim write and the phase step show as small steps.
 
 ![Lock at the typical corner](doc/plots/lock.png)
 

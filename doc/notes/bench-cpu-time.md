@@ -30,3 +30,7 @@ The whole .ci/run took 85.7 CPU minutes (5100.0 s user and 42.2 s system) and 23
 The whole run of commit b41b88a (same conditions, 2026-12-23), with the loop bench at trtol=1 without device bypass and the analog configuration of the drawn line added, took 137.5 CPU minutes (8185.8 s user and 61.5 s system), still within the 170. Its spec part took 1931 s of wall time and the faults 365 s. That run's folders were not kept, so the per-bench times above stay those of commit f6eff31. signoff sim of the loop bench alone gave 22.4, 18.2 and 24.7 CPU minutes at the three corners (note on the loop bench, tolerances).
 
 The whole run of commit 3d6f970 (same conditions, 2026-12-23) ended SIGNOFF OPEN on both configurations with every fault caught. It took 111.3 CPU minutes (6633.0 s user and 46.1 s system) and 33.3 minutes of wall time. Its loop bench printed 22.2, 17.0 and 25.2 CPU minutes at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, with the step comparison at 12.12, 24.31 and 7.37 %.
+
+## After the settled windows and the pump bench on the divider's cells
+
+The whole run of commit 8c62400 (.ci/run on a clean clone with an empty HOME, 2026-12-24, on 8 cores beside one loop bench run and three other ngspice runs of ours) ended SIGNOFF OPEN on both configurations with every fault caught. It took 116.4 CPU minutes (6913.8 s user and 71.7 s system) and 37.3 minutes of wall time. Its loop bench, now 76 reference cycles, printed 22.4, 18.3 and 25.4 CPU minutes at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, and its model bench 3.55, 3.38 and 3.56. The per-bench times of the other benches were not taken from this run.
