@@ -20,6 +20,10 @@ pump: injected-cycle error at the pump's balance point against the trim code
 .include "$ROOT/build/xschem/ac_divider_nand3.spice"
 .include "$ROOT/build/xschem/ac_divider_nor2.spice"
 .include "$ROOT/build/xschem/ac_divider_oai21.spice"
+.include "$ROOT/build/xschem/ac_divider_oai211.spice"
+.include "$ROOT/build/xschem/ac_divider_oai31.spice"
+.include "$ROOT/build/xschem/ac_divider_nor3.spice"
+.include "$ROOT/build/xschem/ac_divider_aoi22.spice"
 .include "$ROOT/build/xschem/ac_divider_aoi21.spice"
 .include "$ROOT/build/xschem/ac_divider_latch.spice"
 .include "$ROOT/build/xschem/ac_divider_tspc.spice"
@@ -67,32 +71,73 @@ varmd armdsrc 0 0
 xarmddrv armdsrc vss vss vdd vdd armd sky130_fd_sc_hd__buf_2
 xlinen line linen vdd vss ac_divider_invx2
 xlinei linen linei vdd vss ac_divider_inv
+xlinef line linef vdd vss ac_divider_inv
 xreflow refb refbd reflow vdd vss ac_divider_nor2
 xarm linei armd arm armn vdd vss ac_divider_tspc
-xsetn linen reflow arm setn vdd vss ac_divider_nand3
+
+* check at the LINE fall: normal arming, compare only or late
+xseen vdd refb seli seen seenn vdd vss ac_divider_dffr
+xnormn reflow seenn normn vdd vss ac_divider_nand2
+xrefbn refb refbn vdd vss ac_divider_inv
+xcmpd arm refb cmpd vdd vss ac_divider_and2
+xlatechk arm refbn normn latechkn vdd vss ac_divider_nand3
+xcmprn hold selb cmprn vdd vss ac_divider_nor2
+xcompare cmpd linef cmprn compare comparen vdd vss ac_divider_dffr
+xunphd latechkn comparen unphd vdd vss ac_divider_nand2
+xunph unphd linef holdn unph unphn vdd vss ac_divider_dffr
+xselc seli comparen selc vdd vss ac_divider_nand2
+
+* re-phase count of LINE falls, idle in a compared cycle because FREE is set
+xfallrn refb timeout fallrn vdd vss ac_divider_nor2
+xfall1 vdd linef fallrn fall1 fall1n vdd vss ac_divider_dffr
+xfall2 fall1 linef fallrn fall2 fall2n vdd vss ac_divider_dffr
+xfall3 fall2 linef fallrn fall3 fall3n vdd vss ac_divider_dffr
+xafter vdd timeout refbn after aftern vdd vss ac_divider_dffr
+xrarmd vdd free hold rarmd vdd vss ac_divider_nor3
+xrarm rarmd linei fallrn rarm rarmn vdd vss ac_divider_dffr
+
+* SEL
+xarmokn arm seenn rarm armokn vdd vss ac_divider_aoi21
+xarmok armokn armok vdd vss ac_divider_inv
+xsetn linen reflow armok setn vdd vss ac_divider_nand3
 xclrn line refbd timeout clrn vdd vss ac_divider_aoi21
 xsel setn clrn sel seln vdd vss ac_divider_latch
 xseli sel seli vdd vss ac_divider_inv
+xselb seli selb vdd vss ac_divider_inv
 xtimen sel linei timen vdd vss ac_divider_nand2
 xtimea timen timea vdd vss ac_divider_inv
 xtimeout timea timeout vdd vss ac_divider_timeout
+
+* arming pulse, bound of a dropped pulse and PFDRST
 xlined line lined vdd vss ac_divider_delay
-xreflown reflow reflown vdd vss ac_divider_inv
-xpulsex reflown seli pulsex vdd vss ac_divider_nand2
+xpulsex normn seli pulsex vdd vss ac_divider_nand2
 xpulsen arm pulsex lined pulsen vdd vss ac_divider_nand3
 xpulse line pulsen pulse vdd vss ac_divider_nor2
+xlinewn line linewn vdd vss ac_divider_inv
+xlinew linewn linew vdd vss ac_divider_inv
+xboundn linew selb locked boundn vdd vss ac_divider_nand3
+xbound boundn refbd bound vdd vss ac_divider_nor2
+xendn unph bound endn vdd vss ac_divider_nor2
+xend endn phaseend vdd vss ac_divider_inv
 xhold vdd vdd hold vdd vss ac_divider_nand2
-xfreern hold timeout freern vdd vss ac_divider_nor2
+xholdn hold holdn vdd vss ac_divider_inv
+xfreern hold timeout phaseend freern vdd vss ac_divider_nor3
 xfree vdd seln freern free freen vdd vss ac_divider_dffr
-xpfdrst line pulsen free pfdrst vdd vss ac_divider_oai21
-xfb line sel fb vdd vss ac_divider_and2
+xboundi bound timeout boundi vdd vss ac_divider_nor2
+xpfdrst line pulsen free boundi pfdrst vdd vss ac_divider_oai211
+xfb line selc fb vdd vss ac_divider_and2
 xfbref refbd vdd fbref vdd vss ac_divider_and2
 
-* the divider's other gates on LINEI, REFB, REFLOW and SELI
+* LOCKED low, as the loop bench holds it
+vlocked locked 0 0
+
+* the divider's other gates on LINEI, REFB, REFLOW, SELB and FREE
 xcken linei vdd cken vdd vss ac_divider_nor2
 xt1rn refb hold t1rn vdd vss ac_divider_nor2
 xw1rn reflow hold w1rn vdd vss ac_divider_nor2
-xarmed seli armedb armed vdd vss ac_divider_nand2
+xreloadn selb freen reloadn vdd vss ac_divider_nand2
+xarmset selb free armsetn vdd vss ac_divider_nand2
+xarmed armsetn armedb armed vdd vss ac_divider_nand2
 xarmedb armed vdd armedb vdd vss ac_divider_nand2
 
 * A released PFD and FREE set, as after the previous armed comparison in lock, and the flags that
@@ -104,6 +149,9 @@ xarmedb armed vdd armedb vdd vss ac_divider_nand2
 .ic v(free)={vdd} v(xfree.n1)={vdd} v(xfree.n2)=0 v(xfree.n3)={vdd} v(xfree.n4)=0
 .ic v(xpfd.yu)=0 v(xpfd.yd)=0 v(xarm.yp)={vdd} v(xarm.x)=0
 .ic v(armed)=0 v(armedb)={vdd} v(xearly.held)=0 v(xearly.held_n)={vdd} v(xpfd.wq)=0 v(xpfd.wqb)={vdd}
+* The check's flops as a compared cycle in lock leaves them: no REFB since the last injection and
+* no compare or late check pending.
+.ic v(seen)=0 v(seenn)={vdd} v(compare)=0 v(comparen)={vdd} v(unph)=0 v(unphn)={vdd}
 
 * codes: ICP and TRIM, set by the search; injection on
 vicp2 icp2 0 0
@@ -151,7 +199,6 @@ cw_s5 s5 vss 1.5f
 cw_linen linen vss 3f
 cw_linei linei vss 4.5f
 cw_reflow reflow vss 4.5f
-cw_reflown reflown vss 1.5f
 cw_arm arm vss 3f
 cw_armn armn vss 1.5f
 cw_setn setn vss 1.5f
@@ -171,6 +218,45 @@ cw_free free vss 3f
 cw_freen freen vss 1.5f
 cw_armed armed vss 3f
 cw_armedb armedb vss 1.5f
+cw_linef linef vss 4.5f
+cw_seen seen vss 1.5f
+cw_seenn seenn vss 1.5f
+cw_normn normn vss 1.5f
+cw_refbn refbn vss 1.5f
+cw_cmpd cmpd vss 1.5f
+cw_latechkn latechkn vss 1.5f
+cw_cmprn cmprn vss 1.5f
+cw_compare compare vss 1.5f
+cw_comparen comparen vss 1.5f
+cw_unphd unphd vss 1.5f
+cw_unph unph vss 1.5f
+cw_unphn unphn vss 1.5f
+cw_selc selc vss 1.5f
+cw_fallrn fallrn vss 1.5f
+cw_fall1 fall1 vss 1.5f
+cw_fall1n fall1n vss 1.5f
+cw_fall2 fall2 vss 1.5f
+cw_fall2n fall2n vss 1.5f
+cw_fall3 fall3 vss 1.5f
+cw_fall3n fall3n vss 1.5f
+cw_after after vss 1.5f
+cw_aftern aftern vss 1.5f
+cw_rarmd rarmd vss 1.5f
+cw_rarm rarm vss 1.5f
+cw_rarmn rarmn vss 1.5f
+cw_armokn armokn vss 1.5f
+cw_armok armok vss 1.5f
+cw_boundn boundn vss 1.5f
+cw_bound bound vss 1.5f
+cw_endn endn vss 1.5f
+cw_phaseend phaseend vss 1.5f
+cw_holdn holdn vss 1.5f
+cw_armsetn armsetn vss 1.5f
+cw_boundi boundi vss 1.5f
+cw_linewn linewn vss 1.5f
+cw_linew linew vss 1.5f
+cw_selb selb vss 3f
+cw_reloadn reloadn vss 1.5f
 
 * VCTRL held at the lock voltage; the charge through this source is the measurement
 vctl vctrl 0 0
