@@ -265,10 +265,8 @@ vctl vctrl 0 0
 * error is held tight: with default settings the offsets moved by 5 ps at ff.
 .options trtol=1 reltol=1e-4
 
-* At ff_m40c_1v89 Newton alone does not reach the operating point, and gmin stepping took about
-* 2170 iterations, half the time of a run. Source stepping takes about 530 and lands within a
-* microvolt of the same point. At tt Newton alone converged in all but one run.
-.options gminsteps=0
+* Gmin stepping stays on. With the divider's check flops, source stepping alone failed at
+* ff_m40c_1v89, and the transient operating point that followed dropped the initial conditions.
 
 * Under mismatch only the trim search is wanted (the offset after it): 1 in the samples' header.
 * The loop bench sets it to 1 as well, since it needs only the searched code.
