@@ -21,3 +21,28 @@ On commit 658619b, with the compare-only and re-phase armings but before the fix
 The untrimmed drift was −0.02 ps with a scatter of 0.99 ps on commit b49874e, so 1.27 ps is about two of the drift's own spread (0.71 times the scatter). It was not rerun.
 
 On commit 9daac6c, the divider of the finished bench rows, the bench stopped with "no MUX edge within a quarter ring period of the injection at 88.1 ns". From about 48 ns on, VCTRL fell by about 10 mV in each reference cycle (0.8735 V at 47.5 ns, 0.8625 V at 49 ns, 0.8423 V at 70 ns, 0.789 V lowest), although FB came 60 to 170 ps after FBREF at the top level, which should pump up. The drop comes in the 0.5 ns after FB rises. The divider bench's comparisons on the same commit show UP and DN in the right proportion (for example UP 421 ps and DN 288 ps for a ring 123 ps late at tt_27c_1v80), so the cause lies in the whole loop, where the pump, the detector and the real LINE load the divider. The changes between the two commits that act in a normal comparison are the PFDRST gate (now ac_divider_oai211, with the timeout and the bound on its fourth input), the terminal-count gate (ac_divider_oai31) and the buffered SEL loads. In those cycles REFB rises 40 to 50 ps after the check's LINE fall, and FB falls with LINE rather than with SEL, so the compare flop was at least partly set by that REFB edge while the normal arming went ahead. PFDRST stays under 30 mV there, so the hold did not act. UP, DN and the divider's COMPARE are not among the loop bench's probes, so the next step is a loop run that saves them around 48 ns, and a compare decision that cannot disagree with SEL's set (for example COMPARE set only while SEL stays low). The row stays listed in signoff/pending until the loop is met again at every corner.
+
+## The operating point, not the comparison
+
+Commit 81764be clears the compare flop while SEL is high, so that one check cannot lead to both a normal arming and a compare-only cycle. The loop bench was then run at the three corners on that commit, with the pump bench of the time (`signoff sim signoff/annularclock.toml loop --corner X`, 2026-12-24, 8 cores shared by our own runs):
+
+| Corner | Result |
+|---|---|
+| tt_27c_1v80 | stopped at 88.1 ns, "no MUX edge within a quarter ring period of the injection" |
+| ss_125c_1v71 | stopped at 70.6 ns, the same message |
+| ff_m40c_1v89 | locked, every row of the specification met (lock_error_ps 3.97, inj_error_ps 4.95, spur_dbc −48.29, power_mw 4.585, step_error_pct 6.23), drifts within 0.2 ps, loop_inj_error_mean 3.78 ps with the earlier bench's code 20 |
+
+The same two failures came on the merged tree with the pump bench on the divider's cells (commit 11de5d4, tt and ss).
+
+A run of the ss deck to 42 ns with the PFD's and pump's nodes saved shows why. UP and DN follow FB and FBREF correctly (DN 150 ps ahead of UP for a ring 140 ps early), but VCTRL keeps falling at about 30 mV/ns while both are on, where the loop of commit b49874e stays flat. The pump's UP source carries almost nothing: its mirror gate PG sits at 1.347 V and IREF at 0.377 V, against 0.759 and 0.748 V in the run of b49874e. The beta multiplier in ac_bias is in a low-current state. The loop deck's operating point fails in dynamic gmin, true gmin and source stepping with the new divider, ngspice falls back on its transient operating point (`optran`, 10 ns), and that leaves the bias unstarted (IREF 0.367 V at the start, 0.379 V after 32 ns). At b49874e true gmin stepping converges with the bias on. At ff the operating point converged, and the loop locked.
+
+Two trials on the ss deck did not help. Nodesets on the bias (VBN 0.7 V, VBP 0.85 V) and on the new flops of the divider left the operating point failing in every method, and nodesets are not used by the transient operating point. EN held low until 0.1 ns, so that the bias starts from zero through its start-up branch, left IREF at 0.206 V after 8 ns. That second figure is a question for the bias itself: its start-up at ss_125c_1v71 has not been run in a transient from EN before, and the bias bench only solves its operating point.
+
+## What the recovery divider also moved
+
+- The ring's load rose from 29.66 to 36.29 ps at ff_m40c_1v89 (ring_load_ps of the model bench), because LINE now drives the inverters of LINEF and LINEW as well.
+- The pump bench on the recovery divider (commits 11de5d4 and d183919, `--samples 0`) finds codes 22, 25 and 18 at tt, ss and ff where it found 25, 25 and 23 on main, with trim_step 2.56, 3.00 and 2.53 ps against 3. The slow corner's step sits on the row's limit. Source stepping alone failed at ff, so gmin stepping is back on in that bench.
+
+## Next
+
+Make the loop deck's operating point converge with the new divider, or start the bias and the divider from a defined state in the transient, and then run the bias's own start-up from EN at every corner. Then rerun the loop at the three corners with the pump bench's codes for this divider.
