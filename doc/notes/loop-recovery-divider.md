@@ -36,7 +36,7 @@ The same two failures came on the merged tree with the pump bench on the divider
 
 A run of the ss deck to 42 ns with the PFD's and pump's nodes saved shows why. UP and DN follow FB and FBREF correctly (DN 150 ps ahead of UP for a ring 140 ps early), but VCTRL keeps falling at about 30 mV/ns while both are on, where the loop of commit b49874e stays flat. The pump's UP source carries almost nothing: its mirror gate PG sits at 1.347 V and IREF at 0.377 V, against 0.759 and 0.748 V in the run of b49874e. The beta multiplier in ac_bias is in a low-current state. The loop deck's operating point fails in dynamic gmin, true gmin and source stepping with the new divider, ngspice falls back on its transient operating point (`optran`, 10 ns), and that leaves the bias unstarted (IREF 0.367 V at the start, 0.379 V after 32 ns). At b49874e true gmin stepping converges with the bias on. At ff the operating point converged, and the loop locked.
 
-Two trials on the ss deck did not help. Nodesets on the bias (VBN 0.7 V, VBP 0.85 V) and on the new flops of the divider left the operating point failing in every method, and nodesets are not used by the transient operating point. EN held low until 0.1 ns, so that the bias starts from zero through its start-up branch, left IREF at 0.206 V after 8 ns. That second figure is a question for the bias itself: its start-up at ss_125c_1v71 has not been run in a transient from EN before, and the bias bench only solves its operating point.
+Four trials on the ss deck did not help. Nodesets on the bias (VBN 0.7 V, VBP 0.85 V) and on the new flops of the divider left the operating point failing in every method, and nodesets are not used by the transient operating point. Two more trials on the same deck failed in the same way: `.option rshunt=1e12`, and the deck without its `.ic` on MUX. EN held low until 0.1 ns, so that the bias starts from zero through its start-up branch, left IREF at 0.206 V after 8 ns. That second figure is a question for the bias itself: its start-up at ss_125c_1v71 has not been run in a transient from EN before, and the bias bench only solves its operating point.
 
 ## What the recovery divider also moved
 
