@@ -88,7 +88,7 @@ xunph unphd linef holdn unph unphn vdd vss ac_divider_dffr
 xselc seli comparen selc vdd vss ac_divider_nand2
 
 * re-phase count of LINE falls, idle in a compared cycle because FREE is set
-xfallrn refb timeout fallrn vdd vss ac_divider_nor2
+xfallrn refb timeout hold fallrn vdd vss ac_divider_nor3
 xfall1 vdd linef fallrn fall1 fall1n vdd vss ac_divider_dffr
 xfall2 fall1 linef fallrn fall2 fall2n vdd vss ac_divider_dffr
 xfall3 fall2 linef fallrn fall3 fall3n vdd vss ac_divider_dffr

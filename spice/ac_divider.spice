@@ -91,7 +91,10 @@ xselc SELI COMPAREN SELC VDD VSS ac_divider_nand2
 * the wait at ff_m40c_1v89 was 3.47 ns against a timeout of 3.26 ns, which raised REFLOST.
 xk3n NSEL1 NSEL0 NSEL2 K3N VDD VSS ac_divider_aoi21
 xk3 K3N K3 VDD VSS ac_divider_inv
-xfallrn REFB TIMEOUT FALLRN VDD VSS ac_divider_nor2
+* Held clear while the divider is held as well, so that no re-phase arming survives from before
+* enable. Left free there, RARM could set SEL at the operating point against the timeout, and
+* the loop deck's operating point failed in every method at tt_27c_1v80 and ss_125c_1v71.
+xfallrn REFB TIMEOUT HOLD FALLRN VDD VSS ac_divider_nor3
 xfall1 VDD LINEF FALLRN FALL1 FALL1N VDD VSS ac_divider_dffr
 xfall2 FALL1 LINEF FALLRN FALL2 FALL2N VDD VSS ac_divider_dffr
 xfall3 FALL2 LINEF FALLRN FALL3 FALL3N VDD VSS ac_divider_dffr
