@@ -38,7 +38,7 @@ A run of the ss deck to 42 ns with the PFD's and pump's nodes saved shows why. U
 
 Four trials on the ss deck did not help. Nodesets on the bias (VBN 0.7 V, VBP 0.85 V) and on the new flops of the divider left the operating point failing in every method, and nodesets are not used by the transient operating point. Two more trials on the same deck failed in the same way: `.option rshunt=1e12`, and the deck without its `.ic` on MUX. EN held low until 0.1 ns, so that the bias starts from zero through its start-up branch, left IREF at 0.206 V after 8 ns. That second figure is a question for the bias itself: its start-up at ss_125c_1v71 has not been run in a transient from EN before, and the bias bench only solves its operating point.
 
-To find the part of the divider that stops the operating point, the deck of that ss run (without its `.ic` on MUX) was solved with one change of the divider at a time. With the divider of commit b49874e in its place (LOCKED added as an unused port) true gmin stepping converges and IREF reads 0.748 V. With the recovery divider and any one of these put back as it was, it still falls back on the transient operating point with IREF at 0.367 V: the compare flop's reset from HOLDN alone, RARM's data tied low, PFDRST from the three-input gate without the bound, the terminal count from a NOR3 without the reload, FB gated by SEL alone, FREE's reset without PHASEEND, ARM's enable from ENR and LOSTN, and RELOADN tied high. So no single gate is the cause. The new flops that no hold resets at the operating point were tried next. With SEEN, the count of falls, AFTER and RARM all reset from HOLDN (held at the operating point, because injection is off there), with SEEN alone, and with the others alone, the operating point still failed (IREF 0.361, 0.367 and 0.360 V). So the cause is still open. The remaining differences from the divider of b49874e are the new combinational gates and the loads that LINEF and LINEW put on LINE.
+To find the part of the divider that stops the operating point, the deck of that ss run (without its `.ic` on MUX) was solved with one change of the divider at a time. With the divider of commit b49874e in its place (LOCKED added as an unused port) true gmin stepping converges and IREF reads 0.748 V. With the recovery divider and any one of these put back as it was, it still falls back on the transient operating point with IREF at 0.367 V: the compare flop's reset from HOLDN alone, RARM's data tied low, PFDRST from the three-input gate without the bound, the terminal count from a NOR3 without the reload, FB gated by SEL alone, FREE's reset without PHASEEND, ARM's enable from ENR and LOSTN, and RELOADN tied high. So no single gate is the cause. The new flops that no hold resets at the operating point were tried next. With SEEN, the count of falls, AFTER and RARM all reset from HOLDN (held at the operating point, because injection is off there), with SEEN alone, and with the others alone, the operating point still failed (IREF 0.361, 0.367 and 0.360 V). Taking the SETN gate's third input from ARM instead of ARMOK made it converge, and so did leaving RARM out of ARMOKN. RARM is clocked by LINEI and cleared only by FALLRN (REFB or a timeout), so at the operating point, where the ring sits near mid-rail and injection is off, it can rest set. Through ARMOKN it then lets SETN set SEL, which the timeout clears, which has no DC solution. The count of falls and RARM are now held clear while the divider is held (FALLRN = NOR3 of REFB, TIMEOUT and HOLD), so no re-phase arming survives from before enable. With that change the same deck converges by source stepping with IREF at 0.748 V, with and without the `.ic` on MUX (commit d5b7420). Resetting RARM from HOLDN alone, which also drops the clear by REFB and the timeout, did not converge.
 
 ## What the recovery divider also moved
 
