@@ -40,6 +40,21 @@ Four trials on the ss deck did not help. Nodesets on the bias (VBN 0.7 V, VBP 0.
 
 To find the part of the divider that stops the operating point, the deck of that ss run (without its `.ic` on MUX) was solved with one change of the divider at a time. With the divider of commit b49874e in its place (LOCKED added as an unused port) true gmin stepping converges and IREF reads 0.748 V. With the recovery divider and any one of these put back as it was, it still falls back on the transient operating point with IREF at 0.367 V: the compare flop's reset from HOLDN alone, RARM's data tied low, PFDRST from the three-input gate without the bound, the terminal count from a NOR3 without the reload, FB gated by SEL alone, FREE's reset without PHASEEND, ARM's enable from ENR and LOSTN, and RELOADN tied high. So no single gate is the cause. The new flops that no hold resets at the operating point were tried next. With SEEN, the count of falls, AFTER and RARM all reset from HOLDN (held at the operating point, because injection is off there), with SEEN alone, and with the others alone, the operating point still failed (IREF 0.361, 0.367 and 0.360 V). Taking the SETN gate's third input from ARM instead of ARMOK made it converge, and so did leaving RARM out of ARMOKN. RARM is clocked by LINEI and cleared only by FALLRN (REFB or a timeout), so at the operating point, where the ring sits near mid-rail and injection is off, it can rest set. Through ARMOKN it then lets SETN set SEL, which the timeout clears, which has no DC solution. The count of falls and RARM are now held clear while the divider is held (FALLRN = NOR3 of REFB, TIMEOUT and HOLD), so no re-phase arming survives from before enable. With that change the same deck converges by source stepping with IREF at 0.748 V, with and without the `.ic` on MUX (commit d5b7420). Resetting RARM from HOLDN alone, which also drops the clear by REFB and the timeout, did not converge.
 
+The loop bench on commit d5b7420 (`signoff sim signoff/annularclock.toml loop --corner X`, 2026-12-24, three loop and three divider runs at once on 8 cores):
+
+| Figure | ss_125c_1v71 |
+|---|---|
+| Band; ICP; trim code | 6; 4; 25 |
+| lock_error_ps; inj_error_ps (mean) | 4.38; 1.24 (0.61) |
+| inj_error_untrimmed_ps | 21.77 |
+| untrimmed, locked and step-base drift (ps) | 0.11, 0.30, −0.37 |
+| spur_dbc; power_mw | −45.34; 4.250 |
+| vctrl_lock_diff_mv; step_error_pct | −2.01; 9.14 |
+| VCTRL lowest to highest (V) | 0.9239 to 0.9553 |
+| cpu_minutes | 32.5 |
+
+So at the slow corner the loop locks on the recovery divider with every row met. At tt_27c_1v80 the deck's operating point still failed on d5b7420 and fell back on the transient operating point with IREF at 0.259 V. There too it converged (IREF 0.755 V) once RARM was left out of ARMOKN, but not with SEEN or AFTER reset from HOLDN, nor with SEENN left out. With RARM reset at the operating point its level is 0 there, so what stops the solver at tt is still open. The divider bench on d5b7420 met every row at the three corners except compare_only_up at ss_125c_1v71 (10.27 ps against 10).
+
 ## What the recovery divider also moved
 
 - The ring's load rose from 29.66 to 36.29 ps at ff_m40c_1v89 (ring_load_ps of the model bench), because LINE now drives the inverters of LINEF and LINEW as well.
