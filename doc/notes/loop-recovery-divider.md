@@ -53,7 +53,7 @@ The loop bench on commit d5b7420 (`signoff sim signoff/annularclock.toml loop --
 | VCTRL lowest to highest (V) | 0.9239 to 0.9553 |
 | cpu_minutes | 32.5 |
 
-So at the slow corner the loop locks on the recovery divider with every row met. At tt_27c_1v80 the deck's operating point still failed on d5b7420 and fell back on the transient operating point with IREF at 0.259 V. There too it converged (IREF 0.755 V) once RARM was left out of ARMOKN, but not with SEEN or AFTER reset from HOLDN, nor with SEENN left out. With RARM reset at the operating point its level is 0 there, so what stops the solver at tt is still open. The divider bench on d5b7420 met every row at the three corners except compare_only_up at ss_125c_1v71 (10.27 ps against 10).
+So at the slow corner the loop locks on the recovery divider with every row met. At tt_27c_1v80 the deck's operating point still failed on d5b7420 and fell back on the transient operating point with IREF at 0.259 V. The bench there stopped at 90.5 ns with the same message as before. There too it converged (IREF 0.755 V) once RARM was left out of ARMOKN, but not with SEEN or AFTER reset from HOLDN, nor with SEENN left out. With RARM reset at the operating point its level is 0 there, so what stops the solver at tt is still open. The divider bench on d5b7420 met every row at the three corners except compare_only_up at ss_125c_1v71 (10.27 ps against 10).
 
 ## What the recovery divider also moved
 
