@@ -35,11 +35,13 @@ REGISTER_LAG = 0.3e-9
 HOLD_END = 0.5e-9
 
 # Reference cycles from the first injection. Each window is read once the loop has settled into
-# it: at a = 0.19 the start's 200 ps falls under 1 ps of drift in about 24 cycles, and the trim
-# write's move of up to 30 ps in about 16.
-TRIM_CYCLE = 34
+# it. The first arming after enable is a re-phase, so the first comparison comes one cycle later,
+# after a whole cycle of the start's 30 mV: about 300 ps at tt_27c_1v80 and 340 ps at ff_m40c_1v89
+# rather than the 200 ps of the first injection. At a = 0.18 that falls under 1 ps of drift in
+# about 28 cycles, and the trim write's move of up to 30 ps in about 16.
+TRIM_CYCLE = 38
 UNTRIMMED_CYCLES = 10
-STEP_CYCLE = 66
+STEP_CYCLE = 70
 LOCK_CYCLES = 16
 AFTER_STEP = 10
 # large-signal cycles of a segment left out of its settling fit
