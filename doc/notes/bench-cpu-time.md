@@ -34,3 +34,21 @@ The whole run of commit 3d6f970 (same conditions, 2026-12-23) ended SIGNOFF OPEN
 ## After the settled windows and the pump bench on the divider's cells
 
 The whole run of commit 8c62400 (.ci/run on a clean clone with an empty HOME, 2026-12-24, on 8 cores beside one loop bench run and three other ngspice runs of ours) ended SIGNOFF OPEN on both configurations with every fault caught. It took 116.4 CPU minutes (6913.8 s user and 71.7 s system) and 37.3 minutes of wall time. Its loop bench, now 76 reference cycles, printed 22.4, 18.3 and 25.4 CPU minutes at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, and its model bench 3.55, 3.38 and 3.56. The per-bench times of the other benches were not taken from this run.
+
+## With the recovery divider (not merged)
+
+The recovery divider adds eight static reset flops of 32 transistors each and about twenty gates to the divider. Six of those flops are clocked by LINE every ring period. On branch s6_recovery (commit e9f630a, 2026-12-24) the benches that hold the divider's cells cost much more:
+
+- Loop deck, first 60 ns at ss_125c_1v71, run alone in a copy of each bench folder with ngspice:
+  - 98.6 s user on the deck of commit e1f718a (main's divider).
+  - 171.9 s on the deck of commit e9f630a.
+  - The two runs wrote about the same number of time points (3895 and 3861), so each point costs 1.74 times as much.
+  - On the tt_27c_1v80 deck of e9f630a, the same 60 ns took 246.6 s with the loop deck's rshunt and 240.9 s without it, so the shunt is not the cause.
+- The loop bench itself took 2574, 2102 and 3106 user s at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (`signoff sim` under /usr/bin/time). That was with 5 to 12 of our ngspice runs at once on 8 cores. Before, it took 25.6, 20.8 and 27.5 CPU minutes.
+- The pump bench with `--samples 0` took 370.9, 626.8 and 681.8 user s, against 1.97, 1.40 and 2.53 minutes on commit b209740.
+  - Every one of its 20 operating points now fails Newton and dynamic gmin stepping and ends in true gmin stepping. The operating point alone takes 11.9 s at ff_m40c_1v89 (ngspice on the bench's deck cut to `op`), against 1.35 s on the typical deck of commit e1f718a, which converged at once.
+  - The same bench on commit 8d529c5, before the PFD change, took 706.9 s at ff_m40c_1v89 beside it, so the PFD change is not the cause.
+  - Options tried on that operating point: rshunt of 1e9 ohm converged by dynamic gmin stepping in 7.5 s, source stepping alone in 5.7 s, and gmin of 1e-10 and itl1 of 1000 still needed true gmin stepping.
+- The divider bench took 242.4, 280.8 and 259.4 s (user and system).
+
+Scaled from these figures, a whole run would take about 190 to 210 CPU minutes, over the 170 that CI allows. So the branch is not merged. The next step is a smaller flop for the new state (or fewer flops), and an operating point that converges at once in the pump deck.

@@ -60,6 +60,29 @@ So at the slow corner the loop locks on the recovery divider with every row met.
 - The ring's load rose from 29.66 to 36.29 ps at ff_m40c_1v89 (ring_load_ps of the model bench), because LINE now drives the inverters of LINEF and LINEW as well.
 - The pump bench on the recovery divider (commits 11de5d4 and d183919, `--samples 0`) finds codes 22, 25 and 18 at tt, ss and ff where it found 25, 25 and 23 on main, with trim_step 2.56, 3.00 and 2.53 ps against 3. The slow corner's step sits on the row's limit. Source stepping alone failed at ff, so gmin stepping is back on in that bench.
 
-## Next
+## rshunt, the first comparison and the schedule
 
-Make the loop deck's operating point converge with the new divider, or start the bias and the divider from a defined state in the transient, and then run the bias's own start-up from EN at every corner. Then rerun the loop at the three corners with the pump bench's codes for this divider.
+Trials on the tt_27c_1v80 deck of commit d5b7420 were run as operating points alone: the deck with a 1 ns transient, printing IREF.
+- Options without a shunt did not help: itl1 and itl6, more gmin and source steps, or tighter tolerances. The operating point failed in every method, and IREF came out at 0.259 V.
+- `gmin=1e-10` converged at tt (IREF 0.755 V) but failed at ss_125c_1v71, where IREF came out at 0.362 V.
+- `rshunt` of 1e9, 1e10 or 1e11 ohm gave IREF 0.755, 0.748 and 0.762 V at tt, ss and ff. At ss the operating point converged outright and at ff by true gmin stepping. At tt it ended in the transient operating point, but with the bias on.
+
+The loop deck now carries `rshunt=1e10`. On VCTRL that shunt leaks under 0.1 nA, which the pump's lowest current of 10 uA returns in 0.1 ps a cycle. The bias's own start-up from EN takes 228, 271 and 185 ns at tt, ss and ff (bias bench, startup_ns, signoff sim on commit e9f630a). So a 10 ns transient operating point that starts from zero could never have started it.
+
+With the shunt (commit 1e63e4a, `signoff sim` at the three corners), the loop locked at the three corners with every row met except loop_untrimmed_drift at tt_27c_1v80, which read 1.29 ps against 1 with a scatter of 0.49 ps.
+
+The cause is the rule itself. The first arming after enable is a re-phase, so the first comparison comes one reference cycle after the first injection. By then the start's 30 mV has put about 293 ps on the ring at tt and 343 ps at ff, against 200 ps before. At tt the error falls by a factor of about 0.82 a cycle, so 2.5 ps were left at the start of the untrimmed window (cycle 24). The trim write moved to cycle 38 and the step to cycle 70, 80 cycles in all.
+
+## On commit e9f630a
+
+The loop bench (`signoff sim signoff/annularclock.toml loop --corner X`, 2026-12-24, three loop, three divider, three pfd and up to five pump runs at once on 8 cores) met every row at the three corners:
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| untrimmed, locked, step-base drift (ps) | 0.00, 0.00, −0.02 | 0.44, −0.30, 0.42 | −0.65, 0.18, −0.17 |
+| loop_inj_error_mean (ps) | −1.72 | 0.29 | 0.28 |
+| lock_error_ps; spur_dbc; power_mw | 1.72; −53.27; 4.295 | 3.84; −44.45; 4.255 | 1.48; −57.22; 4.591 |
+| inj_error_untrimmed (ps) | 15.08 | 21.60 | 5.78 |
+| CPU of the bench (user s, /usr/bin/time) | 2574 | 2102 | 3106 |
+
+The CPU time is high: it was measured with the cores shared, and each nanosecond of the loop deck now costs more than before (note on the time of each bench).
