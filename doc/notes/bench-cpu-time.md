@@ -51,4 +51,12 @@ The recovery divider adds eight static reset flops of 32 transistors each and ab
   - Options tried on that operating point: rshunt of 1e9 ohm converged by dynamic gmin stepping in 7.5 s, source stepping alone in 5.7 s, and gmin of 1e-10 and itl1 of 1000 still needed true gmin stepping.
 - The divider bench took 242.4, 280.8 and 259.4 s (user and system).
 
-Scaled from these figures, a whole run would take about 190 to 210 CPU minutes, over the 170 that CI allows. So the branch is not merged. The next step is a smaller flop for the new state (or fewer flops), and an operating point that converges at once in the pump deck.
+Scaled from these figures, a whole run would take about 190 to 210 CPU minutes, over the 170 that CI allows. So the branch is not merged.
+
+ngspice's `rusage all` on the first 20 ns of the loop deck at ss_125c_1v71 shows where the cost comes from. Both decks took 6277 and 6280 transient iterations over 1612 and 1589 time points. The circuit grew from 4794 to 6186 equations, and the transient analysis took 27.2 and 38.5 s. So the cost follows the size of the circuit, not the time step.
+
+One trial replaced all 17 reset flops with a 22-transistor transmission-gate flop. It had the same reset and output drive, and each flop was 10 transistors smaller. It was run in copies of the bench folders of commit e9f630a, with the flop in the deck's cell netlist only:
+- The first 60 ns of the ss loop deck took 164.0 s against 171.9 s, only 5 % less.
+- In the divider bench at ss_125c_1v71, sel_timeout_ns read 6.012 against at most 6, and one held-flag error appeared.
+
+The trial was not adopted. The next step is fewer devices in the divider's new state, or a loop bench that does not carry it through every cycle, and an operating point that converges at once in the pump deck.
