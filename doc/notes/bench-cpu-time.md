@@ -60,3 +60,7 @@ One trial replaced all 17 reset flops with a 22-transistor transmission-gate flo
 - In the divider bench at ss_125c_1v71, sel_timeout_ns read 6.012 against at most 6, and one held-flag error appeared.
 
 The trial was not adopted. The next step is fewer devices in the divider's new state, or a loop bench that does not carry it through every cycle, and an operating point that converges at once in the pump deck.
+
+At tt_27c_1v80 on commit b074d98, the loop bench and the pump bench with its 8 samples ran side by side, with nothing else running (`signoff sim` under /usr/bin/time, 2026-12-24):
+- The loop bench took 3062.9 s (51.0 CPU minutes), with every row met. In the whole run of commit 8c62400 it took 22.4.
+- The pump bench took 1312.8 s (21.9 CPU minutes), with every row met. Before, it took about 6.7.
