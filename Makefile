@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all netlists pytest signoff test lock-tt behavioural clean layout
+.PHONY: all netlists pytest signoff test lock-tt behavioural loop-whole clean layout
 
 all: netlists
 
@@ -45,6 +45,11 @@ lock-tt: netlists
 
 behavioural:
 	bench/behavioural/run_loop.sh build/behavioural
+
+# The whole transistor loop at one corner, from its preset start through the phase step. It takes
+# about 50 CPU minutes a corner, so CI runs the settling run and the ten transistor cycles instead.
+loop-whole: netlists
+	LOOP_RUN=whole signoff sim signoff/annularclock.toml loop --corner $(CORNER)
 
 clean:
 	rm -rf build
