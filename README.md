@@ -78,7 +78,7 @@ Rows of our own, from the architecture's budgets and the design review (the whol
 
 The model's divider makes the compare-only and re-phase armings of the architecture. The transistor divider does not make them yet, and a dropped reference pulse in lock still clears locked (signoff/pending).
 
-Outside CI, the loop bench was also run at N = 4 at typical, where it locks with 8.22 ps of phase error but settles at −3.41 ps of mean injected-cycle error (doc/notes/loop-n4-trim.md), and at the slow and cold crossing, where it starts on its VCTRL, finds band 6 at N = 8 and locks (doc/notes/loop-slow-cold-crossing.md).
+Outside CI, the loop bench was also run at N = 4 at typical (`LOOP_N=4 signoff sim` on commit 8c62400), where it locks with 8.22 ps of phase error but settles at −3.41 ps of mean injected-cycle error (doc/notes/loop-n4-trim.md), and at the slow and cold crossing (`signoff sim` on commit b49874e), where it starts on its VCTRL, finds band 6 at N = 8 and locks with 6.64 ps (doc/notes/loop-slow-cold-crossing.md).
 
 The lock transient at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 20 reference cycles, and the trim write and the phase step show as small steps.
 
