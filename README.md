@@ -105,7 +105,7 @@ What has not been run or built is listed in signoff/pending, which CI prints on 
 | ac_bias | res_high_po beta multiplier with start-up, IREF and VPRESET | xschem/ac_bias.sch |
 | ac_outbuf | tapered inverter chain into 200 fF | xschem/ac_outbuf.sch |
 
-The top level with its wire loads is spice/annularclock.spice. Benches are bench/*.sp, and the loop bench is scripts/loop_bench.py. The behavioural stand-ins under bench/behavioural/ were used to close the loop before the transistor blocks existed, and no signoff row uses them.
+The top level with its wire loads is spice/annularclock.spice. Benches are bench/*.sp, and the loop bench is scripts/loop_bench.py. The behavioural stand-ins in bench/behavioural/blocks.spice were used to close the loop before the transistor blocks existed, and no signoff row uses them. bench/behavioural/ac_ring_fitted.spice is the ring and divider of the loop bench's settling run, fitted at each corner.
 
 ## Tools
 

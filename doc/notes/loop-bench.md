@@ -1,13 +1,13 @@
 # The transistor loop bench
 
-scripts/loop_bench.py is run by signoff as the bench loop, once a corner. Every analog block is the transistor schematic that signoff hands it in `$SIGNOFF_NETLIST`, placed in the top level spice/annularclock.spice with its estimated wire loads. REF_IN and INJ_EN come from kit buffer cells (sky130_fd_sc_hd__buf_2), and CLK_OUT drives 200 fF.
+scripts/loop_bench.py is run by signoff as the bench loop, once a corner. In CI it makes the specification's two runs, a settling run with the ring and divider fitted at the corner and ten transistor cycles from the transistors' own lock point (note on the loop's two runs). This note describes the whole transistor loop, which `make loop-whole` runs outside CI (LOOP_RUN=whole). Every analog block is the transistor schematic that signoff hands it in `$SIGNOFF_NETLIST`, placed in the top level spice/annularclock.spice with its estimated wire loads. REF_IN and INJ_EN come from kit buffer cells (sky130_fd_sc_hd__buf_2), and CLK_OUT drives 200 fF.
 
 The bench works in four steps, all at the corner's own models and supply:
 
 1. The model bench's block decks run on the same netlist (note on the model bench). The model's tables give the band that the search keeps at V_preset for N = 8, the lock VCTRL and S there, and ICP is the controller's reset code for that band (rtl/ac_icp_reset.svh).
 2. The pump bench's own trim search (bench/pump.sp, search only) runs at that band, code and lock voltage, and its code is kept.
 3. A short run with the reference held low after a pre-pulse finds the first armed LINE rise. The reference train is then placed so that the first armed comparison sees the ring 200 ps early.
-4. The closed loop runs for 76 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. VCTRL is held at that start by a source behind a switch (`shold`), which opens 0.5 ns into the run, so the start does not depend on how the operating point was found. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 34, and the reference steps 100 ps later at cycle 66. The model runs the same step from its own lock, and both loops' lock voltages are printed. The start and loop decks run with KLU, without device bypass and at trtol=1 (see below).
+4. The closed loop runs for 80 reference cycles at N = 8, from VCTRL 30 mV above the model's lock value with TRIM 16. VCTRL is held at that start by a source behind a switch (`shold`), which opens 0.5 ns into the run, so the start does not depend on how the operating point was found. INJ_EN rises 0.3 ns after the second REFB edge, as the controller's flop would give it. TRIM is written to the searched code after cycle 38, and the reference steps 100 ps later at cycle 70. The model runs the same step from its own lock, and both loops' lock voltages are printed. The start and loop decks run with KLU, without device bypass and at trtol=1 (see below).
 
 The figures are read from the waveforms by scripts/edges.py, scripts/spectrum.py and scripts/power.py. inj_error_untrimmed_ps is the worst injected-cycle period error over the 10 cycles before the trim write. lock_error_ps is the largest |FB − FBREF| over the 16 cycles before the step, and inj_error_ps, inj_error_mean_ps, spur_dbc, power_mw and vctrl_lock_v come from the same 16 cycles. The bench fails if any of these windows has an injection missing. vctrl_lock_diff_mv is the model's lock VCTRL less the transistors', held within 10 mV by the row model_lock_vctrl. vctrl_start_v is VCTRL at the first time point, and the bench stops when it lies more than 5 mV from the intended start.
 
