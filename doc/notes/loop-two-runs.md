@@ -20,3 +20,25 @@ The first seven compared cycles give lock_error_ps, inj_error_ps, inj_error_mean
 - Clearing PH at REFBD's rise killed a compared edge still on its way through the stages. LINE then rose at the clear whenever the ring was late, so the PFD never saw a late edge and the loop settled at a = 0.067 against 0.23, with the step comparison at 168 %. The clear now ends where MUX takes REFBD's edge, and the run fails if a compared edge comes after its start.
 - A clear timed from REFBD through ideal delay lines was 20 ps wide and the solver stepped over it, which left PH partly charged. The clear is now a PWL source whose times come from the reference source, so they are breakpoints, and REFBD's delay is measured first on the reference path alone.
 - The first ten-cycle run started where the transistors' FB − FBREF equals the settling run's settled value (5.93 ps at tt_27c_1v80). That start was 0.7 mV low, the cycles drifted from 5.7 to 2.7 ps and the mean injected-cycle error read −5.13 ps. The fitted LINE edge is not the regenerator's, so the settled phase error does not carry over to the transistors to the picosecond. The start now comes from the pump bench's offset in injected-cycle terms, which the held run measures the same way.
+
+## First figures
+
+The two runs were first made by calling the bench's own functions on the loop bench folders of the whole-loop runs at each corner (netlist, model parameters, band, pump code and trim code of commits b074d98 and e9f630a), three corners at once on 8 cores, 2026-12-24. The whole loop's figures are those of commit e9f630a (note on the loop bench with the recovery divider).
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| Settling run: untrimmed, locked, step-base drift (ps) | 0.03, −0.09, 0.05 | 0.00, −0.00, 0.00 | 0.03, 0.00, −0.00 |
+| Settling run: inj_error_untrimmed_ps (whole loop) | 14.19 (15.08) | 16.12 (21.60) | 7.79 (5.78) |
+| Settling run: step_error_pct | 11.14 | 11.95 | 12.36 |
+| Settling run: VCTRL lowest and highest (V) | 0.8807, 0.9117 | 0.9248, 0.9553 | 0.8428, 0.8742 |
+| Own lock point less the model's (mV) | −0.3 | 2.3 | 0.1 |
+| Ten cycles: lock_error_ps (whole loop) | 2.10 (1.72) | 5.17 (3.84) | 4.19 (1.48) |
+| Ten cycles: inj_error_ps | 2.35 | 2.46 | 5.81 |
+| Ten cycles: inj_error_mean_ps (whole loop) | −1.26 (−1.72) | 1.43 (0.29) | 1.13 (0.28) |
+| Ten cycles: drift of the injected-cycle error (ps) | −0.24 | 1.57 | 0.20 |
+| Ten cycles: spur_dbc (whole loop) | −55.43 (−53.27) | −45.72 (−44.45) | −53.04 (−57.22) |
+| Ten cycles: power_mw (whole loop) | 4.299 (4.295) | 4.256 (4.255) | 4.594 (4.591) |
+| Ten cycles: count_errors; step_correction_ps | 0; 15.62 | 0; 19.82 | 0; 20.74 |
+| CPU seconds of the settling run; of the three transistor runs | 188; 585 | 136; 456 | 163; 616 |
+
+The first compared cycle after the re-phase carries 1.0 to 4.4 ps more injected-cycle error than the next ones (held run), which sets inj_error_ps at ff_m40c_1v89. The fitted ring's injected-cycle error is not the transistors' to within a few picoseconds, so inj_error_untrimmed is reported from the settling run and the settled offset is read on transistors.
