@@ -64,3 +64,12 @@ The trial was not adopted. The next step is fewer devices in the divider's new s
 At tt_27c_1v80 on commit b074d98, the loop bench and the pump bench with its 8 samples ran side by side, with nothing else running (`signoff sim` under /usr/bin/time, 2026-12-24):
 - The loop bench took 3062.9 s (51.0 CPU minutes), with every row met. In the whole run of commit 8c62400 it took 22.4.
 - The pump bench took 1312.8 s (21.9 CPU minutes), with every row met. Before, it took about 6.7.
+
+### The pump deck's cost with the recovery divider's cells
+
+Copies of the fast corner's pump deck were run with ngspice alone (user time, 2026-12-24), the old netlist of commit e1f718a given the new control section:
+- The whole sweep of 14 codes took 177.7 s on the old netlist and 497.8 s on the new one. The circuit grew from 2275 to 3488 equations (625 to 971 transistors).
+- Each transient took about the same time points (1119 and 1147) and iterations (3817 and 3950), but 2.84 ms of device load an iteration against 1.35.
+- Newton fails on every operating point in both decks. Source stepping took 479 iterations (1.8 s) on the old deck and 1024 (10.1 s) on the new one, 36 s and 196 s over the sweep.
+- Removing the check and re-phase cells that stay idle in the compared cycle cut a run from 146 to 103 s, but the offsets moved by 0.10 and 0.17 ps, because four of those flops load LINE through LINEF. The six not clocked by LINEF still moved them by 0.07 ps. So every cell stays.
+- A `.nodeset` on the new flops' inner nodes did not let Newton converge. A nodeset of 473 nodes, taken from a converged run and leaving out the pump's nodes that follow the trim code, converged by Newton at every code and cut the sweep to 289.7 s with every offset within 0.025 ps. It would need a file for each corner, rewritten whenever a cell changes, and a stale one let the fallback land FREE low. It was not adopted.
