@@ -48,8 +48,17 @@ AFTER_STEP = 10
 FIT_SKIP = 3
 START_TOLERANCE = 5e-3
 
+# Settling run: its first reference edge (s) restarts the fitted ring, and the PFD is released after
+# it. The fitted ring's clear before each injection bounds how late its compared edge may come.
+SETTLE_FIRST, SETTLE_RELEASE, CLEAR_WIDTH = 10e-9, 1.5e-9, 50e-12
+# Transistor runs: the error at the model's lock VCTRL over three compared cycles, then ten cycles
+# from the transistors' own lock point with the reference stepped at the eighth, VCTRL released 2 ns
+# after the re-phase.
+HELD_CYCLES, TEN_CYCLES, TEN_STEP, TEN_RELEASE = 3, 10, 8, 2e-9
+
 TOP_PORTS = ("ref_in clk_out en inj_en locked preset band2 band1 band0 nsel2 nsel1 nsel0 "
              "icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 refb div reflost armedq wideq earlyq vctrl vdd vss")
+SETTLE_PROBES = "v(fb) v(fbref) v(line) v(armf) v(refb) v(refbd) v(vctrl) v(pfdrst)"
 PROBES = ("v(xtop.fb) v(xtop.fbref) v(xtop.mux) v(vctrl) v(clk_out) v(xtop.sel) v(refb) v(xtop.refbd) "
           "v(xtop.line) v(xtop.pfdrst) v(reflost) i(vdd)")
 
@@ -275,18 +284,71 @@ def in_cycles(times, first, start, stop):
     return (cycle >= start) & (cycle < stop)
 
 
-def whole_loop(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
-    """The whole transistor loop from its preset start through the phase step, run outside CI."""
+def save_traces(folder, waves, armed, errors):
+    """Phase errors and VCTRL of a run, for the lock plot."""
+    numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([armed, errors]), delimiter=",",
+                  header="fbref_s,error_s", comments="")
+    numpy.savetxt(folder / "vctrl.csv", numpy.column_stack([waves["time"][::20], waves["v(vctrl)"][::20]]),
+                  delimiter=",", header="time_s,vctrl_v", comments="")
+
+
+def print_extremes(waves):
+    print(f"vctrl_max_v = {float(numpy.max(waves['v(vctrl)'])):.4f}")
+    print(f"vctrl_min_v = {float(numpy.min(waves['v(vctrl)'])):.4f}")
+
+
+def armed_window(armed, first_fbref, start, stop, need, before):
+    """The settled run of armed cycles that ends before cycle stop, with at least need cycles."""
+    segment = settled_run(armed, first_fbref, start, stop)
+    if len(segment) < need:
+        raise SimulationError(f"{len(segment)} consecutive armed injections before {before}, {need} needed")
+    return segment
+
+
+def schedule(first):
+    """Reference edges from the first injection with the step, the trim write's time and the stop."""
+    cycles = STEP_CYCLE + AFTER_STEP
+    ref_edges = [first + k * T_REF + (STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles + 1)]
+    return ref_edges, first + TRIM_CYCLE * T_REF + REGISTER_LAG, first + cycles * T_REF + 2e-9
+
+
+def check_start(waves, v_start):
+    """VCTRL at the first time point against the intended start, printed and held to START_TOLERANCE."""
+    vctrl_start = float(waves["v(vctrl)"][0])
+    print(f"vctrl_start_v = {vctrl_start:.4f}")
+    print(f"vctrl_start_error_mv = {(vctrl_start - v_start) * 1e3:.2f}")
+    if abs(vctrl_start - v_start) > START_TOLERANCE:
+        raise SimulationError(f"VCTRL started at {vctrl_start:.4f} V, not at {v_start:.4f} V")
+
+
+def step_against_model(folder, armed, errors, first_fbref, band, icp, trim):
+    """The response to the phase step against the model's on the same step; the model's lock VCTRL."""
     from model_bench import model_phase_step  # noqa: E402
     from step_compare import step_error_pct  # noqa: E402
+    offset = float(numpy.mean(errors[in_cycles(armed, first_fbref, STEP_CYCLE - LOCK_CYCLES, STEP_CYCLE)]))
+    response = errors[in_cycles(armed, first_fbref, STEP_CYCLE, STEP_CYCLE + AFTER_STEP)] - offset
+    if len(response) != AFTER_STEP:
+        raise SimulationError(f"{len(response)} armed injections in the {AFTER_STEP} cycles from the phase step")
+    model, model_vctrl = model_phase_step(folder / "model_step", folder / "params.txt", N, band, icp, trim,
+                                          STEP * 1e12, LOCK_CYCLES, AFTER_STEP)
+    model = numpy.asarray(model)
+    if not numpy.all(numpy.isfinite(model)):
+        raise SimulationError("the model skipped an injection around the phase step")
+    model = model[LOCK_CYCLES:] - numpy.mean(model[:LOCK_CYCLES])
+    count = min(len(model), len(response))
+    numpy.savetxt(folder / "step.csv", numpy.column_stack([response[:count], model[:count]]),
+                  delimiter=",", header="transistor_s,model_s", comments="")
+    print(f"step_error_pct = {step_error_pct(response, model):.2f}")
+    return model_vctrl
+
+
+def whole_loop(folder, header, netlist, vdd, band, v_lock, icp, trim):
+    """The whole transistor loop from its preset start through the phase step, run outside CI."""
     # the first armed comparison sees the ring START_ERROR early
     v_start = v_lock + START_OFFSET_V
     source_to_refbd, line_rise = first_arming(folder, header, netlist, vdd, band, v_start, icp, TRIM_CENTRE)
     first = line_rise + START_ERROR - source_to_refbd
-    cycles = STEP_CYCLE + AFTER_STEP
-    ref_edges = [first + k * T_REF + (STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles + 1)]
-    trim_at = first + TRIM_CYCLE * T_REF + REGISTER_LAG
-    stop = first + cycles * T_REF + 2e-9
+    ref_edges, trim_at, stop = schedule(first)
 
     lines = loop_deck("loop", header, netlist, vdd, band, v_start, icp, (TRIM_CENTRE, trim, trim_at), ref_edges,
                       stop, PROBES, "5p")
@@ -296,18 +358,11 @@ def whole_loop(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
     waves = read_wrdata(folder / "loop.txt")
 
     time = waves["time"]
-    vctrl_start = float(waves["v(vctrl)"][0])
-    print(f"vctrl_start_v = {vctrl_start:.4f}")
-    print(f"vctrl_start_error_mv = {(vctrl_start - v_start) * 1e3:.2f}")
-    if abs(vctrl_start - v_start) > START_TOLERANCE:
-        raise SimulationError(f"VCTRL started at {vctrl_start:.4f} V, not at {v_start:.4f} V")
+    check_start(waves, v_start)
     fb, fbref, armed, errors = armed_errors(waves, vdd)
     mux = crossings(time, waves["v(xtop.mux)"], vdd / 2, "rise")
     first_fbref = first + source_to_refbd  # close enough to sort FBREF edges into cycles
-    numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([armed, errors]), delimiter=",",
-                  header="fbref_s,error_s", comments="")
-    numpy.savetxt(folder / "vctrl.csv", numpy.column_stack([time[::20], waves["v(vctrl)"][::20]]), delimiter=",",
-                  header="time_s,vctrl_v", comments="")
+    save_traces(folder, waves, armed, errors)
 
     print(f"armed_injections = {len(armed)}")
     if len(errors) == 0:
@@ -316,25 +371,18 @@ def whole_loop(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
     # from INJ_EN on: before it, the divider's latch is still leaving its initial operating point
     reflost = numpy.max(waves["v(reflost)"][time >= INJ_EN_AT]) > vdd / 2
     print(f"reflost_in_loop = {int(reflost)}")
-    print(f"vctrl_max_v = {float(numpy.max(waves['v(vctrl)'])):.4f}")
-    print(f"vctrl_min_v = {float(numpy.min(waves['v(vctrl)'])):.4f}")
+    print_extremes(waves)
 
     # untrimmed and trimmed windows, each with its drift over the consecutive armed cycles before it
-    segment = settled_run(armed, first_fbref, FIT_SKIP, TRIM_CYCLE)
-    if len(segment) < UNTRIMMED_CYCLES:
-        raise SimulationError(f"{len(segment)} consecutive armed injections before the trim write, "
-                              f"{UNTRIMMED_CYCLES} needed")
+    segment = armed_window(armed, first_fbref, FIT_SKIP, TRIM_CYCLE, UNTRIMMED_CYCLES, "the trim write")
     untrimmed_run = injected_error_ps(mux, armed[segment], N)
     report_settling("untrimmed", untrimmed_run, UNTRIMMED_CYCLES)
     untrimmed = untrimmed_run[-UNTRIMMED_CYCLES:]
     print(f"inj_error_untrimmed_ps = {worst_abs(untrimmed):.2f}")
     print(f"inj_error_untrimmed_mean_ps = {float(numpy.mean(untrimmed)):.2f}")
 
-    lock_start, lock_end = STEP_CYCLE - LOCK_CYCLES, STEP_CYCLE
-    segment = settled_run(armed, first_fbref, TRIM_CYCLE + 1, lock_end)
-    if len(segment) < LOCK_CYCLES:
-        raise SimulationError(f"{len(segment)} consecutive armed injections before the phase step, "
-                              f"{LOCK_CYCLES} needed")
+    lock_end = STEP_CYCLE
+    segment = armed_window(armed, first_fbref, TRIM_CYCLE + 1, lock_end, LOCK_CYCLES, "the phase step")
     trimmed_run = injected_error_ps(mux, armed[segment], N)
     report_settling("lock", trimmed_run, LOCK_CYCLES)
     # the phase errors that the step comparison takes its zero from
@@ -352,39 +400,10 @@ def whole_loop(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
     vctrl_lock = float(numpy.mean(settled))
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
 
-    # phase step, against the model on the same step
-    offset = float(numpy.mean(errors[in_cycles(armed, first_fbref, lock_start, lock_end)]))
-    stepped = in_cycles(armed, first_fbref, STEP_CYCLE, cycles)
-    transistor = errors[stepped] - offset
-    if len(transistor) != AFTER_STEP:
-        raise SimulationError(f"{len(transistor)} armed injections in the {AFTER_STEP} cycles from the phase step")
-    model, model_vctrl = model_phase_step(folder / "model_step", folder / "params.txt", N, band, icp, trim,
-                                          STEP * 1e12, LOCK_CYCLES, AFTER_STEP)
-    model = numpy.asarray(model)
+    model_vctrl = step_against_model(folder, armed, errors, first_fbref, band, icp, trim)
     print(f"model_vctrl_lock_v = {model_vctrl:.4f}")
     print(f"vctrl_lock_diff_mv = {(model_vctrl - vctrl_lock) * 1e3:.2f}")
-    if not numpy.all(numpy.isfinite(model)):
-        raise SimulationError("the model skipped an injection around the phase step")
-    model = model[LOCK_CYCLES:] - numpy.mean(model[:LOCK_CYCLES])
-    count = min(len(model), len(transistor))
-    numpy.savetxt(folder / "step.csv", numpy.column_stack([transistor[:count], model[:count]]),
-                  delimiter=",", header="transistor_s,model_s", comments="")
-    print(f"step_error_pct = {step_error_pct(transistor, model):.2f}")
 
-
-
-SETTLE_PROBES = "v(fb) v(fbref) v(line) v(armf) v(refb) v(refbd) v(vctrl) v(pfdrst)"
-# the settling run's first reference edge restarts the fitted ring, and the PFD is released after it
-SETTLE_FIRST = 10e-9
-SETTLE_RELEASE = 1.5e-9
-# the fitted ring's clear before each injection, which bounds how late its compared edge may come
-CLEAR_WIDTH = 50e-12
-# transistor runs: the error at the model's lock VCTRL over two compared cycles, then ten cycles from
-# the transistors' own lock point with the reference stepped at the eighth
-HELD_CYCLES = 3
-TEN_CYCLES = 10
-TEN_STEP = 8
-TEN_RELEASE = 2e-9
 
 
 def fitted_ring(params, band):
@@ -506,16 +525,11 @@ def own_lock_vctrl(v_model, held_error_ps, offset_ps, sensitivity):
 
 def settling_run(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
     """PFD, pump, loop filter, bias and reference buffer on transistors, ring and divider fitted, from
-    the preset start through the trim write and the phase step. Returns the settled phase error (s)."""
-    from model_bench import model_phase_step  # noqa: E402
-    from step_compare import step_error_pct  # noqa: E402
+    the preset start through the trim write and the phase step. Returns the model's lock VCTRL."""
 
     v_start = v_lock + START_OFFSET_V
-    cycles = STEP_CYCLE + AFTER_STEP
     first = SETTLE_FIRST
-    ref_edges = [first + k * T_REF + (STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles + 1)]
-    trim_at = first + TRIM_CYCLE * T_REF + REGISTER_LAG
-    stop = first + cycles * T_REF + 2e-9
+    ref_edges, trim_at, stop = schedule(first)
     # MUX takes each REFBD edge the mux's own delay after it
     delay = reference_delay(folder, header, netlist, vdd) + params["ref_mux_ps"] * 1e-12
     injections = [edge + delay for edge in ref_edges]
@@ -526,11 +540,7 @@ def settling_run(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
     waves = read_wrdata(folder / "settle.txt")
     time = waves["time"]
 
-    vctrl_start = float(waves["v(vctrl)"][0])
-    print(f"vctrl_start_v = {vctrl_start:.4f}")
-    print(f"vctrl_start_error_mv = {(vctrl_start - v_start) * 1e3:.2f}")
-    if abs(vctrl_start - v_start) > START_TOLERANCE:
-        raise SimulationError(f"VCTRL started at {vctrl_start:.4f} V in the settling run, not at {v_start:.4f} V")
+    check_start(waves, v_start)
 
     # every injection must follow an arming fall with REFB still low
     refb = crossings(time, waves["v(refb)"], vdd / 2, "rise")
@@ -554,33 +564,23 @@ def settling_run(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
     if late:
         raise SimulationError(f"{late} compared edges of the fitted ring came after its clear")
 
-    fb, fbref, armed, errors = armed_errors(waves, vdd, prefix="")
+    _, _, armed, errors = armed_errors(waves, vdd, prefix="")
     # injected-cycle error: REFBD's edge at the mux less the ring's own edge there
     injected = (paired(refbd, armed) + params["ref_mux_ps"] * 1e-12
                 - paired(line, armed) - params[f"line_mux_b{band}_ps"] * 1e-12) * 1e12
     first_fbref = float(train[0])  # close enough to sort FBREF edges into cycles
-    numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([armed, errors]), delimiter=",",
-                  header="fbref_s,error_s", comments="")
-    numpy.savetxt(folder / "vctrl.csv", numpy.column_stack([time[::20], waves["v(vctrl)"][::20]]), delimiter=",",
-                  header="time_s,vctrl_v", comments="")
+    save_traces(folder, waves, armed, errors)
     print(f"settle_armed_injections = {len(armed)}")
-    print(f"vctrl_max_v = {float(numpy.max(waves['v(vctrl)'])):.4f}")
-    print(f"vctrl_min_v = {float(numpy.min(waves['v(vctrl)'])):.4f}")
+    print_extremes(waves)
 
-    segment = settled_run(armed, first_fbref, FIT_SKIP, TRIM_CYCLE)
-    if len(segment) < UNTRIMMED_CYCLES:
-        raise SimulationError(f"{len(segment)} consecutive armed injections before the trim write, "
-                              f"{UNTRIMMED_CYCLES} needed")
+    segment = armed_window(armed, first_fbref, FIT_SKIP, TRIM_CYCLE, UNTRIMMED_CYCLES, "the trim write")
     report_settling("untrimmed", injected[segment], UNTRIMMED_CYCLES)
     untrimmed = injected[segment][-UNTRIMMED_CYCLES:]
     print(f"inj_error_untrimmed_ps = {worst_abs(untrimmed):.2f}")
     print(f"inj_error_untrimmed_mean_ps = {float(numpy.mean(untrimmed)):.2f}")
 
-    lock_start, lock_end = STEP_CYCLE - LOCK_CYCLES, STEP_CYCLE
-    segment = settled_run(armed, first_fbref, TRIM_CYCLE + 1, lock_end)
-    if len(segment) < LOCK_CYCLES:
-        raise SimulationError(f"{len(segment)} consecutive armed injections before the phase step, "
-                              f"{LOCK_CYCLES} needed")
+    lock_end = STEP_CYCLE
+    segment = armed_window(armed, first_fbref, TRIM_CYCLE + 1, lock_end, LOCK_CYCLES, "the phase step")
     report_settling("lock", injected[segment], LOCK_CYCLES)
     report_settling("step_base", errors[segment] * 1e12, LOCK_CYCLES)
     settled = errors[segment][-LOCK_CYCLES:]
@@ -590,22 +590,7 @@ def settling_run(folder, header, netlist, vdd, params, band, v_lock, icp, trim):
     window = (time > t_lock_end - LOCK_CYCLES * T_REF) & (time < t_lock_end)
     print(f"settle_vctrl_lock_v = {float(numpy.mean(waves['v(vctrl)'][window])):.4f}")
 
-    # phase step, against the model on the same step
-    offset = float(numpy.mean(errors[in_cycles(armed, first_fbref, lock_start, lock_end)]))
-    stepped = in_cycles(armed, first_fbref, STEP_CYCLE, cycles)
-    response = errors[stepped] - offset
-    if len(response) != AFTER_STEP:
-        raise SimulationError(f"{len(response)} armed injections in the {AFTER_STEP} cycles from the phase step")
-    model, model_vctrl = model_phase_step(folder / "model_step", folder / "params.txt", N, band, icp, trim,
-                                          STEP * 1e12, LOCK_CYCLES, AFTER_STEP)
-    model = numpy.asarray(model)
-    if not numpy.all(numpy.isfinite(model)):
-        raise SimulationError("the model skipped an injection around the phase step")
-    model = model[LOCK_CYCLES:] - numpy.mean(model[:LOCK_CYCLES])
-    count = min(len(model), len(response))
-    numpy.savetxt(folder / "step.csv", numpy.column_stack([response[:count], model[:count]]),
-                  delimiter=",", header="transistor_s,model_s", comments="")
-    print(f"step_error_pct = {step_error_pct(response, model):.2f}")
+    model_vctrl = step_against_model(folder, armed, errors, first_fbref, band, icp, trim)
     print(f"model_vctrl_lock_v = {model_vctrl:.4f}")
     return {"phase_error": float(numpy.mean(settled)), "model_vctrl": model_vctrl}
 
@@ -726,7 +711,7 @@ def main():
     print(f"pump_offset_ps = {offset:.2f}")
 
     if os.environ.get("LOOP_RUN", "split") == "whole":
-        whole_loop(folder, header, netlist, vdd, params, band, v_lock, icp, trim)
+        whole_loop(folder, header, netlist, vdd, band, v_lock, icp, trim)
     else:
         settled = settling_run(folder, header, netlist, vdd, params, band, v_lock, icp, trim)
         transistor_cycles(folder, header, netlist, vdd, band, v_lock, sensitivity, icp, trim, offset, settled)
