@@ -56,7 +56,7 @@ def plot_lock(loop_folder, output):
     bottom.set_ylabel("FB - FBREF (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title("Lock at N = 8, transistors (schematic), tt 27 C 1.8 V")
+    top.set_title("Settling run at N = 8, ring and divider fitted, tt 27 C 1.8 V", fontsize=10)
     figure.tight_layout()
     figure.savefig(output / "lock.png")
 

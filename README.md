@@ -20,29 +20,29 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-24, through .ci/run on a clean clone of commit 8c62400 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. The drawn delay line is not yet in these benches (see Layout below). Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
+The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-24, through .ci/run on a clean clone of commit 1d77d21 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. The drawn delay line is not yet in these benches (see Layout below). Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Source |
 |---|---|---|---|---|---|
 | Lowest frequency of band 0 (MHz) | at most 400 | 254.7 | 220.2 | 311.8 | line bench |
 | Highest frequency of band 7 (MHz) | at least 800 | 1353.4 | 1028.1 | 1771.5 | line bench |
 | Least overlap of adjacent bands (%) | at least 10 | 33.3 | 27.6 | 34.9 | line bench |
-| Lock from reset, N = 4 to 8 (us) | at most 8 | 4.28 at most | 4.33 at most | 4.26 at most | model bench |
-| Closed-loop bandwidth, N = 4 to 8 (MHz) | 1 to 10 | 2.41 to 2.96 | 2.23 to 4.14 | 2.27 to 3.62 | model bench |
-| Phase error in lock, last 16 cycles (ps) | at most 50 | 0.66 | 5.60 | 3.40 | loop bench |
-| Injected-cycle error after trim (ps) | at most 20 | 1.28 | 1.87 | 2.14 | loop bench |
-| Injected-cycle error before trim (ps) | reported | 22.77 | 21.71 | 19.43 | loop bench |
-| Reference spur (dBc) | at most −35 | −55.28 | −46.38 | −56.91 | loop bench |
-| Power in lock (mW) | at most 8 at typical | 3.969 | | | loop bench |
-| Model against transistors after a 100 ps phase step (%) | at most 20 | 6.90 | 6.95 | 6.23 | loop bench |
-| Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 1.21 worst | | | pump bench |
+| Lock from reset, N = 4 to 8 (us) | at most 8 | 4.22 at most | 4.19 at most | 4.20 at most | model bench |
+| Closed-loop bandwidth, worst of N = 4 to 8 (MHz) | 1 to 10 | 2.35 | 4.09 | 3.27 | model bench |
+| Phase error in lock (ps) | at most 50 | 2.45 | 6.08 | 4.97 | loop bench, ten transistor cycles |
+| Injected-cycle error after trim (ps) | at most 20 | 2.43 | 3.11 | 6.77 | loop bench, ten transistor cycles |
+| Injected-cycle error before trim (ps) | reported | 14.19 | 16.12 | 7.98 | loop bench, settling run |
+| Reference spur (dBc) | at most −35 | −55.65 | −45.83 | −53.07 | loop bench, ten transistor cycles |
+| Power in lock (mW) | at most 8 at typical | 4.299 | | | loop bench, ten transistor cycles |
+| Model against the loop after a 100 ps phase step (%) | at most 20 | 11.01 | 11.95 | 12.44 | loop bench, settling run |
+| Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 6.73 worst | | | pump bench |
 | Output duty cycle, 10 mismatch samples (%) | 45 to 55 (stretch) | 51.75 worst | | | buffer bench |
 | Logic bench failures; outputs unknown after reset | 0; 0 | 0; 0 | | | logic bench (RTL and model, no corner) |
 | Random jitter; ripple jitter; flow rows | | not run | not run | not run | no jitter budget, ripple bench or flow yet |
 
-The loop locks on transistors at all three corners. The band search chose band 5 at the typical corner, band 6 at the slow one and band 4 at the fast one, with pump codes 2, 4 and 2 from the controller's table, and the loop locked at VCTRL of 0.876, 0.919 and 0.840 V with trim codes 25, 25 and 23 from the pump bench's search. The model locks within 2.1 mV of the transistors at every corner and follows their step response within 7 %.
+The whole transistor loop takes over 30 CPU minutes a corner with the recovery divider (51.0 at tt_27c_1v80), so the loop bench makes the specification's two runs in its place (doc/notes/loop-two-runs.md). The settling run keeps the PFD, pump, loop capacitor, bias and reference buffer on transistors, with the ring and divider fitted to the model bench's decks at the corner. It starts from the preset codes with VCTRL 30 mV fast, runs 80 reference cycles, writes the searched trim code after cycle 38 and takes a 100 ps reference phase step at cycle 70. The ten transistor cycles start at the transistors' own lock point, where their injected-cycle error with VCTRL held equals the pump bench's static offset at the searched code, and take the same step at the eighth compared cycle. Every figure in the tables names the run it comes from. The band search chose band 5 at the typical corner, band 6 at the slow one and band 4 at the fast one, with pump codes 2, 4 and 2 from the controller's table. The loop bench took 19.6, 18.4 and 22.2 CPU minutes at the three corners with the other benches sharing the cores, and the whole run took 160.9 CPU minutes and 34.6 minutes of wall time. The time of every bench is in doc/notes/bench-cpu-time.md.
 
-The loop bench starts from the preset codes with VCTRL 30 mV fast (held there by a switch until 0.5 ns into the run) and a 200 ps phase error. It runs 76 reference cycles, writes the searched trim code after cycle 34 and takes a 100 ps reference phase step at cycle 66. Each window that it reads has settled, shown by a drift of its first four cycles against its last four of 0.5 ps or less, and the settled injected-cycle error after trim averages −0.80, +0.83 and −1.08 ps at the three corners (doc/notes/loop-bench.md). It took 22.4, 18.3 and 25.4 CPU minutes at the three corners with the other benches sharing the cores, and the whole run took 116.4 CPU minutes. The time of every bench is in doc/notes/bench-cpu-time.md.
+The whole transistor loop stays a make target (`make loop-whole CORNER=...`). On commit e9f630a it met every row at the three corners (doc/notes/loop-recovery-divider.md).
 
 Rows of our own, from the architecture's budgets and the design review (the whole run):
 
@@ -54,33 +54,37 @@ Rows of our own, from the architecture's budgets and the design review (the whol
 | Stage bias settling after a VCTRL step (ns) | at most 1.5 | 1.07 | 1.35 | 0.85 | branch |
 | Branch headroom at 0.55 and 1.25 V (mV) | at least 0 | 145.8 | 11.7 | 258.1 | branch |
 | Band step sigma, 8 mismatch samples (%) | at most 0.62 | 0.414 | | | branch |
-| Ring lag behind VCTRL (ns) | at most 1.5 | 1.064 | 1.423 | 0.858 | model |
-| Model lock VCTRL less the transistors' (mV) | −10 to 10 | 0.46 | −2.04 | 0.72 | loop |
-| Loop VCTRL, lowest to highest (V) | 0.55 to 1.25 | 0.873 to 0.906 | 0.915 to 0.947 | 0.837 to 0.870 | loop |
-| VCTRL at the start less the intended start (mV) | ±5 | 0.02 | 0.00 | 0.01 | loop |
-| Drift of the untrimmed, locked and step-base windows (ps) | ±1 each | −0.02, −0.17, 0.09 | −0.50, 0.06, −0.26 | −0.16, −0.05, 0.14 | loop |
-| Settled mean injected-cycle error after trim (ps) | ±3 | −0.80 | 0.83 | −1.08 | loop |
+| Ring lag behind VCTRL (ns) | at most 1.5 | 1.069 | 1.417 | 0.865 | model |
+| Model lock VCTRL less the transistors' own (mV) | −10 to 10 | −0.75 | −2.28 | −1.31 | loop, ten cycles |
+| Loop VCTRL, lowest to highest (V) | 0.55 to 1.25 | 0.881 to 0.912 | 0.925 to 0.955 | 0.843 to 0.874 | loop, settling run |
+| VCTRL at the start less the intended start (mV) | ±5 | −0.05 | 0.05 | −0.04 | loop, settling run |
+| Drift of the untrimmed, locked and step-base windows (ps) | ±1 each | 0.03, −0.08, 0.08 | 0.00, 0.00, 0.00 | 0.27, 0.05, −0.05 | loop, settling run |
+| Mean injected-cycle error after trim (ps) | ±3 | −0.99 | 1.71 | 1.43 | loop, ten cycles |
+| Cycles without exactly N MUX edges; correction after the step (ps) | 0; at least 1 | 0; 15.71 | 0; 19.15 | 0; 19.41 | loop, ten cycles |
 | REFB to REFBD (ns) | at most 0.5 | 0.384 | 0.458 | 0.328 | buffer |
-| Largest trim step (ps) | at most 3 | 2.64 | 2.89 | 2.61 | pump |
-| Trim range (ps) | −30 and +30 | −39.7 to +36.2 | −44.5 to +37.0 | −36.7 to +34.4 | pump |
-| Trim code found at the lock point of N = 4 | 0 to 31 | 26 | | | pump |
-| Select delay, LINE falling to SEL (ps) | at most 250 | 171.7 | 222.9 | 137.5 | divider |
-| FB against FBREF skew (ps) | at most 5 | 1.20 | −2.15 | 1.12 | divider |
-| Narrowest MUX pulse (ps) | at least 300 | 418.8 | 563.0 | 382.2 | divider |
-| REFB edge margin at the arming (ps) | at least 40 | 79.5 | 48.1 | 95.8 | divider |
-| Arming pulse near 1 GHz (ps) | at least 200 at ss | | 265.0 | | divider |
+| Largest trim step (ps) | at most 3 | 2.63 | 2.89 | 2.59 | pump |
+| Trim range (ps) | −30 and +30 | −39.1 to +36.2 | −44.1 to +37.4 | −34.5 to +36.1 | pump |
+| Trim code found at the lock point of N = 4 | 0 to 31 | 23 | | | pump |
+| Select delay, LINE falling to SEL (ps) | at most 250 | 168.8 | 221.7 | 134.8 | divider |
+| FB against FBREF skew (ps) | at most 5 | 1.25 | −2.74 | 3.13 | divider |
+| Narrowest MUX pulse (ps) | at least 300 | 421.1 | 579.4 | 373.1 | divider |
+| REFB edge margin at the arming (ps) | at least 40 | 77.9 | 42.4 | 92.5 | divider |
+| Arming pulse near 1 GHz (ps) | at least 200 at ss | | 217.5 | | divider |
+| UP at a refused arming less the ring's lateness, against a normal comparison (ps) | at least −10, at most 10 | −1.88 | 5.49 | −5.12 | divider |
+| Pump pulses in the re-phase after it; MUX edges counted from REFBD | 0; 8 | 0; 8 | 0; 8 | 0; 8 | divider |
+| DN or compared armings after a ring over half a period late; re-phases | 0; 1 | 0; 1 | 0; 1 | 0; 1 | divider |
 | Stale UP still set when the arming pulse ends | 0 | 0 | 0 | 0 | divider |
 | Sign detector offset (ps) | ±3 | −0.93 | 1.34 | −0.80 | early |
 | Sign detector offset, 8 mismatch samples (ps) | ±3 | −2.26 to +0.50 | | | early |
 | Wrong signs at ±2 ps | 0 | 0 | 0 | 0 | early |
 | Model cases not relocked; model assertions | 0; 0 | 0; 0 | 0; 0 | 0; 0 | model |
-| Lock kept through one dropped reference pulse | 0 losses | 1 (missed) | 1 (missed) | 1 (missed) | model |
+| Lock kept through one dropped reference pulse | 0 losses | 0 | 0 | 0 | model |
 
-The model's divider makes the compare-only and re-phase armings of the architecture. The transistor divider does not make them yet, and a dropped reference pulse in lock still clears locked (signoff/pending).
+The model's divider and the transistor divider both make the compare-only and re-phase armings of the architecture, and a dropped reference pulse in lock no longer clears locked.
 
-Outside CI, the loop bench was also run at N = 4 at typical (`LOOP_N=4 signoff sim` on commit 8c62400), where it locks with 8.22 ps of phase error but settles at −3.41 ps of mean injected-cycle error (doc/notes/loop-n4-trim.md), and at the slow and cold crossing (`signoff sim` on commit b49874e), where it starts on its VCTRL, finds band 6 at N = 8 and locks with 6.64 ps (doc/notes/loop-slow-cold-crossing.md).
+Outside CI, the whole loop was also run at N = 4 at typical (`LOOP_N=4 signoff sim` on commit 8c62400), where it locks with 8.22 ps of phase error but settles at −3.41 ps of mean injected-cycle error (doc/notes/loop-n4-trim.md), and at the slow and cold crossing (`signoff sim` on commit b49874e), where it starts on its VCTRL, finds band 6 at N = 8 and locks with 6.64 ps (doc/notes/loop-slow-cold-crossing.md).
 
-The lock transient at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 20 reference cycles, and the trim write and the phase step show as small steps.
+The settling run at the typical corner below, and the tuning curves in doc/plots/tuning.png, were drawn by scripts/plots.py from the loop and line bench folders of the whole run. VCTRL starts 30 mV fast and settles in about 20 reference cycles, and the trim write and the phase step show as small steps.
 
 ![Lock at the typical corner](doc/plots/lock.png)
 

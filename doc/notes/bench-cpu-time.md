@@ -73,3 +73,18 @@ Copies of the fast corner's pump deck were run with ngspice alone (user time, 20
 - Newton fails on every operating point in both decks. Source stepping took 479 iterations (1.8 s) on the old deck and 1024 (10.1 s) on the new one, 36 s and 196 s over the sweep.
 - Removing the check and re-phase cells that stay idle in the compared cycle cut a run from 146 to 103 s, but the offsets moved by 0.10 and 0.17 ps, because four of those flops load LINE through LINEF. The six not clocked by LINEF still moved them by 0.07 ps. So every cell stays.
 - A `.nodeset` on the new flops' inner nodes did not let Newton converge. A nodeset of 473 nodes, taken from a converged run and leaving out the pump's nodes that follow the trim code, converged by Newton at every code and cut the sweep to 289.7 s with every offset within 0.025 ps. It would need a file for each corner, rewritten whenever a cell changes, and a stale one let the fallback land FREE low. It was not adopted.
+
+## The whole run with the recovery divider and the loop's two runs
+
+The whole run of commit 1d77d21 (.ci/run on a clean clone with an empty HOME, under `/usr/bin/time -v`, 2026-12-24, with one whole-loop run of ours beside it on 8 cores) ended SIGNOFF OPEN on both configurations, with 80 of 84 items of the models configuration passed and every fault caught. It took 160.9 CPU minutes (9544.9 s user and 111.7 s system) and 34.6 minutes of wall time, within the 170. The spec part took 1496 s and the faults 549 s of wall time. The loop bench printed 19.6, 18.4 and 22.2 CPU minutes. The other figures below are the time from each bench folder's first file to its last, in minutes, with eight benches at once:
+
+| Bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| pump (corner) | 8.23 | 12.97 | 14.38 |
+| pump (8 samples at tt_27c_1v80) | 1.28 to 1.69 each | | |
+| divider; counter | 4.79; 1.27 | 5.62; 1.08 | 5.63; 1.09 |
+| model | 4.99 | 4.84 | 4.92 |
+| early (corner; 8 samples at 0.34 to 0.41) | 0.92 | 1.07 | 1.13 |
+| line; branch | 0.70; 0.33 | 0.66; 0.32 | 1.10; 0.40 |
+
+Against the whole run of commit 8c62400 (116.4 CPU minutes), the loop bench went from 66 to 60 minutes over the three corners, the pump bench from about 10 to 48, and the divider and counter from about 9 to 20, so the faults that rerun the divider bench cost more as well.
