@@ -390,6 +390,8 @@ def whole_loop(folder, header, netlist, vdd, band, v_lock, icp, trim):
     trimmed = trimmed_run[-LOCK_CYCLES:]
     print(f"inj_error_ps = {worst_abs(trimmed):.2f}")
     print(f"inj_error_mean_ps = {float(numpy.mean(trimmed)):.2f}")
+    counts = mux_counts(mux, paired(mux, armed[segment]))
+    print(f"count_errors = {sum(count != N for count in counts)}")
     t_lock_end = first_fbref + (lock_end - 0.5) * T_REF
     print(f"lock_error_ps = {lock_error_ps(fb, fbref, t_lock_end, T_REF, LOCK_CYCLES):.2f}")
 
@@ -403,6 +405,8 @@ def whole_loop(folder, header, netlist, vdd, band, v_lock, icp, trim):
     model_vctrl = step_against_model(folder, armed, errors, first_fbref, band, icp, trim)
     print(f"model_vctrl_lock_v = {model_vctrl:.4f}")
     print(f"vctrl_lock_diff_mv = {(model_vctrl - vctrl_lock) * 1e3:.2f}")
+    response = numpy.loadtxt(folder / "step.csv", delimiter=",", skiprows=1)[:, 0]
+    print(f"step_correction_ps = {response[1] * 1e12 * -numpy.sign(response[0]):.2f}")
 
 
 

@@ -42,3 +42,7 @@ The two runs were first made by calling the bench's own functions on the loop be
 | CPU seconds of the settling run; of the three transistor runs | 188; 585 | 136; 456 | 163; 616 |
 
 The first compared cycle after the re-phase carries 1.0 to 4.4 ps more injected-cycle error than the next ones (held run), which sets inj_error_ps at ff_m40c_1v89. The fitted ring's injected-cycle error is not the transistors' to within a few picoseconds, so inj_error_untrimmed is reported from the settling run and the settled offset is read on transistors.
+
+## The whole loop as a make target
+
+`make loop-whole CORNER=tt_27c_1v80` on commit 1d77d21 (2026-12-24, beside the whole CI run) met every row of the specification and of our own that the whole loop measures, with the figures of commit e9f630a to the last digit: lock_error_ps 1.72, inj_error_ps 2.40, inj_error_mean_ps −1.72, spur_dbc −53.27, power_mw 4.295, step_error_pct 7.18. It took 2685.5 s of user time. Its rows loop_count and loop_step_correction read "not measured", because the whole loop did not print them, and `make` failed on that. The whole loop now prints both as well: on that run's waveforms, every one of the 31 settled cycles before the step counts 8 MUX edges and the correction after the step is 16.73 ps (read with the bench's own functions, the bench itself not rerun).
