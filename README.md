@@ -120,8 +120,9 @@ The project needs the machine's `signoff` command, which is its sign-off. Only a
 ```
 make lock-tt    # the locked loop and the tuning curves at tt_27c_1v80 side by side, with doc/plots/*.png
 make test       # the tests, as CI runs them: pytest, then signoff run on every configuration
+make loop-whole # the whole transistor loop at one corner, about 50 CPU minutes, outside CI
 ```
 
 `make lock-tt` runs the loop and line benches together and draws the plots even when a row misses. It prints each bench's rows, lists the rows that missed, and fails only when a bench left no waveforms or tuning table behind. `CORNER=ss_125c_1v71 make lock-tt` runs another corner.
 
-`make behavioural` runs the closed loop on the behavioural stand-ins.
+`make behavioural` runs the closed loop on the behavioural stand-ins. `CORNER=ss_125c_1v71 make loop-whole` runs the whole loop at another corner.
