@@ -692,6 +692,7 @@ def transistor_cycles(folder, header, netlist, vdd, band, v_lock, sensitivity, i
     print(f"ten_step_error_ps = {after[0] * 1e12:.2f}")
     print(f"step_correction_ps = {after[1] * 1e12 * -numpy.sign(after[0]):.2f}")
 
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ["SIGNOFF_HEADER"]

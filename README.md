@@ -20,7 +20,7 @@ The PFD compares the reference edge with the ring edge that the injection replac
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-24, through .ci/run on a clean clone of commit 1d77d21 (named "the whole run" below). Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. The drawn delay line is not yet in these benches (see Layout below). Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
+The figures below come from one whole run of `signoff run signoff/annularclock.toml` on 2026-12-24, through .ci/run on a clean clone of commit 1d77d21 (named "the whole run" below). Each figure of the tables below was checked against the values of the whole run of commit 17d29bb, the same circuits and CI benches, and each came out the same to the printed digit. Every transistor figure is from schematic netlists of kit transistors, with junction areas and estimated wire loads. The drawn delay line is not yet in these benches (see Layout below). Only SIGNOFF PASS is signed off: this tree ends SIGNOFF OPEN, and each row it misses stands in signoff/pending with its reason.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from one whole run of `signoff run signoff/annularclock.t
 | Logic bench failures; outputs unknown after reset | 0; 0 | 0; 0 | | | logic bench (RTL and model, no corner) |
 | Random jitter; ripple jitter; flow rows | | not run | not run | not run | no jitter budget, ripple bench or flow yet |
 
-The whole transistor loop takes over 30 CPU minutes a corner with the recovery divider (51.0 at tt_27c_1v80), so the loop bench makes the specification's two runs in its place (doc/notes/loop-two-runs.md). The settling run keeps the PFD, pump, loop capacitor, bias and reference buffer on transistors, with the ring and divider fitted to the model bench's decks at the corner. It starts from the preset codes with VCTRL 30 mV fast, runs 80 reference cycles, writes the searched trim code after cycle 38 and takes a 100 ps reference phase step at cycle 70. The ten transistor cycles start at the transistors' own lock point, where their injected-cycle error with VCTRL held equals the pump bench's static offset at the searched code, and take the same step at the eighth compared cycle. Every figure in the tables names the run it comes from. The band search chose band 5 at the typical corner, band 6 at the slow one and band 4 at the fast one, with pump codes 2, 4 and 2 from the controller's table. The loop bench took 19.6, 18.4 and 22.2 CPU minutes at the three corners with the other benches sharing the cores, and the whole run took 160.9 CPU minutes and 34.6 minutes of wall time. The time of every bench is in doc/notes/bench-cpu-time.md.
+The whole transistor loop takes over 30 CPU minutes a corner with the recovery divider (51.0 at tt_27c_1v80), so the loop bench makes the specification's two runs in its place (doc/notes/loop-two-runs.md). The settling run keeps the PFD, pump, loop capacitor, bias and reference buffer on transistors, with the ring and divider fitted to the model bench's decks at the corner. It starts from the preset codes with VCTRL 30 mV fast, runs 80 reference cycles, writes the searched trim code after cycle 38 and takes a 100 ps reference phase step at cycle 70. The ten transistor cycles start at the transistors' own lock point, where their injected-cycle error with VCTRL held equals the pump bench's static offset at the searched code, and take the same step at the eighth compared cycle. Every figure in the tables names the run it comes from. The band search chose band 5 at the typical corner, band 6 at the slow one and band 4 at the fast one, with pump codes 2, 4 and 2 from the controller's table. The loop bench took 19.6, 18.4 and 22.2 CPU minutes at the three corners with the other benches sharing the cores, and the whole run took 160.9 CPU minutes and 34.6 minutes of wall time, with one whole-loop run of ours beside it. The whole run of commit 17d29bb, with nothing else of ours running, took 150.0 CPU minutes and 30.4 minutes of wall time, and its loop bench 17.9, 16.8 and 20.6. The time of every bench is in doc/notes/bench-cpu-time.md.
 
 The whole transistor loop stays a make target (`make loop-whole CORNER=...`). On commit e9f630a it met every row at the three corners (doc/notes/loop-recovery-divider.md).
 

@@ -88,3 +88,5 @@ The whole run of commit 1d77d21 (.ci/run on a clean clone with an empty HOME, un
 | line; branch | 0.70; 0.33 | 0.66; 0.32 | 1.10; 0.40 |
 
 Against the whole run of commit 8c62400 (116.4 CPU minutes), the loop bench went from 66 to 60 minutes over the three corners, the pump bench from about 10 to 48, and the divider and counter from about 9 to 20, so the faults that rerun the divider bench cost more as well.
+
+The whole run of commit 17d29bb (.ci/run on a clean clone with an empty HOME, under `/usr/bin/time -v`, 2026-12-24, nothing else of ours running) ended the same way, with 80 of 84 items passed and every fault caught. It took 150.0 CPU minutes (8897.2 s user and 100.8 s system) and 30.4 minutes of wall time. Its spec part took 1278 s and the faults 512 s of wall time, and the loop bench printed 17.9, 16.8 and 20.6 CPU minutes.
