@@ -1,19 +1,21 @@
 # Delay line of annularclock drawn in Magic from the kit's device cells
 
-# Sizes in um, as in the ring's leaves (W is the whole width, split over nf fingers)
+# Sizes in um, as in the ring's leaves. W is the whole width, split over nf fingers in the
+# branch; the line splits it into fingers of at most finger_max.
+set finger_max 7.0
 set sizes {
-    stage_source_p   {W 13    L 0.5  nf 3}
-    stage_switch_p   {W 6     L 0.15 nf 2}
-    stage_switch_n   {W 3     L 0.15 nf 2}
-    stage_source_n   {W 5.2   L 0.3  nf 2}
-    mux_sel_p        {W 0.84  L 0.15 nf 1}
-    mux_sel_n        {W 0.42  L 0.15 nf 1}
-    mux_tri_p        {W 6     L 0.15 nf 2}
-    mux_tri_n        {W 3     L 0.15 nf 2}
-    mux_out_p        {W 2     L 0.15 nf 1}
-    mux_out_n        {W 1     L 0.15 nf 1}
-    regen_p          {W 10    L 0.15 nf 2}
-    regen_n          {W 5     L 0.15 nf 2}
+    stage_source_p   {W 13    L 0.5}
+    stage_switch_p   {W 6     L 0.15}
+    stage_switch_n   {W 3     L 0.15}
+    stage_source_n   {W 5.2   L 0.3}
+    mux_sel_p        {W 0.84  L 0.15}
+    mux_sel_n        {W 0.42  L 0.15}
+    mux_tri_p        {W 6     L 0.15}
+    mux_tri_n        {W 3     L 0.15}
+    mux_out_p        {W 2     L 0.15}
+    mux_out_n        {W 1     L 0.15}
+    regen_p          {W 10    L 0.15}
+    regen_n          {W 5     L 0.15}
     branch_vctrl     {W 17    L 1    nf 10}
     branch_diode     {W 21.25 L 1    nf 5}
     branch_degen     {W 0.69  L 9.03}
@@ -164,46 +166,7 @@ proc tracks {band_name args} {
     }
 }
 
-# Nets carried on tracks between a row and its rail, so they stay out of the channel
-set far_of [dict create]
-set far_drops {}
-set far_points [dict create]
 set via2_at [dict create]
-proc far_tracks {band_name side args} {
-    global far_of
-    set index 0
-    foreach group $args {
-        foreach net $group {
-            dict set far_of $band_name,$side $net $index
-        }
-        incr index
-    }
-}
-
-proc is_far {band_name side net} {
-    global far_of
-    return [expr {[dict exists $far_of $band_name,$side] && [dict exists [dict get $far_of $band_name,$side] $net]}]
-}
-
-proc far_count {band_name side} {
-    global far_of
-    if {![dict exists $far_of $band_name,$side]} {return 0}
-    return [expr {[tcl::mathfunc::max {*}[dict values [dict get $far_of $band_name,$side]]] + 1}]
-}
-
-proc far_y {band_name side net} {
-    global bands far_of track_pitch
-    set out [expr {$side eq "above" ? 1 : -1}]
-    set index [dict get $far_of $band_name,$side $net]
-    return [expr {[dict get $bands $band_name reach_$side] + $out * (170 + $index * $track_pitch)}]
-}
-
-# Via at a far end, its metal2 drawn once the row's reach is known
-proc far_drop {band_name side net x y {along v}} {
-    global far_drops
-    via1 $x $y $along
-    lappend far_drops [list $band_name $side $net $x $y]
-}
 
 proc rail_net {band_name side} {
     global bands
@@ -261,7 +224,7 @@ proc resistor_segment {size_name} {
 # even and odd source/drain strips. A dummy has every net on its row's rail.
 set wells [dict create]
 proc device {name model size_name band_name side nets {width_scale 1.0}} {
-    global sizes bands device_gap wells far_drops
+    global sizes bands device_gap wells
     set size [dict get $sizes $size_name]
     set x [dict get $bands $band_name x_$side]
     set is_res [string match *res_high_po* $model]
@@ -279,7 +242,7 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
             [list w $finger l [dict get $size L] nf $nf]]
     }
     set rail [rail_net $band_name $side]
-    set gate_far [expr {!$is_res && ([is_far $band_name $side [lindex $nets 0]] || [lindex $nets 0] eq $rail)}]
+    set gate_far [expr {!$is_res && [lindex $nets 0] eq $rail}]
     if {($side eq "above") != $gate_far} {
         dict set params topc 0
         dict set params botc 1
@@ -332,7 +295,6 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
     set gx1 [tcl::mathfunc::min {*}[lmap r $guard {lindex $r 0}]]
     set gx2 [tcl::mathfunc::max {*}[lmap r $guard {lindex $r 2}]]
     set gy [expr {$reach - $toward * 23}]
-    set far_count [llength $far_drops]
     if {$side eq "above"} {
         dict set bands $band_name reach_above [expr {max([dict get $bands $band_name reach_above], $reach)}]
     } else {
@@ -359,7 +321,7 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
             set end [expr {$pad eq $channel_pad ? ($side eq "above" ? $y1 + 26 : $y2 - 26) : ($side eq "above" ? $y2 - 26 : $y1 + 26)}]
             if {$net eq $rail} {tie $band_name $side $cx $end} else {drop $band_name $net $cx $end}
         }
-        guard_ties $band_name $side $gx1 $gx2 $gy {}
+        guard_ties $band_name $side $gx1 $gx2 $gy
         return
     }
 
@@ -377,8 +339,6 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
         set far_end [expr {$side eq "above" ? $y2 - 20 : $y1 + 20}]
         if {$net eq $rail} {
             tie $band_name $side $cx $far_end
-        } elseif {[is_far $band_name $side $net]} {
-            far_drop $band_name $side $net $cx $far_end
         } else {
             drop $band_name $net $cx $near_end
         }
@@ -411,29 +371,16 @@ proc device {name model size_name band_name side nets {width_scale 1.0}} {
     }
     if {$gate eq $rail} {
         tie $band_name $side $gate_x $far_y
-    } elseif {$gate_far} {
-        far_drop $band_name $side $gate $gate_x $far_y h
     } else {
         drop $band_name $gate $gate_x $near_y h
     }
-    guard_ties $band_name $side $gx1 $gx2 $gy [lrange $far_drops $far_count end]
+    guard_ties $band_name $side $gx1 $gx2 $gy
 }
 
-# Guard ring to the rail at its two ends, moved inward clear of the device's far drops
-proc guard_ties {band_name side gx1 gx2 gy device_far_drops} {
-    set xs [lmap d $device_far_drops {lindex $d 3}]
-    foreach {start step} [list [expr {$gx1 + 40}] 20 [expr {$gx2 - 40}] -20] {
-        for {set x $start} {$x >= $gx1 + 40 && $x <= $gx2 - 40} {incr x $step} {
-            set clear 1
-            foreach fx $xs {
-                if {abs($fx - $x) < 100} {set clear 0}
-            }
-            if {$clear} {
-                tie $band_name $side $x $gy
-                break
-            }
-        }
-    }
+# Guard ring to the rail at its two ends
+proc guard_ties {band_name side gx1 gx2 gy} {
+    tie $band_name $side [expr {$gx1 + 40}] $gy
+    tie $band_name $side [expr {$gx2 - 40}] $gy
 }
 
 proc align {band_name} {
@@ -452,19 +399,16 @@ proc rail_box {band_name side} {
     } else {
         set x2 [expr {max([dict get $bands $band_name x_above], [dict get $bands $band_name x_below]) + 300}]
     }
-    global track_pitch
-    set count [far_count $band_name $side]
-    set clearance [expr {$count > 0 ? 170 + ($count - 1) * $track_pitch + 40 + $rail_gap : $rail_gap}]
     if {$side eq "above"} {
-        set y1 [expr {[dict get $bands $band_name reach_above] + $clearance}]
+        set y1 [expr {[dict get $bands $band_name reach_above] + $rail_gap}]
         return [list $x1 $y1 $x2 [expr {$y1 + $rail_width}]]
     }
-    set y2 [expr {[dict get $bands $band_name reach_below] - $clearance}]
+    set y2 [expr {[dict get $bands $band_name reach_below] - $rail_gap}]
     return [list $x1 [expr {$y2 - $rail_width}] $x2 $y2]
 }
 
 proc finish_band {band_name} {
-    global bands track_points track_of track_width via_size rails wells far_drops far_points drops
+    global bands track_points track_of track_width via_size rails wells drops
     foreach side {above below} {
         # one well under the whole PMOS row
         if {[dict exists $wells $band_name,$side]} {
@@ -498,24 +442,6 @@ proc finish_band {band_name} {
                 rect metal2 $xa $from $xb $rail_y
             }
         }
-    }
-    # far drops and their tracks
-    foreach far $far_drops {
-        lassign $far far_band side net x y
-        if {$far_band ne $band_name} continue
-        set ty [far_y $band_name $side $net]
-        rect metal2 [expr {$x - 26}] $y [expr {$x + 26}] $ty
-        via2 $x $ty
-        lappend drops [list $net [expr {$x - 26}] [expr {min($y, $ty) - 32}] [expr {$x + 26}] [expr {max($y, $ty) + 40}]]
-        dict lappend far_points $band_name,$side,$net $x
-    }
-    foreach key [dict keys $far_points $band_name,*] {
-        lassign [split $key ,] far_band side net
-        set xs [dict get $far_points $key]
-        set ty [far_y $band_name $side $net]
-        set left [expr {[tcl::mathfunc::min {*}$xs] - $track_width / 2}]
-        set right [expr {max([tcl::mathfunc::max {*}$xs] + $track_width / 2, $left + 160)}]
-        rect metal3 $left [expr {$ty - $track_width / 2}] $right [expr {$ty + $track_width / 2}]
     }
 
     foreach key [dict keys $track_points $band_name,*] {
@@ -554,21 +480,6 @@ proc link {net band_a band_b x} {
         rect metal3 [expr {$x - 50}] [expr {$y - $half}] [expr {$x + 50}] [expr {$y + $half}]
     }
     dict lappend track_points $band_a,$net $x
-    dict lappend track_points $band_b,$net $x
-}
-
-# The same from a far track
-proc link_far {net band_a side_a band_b x} {
-    global track_of far_points track_points track_width
-    set ya [far_y $band_a $side_a $net]
-    set yb [track_y $band_b [dict get $track_of $band_b $net]]
-    set half [expr {$track_width / 2}]
-    rect metal4 [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
-    foreach y [list $ya $yb] {
-        square via3 $x $y 64
-        rect metal3 [expr {$x - 50}] [expr {$y - $half}] [expr {$x + 50}] [expr {$y + $half}]
-    }
-    dict lappend far_points $band_a,$side_a,$net $x
     dict lappend track_points $band_b,$net $x
 }
 
@@ -624,62 +535,649 @@ proc skip {band_name side amount} {
     dict set bands $band_name x_$side [expr {[dict get $bands $band_name x_$side] + $amount}]
 }
 
-# Injection mux, five stages and regenerator, PMOS above their channel and NMOS below
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-proc draw_line {} {
-    global nfet nlvt pfet plvt
-    band line 0 7 VDD VSS
-    tracks line {S1 S3 S5 SEL} {S2 S4 SELB} SELD REFB MUX MUXB LINE
+# Delay line in stage tiles
+#
+# Every finger of the line is a kit cell of its own (nf 1, no guard ring), so that neighbours can
+# share a strip and each pad can face the side we want. The line is folded in two row pairs,
+# each with its PMOS and NMOS facing a narrow middle where the gates and outputs meet.
+set finger_cells [dict create]
+set rows [dict create]
 
-    # bias and the stack nodes between row and rail, so the channel holds only what switches
-    far_tracks line above {PS1 PS2 PS3 PS4 PS5 PL PR} VP
-    far_tracks line below {NS1 NS2 NS3 NS4 NS5 NL NR} VN
+proc finger_pitch {l} {
+    return [expr {round(($l + 0.29) * 200)}]
+}
 
-    # dummies at the row ends, so the mux and regenerator see the same neighbours as the stages
-    device dummy_line_p_left $pfet stage_switch_p line above {VDD VDD VDD}
-    device dummy_line_n_left $nlvt stage_switch_n line below {VSS VSS VSS}
-    align line
+proc finger_count {size_name first step} {
+    global sizes finger_max
+    set count $first
+    while {double([dict get $sizes $size_name W]) / $count > $finger_max} {
+        incr count $step
+    }
+    return $count
+}
 
-    # select inverters, then the LINE and REFB tristates with their data devices at the rails
-    device mux_sel_p_1 $pfet mux_sel_p line above {SEL VDD SELB}
-    device mux_sel_n_1 $nlvt mux_sel_n line below {SEL VSS SELB}
-    device mux_sel_p_2 $pfet mux_sel_p line above {SELB VDD SELD}
-    device mux_sel_n_2 $nlvt mux_sel_n line below {SELB VSS SELD}
-    align line
-    device mux_data_line_p $pfet mux_tri_p line above {LINE VDD PL}
-    device mux_enable_line_p $pfet mux_tri_p line above {SELD PL MUXB}
-    device mux_enable_ref_p $pfet mux_tri_p line above {SELB PR MUXB}
-    device mux_data_ref_p $pfet mux_tri_p line above {REFB VDD PR}
-    skip line below 100
-    device mux_data_line_n $nlvt mux_tri_n line below {LINE VSS NL}
-    device mux_enable_line_n $nlvt mux_tri_n line below {SELB NL MUXB}
-    device mux_enable_ref_n $nlvt mux_tri_n line below {SELD NR MUXB}
-    device mux_data_ref_n $nlvt mux_tri_n line below {REFB VSS NR}
-    align line
-    device mux_out_p $pfet mux_out_p line above {MUXB VDD MUX}
-    device mux_out_n $nlvt mux_out_n line below {MUXB VSS MUX}
+# Finger spec {model w l pad gate} with w rounded to the grid
+proc spec {model size_name count pad gate} {
+    global sizes
+    set size [dict get $sizes $size_name]
+    set w [expr {round(double([dict get $size W]) / $count * 200) / 200.0}]
+    return [list $model $w [dict get $size L] $pad $gate]
+}
 
-    # five equal stages
-    set input MUXB
-    for {set stage 1} {$stage <= 5} {incr stage} {
-        align line
-        device stage${stage}_source_p $plvt stage_source_p line above [list VP VDD PS$stage]
-        device stage${stage}_switch_p $pfet stage_switch_p line above [list $input PS$stage S$stage]
-        device stage${stage}_switch_n $nlvt stage_switch_n line below [list $input NS$stage S$stage]
-        device stage${stage}_source_n $nfet stage_source_n line below [list VN VSS NS$stage]
-        set input S$stage
+proc move_instance {name dx dy} {
+    select cell $name
+    if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [to_um [expr {abs($dx)}]]}
+    if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [to_um [expr {abs($dy)}]]}
+    select clear
+}
+
+proc contains {r x y} {
+    lassign $r x1 y1 x2 y2
+    return [expr {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2}]
+}
+
+# One finger with its left strip at x and its diffusion edge at y. It stands above y when out is 1
+# and hangs below when out is -1. A pad "in" faces y, one "out" the far side.
+proc finger {name spec x y out} {
+    global finger_cells
+    lassign $spec model w l pad gate
+    set params [dict merge [sky130::${model}_defaults] [list w $w l $l nf 1 guard 0]]
+    set top [expr {($pad eq "out") == ($out > 0)}]
+    dict set params topc $top
+    dict set params botc [expr {!$top}]
+    if {$pad eq "in"} {dict set params viagate 0}
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name {*}$params
+    set def [instance list celldef $name]
+    if {![dict exists $finger_cells $def]} {
+        writeall force $def
+        dict set finger_cells $def [read_mag $def.mag]
+    }
+    set cell [dict get $finger_cells $def]
+
+    set all {}
+    dict for {layer rects} [dict get $cell layers] {
+        if {$layer ne "checkpaint"} {lappend all {*}$rects}
+    }
+    set bx [tcl::mathfunc::min {*}[lmap r $all {lindex $r 0}]]
+    set by [tcl::mathfunc::min {*}[lmap r $all {lindex $r 1}]]
+    set diff [layer_rects $cell pdiff ndiff pdiffc ndiffc]
+    set dy1 [tcl::mathfunc::min {*}[lmap r $diff {lindex $r 1}]]
+    set dy2 [tcl::mathfunc::max {*}[lmap r $diff {lindex $r 3}]]
+    set strips [lsort -integer -index 0 [layer_rects $cell pdiffc ndiffc]]
+    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
+    set dx [expr {$x - ($sx1 + $sx2) / 2}]
+    set dy [expr {$out > 0 ? $y - $dy1 : $y - $dy2}]
+    move_instance $name [expr {$dx + $bx}] [expr {$dy + $by}]
+
+    lassign [lindex $strips end] rx1 ry1 rx2 ry2
+    set f [dict create name $name model $model w $w l $l pad $pad gate_net $gate out $out \
+        edge $y far [expr {$y + $out * ($dy2 - $dy1)}] height [expr {$dy2 - $dy1}] \
+        left $x right [expr {($rx1 + $rx2) / 2 + $dx}] \
+        diff_layer [expr {[string match *pfet* $model] ? "pdiff" : "ndiff"}]]
+    dict set f gate [expr {([dict get $f left] + [dict get $f right]) / 2}]
+
+    # Magic cuts the pad into pieces around its contact, so the pad is taken from the contact
+    set contact [lindex [layer_rects $cell polycont] 0]
+    if {$contact ne ""} {
+        lassign [lindex [shift [list $contact] $dx $dy] 0] px1 py1 px2 py2
+        dict set f poly [list [expr {$px1 - 16}] [expr {$py1 - 16}] [expr {$px2 + 16}] [expr {$py2 + 16}]]
+        dict set f li [list [expr {$px1 - 16}] $py1 [expr {$px2 + 16}] $py2]
+        dict set f m1 [expr {$pad eq "in" ? "" : [list [expr {$px1 - 12}] [expr {$py1 - 6}] [expr {$px2 + 12}] [expr {$py2 + 6}]]}]
+    }
+    return $f
+}
+
+# Offset between the strips of two neighbours. A source beside a switch keeps its own strip and
+# a bridge of diffusion joins the two, because their widths differ and the LVT implant must keep
+# 0.415 um from the other gate. Thin gates with pads on opposite sides are bridged as well, so
+# that a pad clears the neighbour's gate.
+proc junction {a b} {
+    lassign $a model_a w_a l_a pad_a gate_a
+    lassign $b model_b w_b l_b pad_b gate_b
+    if {$model_a ne $model_b || $w_a != $w_b || $l_a != $l_b} {return 80}
+    if {$pad_a ne $pad_b && $l_b < 0.33} {return 80}
+    if {$pad_a eq $pad_b && $gate_a ne $gate_b && $l_b < 0.33} {
+        error "pads of $gate_a and $gate_b side by side"
+    }
+    return 0
+}
+
+proc span {specs} {
+    set total 0
+    set previous ""
+    foreach s $specs {
+        if {$previous ne ""} {incr total [junction $previous $s]}
+        incr total [finger_pitch [lindex $s 2]]
+        set previous $s
+    }
+    return $total
+}
+
+proc join_fingers {a b} {
+    set out [dict get $a out]
+    set edge [dict get $a edge]
+    if {[dict get $b left] > [dict get $a right]} {
+        set reach [expr {$edge + $out * min([dict get $a height], [dict get $b height])}]
+        set xa [dict get $a right]
+        set xb [dict get $b left]
+        rect [dict get $a diff_layer] $xa $edge $xb $reach
+        rect locali [expr {$xa - 17}] $edge [expr {$xb + 17}] $reach
+        rect metal1 [expr {$xa - 23}] $edge [expr {$xb + 23}] $reach
     }
 
-    align line
-    device regen_p $pfet regen_p line above {S5 VDD LINE}
-    device regen_n $nlvt regen_n line below {S5 VSS LINE}
-    align line
-    device dummy_line_p_right $pfet stage_switch_p line above {VDD VDD VDD}
-    device dummy_line_n_right $nlvt stage_switch_n line below {VSS VSS VSS}
+    # thin pads of one gate side by side are merged
+    if {[dict get $a pad] eq [dict get $b pad] && [dict get $a gate_net] eq [dict get $b gate_net] \
+            && [dict get $b l] < 0.33} {
+        foreach layer {poly li m1} paint {poly locali metal1} {
+            if {[dict get $a $layer] eq "" || [dict get $b $layer] eq ""} continue
+            lassign [dict get $a $layer] x1 y1 x2 y2
+            rect $paint $x1 $y1 [lindex [dict get $b $layer] 2] $y2
+        }
+    }
+}
+
+# A row of fingers left to right from the strip at x, with the nets of their strips
+proc stack {prefix specs nets x y out} {
+    set placed {}
+    set previous ""
+    set index 0
+    foreach s $specs {
+        if {$previous ne ""} {
+            set x [expr {[dict get [lindex $placed end] right] + [junction $previous $s]}]
+        }
+        set f [finger $prefix$index $s $x $y $out]
+        dict set f left_net [lindex $nets $index]
+        dict set f right_net [lindex $nets [expr {$index + 1}]]
+        if {$previous ne ""} {join_fingers [lindex $placed end] $f}
+        lappend placed $f
+        set previous $s
+        incr index
+    }
+    return $placed
+}
+
+# A row pair: PMOS above its middle when sign is 1, below when -1
+proc row_pair {name mid sign} {
+    global rows
+    dict set rows $name [dict create mid $mid sign $sign P {} N {}]
+}
+
+proc row_mid {row} {
+    global rows
+    return [dict get $rows $row mid]
+}
+
+# One column of a row pair: the PMOS stack and the NMOS stack, centred on x
+proc column {name row x p_specs p_nets n_specs n_nets} {
+    global rows
+    set mid [dict get $rows $row mid]
+    set sign [dict get $rows $row sign]
+    set p [stack ${name}_p $p_specs $p_nets [expr {$x - [span $p_specs] / 2}] \
+        [expr {$mid + $sign * 100}] $sign]
+    set n [stack ${name}_n $n_specs $n_nets [expr {$x - [span $n_specs] / 2}] \
+        [expr {$mid - $sign * 100}] [expr {-$sign}]]
+    dict set rows $row P [concat [dict get $rows $row P] $p]
+    dict set rows $row N [concat [dict get $rows $row N] $n]
+    return [list $p $n]
+}
+
+# Strips of one net in a stack
+proc strips_of {fingers net} {
+    set xs {}
+    foreach f $fingers {
+        if {[dict get $f left_net] eq $net} {lappend xs [dict get $f left]}
+        if {[dict get $f right_net] eq $net} {lappend xs [dict get $f right]}
+    }
+    return [lsort -integer -unique $xs]
+}
+
+# The node between a source and its switch: every strip of it to a metal2 bar at half the
+# height of the shorter fingers
+proc stack_bar {fingers net} {
+    set f [lindex $fingers 0]
+    set height [tcl::mathfunc::min {*}[lmap g $fingers {dict get $g height}]]
+    set y [expr {[dict get $f edge] + [dict get $f out] * $height / 2}]
+    set xs [strips_of $fingers $net]
+    foreach x $xs {via1 $x $y h}
+    rect metal2 [expr {[lindex $xs 0] - 32}] [expr {$y - 26}] [expr {[lindex $xs end] + 32}] [expr {$y + 26}]
+}
+
+# Output strips of the PMOS and NMOS joined across the middle in metal1
+proc output {row x} {
+    set mid [row_mid $row]
+    rect metal1 [expr {$x - 23}] [expr {$mid - 100}] [expr {$x + 23}] [expr {$mid + 100}]
+}
+
+# Gate pads facing the middle: the PMOS and NMOS pads of each run joined in poly
+proc gate_runs {p_fingers n_fingers} {
+    set runs {}
+    set run {}
+    foreach f $p_fingers {
+        if {[dict get $f pad] eq "in"} {
+            lappend run $f
+        } elseif {[llength $run] > 0} {
+            lappend runs $run
+            set run {}
+        }
+    }
+    if {[llength $run] > 0} {lappend runs $run}
+    set pads [concat $p_fingers $n_fingers]
+    foreach run $runs {
+        set x1 [dict get [lindex $run 0] poly]
+        set x2 [dict get [lindex $run end] poly]
+        set ys {}
+        foreach f $pads {
+            if {[dict get $f pad] ne "in"} continue
+            set gate [dict get $f gate]
+            if {$gate < [lindex $x1 0] || $gate > [lindex $x2 2]} continue
+            lappend ys [lindex [dict get $f poly] 1] [lindex [dict get $f poly] 3]
+        }
+        rect poly [lindex $x1 0] [tcl::mathfunc::min {*}$ys] [lindex $x2 2] [tcl::mathfunc::max {*}$ys]
+    }
+    return $runs
+}
+
+# Metal1 landing on a gate run from one side, at x, through local interconnect
+proc landing {row run x {dy 0}} {
+    set mid [row_mid $row]
+    set left [lindex [dict get [lindex $run 0] li] 0]
+    set right [lindex [dict get [lindex $run end] li] 2]
+    set y [expr {$mid + $dy}]
+    if {$x < $left} {
+        set x1 [expr {$x - 17}]
+        set x2 [expr {$left + 30}]
+    } else {
+        set x1 [expr {$right - 30}]
+        set x2 [expr {$x + 17}]
+    }
+    rect locali $x1 [expr {min($mid - 53, $y - 20)}] $x2 [expr {max($mid + 53, $y + 20)}]
+    square viali $x $y 34
+    rect metal1 [expr {$x - 29}] [expr {$y - 29}] [expr {$x + 29}] [expr {$y + 29}]
+}
+
+proc hwire {layer x1 x2 y half} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 half} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc stack_via {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc stage_specs {} {
+    global nfet nlvt pfet plvt
+    set specs [dict create]
+    foreach side {p n} rail {VDD VSS} node {PS NS} bias {VP VN} model [list $plvt $nfet] \
+            switch [list $pfet $nlvt] {
+        set count [finger_count stage_source_$side 2 4]
+        set half [expr {$count / 2}]
+        set source [spec $model stage_source_$side $count out $bias]
+        set specs_side [concat [lrepeat $half $source] [lrepeat 2 [spec $switch stage_switch_$side 2 in IN]] \
+            [lrepeat $half $source]]
+        set nets {}
+        for {set i 0} {$i <= $half} {incr i} {lappend nets [expr {$i % 2 ? $node : $rail}]}
+        lappend nets OUT
+        for {set i $half} {$i >= 0} {incr i -1} {lappend nets [expr {$i % 2 ? $node : $rail}]}
+        dict set specs $side $specs_side
+        dict set specs ${side}_nets $nets
+    }
+    return $specs
+}
+
+# One stage: the source halves outside and the switch pair in the middle of each stack. It
+# takes its input from the left when dir is 1 and from the right when -1.
+proc stage_tile {name row x dir} {
+    set specs [stage_specs]
+    lassign [column $name $row $x [dict get $specs p] [dict get $specs p_nets] \
+        [dict get $specs n] [dict get $specs n_nets]] p n
+    stack_bar $p PS
+    stack_bar $n NS
+    output $row $x
+    set run [lindex [gate_runs $p $n] 0]
+    set input [expr {$x - $dir * 110}]
+    landing $row $run $input
+    return [dict create out $x input $input p $p n $n run $run]
+}
+
+proc mux_specs {side {data D} {enable E}} {
+    global pfet nlvt
+    set model [expr {$side eq "p" ? $pfet : $nlvt}]
+    set data [spec $model mux_tri_$side 2 in $data]
+    set enable [spec $model mux_tri_$side 2 out $enable]
+    return [list $data $enable $enable $data]
+}
+
+# One tristate pair of the mux: data devices at the rails, enables at the output
+proc mux_unit {name row x data p_enable n_enable} {
+    lassign [column $name $row $x [mux_specs p $data $p_enable] {VDD PL MUXB PL VDD} \
+        [mux_specs n $data $n_enable] {VSS NL MUXB NL VSS}] p n
+    stack_bar $p PL
+    stack_bar $n NL
+    output $row $x
+
+    # the two data pads joined in poly under the output
+    set runs [gate_runs $p $n]
+    set mid [row_mid $row]
+    rect poly [lindex [dict get [lindex $runs 0 0] poly] 2] [expr {$mid - 20}] \
+        [lindex [dict get [lindex $runs 1 0] poly] 0] [expr {$mid + 20}]
+    return [dict create out $x runs $runs p $p n $n]
+}
+
+# Inverter of count fingers on each side, its output on every other strip. A single finger has
+# its output on the right, or on the left when flipped.
+proc inverter {name row x size_p size_n count model_p model_n {flip 0}} {
+    set p_nets {}
+    set n_nets {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set is_out [expr {($i % 2) != $flip}]
+        lappend p_nets [expr {$is_out ? "OUT" : "VDD"}]
+        lappend n_nets [expr {$is_out ? "OUT" : "VSS"}]
+    }
+    lassign [column $name $row $x [lrepeat $count [spec $model_p $size_p $count in IN]] $p_nets \
+        [lrepeat $count [spec $model_n $size_n $count in IN]] $n_nets] p n
+    set outs [strips_of $p OUT]
+    foreach out $outs {output $row $out}
+    if {[llength $outs] > 1} {
+        hwire metal1 [lindex $outs 0] [lindex $outs end] [row_mid $row] 23
+    }
+    set run [lindex [gate_runs $p $n] 0]
+    return [dict create outs $outs run $run p $p n $n \
+        left [expr {[dict get [lindex $run 0] gate] - 66}] right [expr {[dict get [lindex $run end] gate] + 66}]]
+}
+
+# Output of one cell to the landing of the next, in metal1 along the middle
+proc link_out {row from to} {
+    hwire metal1 $from $to [row_mid $row] 23
+}
+
+# Far edge of the tallest finger on one side of a row pair, and the side's direction
+proc side_extent {row side} {
+    global rows
+    set fingers [dict get $rows $row $side]
+    set f [lindex $fingers 0]
+    set out [dict get $f out]
+    set height [tcl::mathfunc::max {*}[lmap g $fingers {dict get $g height}]]
+    return [list [expr {[dict get $f edge] + $out * $height}] $out]
+}
+
+# Bar over the far pads of one gate, beyond the tallest finger, with stubs from shorter fingers
+proc pad_bar {row side net} {
+    global rows
+    lassign [side_extent $row $side] far out
+    set y1 [expr {$far + $out * 41}]
+    set y2 [expr {$far + $out * 87}]
+    set xs {}
+    foreach f [dict get $rows $row $side] {
+        if {[dict get $f pad] ne "out" || [dict get $f gate_net] ne $net} continue
+        lassign [dict get $f m1] x1 py1 x2 py2
+        rect metal1 $x1 [expr {min($py1, $y1, $y2)}] $x2 [expr {max($py2, $y1, $y2)}]
+        lappend xs $x1 $x2
+    }
+    set bar [list [tcl::mathfunc::min {*}$xs] [expr {min($y1, $y2)}] [tcl::mathfunc::max {*}$xs] [expr {max($y1, $y2)}]]
+    rect metal1 {*}$bar
+    return $bar
+}
+
+# Metal1 over the far pads of one gate in one cell
+proc far_pads {fingers net} {
+    set boxes {}
+    foreach f $fingers {
+        if {[dict get $f pad] eq "out" && [dict get $f gate_net] eq $net} {lappend boxes [dict get $f m1]}
+    }
+    return [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
+}
+
+# Tap, metal1 and metal2 of a rail centred on y
+proc rail {net x1 x2 y} {
+    set tap [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$net eq "VDD" ? "nsubdiffcont" : "psubdiffcont"}]
+    rect $tap $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+    rect $contact [expr {$x1 + 30}] [expr {$y - 17}] [expr {$x2 - 30}] [expr {$y + 17}]
+    rect locali [expr {$x1 + 14}] [expr {$y - 17}] [expr {$x2 - 14}] [expr {$y + 17}]
+    rect viali [expr {$x1 + 30}] [expr {$y - 17}] [expr {$x2 - 30}] [expr {$y + 17}]
+    rect metal1 [expr {$x1 + 14}] [expr {$y - 50}] [expr {$x2 - 14}] [expr {$y + 50}]
+    rect m2contact [expr {$x1 + 30}] [expr {$y - 26}] [expr {$x2 - 30}] [expr {$y + 26}]
+    rect metal2 $x1 [expr {$y - 50}] $x2 [expr {$y + 50}]
+}
+
+# Rail strips of one side to their rail at y, in metal2 from a via at each strip's far end.
+# Rail strips of two stacks closer than the diffusion spacing are bridged.
+proc rail_ties {row side net y} {
+    global rows
+    set ties {}
+    foreach f [dict get $rows $row $side] {
+        foreach end {left right} {
+            if {[dict get $f ${end}_net] eq $net} {lappend ties [list [dict get $f $end] $f]}
+        }
+    }
+    set ties [lsort -integer -index 0 -unique $ties]
+    set previous ""
+    foreach tie $ties {
+        lassign $tie x f
+        set out [dict get $f out]
+        set via_y [expr {[dict get $f far] - $out * 32}]
+        via1 $x $via_y
+        rect metal2 [expr {$x - 26}] [expr {min($via_y, $y)}] [expr {$x + 26}] [expr {max($via_y, $y)}]
+        if {$previous ne "" && $x - [lindex $previous 0] < 120} {
+            set g [lindex $previous 1]
+            set edge [dict get $f edge]
+            set height [expr {min([dict get $f height], [dict get $g height])}]
+            set reach [expr {$edge + $out * $height}]
+            set xa [lindex $previous 0]
+            rect [dict get $f diff_layer] $xa $edge $x $reach
+            rect locali [expr {$xa - 17}] $edge [expr {$x + 17}] $reach
+            rect metal1 [expr {$xa - 23}] $edge [expr {$x + 23}] $reach
+            rect metal2 $xa [expr {min($via_y, $y)}] $x [expr {max($via_y, $y)}]
+        }
+        set previous $tie
+    }
+}
+
+# Levels of the far side of one row side: beyond the tallest finger its pad bar, then, when a
+# cell's far pads are given, two tracks beyond them, and the rail beyond all of these
+proc far_levels {row side tracks_from} {
+    lassign [side_extent $row $side] far out
+    set inner [expr {$far + $out * 145}]
+    set levels [dict create]
+    if {$tracks_from ne ""} {
+        set first [expr {$tracks_from + $out * 100}]
+        set second [expr {$first + $out * 136}]
+        dict set levels tracks [list $first $second]
+        set clear [expr {$second + $out * 70}]
+        if {$out * ($clear - $inner) > 0} {set inner $clear}
+    }
+    dict set levels rail [expr {$inner + $out * 50}]
+    return $levels
+}
+
+proc port_box {name layer box} {
+    global line_ports
+    dict set line_ports $name [list $layer {*}$box]
+}
+
+# Mux, five stages and regenerator. Row A carries the select inverters, the mux buffer, the two
+# tristate pairs and stages 1 and 2. Row B, folded back under it, carries stages 3 to 5 and the
+# regenerator, so that the regenerator sits under the mux and LINE crosses only the NMOS rows.
+proc draw_line {} {
+    global nlvt pfet rows line_ports finger_max sizes
+    set line_ports [dict create]
+    set tile [span [dict get [stage_specs] p]]
+    if {[span [dict get [stage_specs] n]] > $tile} {set tile [span [dict get [stage_specs] n]]}
+    foreach size {mux_tri_p mux_tri_n mux_sel_p mux_sel_n mux_out_p mux_out_n} count {2 2 1 1 1 1} {
+        if {double([dict get $sizes $size W]) / $count > $finger_max} {error "$size is too wide for $count fingers"}
+    }
+    set unit [span [mux_specs p]]
+    row_pair A 0 1
+    set mid_a 0
+
+    # row A: select inverters, mux buffer, tristate pairs, stages 1 and 2
+    set sel1 [inverter sel1 A 0 mux_sel_p mux_sel_n 1 $pfet $nlvt]
+    set sel2 [inverter sel2 A 288 mux_sel_p mux_sel_n 1 $pfet $nlvt]
+    set buffer [inverter mux_out A 496 mux_out_p mux_out_n 1 $pfet $nlvt 1]
+    set x [expr {496 + 44 + 200 + $unit / 2}]
+    set ref [mux_unit mux_ref A $x REFB SELB SELD]
+    set line_x [expr {$x + $unit + 120}]
+    set line_unit [mux_unit mux_line A $line_x LINE SELD SELB]
+    set x [expr {$line_x + $unit / 2 + 200 + $tile / 2}]
+    set stages [dict create]
+    dict set stages 1 [stage_tile stage1 A $x 1]
+    dict set stages 2 [stage_tile stage2 A [expr {$x + $tile}] 1]
+
+    # select, MUXB and LINE at the mux
+    landing A [dict get $sel1 run] [dict get $sel1 left]
+    port_box SEL metal1 [list [expr {[dict get $sel1 left] - 29}] -23 [expr {[dict get $sel1 left] + 29}] 23]
+    landing A [dict get $sel2 run] [dict get $sel2 left]
+    link_out A [lindex [dict get $sel1 outs] 0] [dict get $sel2 left]
+    set refb_x [expr {[dict get [lindex [dict get $ref runs] 0 0] gate] - 66}]
+    landing A [lindex [dict get $ref runs] 0] $refb_x
+    port_box REFB metal1 [list [expr {$refb_x - 29}] -23 [expr {$refb_x + 29}] 23]
+    set muxb_from [dict get $buffer right]
+    set muxb_to [dict get $stages 1 input]
+    landing A [dict get $buffer run] $muxb_from
+    foreach x [list $muxb_from $muxb_to] {
+        rect metal1 [expr {$x - 29}] -23 [expr {$x + 29}] 62
+        via1 $x 30
+    }
+    foreach unit_out [list [dict get $ref out] [dict get $line_unit out]] {via1 $unit_out 30}
+    rect metal2 [expr {$muxb_from - 32}] 4 [expr {$muxb_to + 32}] 56
+    set mux_out [lindex [dict get $buffer outs] 0]
+    port_box MUX metal1 [list [expr {$mux_out - 23}] -100 [expr {$mux_out + 23}] 100]
+    port_box MUXB metal1 [list [expr {[dict get $ref out] - 23}] -100 [expr {[dict get $ref out] + 23}] 100]
+    set line_land [expr {[dict get [lindex [dict get $line_unit runs] 1 end] gate] + 126}]
+    landing A [lindex [dict get $line_unit runs] 1] $line_land -40
+    rect metal1 [expr {$line_land - 29}] -107 [expr {$line_land + 29}] -17
+    stack_via $line_land -75
+    port_box LINE metal1 [list [expr {$line_land - 29}] -107 [expr {$line_land + 29}] -17]
+    link_out A [dict get $stages 1 out] [dict get $stages 2 input]
+
+    # far sides of row A, with two tracks of SELB and SELD beyond the mux's enable pads
+    set enable_p [concat [dict get $ref p] [dict get $line_unit p]]
+    set enable_n [concat [dict get $ref n] [dict get $line_unit n]]
+    set top_pads [concat [far_pads [dict get $ref p] SELB] [far_pads [dict get $line_unit p] SELD]]
+    set bottom_pads [concat [far_pads [dict get $ref n] SELD] [far_pads [dict get $line_unit n] SELB]]
+    set top [far_levels A P [tcl::mathfunc::max [lindex $top_pads 3] [lindex $top_pads 7]]]
+    set bottom [far_levels A N [tcl::mathfunc::min [lindex $bottom_pads 1] [lindex $bottom_pads 5]]]
+    set vp_a [pad_bar A P VP]
+    set vn_a [pad_bar A N VN]
+
+    # SELB and SELD from the inverters to the enable pads, in metal3 beyond the pads
+    foreach {net from p_cell p_track n_cell n_track} [list \
+            SELB [lindex [dict get $sel1 outs] 0] $ref 0 $line_unit 1 \
+            SELD [lindex [dict get $sel2 outs] 0] $line_unit 1 $ref 0] {
+        set top_y [lindex [dict get $top tracks] $p_track]
+        set bottom_y [lindex [dict get $bottom tracks] $n_track]
+        set sel [expr {$net eq "SELB" ? $sel1 : $sel2}]
+        foreach side {p n} track_y [list $top_y $bottom_y] cell [list $p_cell $n_cell] {
+            set f [lindex [dict get $sel $side] 0]
+            set from_y [expr {[dict get $f far] - [dict get $f out] * 32}]
+            via1 $from $from_y
+            vwire metal2 $from $from_y $track_y 26
+            via2 $from $track_y
+            set to [dict get $cell out]
+            lassign [far_pads [dict get $cell $side] $net] x1 y1 x2 y2
+            set pad_y [expr {($y1 + $y2) / 2}]
+            via1 $to $pad_y h
+            vwire metal2 $to $pad_y $track_y 26
+            via2 $to $track_y
+            hwire metal3 $from $to $track_y 34
+        }
+    }
+
+    # row B under row A, stage 3 below stage 2
+    set rail_vss [dict get $bottom rail]
+    set height_n [expr {round(max(double([dict get $sizes stage_source_n W]) / [finger_count stage_source_n 2 4], \
+        [dict get $sizes stage_switch_n W] / 2.0, double([dict get $sizes regen_n W]) / [finger_count regen_p 2 2]) * 200)}]
+    set mid_b [expr {$rail_vss - 195 - 100 - $height_n}]
+    row_pair B $mid_b -1
+    set x3 [dict get $stages 2 out]
+    foreach stage {3 4 5} {
+        dict set stages $stage [stage_tile stage$stage B [expr {$x3 - ($stage - 3) * $tile}] -1]
+    }
+    set regen_count [finger_count regen_p 2 2]
+    set regen_x [expr {[dict get $stages 5 out] - $tile / 2 - 200 - [finger_pitch [dict get $sizes regen_p L]] * $regen_count / 2}]
+    set regen [inverter regen B $regen_x regen_p regen_n $regen_count $pfet $nlvt]
+    foreach stage {3 4} {
+        link_out B [dict get $stages $stage out] [dict get $stages [expr {$stage + 1}] input]
+    }
+    landing B [dict get $regen run] [dict get $regen right]
+    link_out B [dict get $stages 5 out] [dict get $regen right]
+    foreach stage {1 2 3 4 5} {
+        set x [dict get $stages $stage out]
+        set mid [row_mid [expr {$stage < 3 ? "A" : "B"}]]
+        port_box S$stage metal1 [list [expr {$x - 23}] [expr {$mid - 100}] [expr {$x + 23}] [expr {$mid + 100}]]
+    }
+
+    # the fold from stage 2 down to stage 3, and LINE from the regenerator up to the mux
+    set fold [dict get $stages 3 input]
+    link_out A [dict get $stages 2 out] $fold
+    stack_via $fold $mid_a
+    vwire metal3 $fold $mid_a $mid_b 34
+    stack_via $fold $mid_b
+    set regen_out [lindex [dict get $regen outs] 0]
+    stack_via $regen_out [expr {$mid_b + 60}]
+    set line_y [expr {$rail_vss - 100}]
+    vwire metal3 $regen_out [expr {$mid_b + 60}] $line_y 34
+    hwire metal3 $regen_out $line_land $line_y 34
+    vwire metal3 $line_land $line_y -75 34
+
+    # far sides of row B
+    set top_b [far_levels B N ""]
+    set bottom_b [far_levels B P ""]
+    set vn_b [pad_bar B N VN]
+    set vp_b [pad_bar B P VP]
+
+    # rails, taps and wells
+    set x1 -300
+    set right [expr {[dict get $stages 2 out] + $tile / 2}]
+    set join_vp [expr {$right + 300}]
+    set join_vn [expr {$join_vp + 160}]
+    set join_vdd [expr {$join_vn + 160}]
+    set x2 [expr {$join_vdd + 200}]
+    set rail_top [dict get $top rail]
+    set rail_bottom [dict get $bottom_b rail]
+    rail VDD $x1 $x2 $rail_top
+    rail VSS $x1 $x2 $rail_vss
+    rail VDD $x1 $x2 $rail_bottom
+    rect nwell [expr {$x1 - 40}] $mid_a [expr {$x2 + 40}] [expr {$rail_top + 76}]
+    rect nwell [expr {$x1 - 40}] [expr {$rail_bottom - 76}] [expr {$x2 + 40}] $mid_b
+    rail_ties A P VDD $rail_top
+    rail_ties A N VSS $rail_vss
+    rail_ties B N VSS $rail_vss
+    rail_ties B P VDD $rail_bottom
+
+    # VP, VN and the two VDD rails joined right of the rows
+    foreach net {VP VN} join [list $join_vp $join_vn] bar_a [list $vp_a $vn_a] bar_b [list $vp_b $vn_b] {
+        set ys {}
+        foreach bar [list $bar_a $bar_b] {
+            lassign $bar bx1 by1 bx2 by2
+            set y [expr {($by1 + $by2) / 2}]
+            rect metal1 $bx2 $by1 [expr {$join + 32}] $by2
+            via1 $join $y h
+            via2 $join $y
+            lappend ys $y
+        }
+        vwire metal3 $join {*}$ys 34
+        port_box $net metal3 [list [expr {$join - 34}] [lindex $ys 1] [expr {$join + 34}] [lindex $ys 0]]
+    }
+    foreach y [list $rail_top $rail_bottom] {via2 $join_vdd $y}
+    vwire metal3 $join_vdd $rail_top $rail_bottom 34
+    port_box VDD metal2 [list $x1 [expr {$rail_top - 50}] [expr {$x1 + 200}] [expr {$rail_top + 50}]]
+    port_box VSS metal2 [list $x1 [expr {$rail_vss - 50}] [expr {$x1 + 200}] [expr {$rail_vss + 50}]]
+    return [dict create x1 $x1 x2 $x2 bottom [expr {$rail_bottom - 50}] top [expr {$rail_top + 50}] \
+        rail_vss $rail_vss rail_bottom $rail_bottom join_vp $join_vp join_vn $join_vn \
+        vp_y [expr {([lindex $vp_b 1] + [lindex $vp_b 3]) / 2}] \
+        vn_y [expr {([lindex $vn_b 1] + [lindex $vn_b 3]) / 2}]]
 }
 
 # VCTRL branch with its band legs and their decode, NMOS above the channel and PMOS below
@@ -756,63 +1254,71 @@ proc draw_branch {y_channel} {
     }
 }
 
+# Metal4 from a branch track up to the line's join of that net, right of the line
+proc line_link {net x y} {
+    global track_of track_points track_width
+    set ty [track_y branch [dict get $track_of branch $net]]
+    set half [expr {$track_width / 2}]
+    rect metal4 [expr {$x - $half}] [expr {$ty - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    square via3 $x $ty 64
+    square via3 $x $y 64
+    rect metal3 [expr {$x - 50}] [expr {$ty - $half}] [expr {$x + 50}] [expr {$ty + $half}]
+    rect metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    dict lappend track_points branch,$net $x
+}
+
+proc line_labels {nets} {
+    global line_ports
+    foreach net $nets {
+        port_label $net {*}[dict get $line_ports $net]
+    }
+}
+
 if {$part eq "ac_ring"} {
     set top_cell ac_ring
     load $top_cell -force
-    draw_line
-    lassign [rail_box line below] x1 line_vss_bottom x2 y2
+    set line [draw_line]
+    set line_bottom [dict get $line bottom]
     set resistor_height [expr {round((max([resistor_segment branch_fixed], [resistor_segment branch_degen]) + 7) * $um)}]
-    draw_branch [expr {$line_vss_bottom - 3 * $rail_gap - $rail_width - $resistor_height - 30 * $track_pitch}]
-    if {[dict get $bands branch reach_above] > $line_vss_bottom - $rail_gap - $rail_width - $rail_gap} {
+    draw_branch [expr {$line_bottom - 3 * $rail_gap - $rail_width - $resistor_height - 30 * $track_pitch}]
+    if {[dict get $bands branch reach_above] > $line_bottom - $rail_gap - $rail_width - $rail_gap} {
         error "the branch rows reach into the delay line's rail"
     }
-    set rail_right [expr {max([dict get $bands line x_above], [dict get $bands line x_below], \
-        [dict get $bands branch x_above], [dict get $bands branch x_below]) + 300}]
+    set rail_right [expr {max([dict get $line x2] + 600, [dict get $bands branch x_above] + 300, \
+        [dict get $bands branch x_below] + 300)}]
 
-    # VP and VN down the left side, VDD tied across on the right, the two VSS rails merged
-    link_far VP line above branch -640
-    link_far VN line below branch -500
+    # VP and VN up from the branch to the line's joins, VDD and VSS strapped on the right
+    line_link VP [dict get $line join_vp] [dict get $line vp_y]
+    line_link VN [dict get $line join_vn] [dict get $line vn_y]
     rail_drop branch below VDD [expr {$rail_right - 150}]
-    finish_band line
     finish_band branch
     check_drops
-    lassign [rail_box branch above] x1 y1 x2 branch_vss_top
-    rect metal2 -400 $branch_vss_top $rail_right $line_vss_bottom
-    lassign [rail_box line above] x1 top_vdd_low x2 top_vdd_high
+    foreach y [list [dict get $line rail_bottom] [dict get $line rail_vss]] {
+        rect metal2 [dict get $line x2] [expr {$y - 50}] $rail_right [expr {$y + 50}]
+    }
     lassign [rail_box branch below] x1 bottom_vdd_low x2 bottom_vdd_high
-    set strap_x [expr {$rail_right - 150}]
-    rect metal3 [expr {$strap_x - 100}] [expr {$bottom_vdd_low}] [expr {$strap_x + 100}] $top_vdd_high
-    foreach y [list [expr {($top_vdd_low + $top_vdd_high) / 2}] [expr {($bottom_vdd_low + $bottom_vdd_high) / 2}]] {
-        via2 [expr {$strap_x - 50}] $y
-        via2 [expr {$strap_x + 50}] $y
+    lassign [rail_box branch above] x1 branch_vss_low x2 branch_vss_high
+    foreach net {VDD VSS} strap_x [list [expr {$rail_right - 150}] [expr {$rail_right - 450}]] \
+            from [list [expr {($bottom_vdd_low + $bottom_vdd_high) / 2}] [expr {($branch_vss_low + $branch_vss_high) / 2}]] \
+            to [list [dict get $line rail_bottom] [dict get $line rail_vss]] {
+        rect metal3 [expr {$strap_x - 100}] [expr {$from - 50}] [expr {$strap_x + 100}] [expr {$to + 50}]
+        foreach y [list $from $to] {
+            via2 [expr {$strap_x - 50}] $y
+            via2 [expr {$strap_x + 50}] $y
+        }
     }
 
-    foreach net {MUX LINE REFB SEL} {
-        track_label line $net [lindex [lsort -integer [dict get $track_points line,$net]] 0]
-    }
+    line_labels {MUX LINE REFB SEL VDD VSS}
     foreach net {VCTRL BAND0 BAND1 BAND2} {
         track_label branch $net [lindex [lsort -integer [dict get $track_points branch,$net]] 0]
     }
-    rail_label line above VDD
-    rail_label line below VSS
 }
 
 if {$part eq "line"} {
     set top_cell ac_ring_line
     load $top_cell -force
     draw_line
-    finish_band line
-    check_drops
-    foreach net {SEL REFB LINE MUX MUXB S1 S2 S3 S4 S5} {
-        track_label line $net [lindex [lsort -integer [dict get $track_points line,$net]] 0]
-    }
-    foreach {net side} {VP above VN below} {
-        set x [lindex [lsort -integer [dict get $far_points line,$side,$net]] 0]
-        set y [far_y line $side $net]
-        port_label $net metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    }
-    rail_label line above VDD
-    rail_label line below VSS
+    line_labels {SEL REFB LINE MUX MUXB S1 S2 S3 S4 S5 VP VN VDD VSS}
 }
 
 select clear
