@@ -583,10 +583,11 @@ proc contains {r x y} {
 
 # One finger with its left strip at x and its diffusion edge at y. It stands above y when out is 1
 # and hangs below when out is -1. A pad "in" faces y, one "out" the far side.
-proc finger {name spec x y out} {
+proc finger {name spec x y out {left_metal 100} {right_metal 100}} {
     global finger_cells
     lassign $spec model w l pad gate
-    set params [dict merge [sky130::${model}_defaults] [list w $w l $l nf 1 guard 0]]
+    set params [dict merge [sky130::${model}_defaults] [list w $w l $l nf 1 guard 0 \
+        viadrn $left_metal viasrc $right_metal]]
     set top [expr {($pad eq "out") == ($out > 0)}]
     dict set params topc $top
     dict set params botc [expr {!$top}]
@@ -668,7 +669,6 @@ proc join_fingers {a b} {
         set xb [dict get $b left]
         rect [dict get $a diff_layer] $xa $edge $xb $reach
         rect locali [expr {$xa - 17}] $edge [expr {$xb + 17}] $reach
-        rect metal1 [expr {$xa - 23}] $edge [expr {$xb + 23}] $reach
     }
 
     # thin pads of one gate side by side are merged
@@ -691,7 +691,11 @@ proc stack {prefix specs nets x y out} {
         if {$previous ne ""} {
             set x [expr {[dict get [lindex $placed end] right] + [junction $previous $s]}]
         }
-        set f [finger $prefix$index $s $x $y $out]
+        set metal {}
+        foreach net [lrange $nets $index [expr {$index + 1}]] {
+            lappend metal [expr {$net in {VDD VSS} ? 100 : 0}]
+        }
+        set f [finger $prefix$index $s $x $y $out {*}$metal]
         dict set f left_net [lindex $nets $index]
         dict set f right_net [lindex $nets [expr {$index + 1}]]
         if {$previous ne ""} {join_fingers [lindex $placed end] $f}
@@ -737,21 +741,29 @@ proc strips_of {fingers net} {
     return [lsort -integer -unique $xs]
 }
 
-# The node between a source and its switch: every strip of it to a metal2 bar at half the
-# height of the shorter fingers
+# The node between a source and its switch: its strips, one of each bridged pair, joined by a
+# metal2 bar near the far end of the shorter fingers
 proc stack_bar {fingers net} {
     set f [lindex $fingers 0]
     set height [tcl::mathfunc::min {*}[lmap g $fingers {dict get $g height}]]
-    set y [expr {[dict get $f edge] + [dict get $f out] * $height / 2}]
-    set xs [strips_of $fingers $net]
-    foreach x $xs {via1 $x $y h}
-    rect metal2 [expr {[lindex $xs 0] - 32}] [expr {$y - 26}] [expr {[lindex $xs end] + 32}] [expr {$y + 26}]
+    set y [expr {[dict get $f edge] + [dict get $f out] * ($height - 50)}]
+    set xs {}
+    foreach x [strips_of $fingers $net] {
+        if {[llength $xs] == 0 || $x - [lindex $xs end] > 100} {lappend xs $x}
+    }
+    foreach x $xs {
+        square viali $x $y 34
+        via1 $x $y
+    }
+    rect metal2 [expr {[lindex $xs 0] - 26}] [expr {$y - 26}] [expr {[lindex $xs end] + 26}] [expr {$y + 26}]
 }
 
-# Output strips of the PMOS and NMOS joined across the middle in metal1
+# Output strips of the PMOS and NMOS joined across the middle in metal1. The strips carry
+# metal1 only at this end, to keep them from coupling along the fingers.
 proc output {row x} {
     set mid [row_mid $row]
-    rect metal1 [expr {$x - 23}] [expr {$mid - 100}] [expr {$x + 23}] [expr {$mid + 100}]
+    foreach y [list [expr {$mid - 130}] [expr {$mid + 130}]] {square viali $x $y 34}
+    rect metal1 [expr {$x - 23}] [expr {$mid - 160}] [expr {$x + 23}] [expr {$mid + 160}]
 }
 
 # Gate pads facing the middle: the PMOS and NMOS pads of each run joined in poly
@@ -1081,6 +1093,7 @@ proc draw_line {} {
         foreach side {p n} track_y [list $top_y $bottom_y] cell [list $p_cell $n_cell] {
             set f [lindex [dict get $sel $side] 0]
             set from_y [expr {[dict get $f far] - [dict get $f out] * 32}]
+            square viali $from $from_y 34
             via1 $from $from_y
             vwire metal2 $from $from_y $track_y 26
             via2 $from $track_y
