@@ -1037,11 +1037,11 @@ proc draw_line {} {
     set sel1 [inverter sel1 A 0 mux_sel_p mux_sel_n 1 $pfet $nlvt]
     set sel2 [inverter sel2 A 288 mux_sel_p mux_sel_n 1 $pfet $nlvt]
     set buffer [inverter mux_out A 496 mux_out_p mux_out_n 1 $pfet $nlvt 1]
-    set x [expr {496 + 44 + 200 + $unit / 2}]
-    set ref [mux_unit mux_ref A $x REFB SELB SELD]
-    set line_x [expr {$x + $unit + 120}]
+    set line_x [expr {496 + 44 + 200 + $unit / 2}]
     set line_unit [mux_unit mux_line A $line_x LINE SELD SELB]
-    set x [expr {$line_x + $unit / 2 + 200 + $tile / 2}]
+    set x [expr {$line_x + $unit + 200}]
+    set ref [mux_unit mux_ref A $x REFB SELB SELD]
+    set x [expr {$x + $unit / 2 + 200 + $tile / 2}]
     set stages [dict create]
     dict set stages 1 [stage_tile stage1 A $x 1]
     dict set stages 2 [stage_tile stage2 A [expr {$x + $tile}] 1]
@@ -1051,8 +1051,8 @@ proc draw_line {} {
     port_box SEL metal1 [list [expr {[dict get $sel1 left] - 29}] -23 [expr {[dict get $sel1 left] + 29}] 23]
     landing A [dict get $sel2 run] [dict get $sel2 left]
     link_out A [lindex [dict get $sel1 outs] 0] [dict get $sel2 left]
-    set refb_x [expr {[dict get [lindex [dict get $ref runs] 0 0] gate] - 66}]
-    landing A [lindex [dict get $ref runs] 0] $refb_x
+    set refb_x [expr {[dict get [lindex [dict get $ref runs] 1 end] gate] + 66}]
+    landing A [lindex [dict get $ref runs] 1] $refb_x
     port_box REFB metal1 [list [expr {$refb_x - 29}] -23 [expr {$refb_x + 29}] 23]
     set muxb_from [dict get $buffer right]
     set muxb_to [dict get $stages 1 input]
@@ -1083,10 +1083,11 @@ proc draw_line {} {
     set vp_a [pad_bar A P VP]
     set vn_a [pad_bar A N VN]
 
-    # SELB and SELD from the inverters to the enable pads, in metal3 beyond the pads
+    # SELB and SELD from the inverters to the enable pads, in metal4 beyond the pads so that LINE
+    # can rise in metal3 under them
     foreach {net from p_cell p_track n_cell n_track} [list \
-            SELB [lindex [dict get $sel1 outs] 0] $ref 0 $line_unit 1 \
-            SELD [lindex [dict get $sel2 outs] 0] $line_unit 1 $ref 0] {
+            SELB [lindex [dict get $sel1 outs] 0] $ref 0 $line_unit 0 \
+            SELD [lindex [dict get $sel2 outs] 0] $line_unit 1 $ref 1] {
         set top_y [lindex [dict get $top tracks] $p_track]
         set bottom_y [lindex [dict get $bottom tracks] $n_track]
         set sel [expr {$net eq "SELB" ? $sel1 : $sel2}]
@@ -1095,15 +1096,17 @@ proc draw_line {} {
             set from_y [expr {[dict get $f far] - [dict get $f out] * 32}]
             square viali $from $from_y 34
             via1 $from $from_y
-            vwire metal2 $from $from_y $track_y 26
-            via2 $from $track_y
             set to [dict get $cell out]
             lassign [far_pads [dict get $cell $side] $net] x1 y1 x2 y2
             set pad_y [expr {($y1 + $y2) / 2}]
             via1 $to $pad_y h
-            vwire metal2 $to $pad_y $track_y 26
-            via2 $to $track_y
-            hwire metal3 $from $to $track_y 34
+            foreach x [list $from $to] y [list $from_y $pad_y] {
+                vwire metal2 $x $y $track_y 26
+                via2 $x $track_y
+                rect metal3 [expr {$x - 50}] [expr {$track_y - 50}] [expr {$x + 50}] [expr {$track_y + 50}]
+                square via3 $x $track_y 64
+            }
+            hwire metal4 $from $to $track_y 34
         }
     }
 

@@ -1,5 +1,8 @@
-# Capacitance-only extraction of the drawn line part, for the line bench trial
+# Capacitance-only extraction of the drawn line part, for the line bench trial. The cell is
+# flattened first, as signoff's extraction is, so that a strip shared by two fingers counts once.
 load ac_ring_line
+flatten ac_ring_line_flat
+load ac_ring_line_flat
 select top cell
 extract do local
 extract all

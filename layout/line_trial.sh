@@ -32,6 +32,7 @@ if [ "$mode" = extracted ]; then
     (cd $line_dir && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
         $root/layout/extract_line.tcl < /dev/null > extract.log 2>&1)
     test -s $line_dir/ac_ring_line.spice
+    sed -i 's/ac_ring_line_flat/ac_ring_line/' $line_dir/ac_ring_line.spice
 fi
 
 rm -rf $trial
