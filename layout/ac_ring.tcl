@@ -468,21 +468,6 @@ proc rail_drop {band_name side net x} {
     dict lappend track_points $band_name,$net $x
 }
 
-# Metal4 from one band's track to another's, left of the rows, so that it crosses the other tracks
-proc link {net band_a band_b x} {
-    global track_of track_points track_width
-    set ya [track_y $band_a [dict get $track_of $band_a $net]]
-    set yb [track_y $band_b [dict get $track_of $band_b $net]]
-    set half [expr {$track_width / 2}]
-    rect metal4 [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
-    foreach y [list $ya $yb] {
-        square via3 $x $y 64
-        rect metal3 [expr {$x - 50}] [expr {$y - $half}] [expr {$x + 50}] [expr {$y + $half}]
-    }
-    dict lappend track_points $band_a,$net $x
-    dict lappend track_points $band_b,$net $x
-}
-
 # Port label on metal, in the top cell
 proc port_label {name layer x1 y1 x2 y2} {
     box values [to_um $x1] [to_um $y1] [to_um $x2] [to_um $y2]
@@ -574,11 +559,6 @@ proc move_instance {name dx dy} {
     if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [to_um [expr {abs($dx)}]]}
     if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [to_um [expr {abs($dy)}]]}
     select clear
-}
-
-proc contains {r x y} {
-    lassign $r x1 y1 x2 y2
-    return [expr {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2}]
 }
 
 # One finger with its left strip at x and its diffusion edge at y. It stands above y when out is 1
@@ -742,11 +722,11 @@ proc strips_of {fingers net} {
 }
 
 # The node between a source and its switch: its strips, one of each bridged pair, joined by a
-# metal2 bar near the far end of the shorter fingers
+# metal2 bar at half the height of the shorter fingers
 proc stack_bar {fingers net} {
     set f [lindex $fingers 0]
     set height [tcl::mathfunc::min {*}[lmap g $fingers {dict get $g height}]]
-    set y [expr {[dict get $f edge] + [dict get $f out] * ($height - 50)}]
+    set y [expr {[dict get $f edge] + [dict get $f out] * $height / 2}]
     set xs {}
     foreach x [strips_of $fingers $net] {
         if {[llength $xs] == 0 || $x - [lindex $xs end] > 100} {lappend xs $x}
@@ -1142,6 +1122,7 @@ proc draw_line {} {
     stack_via $fold $mid_b
     set regen_out [lindex [dict get $regen outs] 0]
     stack_via $regen_out [expr {$mid_b + 60}]
+    rect metal1 [expr {$regen_out - 26}] $mid_b [expr {$regen_out + 26}] [expr {$mid_b + 92}]
     set line_y [expr {$rail_vss - 100}]
     vwire metal3 $regen_out [expr {$mid_b + 60}] $line_y 34
     hwire metal3 $regen_out $line_land $line_y 34
@@ -1350,7 +1331,8 @@ if {[info exists env(RING_DRC)]} {
     drc catchup
     drc count total
     foreach {rule boxes} [drc listall why] {
-        puts "DRC rule: $rule ([llength $boxes]) at [lrange $boxes 0 8]"
+        set places [lmap b [lrange $boxes 0 3] {lmap v $b {format %.3f [magic::i2u $v]}}]
+        puts "DRC rule: $rule ([llength $boxes]) at $places um"
     }
 }
 quit -noprompt
