@@ -1002,7 +1002,7 @@ proc port_box {name layer box} {
 # tristate pairs and stages 1 and 2. Row B, folded back under it, carries stages 3 to 5 and the
 # regenerator, so that the regenerator sits under the mux and LINE crosses only the NMOS rows.
 proc draw_line {} {
-    global nlvt pfet rows line_ports finger_max sizes
+    global nlvt pfet line_ports finger_max sizes
     set line_ports [dict create]
     set tile [span [dict get [stage_specs] p]]
     if {[span [dict get [stage_specs] n]] > $tile} {set tile [span [dict get [stage_specs] n]]}
@@ -1054,8 +1054,6 @@ proc draw_line {} {
     link_out A [dict get $stages 1 out] [dict get $stages 2 input]
 
     # far sides of row A, with two tracks of SELB and SELD beyond the mux's enable pads
-    set enable_p [concat [dict get $ref p] [dict get $line_unit p]]
-    set enable_n [concat [dict get $ref n] [dict get $line_unit n]]
     set top_pads [concat [far_pads [dict get $ref p] SELB] [far_pads [dict get $line_unit p] SELD]]
     set bottom_pads [concat [far_pads [dict get $ref n] SELD] [far_pads [dict get $line_unit n] SELB]]
     set top [far_levels A P [tcl::mathfunc::max [lindex $top_pads 3] [lindex $top_pads 7]]]
@@ -1129,7 +1127,6 @@ proc draw_line {} {
     vwire metal3 $line_land $line_y -75 34
 
     # far sides of row B
-    set top_b [far_levels B N ""]
     set bottom_b [far_levels B P ""]
     set vn_b [pad_bar B N VN]
     set vp_b [pad_bar B P VP]
