@@ -640,15 +640,18 @@ proc span {specs} {
     return $total
 }
 
-proc join_fingers {a b} {
-    set out [dict get $a out]
+# Diffusion and local interconnect between two strips of one net, over the shorter finger
+proc bridge {a b xa xb} {
     set edge [dict get $a edge]
+    set reach [expr {$edge + [dict get $a out] * min([dict get $a height], [dict get $b height])}]
+    rect [dict get $a diff_layer] $xa $edge $xb $reach
+    rect locali [expr {$xa - 17}] $edge [expr {$xb + 17}] $reach
+    return $reach
+}
+
+proc join_fingers {a b} {
     if {[dict get $b left] > [dict get $a right]} {
-        set reach [expr {$edge + $out * min([dict get $a height], [dict get $b height])}]
-        set xa [dict get $a right]
-        set xb [dict get $b left]
-        rect [dict get $a diff_layer] $xa $edge $xb $reach
-        rect locali [expr {$xa - 17}] $edge [expr {$xb + 17}] $reach
+        bridge $a $b [dict get $a right] [dict get $b left]
     }
 
     # thin pads of one gate side by side are merged
@@ -962,14 +965,9 @@ proc rail_ties {row side net y} {
         via1 $x $via_y
         rect metal2 [expr {$x - 26}] [expr {min($via_y, $y)}] [expr {$x + 26}] [expr {max($via_y, $y)}]
         if {$previous ne "" && $x - [lindex $previous 0] < 120} {
-            set g [lindex $previous 1]
-            set edge [dict get $f edge]
-            set height [expr {min([dict get $f height], [dict get $g height])}]
-            set reach [expr {$edge + $out * $height}]
             set xa [lindex $previous 0]
-            rect [dict get $f diff_layer] $xa $edge $x $reach
-            rect locali [expr {$xa - 17}] $edge [expr {$x + 17}] $reach
-            rect metal1 [expr {$xa - 23}] $edge [expr {$x + 23}] $reach
+            set reach [bridge $f [lindex $previous 1] $xa $x]
+            rect metal1 [expr {$xa - 23}] [dict get $f edge] [expr {$x + 23}] $reach
             rect metal2 $xa [expr {min($via_y, $y)}] $x [expr {max($via_y, $y)}]
         }
         set previous $tie

@@ -16,7 +16,7 @@ A stage tile has its switch pair in the middle of each stack and its source fing
 | SELB, SELD | metal4 tracks beyond the enable pads of the tristates |
 | VP, VN | metal1 bars over the source pads along the far side of each row, joined in metal3 right of the rows |
 
-The sizes table drives the tiles. The line splits each W into fingers of at most finger_max (7 µm): a stage source into 2, 6 or 10 fingers, the regenerator into an even number. The switch pair and each tristate pair always have two fingers, so the switches of a stage 2.5 times as wide as today's stand 7.5 µm tall. A source finger shorter than the tallest finger of its row gets a metal1 stub from its pad out to the row's VP or VN bar.
+The sizes table drives the tiles. The line splits each W into fingers of at most finger_max (7 µm): a stage source into 2, 6 or 10 fingers, the regenerator into an even number. The switch pair and each tristate pair always have two fingers, so the switches of a stage 2.5 times as wide as today's stand 7.5 µm tall. A source finger shorter than the tallest finger of its row gets a metal1 stub from its pad out to the row's VP or VN bar. The resized copies of the extraction trials (stages at 2.5 and 2 times, mux tristates and regenerator at 2 and 1.5 times) pass `signoff run signoff/ac_ring.toml --only drc,lvs` on commit 949b940 against leaves scaled alike.
 
 ## The branch
 
