@@ -10,7 +10,7 @@ A stage tile has its switch pair in the middle of each stack and its source fing
 
 | Net | Drawn in |
 |---|---|
-| S1 to S5 | metal1 along the middle, from the output strips to a local-interconnect landing on the next tile's gate pads; S2 drops to stage 3 in metal3 at the fold |
+| S1 to S5 | metal1 along the middle, from the output strips to a local-interconnect landing on the next tile's gate pads, and from stage 2 down to stage 3 in metal3 at the fold |
 | MUXB | metal1 across each tristate pair, metal2 along the middle of row pair A to the buffer and stage 1 |
 | LINE | metal3 from the regenerator up to the LINE tristates |
 | SELB, SELD | metal4 tracks beyond the enable pads of the tristates |

@@ -4,9 +4,9 @@ The band search counts at V_preset, so the drawn line must keep band 7 at V_pres
 
 ## How the figures were made
 
-`layout/line_trial.sh CORNER MODE` copies the line bench's own deck and netlist from `signoff sim signoff/annularclock.toml line --corner CORNER` into build/layout_trial/ and runs ngspice there with signoff's .spiceinit. Mode `estimated` is the schematic as signoff simulates it, `bare` drops every wire load of the ring, and `extracted` draws the line part in Magic, extracts it with layout/extract_line.tcl and puts it in place of the mux, stages and regenerator. A resized drawing is a copy of layout/ac_ring.tcl under build/resize/ with the sizes table scaled, run with `RING_SCRIPT=build/resize/NAME.tcl TAG=NAME layout/line_trial.sh CORNER extracted`. The first drawing is that of commit dff6852, the one with bias and stack nodes beside the rails that of commit 3ec2130, and the drawing now that of commit 0887e13, all over the schematics of commit f6eff31. The row with the wiring capacitance removed is the first drawing's extracted netlist with every capacitor of its top cell deleted by hand, which leaves the devices and the capacitance inside the kit's cells. Each run took 27 to 71 CPU seconds, on a machine shared with other work.
+`layout/line_trial.sh CORNER MODE` copies the line bench's own deck and netlist from `signoff sim signoff/annularclock.toml line --corner CORNER` into build/layout_trial/ and runs ngspice there with signoff's .spiceinit. Mode `estimated` is the schematic as signoff simulates it, `bare` drops every wire load of the ring, and `extracted` draws the line part in Magic, extracts it with layout/extract_line.tcl and puts it in place of the mux, stages and regenerator. A resized drawing is a copy of layout/ac_ring.tcl under build/resize/ with the sizes table scaled, run with `RING_SCRIPT=build/resize/NAME.tcl TAG=NAME layout/line_trial.sh CORNER extracted`. The first drawing is that of commit dff6852, the one with bias and stack nodes beside the rails that of commit 3ec2130, and the last channel drawing that of commit 0887e13, all over the schematics of commit f6eff31. The row with the wiring capacitance removed is the first drawing's extracted netlist with every capacitor of its top cell deleted by hand, which leaves the devices and the capacitance inside the kit's cells. Each run took 27 to 71 CPU seconds, on a machine shared with other work.
 
-Since the tile drawing, the trial keeps the line bench's deck of each corner in build/layout_trial/source/, because signoff clears its run folder for each corner, and it flattens the drawn line before extraction, as signoff's own extraction does. A strip shared by two fingers of one device lies in one kit cell in the channel drawings, but in two cells in the tiles, and a hierarchical extraction counts its area in each. On commit 1685fa0 this put band 7 at ss at 824.1 MHz against 895.7 MHz with the flattened line, while the drawing of commit 0887e13 reads 673.3 MHz at ss and 352.8 MHz at ff either way. For a resized drawing, `SCALE_STAGE` and `SCALE_MUX` scale W, ad, as, pd and ps of the stage devices, and of the mux tristates and regenerator, in the trial's copy of the schematic leaves, which gives the reference of the same size (`SCALE_STAGE=2.5 SCALE_MUX=2 TAG=NAME layout/line_trial.sh CORNER estimated`).
+Since the tile drawing, the trial keeps the line bench's deck of each corner in build/layout_trial/source/, because signoff clears its run folder for each corner, and it flattens the drawn line before extraction, as signoff's own extraction does. A strip shared by two fingers of one device lies in one kit cell in the channel drawings, but in two cells in the tiles, and a hierarchical extraction counts its area in each. On commit 1685fa0 this put band 7 at ss at 824.1 MHz against 895.7 MHz with the flattened line, while the drawing of commit 0887e13 (run from the script of commit aa60b41) reads 673.3 MHz at ss either way, and 352.8 MHz at ff flattened against 353.3 MHz. For a resized drawing, `SCALE_STAGE` and `SCALE_MUX` scale W, ad, as, pd and ps of the stage devices, and of the mux tristates and regenerator, in the trial's copy of the schematic leaves, which gives the reference of the same size (`SCALE_STAGE=2.5 SCALE_MUX=2 TAG=NAME layout/line_trial.sh CORNER estimated`).
 
 ## Results of the channel drawings
 
@@ -19,7 +19,7 @@ Band 7 at V_preset, ss_125c_1v71 (V_preset 1.058 V from the bias block). The hal
 | First drawing, every net in the channel | 609.8 | 0.627 | 0.575 | 597.0 | 85.8 | 137.2 |
 | First drawing, its wiring capacitance removed | 884.8 | 0.909 | 0.834 | 392.1 | 69.2 | 104.0 |
 | Bias and stack nodes beside the rails | 657.3 | 0.676 | 0.620 | 539.5 | 83.4 | 137.5 |
-| Drawing now, with dummies, three-finger PMOS sources and narrower tracks | 673.3 | 0.692 | 0.635 | 524.1 | 82.3 | 135.8 |
+| Commit 0887e13, with dummies, three-finger PMOS sources and narrower tracks | 673.3 | 0.692 | 0.635 | 524.1 | 82.3 | 135.8 |
 
 Band 0 at V_preset, ff_m40c_1v89 (V_preset 0.974 V).
 
@@ -29,9 +29,9 @@ Band 0 at V_preset, ff_m40c_1v89 (V_preset 0.974 V).
 | Schematic, no wire loads | 533.5 | 1.100 |
 | First drawing | 315.1 | 0.650 |
 | Bias and stack nodes beside the rails | 353.6 | 0.729 |
-| Drawing now | 353.3 | 0.728 |
+| Commit 0887e13 | 353.3 | 0.728 |
 
-The dummies at the ends of the line's rows cost 0.8 MHz, and the PMOS sources in three fingers instead of five, with metal3 tracks at their minimum pitch, gained 17 MHz. So the drawn line runs at 0.69 of the schematic with estimated loads in the top band at the slow corner, and 0.73 in the bottom band at the fast corner. Band 7 reaches 673 MHz where the search needs 825, and band 0 is well inside its limit.
+The dummies at the ends of the line's rows cost 0.8 MHz, and the PMOS sources in three fingers instead of five, with metal3 tracks at their minimum pitch, gained 17 MHz. So the last channel drawing ran at 0.69 of the schematic with estimated loads in the top band at the slow corner, and 0.73 in the bottom band at the fast corner. Band 7 reached 673 MHz where the search needs 825, and band 0 was well inside its limit.
 
 ## Stage tiles
 
@@ -79,6 +79,6 @@ These trials ran on the drawing of commit 3ec2130 and, in the last row, on that 
 | Stage devices ×2 | 766.8 | 444.7 | 426.6, 156.6 | 2.71 |
 | Stage devices ×2, mux tristates and regenerator ×1.5 | 798.0 | 436.9 | 434.3, 129.2 | 2.84 |
 | Stage devices ×2.5, mux tristates and regenerator ×2 | 839.1 | 453.1 | 417.2, 120.8 | 3.11 |
-| Drawing now (commit 0887e13), stage devices ×2.5, mux tristates and regenerator ×2 | 848.7 | 456.4 | 411.7, 120.1 | 3.11 |
+| Commit 0887e13, stage devices ×2.5, mux tristates and regenerator ×2 | 848.7 | 456.4 | 411.7, 120.1 | 3.11 |
 
 Doubling the stages alone gains 17 %, because the wider stages load the mux (its delay grows from 137 to 157 ps), and the fixed delay of mux and regenerator does not scale. With stage sources and switches at 2.5 times today's width and the mux tristates and regenerator at twice, band 7 reached 839 MHz at ss and band 0 stayed at 453 MHz at ff on the channel drawing. The tiles reach 894.8 MHz at today's sizes, so this resize is not needed, and on the tiles it would put band 0 at ff over its limit. None of these resizes is in the schematics. The sizes are the table at the top of layout/ac_ring.tcl, so the drawing follows by editing that table.
