@@ -546,7 +546,7 @@ proc finger_count {size_name first step} {
     return $count
 }
 
-# Finger spec {model w l pad gate} with w rounded to the grid
+# Finger spec {model w l pad gate}
 proc spec {model size_name count pad gate} {
     global sizes
     set size [dict get $sizes $size_name]
@@ -665,7 +665,7 @@ proc join_fingers {a b} {
     }
 }
 
-# A row of fingers left to right from the strip at x, with the nets of their strips
+# Stack of fingers, left to right
 proc stack {prefix specs nets x y out} {
     set placed {}
     set previous ""
@@ -700,7 +700,7 @@ proc row_mid {row} {
     return [dict get $rows $row mid]
 }
 
-# One column of a row pair: the PMOS stack and the NMOS stack, centred on x
+# PMOS and NMOS stacks centred on x
 proc column {name row x p_specs p_nets n_specs n_nets} {
     global rows
     set mid [dict get $rows $row mid]
@@ -749,7 +749,7 @@ proc output {row x} {
     rect metal1 [expr {$x - 23}] [expr {$mid - 160}] [expr {$x + 23}] [expr {$mid + 160}]
 }
 
-# Gate pads facing the middle: the PMOS and NMOS pads of each run joined in poly
+# Middle pads joined in poly
 proc gate_runs {p_fingers n_fingers} {
     set runs {}
     set run {}
@@ -778,7 +778,7 @@ proc gate_runs {p_fingers n_fingers} {
     return $runs
 }
 
-# Metal1 landing on a gate run from one side, at x, through local interconnect
+# Landing on a gate run
 proc landing {row run x {dy 0}} {
     set mid [row_mid $row]
     set left [lindex [dict get [lindex $run 0] li] 0]
@@ -852,7 +852,7 @@ proc mux_specs {side {data D} {enable E}} {
     return [list $data $enable $enable $data]
 }
 
-# One tristate pair of the mux: data devices at the rails, enables at the output
+# Tristate pair of the mux
 proc mux_unit {name row x data p_enable n_enable} {
     lassign [column $name $row $x [mux_specs p $data $p_enable] {VDD PL MUXB PL VDD} \
         [mux_specs n $data $n_enable] {VSS NL MUXB NL VSS}] p n
@@ -890,12 +890,12 @@ proc inverter {name row x size_p size_n count model_p model_n {flip 0}} {
         left [expr {[dict get [lindex $run 0] gate] - 66}] right [expr {[dict get [lindex $run end] gate] + 66}]]
 }
 
-# Output of one cell to the landing of the next, in metal1 along the middle
+# Output to the next landing
 proc link_out {row from to} {
     hwire metal1 $from $to [row_mid $row] 23
 }
 
-# Far edge of the tallest finger on one side of a row pair, and the side's direction
+# Far edge of a row side
 proc side_extent {row side} {
     global rows
     set fingers [dict get $rows $row $side]
@@ -905,7 +905,7 @@ proc side_extent {row side} {
     return [list [expr {[dict get $f edge] + $out * $height}] $out]
 }
 
-# Bar over the far pads of one gate, beyond the tallest finger, with stubs from shorter fingers
+# Far pad bar with stubs
 proc pad_bar {row side net} {
     global rows
     lassign [side_extent $row $side] far out
@@ -923,7 +923,7 @@ proc pad_bar {row side net} {
     return $bar
 }
 
-# Metal1 over the far pads of one gate in one cell
+# Far pads of one gate
 proc far_pads {fingers net} {
     set boxes {}
     foreach f $fingers {
@@ -933,7 +933,7 @@ proc far_pads {fingers net} {
         [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
 }
 
-# Tap, metal1 and metal2 of a rail centred on y
+# Rail with its tap
 proc rail {net x1 x2 y} {
     set tap [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
     set contact [expr {$net eq "VDD" ? "nsubdiffcont" : "psubdiffcont"}]
@@ -974,8 +974,7 @@ proc rail_ties {row side net y} {
     }
 }
 
-# Levels of the far side of one row side: beyond the tallest finger its pad bar, then, when a
-# cell's far pads are given, two tracks beyond them, and the rail beyond all of these
+# Pad bar, select tracks and rail beyond a row side
 proc far_levels {row side tracks_from} {
     lassign [side_extent $row $side] far out
     set inner [expr {$far + $out * 145}]
