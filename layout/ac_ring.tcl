@@ -1175,7 +1175,7 @@ proc draw_line {} {
 proc draw_branch {y_channel} {
     global nfet nlvt pfet plvt
     band branch $y_channel 29 VSS VDD
-    tracks branch {N1A N2A N3A N5A} N1B G1 G2 G3 G4 G5 G6 G7 VN VA VP BAND0 BAND1 BAND2 \
+    tracks branch {N1A N2A N3A N5A} N1B G1 G2 G3 G4 G5 G6 G7 BAND0 VN BAND1 VA BAND2 VP \
         SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 {SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7} \
         SELB0 VDD SC VCTRL {N3B N5B N6A N7A} N7B
 
