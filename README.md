@@ -90,7 +90,7 @@ The settling run at the typical corner below, and the tuning curves in doc/plots
 
 ## Layout
 
-The delay line (ac_ring) is drawn by layout/ac_ring.tcl in batch Magic from the kit's own device cells, with the wires drawn by hand, and `make layout` builds it into build/layout/. The mux, stages and regenerator stand in abutted stage tiles in a ring folded in two rows, and the branch and decode keep their channel of tracks (Drawing the delay line, The line). Its analog configuration, signoff/ac_ring.toml, runs DRC, LVS and extraction and the ring bench on the extracted line. On the tree of commit 53e0810 (`signoff run signoff/ac_ring.toml`) DRC and LVS pass, the layout fault is caught, and the top of band 7 at VCTRL = 1.25 V reads 1297.0, 989.9 and 1694.7 MHz at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 against 800. The drawn line runs at 0.92 of the schematic with estimated wire loads in the top band at ss, which keeps both band limits at today's sizes (Extraction ratio of the drawn delay line, Stage tiles). The loop's configuration still simulates the schematic. What a whole run with the extracted ring in every bench gave is in signoff/pending under layout_ring.
+The delay line (ac_ring) is drawn by layout/ac_ring.tcl in batch Magic from the kit's own device cells, with the wires drawn by hand, and `make layout` builds it into build/layout/. The mux, stages and regenerator stand in abutted stage tiles in a ring folded in two rows, and the branch and decode keep their channel of tracks (Drawing the delay line, The line). Its analog configuration, signoff/ac_ring.toml, runs DRC, LVS and extraction and the ring bench on the extracted line. On the tree of commit 53e0810 (`signoff run signoff/ac_ring.toml`) DRC and LVS pass, the layout fault is caught, and the top of band 7 at VCTRL = 1.25 V reads 1297.0, 989.9 and 1694.7 MHz at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 against 800. The drawn line runs at 0.92 of the schematic with estimated wire loads in the top band at ss, which keeps both band limits at today's sizes (Extraction ratio of the drawn delay line, Stage tiles). In the whole run of commit ac7fe04 (.ci/run on a clean clone) the analog configuration ended SIGNOFF PASS. The loop's configuration still simulates the schematic. What a whole run with the extracted ring in every bench gave is in signoff/pending under layout_ring.
 
 ![ac_ring layout](doc/plots/ac_ring_layout.png)
 

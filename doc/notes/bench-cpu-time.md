@@ -90,3 +90,10 @@ The whole run of commit 1d77d21 (.ci/run on a clean clone with an empty HOME, un
 Against the whole run of commit 8c62400 (116.4 CPU minutes), the loop bench went from 66 to 60 minutes over the three corners, the pump bench from about 10 to 48, and the divider and counter from about 9 to 20, so the faults that rerun the divider bench cost more as well.
 
 The whole run of commit 17d29bb (.ci/run on a clean clone with an empty HOME, under `/usr/bin/time -v`, 2026-12-24, nothing else of ours running) ended the same way, with 80 of 84 items passed and every fault caught. It took 150.0 CPU minutes (8897.2 s user and 100.8 s system) and 30.4 minutes of wall time. Its spec part took 1278 s and the faults 512 s of wall time, and the loop bench printed 17.9, 16.8 and 20.6 CPU minutes.
+
+## With the drawn line in stage tiles
+
+The whole run of commit ac7fe04 (.ci/run on a clean clone with an empty HOME, 2026-12-24, under `/usr/bin/time -v`) ended SIGNOFF PASS for ac_ring and SIGNOFF OPEN for annularclock, with every fault caught. It took 160.1 CPU minutes (9495.4 s user and 108.7 s system) and 35.8 minutes of wall time, with one loop bench run and a divider bench run of ours on the machine for part of it. The models configuration did not change from commit 17d29bb, so most of the 10 minutes over that run is likely to be the shared machine, which we have not checked.
+
+With ac_ring extracted in every bench of the models configuration (a whole run in a worktree on commit 062c139, not merged), the spec part took 10379 s of user time while its slow loop bench stopped early. The extracted ring simulates about 2.8 times slower than the schematic (each finger is a device, and the netlist has 509 capacitors). The model bench's ring decks went from 51 to 142 s a corner, and the loop bench measures them again.
+
