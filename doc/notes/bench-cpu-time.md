@@ -93,7 +93,7 @@ The whole run of commit 17d29bb (.ci/run on a clean clone with an empty HOME, un
 
 ## With the drawn line in stage tiles
 
-The whole run of commit ac7fe04 (.ci/run on a clean clone with an empty HOME, 2026-12-24, under `/usr/bin/time -v`) ended SIGNOFF PASS for ac_ring and SIGNOFF OPEN for annularclock, with every fault caught. It took 160.1 CPU minutes (9495.4 s user and 108.7 s system) and 35.8 minutes of wall time, with one loop bench run and a divider bench run of ours on the machine for part of it. The models configuration did not change from commit 17d29bb, so most of the 10 minutes over that run is likely to be the shared machine, which we have not checked.
+The whole run of commit ac7fe04 (.ci/run on a clean clone with an empty HOME, 2026-12-24, under `/usr/bin/time -v`) ended SIGNOFF PASS for ac_ring and SIGNOFF OPEN for annularclock, with every fault caught. It took 160.1 CPU minutes (9495.4 s user and 108.7 s system) and 35.8 minutes of wall time, with one loop bench run and a divider bench run of ours on the machine for part of it. The models configuration did not change from commit 17d29bb. The whole run of commit fa8a9ce, the same circuits and benches with nothing else of ours running, took 150.8 CPU minutes (8951.0 s user and 97.9 s system) and 30.2 minutes of wall time, so the 10 minutes were the shared machine.
 
 With ac_ring extracted in every bench of the models configuration (a whole run in a worktree on commit 062c139, not merged), the spec part took 10379 s of user time while its slow loop bench stopped early. The extracted ring simulates about 2.8 times slower than the schematic (each finger is a device, and the netlist has 509 capacitors). The model bench's ring decks went from 51 to 142 s a corner, and the loop bench measures them again.
 
