@@ -32,7 +32,7 @@ The figures below come from one whole run of `signoff run signoff/annularclock.t
 | Phase error in lock (ps) | at most 50 | 2.45 | 6.08 | 4.97 | loop bench, ten transistor cycles |
 | Injected-cycle error after trim (ps) | at most 20 | 2.43 | 3.11 | 6.77 | loop bench, ten transistor cycles |
 | Injected-cycle error before trim (ps) | reported | 14.19 | 16.12 | 7.98 | loop bench, settling run |
-| Reference spur (dBc) | at most −35 | −55.65 | −45.83 | −53.07 | loop bench, ten transistor cycles |
+| Reference spur (dBc) | at most −35 | −55.65 | −45.83 | −53.07 | loop bench, ten transistor cycles, schematic line; fails at ss_125c_1v71 with the drawn line |
 | Power in lock (mW) | at most 8 at typical | 4.299 | | | loop bench, ten transistor cycles |
 | Model against the loop after a 100 ps phase step (%) | at most 20 | 11.01 | 11.95 | 12.44 | loop bench, settling run |
 | Static offset after the trim search, 8 mismatch samples (ps) | at most 20 | 6.73 worst | | | pump bench |
