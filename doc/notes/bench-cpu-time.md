@@ -97,3 +97,7 @@ The whole run of commit ac7fe04 (.ci/run on a clean clone with an empty HOME, 20
 
 With ac_ring extracted in every bench of the models configuration (a whole run in a worktree on commit 062c139, not merged), the spec part took 10379 s of user time while its slow loop bench stopped early. The extracted ring simulates about 2.8 times slower than the schematic (each finger is a device, and the netlist has 509 capacitors). The model bench's ring decks went from 51 to 142 s a corner, and the loop bench measures them again.
 
+
+## Two runs of the same circuits
+
+The whole runs of commits a34a289 and a81b01a (.ci/run on a clean clone with an empty HOME, under `/usr/bin/time -v`, 2026-12-25, nothing else of ours running) differ only in documents. Both ended SIGNOFF PASS for ac_ring and SIGNOFF OPEN for annularclock, with 80 of 84 items passed and every fault caught. The first took 156.1 CPU minutes (9260.2 s user and 108.2 s system) and 31.4 minutes of wall time. The second took 174.7 CPU minutes (10368.5 s user and 114.2 s system) and 33.7 minutes, over the 170, and its loop bench printed 21.4, 19.2 and 23.4 CPU minutes at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89. Its spec part took 1454 s and the faults 532 s of wall time. The machine alone moves the whole run by over 10 %, so the 170 holds with no margin until the pump and loop benches get cheaper (ci_cpu_time in signoff/pending).
